@@ -97,37 +97,37 @@ C {gnd.sym} -1060 -970 0 0 {name=g16 lab=0}
 C {vsource.sym} -800 -1000 0 0 {name=Vp0 value="PWL(0 0 \{tstep\} 0 \{tstep+tedge\} 0)" savecurrent=false}
 C {lab_pin.sym} -800 -1030 1 0 {name=l58 lab=p[0]}
 C {gnd.sym} -800 -970 0 0 {name=g17 lab=0}
-C {vsource.sym} -3400 -750 0 0 {name=Vn10 value=0 savecurrent=false}
+C {vsource.sym} -3400 -750 0 0 {name=Vn10 value="PWL(0 0 \{tstep\} 0 \{tstep+tedge\} 0)" savecurrent=false}
 C {lab_pin.sym} -3400 -780 1 0 {name=l59 lab=n[10]}
 C {gnd.sym} -3400 -720 0 0 {name=g18 lab=0}
-C {vsource.sym} -3140 -750 0 0 {name=Vn9 value=0 savecurrent=false}
+C {vsource.sym} -3140 -750 0 0 {name=Vn9 value="PWL(0 0 \{tstep\} 0 \{tstep+tedge\} 0)" savecurrent=false}
 C {lab_pin.sym} -3140 -780 1 0 {name=l60 lab=n[9]}
 C {gnd.sym} -3140 -720 0 0 {name=g19 lab=0}
-C {vsource.sym} -2880 -750 0 0 {name=Vn8 value=0 savecurrent=false}
+C {vsource.sym} -2880 -750 0 0 {name=Vn8 value="PWL(0 0 \{tstep\} 0 \{tstep+tedge\} 0)" savecurrent=false}
 C {lab_pin.sym} -2880 -780 1 0 {name=l61 lab=n[8]}
 C {gnd.sym} -2880 -720 0 0 {name=g20 lab=0}
-C {vsource.sym} -2620 -750 0 0 {name=Vn7 value=0 savecurrent=false}
+C {vsource.sym} -2620 -750 0 0 {name=Vn7 value="PWL(0 0 \{tstep\} 0 \{tstep+tedge\} 0)" savecurrent=false}
 C {lab_pin.sym} -2620 -780 1 0 {name=l62 lab=n[7]}
 C {gnd.sym} -2620 -720 0 0 {name=g21 lab=0}
-C {vsource.sym} -2360 -750 0 0 {name=Vn6 value=0 savecurrent=false}
+C {vsource.sym} -2360 -750 0 0 {name=Vn6 value="PWL(0 0 \{tstep\} 0 \{tstep+tedge\} 0)" savecurrent=false}
 C {lab_pin.sym} -2360 -780 1 0 {name=l63 lab=n[6]}
 C {gnd.sym} -2360 -720 0 0 {name=g22 lab=0}
-C {vsource.sym} -2100 -750 0 0 {name=Vn5 value=0 savecurrent=false}
+C {vsource.sym} -2100 -750 0 0 {name=Vn5 value="PWL(0 0 \{tstep\} 0 \{tstep+tedge\} 0)" savecurrent=false}
 C {lab_pin.sym} -2100 -780 1 0 {name=l64 lab=n[5]}
 C {gnd.sym} -2100 -720 0 0 {name=g23 lab=0}
 C {vsource.sym} -1840 -750 0 0 {name=Vn4 value="PWL(0 0 \{tstep\} 0 \{tstep+tedge\} 0)" savecurrent=false}
 C {lab_pin.sym} -1840 -780 1 0 {name=l65 lab=n[4]}
 C {gnd.sym} -1840 -720 0 0 {name=g24 lab=0}
-C {vsource.sym} -1580 -750 0 0 {name=Vn3 value=0 savecurrent=false}
+C {vsource.sym} -1580 -750 0 0 {name=Vn3 value="PWL(0 0 \{tstep\} 0 \{tstep+tedge\} 0)" savecurrent=false}
 C {lab_pin.sym} -1580 -780 1 0 {name=l66 lab=n[3]}
 C {gnd.sym} -1580 -720 0 0 {name=g25 lab=0}
-C {vsource.sym} -1320 -750 0 0 {name=Vn2 value=0 savecurrent=false}
+C {vsource.sym} -1320 -750 0 0 {name=Vn2 value="PWL(0 0 \{tstep\} 0 \{tstep+tedge\} 0)" savecurrent=false}
 C {lab_pin.sym} -1320 -780 1 0 {name=l67 lab=n[2]}
 C {gnd.sym} -1320 -720 0 0 {name=g26 lab=0}
-C {vsource.sym} -1060 -750 0 0 {name=Vn1 value=0 savecurrent=false}
+C {vsource.sym} -1060 -750 0 0 {name=Vn1 value="PWL(0 0 \{tstep\} 0 \{tstep+tedge\} 0)" savecurrent=false}
 C {lab_pin.sym} -1060 -780 1 0 {name=l68 lab=n[1]}
 C {gnd.sym} -1060 -720 0 0 {name=g27 lab=0}
-C {vsource.sym} -800 -750 0 0 {name=Vn0 value=0 savecurrent=false}
+C {vsource.sym} -800 -750 0 0 {name=Vn0 value="PWL(0 0 \{tstep\} 0 \{tstep+tedge\} 0)" savecurrent=false}
 C {lab_pin.sym} -800 -780 1 0 {name=l69 lab=n[0]}
 C {gnd.sym} -800 -720 0 0 {name=g28 lab=0}
 C {vsource.sym} -3400 -500 0 0 {name=Vm10 value="PWL(0 0 \{tbottom\} 0 \{tbottom+tedge\} \{vdd\})" savecurrent=false}
@@ -163,13 +163,15 @@ C {gnd.sym} -1060 -470 0 0 {name=g38 lab=0}
 C {vsource.sym} -800 -500 0 0 {name=Vm0 value="PWL(0 0 \{tbottom\} 0 \{tbottom+tedge\} \{vdd\})" savecurrent=false}
 C {lab_pin.sym} -800 -530 1 0 {name=l80 lab=m[0]}
 C {gnd.sym} -800 -470 0 0 {name=g39 lab=0}
-C {code_shown.sym} 400 -350 0 0 {name=control only_toplevel=true value=".param tsample=2n tbottom=3n tstep=4n tsettle=5n tedge=100p
+C {code_shown.sym} 400 -350 0 0 {name=control only_toplevel=true value=".param tsample=2n tbottom=3n tstep=4n tsettle=15n tedge=100p tpeak=5n
 .csparam supply=\{vdd\}
 .csparam bottom_start=\{tbottom\}
 .csparam bottom_end=\{tbottom+tedge\}
 .csparam step_start=\{tstep\}
 .csparam step_end=\{tstep+tedge\}
-.csparam tstop=\{tstep+tsettle\}
+.csparam peak_stop=\{tstep+tpeak\}
+.csparam settle=\{tsettle\}
+.csparam edge=\{tedge\}
 .csparam edge_high=\{vdd-0.03\}
 .csparam middle=\{vdd/2\}
 
@@ -183,59 +185,27 @@ C {code_shown.sym} 400 -350 0 0 {name=control only_toplevel=true value=".param t
 
 .control
 set numdgt=10
-save v(top) v(xdut.bridge) v(vrefp) v(vcm) v(xdut.bp[10]) v(xdut.bp[9]) v(xdut.bp[8]) v(xdut.bp[7]) v(xdut.bp[6]) v(xdut.bp[5]) v(xdut.bp[4]) v(xdut.bp[3]) v(xdut.bp[2]) v(xdut.bp[1]) v(xdut.bp[0])
+save v(top) v(xdut.bridge) v(vrefp) v(vrefn) v(vcm) v(xdut.bp[10]) v(xdut.bp[9]) v(xdut.bp[8]) v(xdut.bp[7]) v(xdut.bp[6]) v(xdut.bp[5]) v(xdut.bp[4]) v(xdut.bp[3]) v(xdut.bp[2]) v(xdut.bp[1]) v(xdut.bp[0])
 
-* Keep the differences in a plot of their own
+* Keep the results in a plot of their own
 setplot new
 set results = $curplot
-
-* Run the baseline with no step
-tran 200p $&tstop
-let node_x = v(top)[length(time) - 1]
-let node_b = v(xdut.bridge)[length(time) - 1]
-let reference = v(vrefp)[length(time) - 1]
-let common = v(vcm)[length(time) - 1]
-foreach k 10 9 8 7 6 5 4 3 2 1 0
-  let plate_$k = v(\\"xdut.bp[$k]\\")[length(time) - 1]
-end
-set baseline = $curplot
-
-* Step one bit per run from vcm to vrefp
-* The controls are altered in place, because alterparam needs a reset, and
-* each reset expands the netlist again (about 1.5 s a run on bridge_dac).
-foreach k 10 9 8 7 6 5 4 3 2 1 0
-  alter @vp\{$k\}[pwl] = [ 0 0 $&step_start 0 $&step_end $&supply ]
-  alter @vm\{$k\}[pwl] = [ 0 0 $&bottom_start 0 $&bottom_end $&supply $&step_start $&supply $&step_end 0 ]
-  tran 200p $&tstop
-  let node_x = v(top)[length(time) - 1]
-  let node_b = v(xdut.bridge)[length(time) - 1]
-  let node_p = v(\\"xdut.bp[$k]\\")[length(time) - 1]
-  set run = $curplot
-  setplot $results
-  let dx_$k = \{$run\}.node_x - \{$baseline\}.node_x
-  let db_$k = \{$run\}.node_b - \{$baseline\}.node_b
-  let dp_$k = \{$run\}.node_p - \{$baseline\}.plate_$k
-  alter @vp\{$k\}[pwl] = [ 0 0 $&step_start 0 $&step_end 0 ]
-  alter @vm\{$k\}[pwl] = [ 0 0 $&bottom_start 0 $&bottom_end $&supply ]
-end
 
 * Sample an input at either end of the range and step bit 4 towards the far rail
 alter @vin[dc] = 0.03
 alter @vp4[pwl] = [ 0 0 $&step_start 0 $&step_end $&supply ]
 alter @vm4[pwl] = [ 0 0 $&bottom_start 0 $&bottom_end $&supply $&step_start $&supply $&step_end 0 ]
-tran 200p $&tstop
+tran 200p $&peak_stop
 let low_high = vecmax(v(xdut.bridge))
 let low_low = vecmin(v(xdut.bridge))
 set run_low = $curplot
 alter @vp4[pwl] = [ 0 0 $&step_start 0 $&step_end 0 ]
 alter @vin[dc] = $&edge_high
 alter @vn4[pwl] = [ 0 0 $&step_start 0 $&step_end $&supply ]
-tran 200p $&tstop
+tran 200p $&peak_stop
 let high_high = vecmax(v(xdut.bridge))
 let high_low = vecmin(v(xdut.bridge))
 set run_high = $curplot
-alter @vn4[pwl] = [ 0 0 $&step_start 0 $&step_end 0 ]
-alter @vm4[pwl] = [ 0 0 $&bottom_start 0 $&bottom_end $&supply ]
 alter @vin[dc] = $&middle
 setplot $results
 let highest = \{$run_low\}.low_high
@@ -247,11 +217,87 @@ let lowest = (lowest + lower - abs(lowest - lower)) / 2
 let top_room = $&supply - highest
 let bridge_headroom_v = (top_room + lowest - abs(top_room - lowest)) / 2
 
+* Flip one bit at a time from vrefn to vrefp and return it to vcm, MSB first,
+* then leave every plate where the 12-decision sequence leaves it for M = 31
+* and flip the MSB-array bits to M = 32, both at L = 32, so that the two
+* codes differ by the mid-scale carry alone.
+* Each bit swings X about vcm by the same amount either way, as the converter
+* does about its threshold, so the junctions at X add no error to first order.
+* Each state settles for tsettle, because the bits of weight 2 and 4 settle
+* with a time constant near 0.8 ns at tt. At ss_cold 10 ns left bit 6 short
+* by 0.02 LSB, and 15 ns held every weight within 0.001 LSB of 25 ns.
+let carry_start = $&step_start + 33 * $&settle
+let carry_end = carry_start + $&edge
+let flip_start = carry_start + $&settle
+let flip_end = flip_start + $&edge
+let stop = flip_start + $&settle
+set flip_at = \\"$&flip_start\\"
+set stop_at = \\"$&stop\\"
+let slot = 0
+foreach k 10 9 8 7 6 5 4 3 2 1 0
+  let low_start = $&step_start + 3 * slot * $&settle
+  let low_end = low_start + $&edge
+  let high_start = low_start + $&settle
+  let high_end = high_start + $&edge
+  let back_start = high_start + $&settle
+  let back_end = back_start + $&edge
+  let n_31 = 0
+  let p_31 = 0
+  let n_32 = 0
+  let p_32 = 0
+  if $k = 10
+    let n_31 = $&supply
+    let p_32 = $&supply
+  end
+  if $k < 10
+    let p_31 = $&supply
+    let n_32 = $&supply
+  end
+  if $k = 4
+    let n_32 = 0
+    let p_32 = $&supply
+  end
+  if $k < 4
+    let n_31 = $&supply
+    let p_31 = 0
+  end
+  alter @vn\{$k\}[pwl] = [ 0 0 $&low_start 0 $&low_end $&supply $&high_start $&supply $&high_end 0 $&carry_start 0 $&carry_end $&n_31 $&flip_start $&n_31 $&flip_end $&n_32 ]
+  alter @vp\{$k\}[pwl] = [ 0 0 $&high_start 0 $&high_end $&supply $&back_start $&supply $&back_end 0 $&carry_start 0 $&carry_end $&p_31 $&flip_start $&p_31 $&flip_end $&p_32 ]
+  alter @vm\{$k\}[pwl] = [ 0 0 $&bottom_start 0 $&bottom_end $&supply $&low_start $&supply $&low_end 0 $&back_start 0 $&back_end $&supply $&carry_start $&supply $&carry_end 0 ]
+  let slot = slot + 1
+end
+
+* Let the step size follow the truncation error through the quiet settling,
+* which gave the same weights within 0.001 LSB as a 200 ps ceiling.
+tran 2n $&stop
+
+* Read X, B and the plate at the end of each state
+let swing = v(vrefp)[0] - v(vrefn)[0]
+let common = v(vcm)[0]
+let slot = 0
+foreach k 10 9 8 7 6 5 4 3 2 1 0
+  let at_low = $&step_start + (3 * slot + 1) * $&settle
+  let at_high = at_low + $&settle
+  set low = \\"$&at_low\\"
+  set high = \\"$&at_high\\"
+  meas tran x_low find v(top) at=$low
+  meas tran x_high find v(top) at=$high
+  meas tran b_low find v(xdut.bridge) at=$low
+  meas tran b_high find v(xdut.bridge) at=$high
+  meas tran p_low find v(xdut.bp[$k]) at=$low
+  meas tran p_high find v(xdut.bp[$k]) at=$high
+  let dx_$k = x_high - x_low
+  let db_$k = b_high - b_low
+  let dp_$k = p_high - p_low
+  let slot = slot + 1
+end
+meas tran x_31 find v(top) at=$flip_at
+meas tran x_32 find v(top) at=$stop_at
+let bridge_headroom_v = \{$results\}.bridge_headroom_v
+
 * Sum the steps of each array
-setplot $results
-let step = \{$baseline\}.reference - \{$baseline\}.common
 * The plate sums scale each step to a full swing of the plate, because at
-* ff_hot the plates settle about 1% short of vrefp against switch leakage.
+* ff_hot the plates settle about 1.5% short of vrefp against switch leakage.
 let msb_x = 0
 let msb_b = 0
 let msb_px = 0
@@ -273,12 +319,16 @@ foreach k 4 3 2 1 0
   let lsb_pb = lsb_pb + db_$k / dp_$k
 end
 
-* Print the weights and keep them for the post script
+* Print the weights and keep them with the carry codes for the post script
+* A weight is the change of X per volt of its plate's swing from vrefn to
+* vrefp, times the step from vcm to vrefp.
 foreach k 10 9 8 7 6 5 4 3 2 1 0
-  let weight_$k = dx_$k / step
+  let weight_$k = dx_$k / swing
 end
+let carry_low = (x_31 - common) / swing * 2
+let carry_high = (x_32 - common) / swing * 2
 print weight_10 weight_9 weight_8 weight_7 weight_6 weight_5 weight_4 weight_3 weight_2 weight_1 weight_0
-print weight_10 weight_9 weight_8 weight_7 weight_6 weight_5 weight_4 weight_3 weight_2 weight_1 weight_0 > weights.txt
+print weight_10 weight_9 weight_8 weight_7 weight_6 weight_5 weight_4 weight_3 weight_2 weight_1 weight_0 carry_low carry_high > weights.txt
 
 * Derive margin, C_PB and alpha
 * forward is Ca/(Ca + C_LS + C_PB) from the MSB steps, backward is

@@ -268,14 +268,23 @@ test deck-1.3 {margin, cpb_ratio and alpha are printed once each} -body {
     dict size $measured
 } -result 3
 
-test deck-1.4 {weights.txt holds eleven weights, bit 10 first} -body {
+test deck-1.4 {weights.txt holds eleven weights, bit 10 first, and the two carry codes} -body {
     set handle [open [file join $folder weights.txt]]
     set text [read $handle]
     close $handle
-    set names [regexp -all -inline -line {^weight_\d+} $text]
+    set names [regexp -all -inline -line {^\w+(?= =)} $text]
     set values [lmap line [split [string trim $text] \n] {string is double -strict [lindex $line 2]}]
     list $names [lsort -unique $values]
-} -result {{weight_10 weight_9 weight_8 weight_7 weight_6 weight_5 weight_4 weight_3 weight_2 weight_1 weight_0} 1}
+} -result {{weight_10 weight_9 weight_8 weight_7 weight_6 weight_5 weight_4 weight_3 weight_2 weight_1 weight_0 carry_low carry_high} 1}
+
+test deck-1.5 {the post script prints each code figure once} -body {
+    set post [exec tclsh [file join $repository benches linearity_post.tcl] $folder 2>@1]
+    puts $post
+    foreach name {missing_codes dnl_max inl_max reversals s_m frac_q carry_lsb carry_step_lsb} {
+        dict set coded $name [figure $post $name]
+    }
+    list [dict get $coded missing_codes] [dict get $coded reversals]
+} -result {0 0}
 
 # Measured against the hand formula
 test margin-1.1 {margin agrees with 32 Ca/(Ca + C_LS + C_PB) within 1%} -body {
@@ -292,6 +301,20 @@ test alpha-1.1 {alpha agrees with drawn Ca over Ca_ideal within 1%} -body {
 
 test cpb-1.1 {cpb_ratio agrees with the hand junction estimate within 10%} -body {
     agree cpb_ratio [dict get $measured cpb_ratio] [dict get $hand cpb_ratio] 0.1
+} -result 1
+
+# Every MSB unit of the schematic is the same capacitor, so two unit steps,
+# the mid-scale carry, are 32 output codes whatever C_PA and C_PB are.
+test carry-1.1 {the carry step from M = 31 to M = 32 agrees with 32 LSB within 1%} -body {
+    agree carry_lsb [dict get $coded carry_lsb] 32.0 0.01
+} -result 1
+
+test carry-1.2 {a hand value 2% lower fails the 1% check} -body {
+    agree carry_lsb [dict get $coded carry_lsb] [expr {32.0 * 0.98}] 0.01
+} -returnCodes error -match glob -result {carry_lsb * outside 1%}
+
+test carry-1.3 {the single-bit weights predict that step within 0.25 LSB} -body {
+    expr {[dict get $coded carry_step_lsb] <= 0.25}
 } -result 1
 
 # Figure reading

@@ -200,8 +200,11 @@ proc alo::dac::draw_bridge {kit name msb lsb unit_text alpha shape} {
             dict set pin_xs $bit [list [expr {$x1 + [dict get $cells_x $bit]}] [expr {$x2 + [dict get $cells_x $bit]}] $y2]
         }
         set blocked [concat $tracks [lmap {bit pin} $pin_xs {expr {([lindex $pin 0] + [lindex $pin 1]) / 2}}]]
-        set level 0
+        # Give the smallest bit the lowest jog, farthest from the route of X and B,
+        # because its weight feels a fixed coupling most (0.3 fF on the one-unit bit
+        # when it ran next to the X route, 1.5% of its weight).
         for {set bit $first} {$bit >= $last} {incr bit -1} {
+            set level [expr {$bit - $last}]
             lassign [dict get $pin_xs $bit] px1 px2 pin_top
             set pin_x [snap [expr {($px1 + $px2) / 2}]]
             set drop_x [free_x [expr {$array_x + 200}] [expr {$array_x + [dict get $geometry width] - 200}] $pin_x $blocked]
@@ -212,10 +215,12 @@ proc alo::dac::draw_bridge {kit name msb lsb unit_text alpha shape} {
             set jog_y1 [expr {$jog_base + $level * 500}]
             drop $drop_x $jog_y1 $bus_y1
             jog $drop_x $pin_x $jog_y1
+
+            # Name the plate in the top cell, so that a bench can probe it even where a layout fault breaks the match
+            alo::mag::label bp\[$bit\] m2 [expr {min($drop_x, $pin_x) - 160}] $jog_y1 [expr {max($drop_x, $pin_x) + 160}] [expr {$jog_y1 + 300}]
             alo::mag::rect m1 [expr {$pin_x - 160}] [expr {$pin_top + 170}] [expr {$pin_x + 160}] [expr {$jog_y1 + 330}]
             alo::mag::rect m2 $px1 [expr {$pin_top - 10}] $px2 [expr {$pin_top + 520}]
             alo::mag::rect via1 [expr {$pin_x - 130}] [expr {$pin_top + 230}] [expr {$pin_x + 130}] [expr {$pin_top + 490}]
-            incr level
         }
     }
 

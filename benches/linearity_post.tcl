@@ -1,0 +1,31 @@
+# Linearity post script
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
+package require alocap
+
+# Read the bench's weights from its run folder
+set folder [expr {[llength $argv] ? [lindex $argv 0] : [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]}]
+set seed [expr {[info exists env(SIGNOFF_SEED)] && [string is integer -strict $env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) > 0 ? $env(SIGNOFF_SEED) : 1}]
+if {[catch {
+    set measured [alo::cal::read_weights [file join $folder weights.txt]]
+    set weights [dict get $measured weights]
+
+    # Run HBRM on this die and measure the output on a ramp
+    set figures [alo::cal::evaluate $weights -seed $seed]
+    set carry [alo::cal::carry_step $weights [dict get $measured carry_low] [dict get $measured carry_high]]
+} message]} {
+    puts stderr "linearity_post: $message"
+    exit 1
+}
+
+# Print the figures
+foreach {name value} [list \
+    missing_codes [dict get $figures missing_codes] \
+    dnl_max [format %.4f [dict get $figures dnl_max]] \
+    inl_max [format %.4f [dict get $figures inl_max]] \
+    reversals [dict get $figures reversals] \
+    s_m [format %.6f [dict get $figures s_m]] \
+    frac_q [format %.4f [dict get $figures frac_q]] \
+    carry_lsb [format %.4f [dict get $carry measured]] \
+    carry_step_lsb [format %.4f [dict get $carry error]]] {
+    puts "$name = $value"
+}
