@@ -4,7 +4,7 @@ KIT ?= sky130A
 BUILD := build/$(KIT)
 XSCHEMRC := $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
 
-.PHONY: all test signoff clean
+.PHONY: all test signoff study clean
 
 all: $(BUILD)/spice/bridge_dac.spice $(BUILD)/benches/linearity.spice
 
@@ -24,6 +24,15 @@ test: all
 
 signoff: all
 	signoff run signoff/alocap_$(KIT).toml
+
+# Behavioural Monte Carlo of HBRM, one folder a configuration (make -j4 study)
+STUDY_RUNS := combined_20f combined_30f combined_40f ngspice_20f ngspice_40f ngspice_80f
+
+study: $(STUDY_RUNS:%=build/study/%/table.md)
+
+build/study/%/table.md: benches/hbrm_study.tcl $(wildcard tcl/alocap/calibration/*.tcl tcl/alocap/dac/*.tcl tcl/alocap/kits/*.tcl)
+	mkdir -p $(@D)
+	tclsh benches/hbrm_study.tcl -models $(word 1,$(subst _, ,$*)) -unit $(word 2,$(subst _, ,$*)) -out $(@D) > /dev/null 2> $(@D)/progress.log
 
 clean:
 	rm -rf build

@@ -8,4 +8,4 @@ alo::kit $kit
 
 # Draw the 11-bit bridge DAC
 puts "reference: bridge_dac on $kit"
-alo::bridge_dac -msb 6 -lsb 5 -unit 20f -alpha 1.3
+alo::bridge_dac -msb 6 -lsb 5 -unit 20f -alpha 1.27

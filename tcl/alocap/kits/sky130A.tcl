@@ -53,6 +53,7 @@ dict create \
         side_min_um 2.0 side_max_um 30.0
         bottom m3 top m4 cap mim contact mimcc
         sigma_pct_um 0.47
+        other_models {lib libs.tech/ngspice sigma_pct_um 2.8 edge_um -0.025}
     } \
     rules {
         grid 5

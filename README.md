@@ -1,6 +1,6 @@
 # alocap
 
-alocap is a Tcl primitive library that draws the capacitive DAC and the trim ROM of a SAR front end on the open kits under `$PDK_ROOT`. You type the same commands in `tclsh` or in `magic -dnull -noconsole`, and each command writes a Magic cell, an xschem schematic and symbol, and a SPICE netlist for every cell it makes. The reference design is an 11-bit bridge DAC (6-bit MSB array, 5-bit LSB array, 20 fF unit, alpha 1.3) with Vcm-based bottom-plate switches. This release draws the DAC on sky130A. The ihp-sg13g2 kit, the trim ROM and the HBRM calibration engine are not built yet (see `signoff/pending`).
+alocap is a Tcl primitive library that draws the capacitive DAC and the trim ROM of a SAR front end on the open kits under `$PDK_ROOT`. You type the same commands in `tclsh` or in `magic -dnull -noconsole`, and each command writes a Magic cell, an xschem schematic and symbol, and a SPICE netlist for every cell it makes. The reference design is an 11-bit bridge DAC (6-bit MSB array, 5-bit LSB array, 20 fF unit, alpha 1.27) with Vcm-based bottom-plate switches, calibrated by a Tcl engine for histogram-based ratio mismatch (HBRM) calibration. This release draws the DAC on sky130A. The ihp-sg13g2 kit and the trim ROM are not built yet (see `signoff/pending`).
 
 ## Set-up
 
@@ -11,7 +11,7 @@ make            # draws the reference design for KIT (default sky130A) into buil
 make test       # runs the test suite; the last line is "N passed, N failed"
 ```
 
-`make signoff` builds and then runs `signoff run signoff/alocap_$(KIT).toml`.
+`make signoff` builds and then runs `signoff run signoff/alocap_$(KIT).toml`. `make -j4 study` runs the behavioural Monte Carlo of the calibrated converter into `build/study/` (about 9 minutes a configuration, outside CI).
 
 ## Tools
 
@@ -48,7 +48,31 @@ alo::bridge_switch -bit 10 -unit 20f
 alo::bridge_dac -msb 6 -lsb 5 -unit 20f -alpha 1.3
 ```
 
-The reference design is built by `designs/reference.tcl`, which is the only place where its values are written.
+The reference design is built by `designs/reference.tcl`, which is the only place where its values are written. Its alpha of 1.27 comes from the study in `doc/study.md`, which puts frac(Q) near 0.64 on the extracted DAC.
+
+## Calibration
+
+A conversion takes 12 decisions on the 11 capacitors: one after sampling, then one after each bit moves from `vcm` to `vrefp` (decision 1) or `vrefn` (decision 0), MSB first. The 12-bit raw code holds decision t at bit 12 - t. Its upper six bits M set the MSB array and its lower six bits L set the LSB array and hold the last decision. HBRM measures the width S_m of an MSB segment in raw codes from a histogram window that straddles the carry from M = 32 to 33, and the 11-bit output is
+
+    D = 32 M + 16 + floor(16 c / s),   c = 512 (2 L - 63) clamped to +-s,   D clamped to 0 and 2047
+
+where s is S_m rounded to unsigned Q7.9 (S_m = s/512), the word that the trim ROM will store. The engine lives in the namespace `alo::cal`:
+
+| command | does |
+|---|---|
+| `alo::cal::sar_vcm WEIGHTS INPUT` | raw code of the 12-decision loop for eleven weights, MSB first |
+| `alo::cal::hbrm CODES -bits 12 -lsb 6 -offset 10 -hits 20 -iterations 5` | S_m from a stream of raw codes, as a ratio of integers and as the Q7.9 word `s` |
+| `alo::cal::output RAW S` | output code D in integer arithmetic |
+| `alo::cal::evaluate WEIGHTS -seed 1` | HBRM on a random input with 0.1 LSB rms noise, then missing codes, DNL, INL and reversals of D on a ramp of 72 points a code |
+
+For example, a mid-scale input of 60.2 LSB-array steps on a converter whose MSB unit weighs 25.5 steps gives raw code 2127 (M = 33, L = 15), and with S_m = 51 (s = 26112) that is output code 1061:
+
+```
+alo::cal::sar_vcm {816 408 204 102 51 25.5 16 8 4 2 1} 60.2
+alo::cal::output 2127 26112
+```
+
+The `linearity` bench writes its measured weights and carry codes to `weights.txt`, and its post script (`tclsh benches/linearity_post.tcl FOLDER`) runs the engine on them and prints `missing_codes`, `dnl_max`, `inl_max`, `reversals`, `s_m`, `frac_q`, `carry_lsb` and `carry_step_lsb`. It ends with an error on a missing, short or garbled weights file.
 
 ## Bridge DAC ports
 
@@ -67,9 +91,9 @@ Bits 10 to 5 are the MSB array (32 to 1 units), bits 4 to 0 the LSB array (16 to
 
 | path | contents |
 |---|---|
-| `tcl/alocap/` | the package: `kits/` (one file per kit), `writers/` (Magic, xschem, SPICE), `dac/` (unit, array, switch, guard ring, bridge DAC, sizing) |
+| `tcl/alocap/` | the package: `kits/` (one file per kit), `writers/` (Magic, xschem, SPICE), `dac/` (unit, array, switch, guard ring, bridge DAC, sizing), `calibration/` (SAR loop, HBRM, output mapping, static figures) |
 | `designs/` | the reference design script |
-| `benches/` | xschem testbenches and ngspice decks |
+| `benches/` | xschem testbenches, ngspice decks, the `linearity` post script and the HBRM study |
 | `signoff/` | sign-off configurations, locked limits, pending list |
 | `tests/` | tcltest files, `cases/` own inputs, `fixtures/` files from elsewhere, `faults/` patches |
 | `doc/` | design review table and study |
