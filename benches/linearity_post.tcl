@@ -3,14 +3,27 @@ lappend auto_path [file join [file dirname [file normalize [info script]]] .. tc
 package require alocap
 
 # Read the bench's weights from its run folder
-set folder [expr {[llength $argv] ? [lindex $argv 0] : [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]}]
+# A folder and "-stored S" may be given, S being a Q7.9 word that replaces
+# the die's own HBRM, as the ROM's default would.
+set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+set stored {}
+if {[llength $argv] % 2} {
+    set folder [lindex $argv 0]
+    set argv [lrange $argv 1 end]
+}
 set seed [expr {[info exists env(SIGNOFF_SEED)] && [string is integer -strict $env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) > 0 ? $env(SIGNOFF_SEED) : 1}]
 if {[catch {
+    foreach {key value} $argv {
+        if {$key ne "-stored"} {
+            error "unknown option $key (known: -stored)"
+        }
+        set stored $value
+    }
     set measured [alo::cal::read_weights [file join $folder weights.txt]]
     set weights [dict get $measured weights]
 
     # Run HBRM on this die and measure the output on a ramp
-    set figures [alo::cal::evaluate $weights -seed $seed]
+    set figures [alo::cal::evaluate $weights -seed $seed -stored $stored]
     set carry [alo::cal::carry_step $weights [dict get $measured carry_low] [dict get $measured carry_high]]
 } message]} {
     puts stderr "linearity_post: $message"

@@ -401,6 +401,23 @@ test post-1.4 {the post script fails where the bench wrote no weights file} -bod
     exec tclsh [file join $repository benches linearity_post.tcl] $run 2>@1
 } -returnCodes error -match glob -result {linearity_post: weights: no readable file at *}
 
+test post-1.5 {a stored S_m replaces the die's HBRM} -body {
+    set output [exec tclsh [file join $repository benches linearity_post.tcl] [file join $folder run_weights_tt] -stored 26624 2>@1]
+    regexp -line {^s_m = (.*)$} $output -> value
+    set value
+} -result 52.000000
+
+test post-1.6 {an unknown option of the post script fails} -body {
+    exec tclsh [file join $repository benches linearity_post.tcl] [file join $folder run_weights_tt] -store 26624 2>@1
+} -returnCodes error -match glob -result {linearity_post: unknown option -store (known: -stored)*}
+
+test stored-1.1 {a stored word of 1 to 65535 is taken, 0 and 65536 are refused} -body {
+    set weights [converter_weights 25.0]
+    list [dict get [alo::cal::evaluate $weights -stored 25600] s] \
+        [catch {alo::cal::evaluate $weights -stored 0} message] $message \
+        [catch {alo::cal::evaluate $weights -stored 65536} message] $message
+} -result {25600 1 {-stored: '0' must be a whole number from 1 to 65535} 1 {-stored: '65536' must be a whole number from 1 to 65535}}
+
 # Carry step against its hand value
 test carry-1.1 {a measured carry 0.3 LSB short of the weights' prediction reads 0.3} -body {
     set weights [converter_weights 25.0]

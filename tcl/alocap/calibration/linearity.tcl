@@ -64,10 +64,18 @@ proc alo::cal::carry_step {weights carry_low carry_high {lsb_bits 6}} {
 }
 
 # HBRM and the static figures of the calibrated output for one set of weights
+# A stored Q7.9 word given as -stored replaces the die's own HBRM.
 proc alo::cal::evaluate {weights args} {
-    set options [engine_options alo::cal::evaluate $args {-seed 1 -noise 0.1 -mapping clamped -out_bits 11}]
-    set engine [dict remove $options -seed -noise -mapping -out_bits]
-    set calibration [hbrm [hbrm_input $weights {*}[dict remove $options -mapping]] {*}$engine]
+    set options [engine_options alo::cal::evaluate $args {-seed 1 -noise 0.1 -mapping clamped -out_bits 11 -stored {}}]
+    set stored [dict get $options -stored]
+    set options [dict remove $options -stored]
+    if {$stored eq ""} {
+        set engine [dict remove $options -seed -noise -mapping -out_bits]
+        set calibration [hbrm [hbrm_input $weights {*}[dict remove $options -mapping]] {*}$engine]
+    } else {
+        set s [alo::integer -stored $stored 1 65535]
+        set calibration [dict create s $s s_m [expr {$s / 512.0}] beta [expr {(1 << [dict get $options -lsb]) * 512.0 / $s}]]
+    }
     set s [dict get $calibration s]
     set bits [dict get $options -bits]
     set lsb_bits [dict get $options -lsb]

@@ -45,7 +45,7 @@ alo::cap_unit -c 20f
 alo::cap_array -kit sky130A -bits 4 -unit 20f
 alo::guard_ring -type ptap -around cap_array_4b
 alo::bridge_switch -bit 10 -unit 20f
-alo::bridge_dac -msb 6 -lsb 5 -unit 20f -alpha 1.3
+alo::bridge_dac -msb 6 -lsb 5 -unit 20f -alpha 1.27
 ```
 
 The reference design is built by `designs/reference.tcl`, which is the only place where its values are written. Its alpha of 1.27 comes from the study in `doc/study.md`, which puts frac(Q) near 0.64 on the extracted DAC.

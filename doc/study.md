@@ -76,19 +76,112 @@ Across the edge term of the capacitor corners (0.055 to 0.245 um in `parameters_
 | clamped rectangle | 2.00 x 6.09 um | -0.14% | -0.04 |
 | square | 3.51 x 3.51 um | -1.63% | -0.41 |
 
-Q is taken at 25.2 (alpha 1.308, C_PB/C_LS 2%). The rectangle keeps the capacitor corner out of the frac(Q) window. The third element that `ca_shape` returns is the remaining sensitivity, d(Ca/C)/d(edge) over Ca/C per um, which is -0.0075 for the clamped rectangle at alpha 1.3.
+Q is taken at 25.2 (alpha 1.308, C_PB/C_LS 2%). The rectangle keeps the capacitor corner out of the frac(Q) window. The third element that `ca_shape` returns is the remaining sensitivity, d(Ca/C)/d(edge) over Ca/C per um, which is -0.0075 for the clamped rectangle at alpha 1.3. The reference design draws Ca at alpha 1.27 (section on choosing Ca below), a 2.00 x 5.95 um rectangle with a sensitivity of -0.0039 per um.
 
 ## Linearity bench on the extracted DAC
 
-The `linearity` bench samples mid-scale, returns every bottom plate to `vcm`, and then steps one bit per transient from `vcm` to `vrefp`, against a baseline run with no step. It takes the weights from the change of X and the ratio margin from the mean LSB-array and MSB-array unit weights. C_PB/C_LS and alpha come from the changes of X and B, each scaled by the measured step of its bottom plate. The figures below come from `signoff run signoff/alocap_sky130A.toml` on the reference design (20 fF unit, alpha 1.3, `parasitics = "rc"`), in the CI run of commit 0a409f7 on two cores.
+The `linearity` bench samples mid-scale and returns every bottom plate to `vcm`. One transient then flips each bit in turn from `vrefn` to `vrefp` and returns it to `vcm`, MSB first, and gives every state 15 ns to settle. A bit's weight is the change of X across its flip over the flip's swing, so it is in volts at X per volt of a step from `vcm` to `vrefp`. Each flip swings X about `vcm` by the same amount either way, as the converter does about its threshold, so the junctions at X add no error to first order. The same transient then leaves every plate where the 12-decision sequence leaves it for M = 31 at L = 32 and flips the MSB array to M = 32, which gives the mid-scale carry alone. Two short runs sample an input 30 mV from either rail and step bit 4 towards the far rail, for the headroom of B. The bench writes the weights and the two carry codes to `weights.txt`, and its post script runs HBRM on them with the seed of the run and measures the output on a ramp.
 
-| corner | margin | C_PB/C_LS | alpha | headroom of B |
+C_PB/C_LS and alpha come from the changes of X and B across the flips, each scaled by the measured swing of its bottom plate. The figures below come from the CI run of commit f5537ca on eight cores (`signoff run signoff/alocap_sky130A.toml`, 20 fF unit, alpha 1.27, `parasitics = "rc"`).
+
+| corner | margin | C_PB/C_LS | alpha | frac(Q) | S_m | missing codes | DNL | INL | reversals | carry step error | headroom of B |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.2477 | 3.92% | 1.306 | 0.647 | 52.000 | 0 | 0.387 LSB | 1.032 LSB | 0 | 0.084 LSB | 0.452 V |
+| ss_hot | 1.2483 | 3.39% | 1.301 | 0.636 | 52.000 | 0 | 0.387 LSB | 0.934 LSB | 0 | 0.086 LSB | 0.405 V |
+| ss_cold | 1.2486 | 3.38% | 1.301 | 0.629 | 52.000 | 0 | 0.387 LSB | 0.966 LSB | 0 | 0.070 LSB | 0.403 V |
+| ff_hot | 1.2476 | 4.57% | 1.314 | 0.648 | 52.000 | 0 | 0.470 LSB | 1.074 LSB | 0 | 0.142 LSB | 0.501 V |
+
+Over the 30 mismatch samples at tt, no code is missing and the output never steps back. The largest DNL is 0.693 LSB (mean 0.474) and the largest INL 1.436 LSB (mean 1.068). frac(Q) runs from 0.568 to 0.697 and the die's S_m from 51.881 to 52.000. The margin has a mean of 1.2477 and a sigma of 0.0015, so the mean minus 3 sigma is 1.2432, and the carry step error stays between 0.083 and 0.086 LSB.
+
+A run of the bench takes 17 s of ngspice and 0.4 s of post script on one core at every corner (tt, ss_cold and ff_hot, each alone on one core of the 8-core machine). The transient lets its step size follow the truncation error through the quiet settling, because a 2 ns ceiling gave the same weights within 0.001 LSB as a 200 ps one and saved 30%.
+
+C_PB/C_LS is about twice the 1.5 to 2% that the plan expected. In an extraction of the LSB array alone, its top plate has 13.8 fF to `vss` (2.2% of C_LS), from the fringe of the top plates to the shield and the dummy ring and from the metal4 straps. The top-plate gate at B adds its junctions, and the metal4 route from the LSB array to that gate adds the rest. Narrowing the array's straps from 1.0 um to 0.4 um took only 1.4 fF off in a trial extraction, so the straps were left as drawn. C_PB/C_LS is highest at ff_hot, where the kit's low capacitor corner makes the MIM units about 6% smaller while the wiring stays. Ca is set from these extracted figures through frac(Q), in the section on choosing Ca below.
+
+### Coupling of the one-unit MSB bit
+
+The extracted weight of bit 5, the MSB array's one-unit bit, was 1.6% above the mean MSB unit at alpha 1.3. Its bottom-plate net had 1.32 fF of coupling to X against 0.99 fF a unit for bits 10 to 8, because its jog to the switch ran on the highest jog level, 0.5 um below the metal4 route of X, for about 45 um. The jog levels now put the smallest bit lowest, which took the coupling to 1.14 fF. In the run above, bits 5, 6 and 7 are 0.70%, 0.24% and 0.15% above the mean unit and bits 10 to 8 within 0.05%. The HBRM window straddles a carry of bit 5, so its S_m measures twice bit 5's weight rather than the segment pitch, and the excess that is left (0.18 raw codes) raises S_m by about 0.35 raw codes. A vss shield on metal3 under the route of X would take most of the rest and add a few fF at X, and it is not drawn yet.
+
+### Weights that describe the converter
+
+The own row `carry_step` compares the measured step from M = 31 to M = 32 (both at L = 32) with the step that the eleven weights predict, 2 (w10 - w9 - w8 - w7 - w6 - w5), in output codes of D (one 32nd of two MSB-unit steps). The bound is 0.25 LSB. Three ways of measuring the weights were run on the extracted DAC.
+
+| weights measured as | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| tt | 1.2747 | 3.92% | 1.336 | 0.451 V |
-| ss_hot | 1.2753 | 3.37% | 1.330 | 0.405 V |
-| ss_cold | 1.2760 | 3.23% | 1.329 | 0.402 V |
-| ff_hot | 1.2768 | 4.62% | 1.345 | 0.501 V |
+| single steps from `vcm` to `vrefp`, 5 ns to settle (the first bench) | 0.30 LSB | | | |
+| single steps from `vcm` to `vrefp`, 20 ns to settle | 0.085 LSB | 0.058 LSB | 0.053 LSB | 0.515 LSB |
+| flips from `vrefn` to `vrefp`, 15 ns to settle (the bench now) | 0.084 LSB | 0.086 LSB | 0.070 LSB | 0.142 LSB |
 
-Over 30 mismatch samples at tt the margin has a mean of 1.2746 and a sigma of 0.0015, so the mean minus 3 sigma is 1.2700. Every corner holds the 1.05 bound with a wide margin. C_PB/C_LS is about twice the 1.5 to 2% that the plan expected. In an extraction of the LSB array alone, its top plate has 13.8 fF to `vss` (2.2% of C_LS), from the fringe of the top plates to the shield and the dummy ring and from the metal4 straps. The top-plate gate at B adds its junctions, and the metal4 route from the LSB array to that gate adds the rest. Narrowing the array's straps from 1.0 um to 0.4 um took only 1.4 fF off in a trial extraction, so the straps were left as drawn. The HBRM study sets Ca from these extracted figures, so C_PB enters there through frac(Q).
+The first row was run at tt on the DAC at alpha 1.3 before the jog change, and the second on the same DAC with the jog change, by `signoff sim` at each corner. The bits of weight 2 and 4 settle with a time constant near 0.8 ns at tt, because the per-unit sizing of their reference switches does not cover the fixed load of their routes and minimum-size legs. After 5 ns bit 6 was still 0.36% short, which left its weight 0.1 LSB low. At ss_cold 10 ns of settling left bit 6 short by 0.02 LSB, and 15 ns held every weight within 0.001 LSB of 25 ns.
 
-C_PB/C_LS is highest at ff_hot, where the kit's low capacitor corner makes the MIM units about 6% smaller while the wiring stays. Before the bench scaled by the measured plate steps, ff_hot read 6.1% and alpha 1.364, because the plates there settle about 1% short of `vrefp` against the leakage of the off gates at 125 C. The weights that the bench prints are not scaled, because the converter sees the short step.
+At ff_hot a single step does not describe the converter. There the plates that go to `vrefp` settle 1.15 to 1.68% short of it, held back by the leakage of the off LVT `vin` and `vcm` gates against the `vrefp` PMOS, while the plates that go to `vrefn` come within 0.1% of it. The shortfall differs from bit to bit (1.15% on the one-unit bits with their minimum-size switches, 1.68% on bits 6 and 7), so the steps to `vrefp` alone mispredicted the carry by 0.36 LSB. A flip from `vrefn` to `vrefp` carries both shortfalls, as a decision does, and met the bound at every corner. Note that this leakage depends on the input, because the off `vin` gate connects each plate to `vin`. The `linearity` bench samples mid-scale only, so the `convert` bench will have to show the error at the ends of the input range at ff_hot.
+
+## HBRM calibration
+
+A conversion takes 12 decisions on the 11 capacitors, and the raw code holds decision t at bit 12 - t. Within an MSB segment the LSB decisions split the residue about the segment's centre, so a segment of 2Q raw codes has a partial code at each end, each frac(Q) wide. HBRM collects m 2^i = 1280 raw codes a pass in the window from 2058 to 2121, which straddles the carry from M = 32 to 33. A code with at least m/2 hits adds 1 to S_m and a code with fewer adds N/m. Five passes are averaged as a ratio of integers and rounded to Q7.9. Because only about 2Q of the window's 64 codes are ever hit, a full code collects about 1.26 m hits, so a partial code counts whole from a width of about 0.4 and S_m comes out above 2Q by up to 2(1 - frac(Q)). The output mapping refers the LSB part to the segment's centre and clamps it to the segment, so a partial code is never placed outside its own segment.
+
+The engine's figures are checked in `tests/hbrm.test` against hand calculations: the 2+2-bit example of the reference paper (section III and IV: S_m = 3 and beta = 4/3 at alpha 1.8, a DNL of -0.52 against one LSB-array step at alpha 1.45), S_m from histograms built by hand, and one conversion worked through decision by decision.
+
+## Choosing Ca and the unit
+
+HBRM corrects only the ratio between the arrays, so the mismatch inside the MSB array and the bias of S_m are left, and both depend on the unit and on frac(Q). `benches/hbrm_study.tcl` runs the 12-decision loop and HBRM on behavioural dies. Every MIM device (63 MSB units, 31 LSB units, the termination unit and Ca) gets its own Gaussian error with sigma = A/sqrt(W L), and C_PB/C_LS is swept from 1.3% to 5.5% at alpha 1.308, which moves Q over one whole period. Every point holds 30 dies, die k drawn and calibrated with seed k, so the same dies appear at every point. You run all configurations with `make -j4 study` (about 9 minutes each with four at a time), and each writes `build/study/MODELS_UNIT/table.md` and the figures of every die in `samples.tsv`.
+
+| model set | A | W, L | sigma of a 20 fF unit |
+|---|---|---|---|
+| `libs.tech/combined` (sign-off) | 0.47% um | w + 0.15 um, l + 0.15 um | 0.149% |
+| `libs.tech/ngspice` | 2.8% um | w - 0.025 um, l - 0.025 um | 0.938% |
+
+Both figures are kit facts (`mim sigma_pct_um` and `mim other_models` in `tcl/alocap/kits/sky130A.tcl`). Note that the plan's 0.156% for a 20 fF unit divides by the drawn 3.01 um side instead of the model's 3.16 um.
+
+A die fails when it has a missing code, a DNL above 0.9 LSB, an INL above 2 LSB or a reversal. The table gives the run of `tclsh benches/hbrm_study.tcl -models combined -unit 20f -out build/study/combined_20f`, made with the script as first written, which held the ngspice constants itself. They now sit in the kit file with the same values. The binding method is the per-die HBRM with the clamped mapping. The other columns give the failing dies of the plain mapping (D = 32 M + floor(32 L / S_m)) and of S_m rounded to a whole number, and the worst DNL and INL with the stored default S_m (HBRM on the nominal DAC of the point, applied to every die) and with a per-MSB-bit correction (six MSB weights fitted to the segment edges of a full-scale histogram, as the script's comment defines it).
+
+| C_PB/C_LS (%) | Q | frac(Q) | mean S_m | 2Q | fails | DNL | INL | plain fails | integer fails | default DNL / INL | per-bit DNL / INL |
+|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| 1.3 | 25.008 | 0.008 | 50.052 | 50.017 | 0 | 0.67 | 0.97 | 29 | 0 | 0.87 / 0.80 | 0.48 / 0.64 |
+| 1.5 | 25.056 | 0.056 | 50.138 | 50.112 | 0 | 0.73 | 0.91 | 30 | 1 | 0.72 / 0.91 | 0.45 / 0.67 |
+| 1.7 | 25.103 | 0.103 | 50.253 | 50.206 | 0 | 0.79 | 0.87 | 30 | 1 | 0.69 / 0.87 | 0.49 / 0.64 |
+| 1.9 | 25.151 | 0.151 | 50.379 | 50.301 | 0 | 0.83 | 0.93 | 28 | 0 | 0.65 / 0.86 | 0.44 / 0.64 |
+| 2.1 | 25.198 | 0.198 | 50.533 | 50.396 | 0 | 0.62 | 0.90 | 22 | 0 | 0.62 / 0.89 | 0.40 / 0.62 |
+| 2.3 | 25.245 | 0.245 | 50.695 | 50.491 | 0 | 0.60 | 0.95 | 15 | 2 | 0.60 / 0.85 | 0.41 / 0.60 |
+| 2.5 | 25.293 | 0.293 | 50.895 | 50.586 | 0 | 0.57 | 0.92 | 9 | 2 | 0.58 / 0.86 | 0.54 / 0.57 |
+| 2.7 | 25.340 | 0.340 | 51.133 | 50.680 | 0 | 0.54 | 1.04 | 10 | 0 | 0.54 / 0.88 | 0.47 / 0.55 |
+| 2.9 | 25.388 | 0.388 | 51.340 | 50.775 | 0 | 0.51 | 0.99 | 4 | 0 | 0.51 / 0.99 | 0.51 / 0.52 |
+| 3.1 | 25.435 | 0.435 | 51.545 | 50.870 | 0 | 0.48 | 1.08 | 2 | 0 | 0.48 / 0.96 | 0.56 / 0.52 |
+| 3.3 | 25.482 | 0.482 | 51.691 | 50.965 | 0 | 0.46 | 1.03 | 1 | 0 | 0.46 / 0.91 | 0.62 / 0.49 |
+| 3.5 | 25.530 | 0.530 | 51.790 | 51.060 | 0 | 0.43 | 1.00 | 1 | 0 | 0.43 / 0.88 | 0.59 / 0.48 |
+| 3.7 | 25.577 | 0.577 | 51.868 | 51.154 | 0 | 0.40 | 0.96 | 1 | 0 | 0.40 / 0.85 | 0.58 / 0.48 |
+| 3.9 | 25.625 | 0.625 | 51.910 | 51.249 | 0 | 0.39 | 0.92 | 1 | 0 | 0.39 / 0.81 | 0.62 / 0.51 |
+| 4.1 | 25.672 | 0.672 | 51.939 | 51.344 | 0 | 0.41 | 0.79 | 1 | 0 | 0.41 / 0.79 | 0.60 / 0.52 |
+| 4.3 | 25.719 | 0.719 | 51.967 | 51.439 | 0 | 0.46 | 0.86 | 0 | 0 | 0.46 / 0.75 | 0.66 / 0.53 |
+| 4.5 | 25.767 | 0.767 | 51.989 | 51.534 | 0 | 0.52 | 0.82 | 0 | 0 | 0.52 / 0.72 | 0.66 / 0.53 |
+| 4.7 | 25.814 | 0.814 | 51.989 | 51.628 | 0 | 0.58 | 0.79 | 0 | 0 | 0.58 / 0.79 | 0.63 / 0.55 |
+| 4.9 | 25.862 | 0.862 | 51.996 | 51.723 | 0 | 0.63 | 0.79 | 0 | 0 | 0.63 / 0.79 | 0.67 / 0.56 |
+| 5.1 | 25.909 | 0.909 | 51.998 | 51.818 | 0 | 0.70 | 0.79 | 0 | 0 | 0.70 / 0.79 | 0.71 / 0.57 |
+| 5.3 | 25.956 | 0.956 | 52.000 | 51.913 | 0 | 0.76 | 0.78 | 0 | 0 | 0.76 / 0.77 | 0.59 / 0.58 |
+| 5.5 | 26.004 | 0.004 | 52.040 | 52.008 | 0 | 0.63 | 0.99 | 0 | 0 | 0.80 / 0.78 | 0.63 / 0.58 |
+
+With the sign-off models and a 20 fF unit every die meets every row at every point, so the passing band of the clamped mapping is the whole period in this model, wider than the plan's 0.27 to 0.94. The worst DNL is 0.83 LSB at frac(Q) 0.151 and falls to 0.39 to 0.46 LSB between frac(Q) 0.53 and 0.72. The worst INL is 1.08 LSB at 0.435 and at most 0.96 LSB from 0.58 up. The mean S_m lies 0.73 raw codes above 2Q at frac(Q) 0.53, where the partial codes are counted whole, and sticks at 52.000 from frac(Q) 0.72 to 0.91.
+
+The other configurations give, over their 660 dies, the failing dies and then the worst DNL and INL in LSB (the same runs, one configuration a process):
+
+| configuration | clamped | plain | 12-bit output | integer S_m | default S_m | per-bit |
+|---|---|---|---|---|---|---|
+| combined, 20 fF | 0 (0.83, 1.08) | 184 (1.00, 1.23) | 660 (1.79, 2.38) | 6 (1.00, 1.15) | 0 (0.87, 0.99) | 0 (0.71, 0.67) |
+| combined, 30 fF | 0 (0.72, 0.99) | 169 (1.00, 1.15) | 660 (1.59, 2.21) | 1 (0.93, 1.06) | 0 (0.76, 0.92) | 0 (0.73, 0.67) |
+| combined, 40 fF | 0 (0.69, 0.94) | 166 (1.00, 1.10) | 660 (1.51, 2.10) | 0 (0.88, 1.01) | 0 (0.69, 0.87) | 0 (0.67, 0.66) |
+| ngspice, 20 fF | 553 (3.29, 3.76) | 655 (1.58, 3.99) | 660 (6.70, 7.78) | 558 (3.41, 3.78) | 551 (3.86, 3.36) | 0 (0.72, 0.73) |
+| ngspice, 40 fF | 381 (2.39, 2.79) | 614 (1.56, 3.04) | 660 (4.88, 5.90) | 403 (2.50, 2.86) | 380 (2.77, 2.52) | 0 (0.72, 0.71) |
+| ngspice, 80 fF | 188 (1.75, 2.13) | 488 (1.51, 2.35) | 660 (3.60, 4.45) | 238 (1.86, 2.17) | 188 (2.03, 1.93) | 0 (0.87, 0.71) |
+
+- The plain mapping steps back at up to 63 carries for frac(Q) up to 0.34 and fails 1 to 4 dies a point up to 0.67, so the binding figures use the clamped mapping.
+- At the raw code's own resolution (the 12-bit output) every die has 768 to 896 missing codes, because a segment of 50 to 52 raw codes spreads over 64 output codes. That is why the output is the 11-bit code.
+- S_m rounded to a whole number fails 6 dies at 20 fF, with DNL up to 1.00 LSB at frac(Q) 0.06 to 0.29.
+- The stored default S_m passes every die with the sign-off models, with a worst INL of 0.99 LSB against 1.08 for the per-die HBRM. A die's HBRM S_m scatters about its own 2Q by 0.07 to 0.29 rms, while the dies' 2Q scatters about the nominal by only 0.08 rms, so at this mismatch the per-die estimate adds as much as it removes.
+- With the `libs.tech/ngspice` mismatch, six times larger, HBRM fails most dies at every unit up to 80 fF, because the error is the mismatch inside the MSB array. Only the per-MSB-bit correction passes there. The sign-off figures use `libs.tech/combined`.
+
+### The choice
+
+The unit stays at 20 fF. With the sign-off models it meets every row on all 660 dies, and larger units only lower the worst DNL from 0.83 to 0.72 (30 fF) and 0.69 LSB (40 fF) at 1.5 and 2 times the capacitor area.
+
+Ca is set so that frac(Q) lies in the middle of the region from 0.53 to 0.72 where the worst behavioural DNL is 0.39 to 0.46 LSB and the worst INL at most 1.00 LSB. At alpha 1.3 the extracted DAC had Q of 25.10 (frac(Q) 0.09 to 0.10 at every corner), where the model's worst DNL is 0.79 LSB. Q is 1 + (C_LS + C_PB)/Ca, and the extracted alpha of 1.336 against the drawn 1.300 puts 0.71 fF of wiring in parallel with Ca, so a Q of 25.65 needs 26.2 fF drawn, alpha 1.27 (Ca 2.3% lower, 2.00 x 5.95 um). On the extracted DAC this gives frac(Q) of 0.629 to 0.648 over the four corners and 0.568 to 0.697 over the 30 mismatch samples, which stays inside the region. On the transistor-level runs the worst DNL is 0.47 LSB at the corners and 0.69 LSB over the samples, and the worst INL 1.07 LSB and 1.44 LSB. These are above the behavioural figures at the same frac(Q), because the extracted unit weights differ by bit (the coupling of bit 5 above) and S_m sits at 52.000 against 2Q = 51.3.
+
+The default S_m for the trim ROM is that of the typical extracted DAC, 52.000 (word 26624) in the tt run above. Applied to every one of the 30 transistor-level samples instead of each die's own HBRM, it gives no missing code and no reversal, a worst DNL of 0.693 LSB and a worst INL of 1.436 LSB (mean 1.080 against 1.068 with the per-die HBRM). These figures come from `tclsh benches/linearity_post.tcl FOLDER -stored 26624` run on each folder of the CI run of commit f5537ca.
