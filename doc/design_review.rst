@@ -36,7 +36,7 @@ The design review of the plan for the bridge DAC, the trim ROM and the HBRM engi
      - The plan's runs would take about 150 minutes on a 2-core machine.
      - high
      - One ``linearity`` bench of short transients serves weights, margin and C_PB; per-bench budgets are set.
-     - CI time on 2 cores, measured with ``taskset -c 0,1 bash .ci/run`` and recorded with every issue. The CI run of commit 0a409f7 took 32 minutes on 2 cores and 12 minutes on 8 (commit 4c9bc41).
+     - CI time on 2 cores, measured with ``taskset -c 0,1 bash .ci/run`` and recorded with every issue. The CI run of commit 6c058e8 took 8.0 minutes on 2 cores, and that of commit f5537ca 2.8 minutes on 8, with a ``linearity`` run of 17 s on one core.
    * - 6
      - The HBRM window falls outside the 16 codes of the 4-bit example.
      - medium

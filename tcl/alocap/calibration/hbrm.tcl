@@ -67,10 +67,11 @@ proc alo::cal::hbrm {codes args} {
             set code [lindex $codes $position]
             incr position
             if {![string is integer -strict $code]} {
-                error "hbrm: code [expr {$position}] of the stream is '$code', not a whole number"
+                error "hbrm: code $position of the stream is '$code', not a whole number"
             }
             if {$code >= $start && $code < $end} {
-                lset counts [expr {$code - $start}] [expr {[lindex $counts [expr {$code - $start}]] + 1}]
+                set index [expr {$code - $start}]
+                lset counts $index [expr {[lindex $counts $index] + 1}]
                 incr collected
             }
         }
