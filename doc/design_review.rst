@@ -93,7 +93,7 @@ A second reading of the plan raised four cases, numbered 13 to 16 as in the revi
    * - 14
      - The plan's SAR loop runs 11 decisions over 11 weights, while the Vcm-based sequence takes 12 decisions, so the stored S_m and the HBRM window would belong to another converter.
      - Held for the plan. With 12 decisions the raw code has 12 bits, an MSB segment holds about 2Q = 50 raw codes, and S_m does not fit Q5.11.
-     - ``alo::cal::sar_vcm`` runs the 12 decisions (n = 12, i = 6), the window runs from 2058 to 2121, S_m is stored as Q7.9, and the output is the 11-bit code. ``tests/hbrm.test`` works one conversion through by hand (``loop-1.1``) and checks that ideal weights give every raw code and D = raw code / 2 (``loop-1.3``, ``loop-1.4``). The ``linearity`` post script and the study run the same loop.
+     - ``alo::cal::sar_vcm`` runs the 12 decisions (n = 12, i = 6), the window runs from 2058 to 2121, S_m is stored as Q7.9, and the output is the 11-bit code. ``tests/hbrm.test`` follows one conversion decision by decision against the residues written in the test (``loop-1.1``) and checks that ideal weights give every raw code and D = raw code / 2 (``loop-1.3``, ``loop-1.4``). The ``linearity`` post script and the study run the same loop.
    * - 15
      - A ROM output latch that stays open while ``clk`` is held high lets a leaking bitline of a read 1 turn ``q`` to 0.
      - Not built yet (trim ROM).

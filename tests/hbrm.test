@@ -161,7 +161,7 @@ test stream-1.5 {a garbled code in the stream fails} -body {
     alo::cal::hbrm [linsert $codes 7 1x1] -bits 4 -lsb 2 -offset 2
 } -returnCodes error -result {hbrm: code 8 of the stream is '1x1', not a whole number}
 
-# S_m from a histogram built by hand
+# S_m from histograms built code by code
 puts "hbrm: S_m against hand calculations"
 test hand-1.1 {hits 25, 9, 26, 20 with m = 20 give S_m = 1 + 9/20 + 1 + 1 = 3.45} -body {
     set codes [concat {*}[lrepeat 5 [stream 10 {25 9 26 20}]]]

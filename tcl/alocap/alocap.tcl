@@ -35,18 +35,24 @@ proc alo::integer {option text low high} {
     return [expr {int($text)}]
 }
 
-# Merge command options over defaults, refusing unknown ones
-proc alo::options {command defaults arguments} {
+# Merge options over defaults, refusing unknown ones
+proc alo::merge_options {command defaults arguments} {
     if {[llength $arguments] % 2} {
         error "$command: options come in pairs, got '$arguments'"
     }
-    set result [dict merge {-kit {} -name {}} $defaults]
+    set result $defaults
     foreach {key value} $arguments {
         if {![dict exists $result $key]} {
             error "$command: unknown option $key (known: [join [dict keys $result] {, }])"
         }
         dict set result $key $value
     }
+    return $result
+}
+
+# Merge a generator's options over defaults, with -kit and -name
+proc alo::options {command defaults arguments} {
+    set result [merge_options $command [dict merge {-kit {} -name {}} $defaults] $arguments]
     if {[dict get $result -kit] eq ""} {
         dict set result -kit $alo::current_kit
     }

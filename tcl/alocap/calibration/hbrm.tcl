@@ -7,16 +7,7 @@ namespace eval alo::cal {
 # Check the engine's options and return them merged over the defaults
 proc alo::cal::engine_options {command arguments {extra {}}} {
     variable defaults
-    if {[llength $arguments] % 2} {
-        error "$command: options come in pairs, got '$arguments'"
-    }
-    set options [dict merge $defaults $extra]
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            error "$command: unknown option $key (known: [join [dict keys $options] {, }])"
-        }
-        dict set options $key $value
-    }
+    set options [alo::merge_options $command [dict merge $defaults $extra] $arguments]
     set bits [alo::integer -bits [dict get $options -bits] 2 30]
     alo::integer -lsb [dict get $options -lsb] 1 [expr {$bits - 1}]
     if {![string is integer -strict [dict get $options -offset]]} {

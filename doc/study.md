@@ -119,7 +119,7 @@ At ff_hot a single step does not describe the converter. There the plates that g
 
 A conversion takes 12 decisions on the 11 capacitors, and the raw code holds decision t at bit 12 - t. Within an MSB segment the LSB decisions split the residue about the segment's centre, so a segment of 2Q raw codes has a partial code at each end, each frac(Q) wide. HBRM collects m 2^i = 1280 raw codes a pass in the window from 2058 to 2121, which straddles the carry from M = 32 to 33. A code with at least m/2 hits adds 1 to S_m and a code with fewer adds N/m. Five passes are averaged as a ratio of integers and rounded to Q7.9. Because only about 2Q of the window's 64 codes are ever hit, a full code collects about 1.26 m hits, so a partial code counts whole from a width of about 0.4 and S_m comes out above 2Q by up to 2(1 - frac(Q)). The output mapping refers the LSB part to the segment's centre and clamps it to the segment, so a partial code is never placed outside its own segment.
 
-The engine's figures are checked in `tests/hbrm.test` against hand calculations: the 2+2-bit example of the reference paper (section III and IV: S_m = 3 and beta = 4/3 at alpha 1.8, a DNL of -0.52 against one LSB-array step at alpha 1.45), S_m from histograms built by hand, and one conversion worked through decision by decision.
+The engine's figures are checked in `tests/hbrm.test` against hand calculations: the 2+2-bit example of the reference paper (section III and IV: S_m = 3 and beta = 4/3 at alpha 1.8, a DNL of -0.52 against one LSB-array step at alpha 1.45), S_m from histograms that the test builds code by code, and one conversion followed decision by decision against the residues written in the test.
 
 ## Choosing Ca and the unit
 
