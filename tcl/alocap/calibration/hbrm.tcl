@@ -80,9 +80,13 @@ proc alo::cal::hbrm {codes args} {
     }
     set numerator [tcl::mathop::+ {*}$sums]
     set denominator [expr {${-hits} * ${-iterations}}]
-    set s [q79 $numerator $denominator]
-    return [dict create numerator $numerator denominator $denominator sums $sums s $s \
-        s_m [expr {$s / 512.0}] beta [expr {(1 << ${-lsb}) * 512.0 / $s}] window [list $start $end]]
+    return [dict merge [word [q79 $numerator $denominator] ${-lsb}] \
+        [dict create numerator $numerator denominator $denominator sums $sums window [list $start $end]]]
+}
+
+# The Q7.9 word s with its S_m and beta
+proc alo::cal::word {s lsb_bits} {
+    return [dict create s $s s_m [expr {$s / 512.0}] beta [expr {(1 << $lsb_bits) * 512.0 / $s}]]
 }
 
 # Round a positive ratio of integers to unsigned Q7.9, half up

@@ -55,7 +55,7 @@ proc alo::cal::read_weights {path {count 11}} {
 # and M = 32 swaps every one of them, so the weights predict a step of
 # 2 (w_MSB - the sum of the other MSB-array weights).
 proc alo::cal::carry_step {weights carry_low carry_high {lsb_bits 6}} {
-    set msb [lrange $weights 0 end-[expr {$lsb_bits - 1}]]
+    set msb [msb_weights $weights $lsb_bits]
     set predicted [expr {2.0 * ([lindex $msb 0] - [tcl::mathop::+ 0.0 {*}[lrange $msb 1 end]])}]
     set measured [expr {$carry_high - $carry_low}]
     set width [code_width $weights $lsb_bits]
@@ -73,8 +73,7 @@ proc alo::cal::evaluate {weights args} {
         set engine [dict remove $options -seed -noise -mapping -out_bits]
         set calibration [hbrm [hbrm_input $weights {*}[dict remove $options -mapping]] {*}$engine]
     } else {
-        set s [alo::integer -stored $stored 1 65535]
-        set calibration [dict create s $s s_m [expr {$s / 512.0}] beta [expr {(1 << [dict get $options -lsb]) * 512.0 / $s}]]
+        set calibration [word [alo::integer -stored $stored 1 65535] [dict get $options -lsb]]
     }
     set s [dict get $calibration s]
     set bits [dict get $options -bits]

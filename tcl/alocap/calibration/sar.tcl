@@ -56,10 +56,15 @@ proc alo::cal::bridge_weights {msb lsb termination ca cpb {cpa 0.0}} {
     return $weights
 }
 
+# Weights of the MSB array, the first of the list; the last lsb_bits - 1 are the LSB array's
+proc alo::cal::msb_weights {weights lsb_bits} {
+    return [lrange $weights 0 end-[expr {$lsb_bits - 1}]]
+}
+
 # MSB unit over LSB-array unit, from the mean unit weight of each array
 proc alo::cal::unit_ratio {weights lsb_bits} {
-    set msb [lrange $weights 0 end-[expr {$lsb_bits - 1}]]
-    set lsb [lrange $weights end-[expr {$lsb_bits - 2}] end]
+    set msb [msb_weights $weights $lsb_bits]
+    set lsb [lrange $weights [llength $msb] end]
     set msb_units [expr {(1 << [llength $msb]) - 1}]
     set lsb_units [expr {(1 << [llength $lsb]) - 1}]
     return [expr {[tcl::mathop::+ 0.0 {*}$msb] / $msb_units / ([tcl::mathop::+ 0.0 {*}$lsb] / $lsb_units)}]
@@ -68,7 +73,7 @@ proc alo::cal::unit_ratio {weights lsb_bits} {
 # Width of one output code in the units of the weights: an MSB segment holds
 # two MSB-unit steps and maps to 2^(n-1-k) output codes
 proc alo::cal::code_width {weights lsb_bits {out_bits 11}} {
-    set msb [lrange $weights 0 end-[expr {$lsb_bits - 1}]]
+    set msb [msb_weights $weights $lsb_bits]
     set msb_bits [llength $msb]
     set unit [expr {[tcl::mathop::+ 0.0 {*}$msb] / ((1 << $msb_bits) - 1)}]
     return [expr {2.0 * $unit / (1 << ($out_bits - $msb_bits))}]
