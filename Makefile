@@ -26,13 +26,16 @@ signoff: all
 	signoff run signoff/alocap_$(KIT).toml
 
 # Behavioural Monte Carlo of HBRM, one folder a configuration (make -j4 study)
-STUDY_RUNS := combined_20f combined_30f combined_40f ngspice_20f ngspice_40f ngspice_80f
+# A folder is named [KIT_]MODELS_UNIT, and a name without a kit runs on sky130A.
+STUDY_RUNS := combined_20f combined_30f combined_40f ngspice_20f ngspice_40f ngspice_80f \
+	ihp-sg13g2_combined_40f ihp-sg13g2_combined_50f ihp-sg13g2_combined_60f ihp-sg13g2_combined_80f
 
 study: $(STUDY_RUNS:%=build/study/%/table.md)
 
 build/study/%/table.md: benches/hbrm_study.tcl $(wildcard tcl/alocap/calibration/*.tcl tcl/alocap/dac/*.tcl tcl/alocap/kits/*.tcl)
 	mkdir -p $(@D)
-	tclsh benches/hbrm_study.tcl -models $(word 1,$(subst _, ,$*)) -unit $(word 2,$(subst _, ,$*)) -out $(@D) > /dev/null 2> $(@D)/progress.log
+	set -- $(subst _, ,$*); [ $$# -eq 3 ] || set -- sky130A "$$@"; \
+	tclsh benches/hbrm_study.tcl -kit $$1 -models $$2 -unit $$3 -out $(@D) > /dev/null 2> $(@D)/progress.log
 
 clean:
 	rm -rf build

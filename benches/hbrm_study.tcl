@@ -3,23 +3,24 @@ lappend auto_path [file join [file dirname [file normalize [info script]]] .. tc
 package require alocap
 
 namespace eval study {
-    variable kit sky130A
     variable variants {clamped plain raw integer default per_bit}
     variable limits {missing_codes 0 dnl_max 0.9 inl_max 2.0 reversals 0}
     variable hits 20
 }
 
-# Mismatch constants of a model set
+# Mismatch constants of a kit's model set
 # The ngspice set scales its area and perimeter terms by the same Gaussian,
 # so its relative sigma is A/sqrt(wc lc) with wc = w + m3_dw, and tol_m3 is
 # zero at the typical corner.
-proc study::model {name} {
-    variable kit
+proc study::model {kit name} {
     switch -- $name {
         combined {
             return [dict create pct [alo::fact $kit mim sigma_pct_um] edge_um [alo::fact $kit mim edge_um]]
         }
         ngspice {
+            if {![dict exists [alo::kit_facts $kit] mim other_models]} {
+                error "-models: $kit has no ngspice mismatch set (key mim other_models in its kit file), use -models combined"
+            }
             return [dict create pct [alo::fact $kit mim other_models sigma_pct_um] edge_um [alo::fact $kit mim other_models edge_um]]
         }
         default {
@@ -66,8 +67,7 @@ proc study::sweep {text} {
 
 # Check the options and return the run's configuration
 proc study::configure {arguments} {
-    variable kit
-    set options {-models {} -unit {} -out {} -cpb 1.3:0.2:5.5 -samples 30 -alpha 1.308 -mismatch 1 -trace 0}
+    set options {-kit sky130A -models {} -unit {} -out {} -cpb 1.3:0.2:5.5 -samples 30 -alpha 1.308 -mismatch 1 -trace 0}
     if {[llength $arguments] % 2} {
         error "[lindex $arguments end]: no value given"
     }
@@ -83,7 +83,9 @@ proc study::configure {arguments} {
         }
     }
 
-    set model [model [dict get $options -models]]
+    set kit [dict get $options -kit]
+    alo::kit_facts $kit
+    set model [model $kit [dict get $options -models]]
     set unit [alo::value -unit [dict get $options -unit]]
     set side [alo::dac::mim_side $kit $unit -unit]
     set alpha [alo::dac::check_alpha [dict get $options -alpha]]
@@ -93,7 +95,7 @@ proc study::configure {arguments} {
     if {$scale < 0} {
         error "-mismatch: '[dict get $options -mismatch]' must be 0 or more"
     }
-    return [dict create \
+    return [dict create kit $kit \
         models [dict get $options -models] label [dict get $options -unit] out [dict get $options -out] \
         cpb [sweep [dict get $options -cpb]] \
         samples [alo::integer -samples [dict get $options -samples] 1 100000] \
@@ -327,7 +329,7 @@ proc study::passes {figures} {
 proc study::run {config} {
     variable variants
     dict with config {}
-    set tag "$models $label"
+    set tag "$kit $models $label"
     file mkdir $out
     set started [clock milliseconds]
     set points {}
@@ -403,7 +405,7 @@ proc study::run {config} {
 proc study::table {config points} {
     variable variants
     dict with config {}
-    set text "### $models models, [format %g [expr {$unit * 1e15}]] fF unit\n\n"
+    set text "### $kit, $models models, [format %g [expr {$unit * 1e15}]] fF unit\n\n"
     append text [format "Unit %.2f um square (sigma %.3f %%), Ca %.2f fF drawn %.2f x %.2f um (sigma %.3f %%), alpha %.3f, %d samples a point.\n\n" \
         [expr {$side / 1000.0}] [expr {100.0 * $sigma_unit}] [expr {$ca * 1e15}] \
         [expr {$ca_width / 1000.0}] [expr {$ca_length / 1000.0}] [expr {100.0 * $sigma_ca}] \

@@ -169,19 +169,19 @@ C {code_shown.sym} 400 -350 0 0 {name=control only_toplevel=true value=".param t
 .csparam bottom_end=\{tbottom+tedge\}
 .csparam step_start=\{tstep\}
 .csparam step_end=\{tstep+tedge\}
+.csparam stair_start=\{tstep+tsettle\}
 .csparam peak_stop=\{tstep+tpeak\}
 .csparam settle=\{tsettle\}
 .csparam edge=\{tedge\}
 .csparam edge_high=\{vdd-0.03\}
 .csparam middle=\{vdd/2\}
 
-* The Newton tolerance at X (reltol x 0.9 V = 9 uV) stays under 2% of the
-* smallest step. Runs at reltol=1e-6 moved no weight by more than 0.015 LSB
-* at any corner and took up to 60% longer, and tighter settings stop with
-* timestep too small.
+* reltol is 1e-4, which halves the run on ihp-sg13g2. Against 1e-5 it moved
+* no weight by more than 0.005 LSB and the carry codes' step by at most
+* 0.017 LSB, at every corner of both kits.
 * KLU is asked for by name, because the extracted netlist with its wire
 * resistors ran more than ten times slower on the default sparse solver.
-.options reltol=1e-5 vntol=1e-9 abstol=1e-15 klu
+.options reltol=1e-4 vntol=1e-9 abstol=1e-15 klu
 
 .control
 set numdgt=10
@@ -218,7 +218,8 @@ let top_room = $&supply - highest
 let bridge_headroom_v = (top_room + lowest - abs(top_room - lowest)) / 2
 
 * Flip one bit at a time from vrefn to vrefp and return it to vcm, MSB first,
-* then leave every plate where the 12-decision sequence leaves it for M = 31
+* each return together with the next bit's step to vrefn. Then leave every
+* plate where the 12-decision sequence leaves it for M = 31
 * and flip the MSB-array bits to M = 32, both at L = 32, so that the two
 * codes differ by the mid-scale carry alone.
 * Each bit swings X about vcm by the same amount either way, as the converter
@@ -226,7 +227,9 @@ let bridge_headroom_v = (top_room + lowest - abs(top_room - lowest)) / 2
 * Each state settles for tsettle, because the bits of weight 2 and 4 settle
 * with a time constant near 0.8 ns at tt. At ss_cold 10 ns left bit 6 short
 * by 0.02 LSB, and 15 ns held every weight within 0.001 LSB of 25 ns.
-let carry_start = $&step_start + 33 * $&settle
+* The first bit moves one settling time after the plates reach vcm, so that
+* the drift of X can be read from a settled state.
+let carry_start = $&stair_start + 23 * $&settle
 let carry_end = carry_start + $&edge
 let flip_start = carry_start + $&settle
 let flip_end = flip_start + $&edge
@@ -235,7 +238,7 @@ set flip_at = \\"$&flip_start\\"
 set stop_at = \\"$&stop\\"
 let slot = 0
 foreach k 10 9 8 7 6 5 4 3 2 1 0
-  let low_start = $&step_start + 3 * slot * $&settle
+  let low_start = $&stair_start + 2 * slot * $&settle
   let low_end = low_start + $&edge
   let high_start = low_start + $&settle
   let high_end = high_start + $&edge
@@ -276,7 +279,7 @@ let swing = v(vrefp)[0] - v(vrefn)[0]
 let common = v(vcm)[0]
 let slot = 0
 foreach k 10 9 8 7 6 5 4 3 2 1 0
-  let at_low = $&step_start + (3 * slot + 1) * $&settle
+  let at_low = $&stair_start + (2 * slot + 1) * $&settle
   let at_high = at_low + $&settle
   set low = \\"$&at_low\\"
   set high = \\"$&at_high\\"
@@ -293,6 +296,27 @@ foreach k 10 9 8 7 6 5 4 3 2 1 0
 end
 meas tran x_31 find v(top) at=$flip_at
 meas tran x_32 find v(top) at=$stop_at
+
+* Take the drift of X and B from the states with every plate at vcm, before
+* the first bit and after the last, and remove it from each step, because on
+* a kit with wide top-plate gates their junction leakage at 125 C moves X by
+* about 0.1% of the swing in one state, which is a quarter of the LSB step.
+let quiet_start = $&stair_start - $&edge
+let quiet_end = $&stair_start + 23 * $&settle - $&edge
+set quiet_from = \\"$&quiet_start\\"
+set quiet_to = \\"$&quiet_end\\"
+meas tran x_quiet_from find v(top) at=$quiet_from
+meas tran x_quiet_to find v(top) at=$quiet_to
+meas tran b_quiet_from find v(xdut.bridge) at=$quiet_from
+meas tran b_quiet_to find v(xdut.bridge) at=$quiet_to
+let x_drift = (x_quiet_to - x_quiet_from) / (quiet_end - quiet_start) * $&settle
+let b_drift = (b_quiet_to - b_quiet_from) / (quiet_end - quiet_start) * $&settle
+foreach k 10 9 8 7 6 5 4 3 2 1 0
+  let dx_$k = dx_$k - x_drift
+  let db_$k = db_$k - b_drift
+end
+let x_32 = x_32 - x_drift
+print x_drift b_drift
 let bridge_headroom_v = \{$results\}.bridge_headroom_v
 
 * Sum the steps of each array

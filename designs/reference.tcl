@@ -6,6 +6,15 @@ package require alocap
 set kit [expr {[llength $argv] ? [lindex $argv 0] : "sky130A"}]
 alo::kit $kit
 
+# Unit and Ca of each kit, from the HBRM study in doc/study.md
+set choices {
+    sky130A    {unit 20f alpha 1.27}
+    ihp-sg13g2 {unit 60f alpha 1.313}
+}
+if {![dict exists $choices $kit]} {
+    error "reference: no unit and Ca chosen for kit '$kit' (chosen for: [join [dict keys $choices] {, }])"
+}
+
 # Draw the 11-bit bridge DAC
 puts "reference: bridge_dac on $kit"
-alo::bridge_dac -msb 6 -lsb 5 -unit 20f -alpha 1.27
+alo::bridge_dac -msb 6 -lsb 5 -unit [dict get $choices $kit unit] -alpha [dict get $choices $kit alpha]

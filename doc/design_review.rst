@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the plan for the bridge DAC, the trim ROM and the HBRM engine gave twelve findings, a second reading gave four more (13 to 16), and a review of the 12-decision conversion gave five (17 to 21). The tables below list each finding with its severity, the fix that the design carries, and the test or run that covers it. A finding whose cover is not built yet says so, and its item stands in ``signoff/pending``.
+The design review of the plan for the bridge DAC, the trim ROM and the HBRM engine gave twelve findings, a second reading gave four more (13 to 16), a review of the 12-decision conversion gave five (17 to 21), and the work on ihp-sg13g2 three (22 to 24). The tables below list each finding with its severity, the fix that the design carries, and the test or run that covers it. A finding whose cover is not built yet says so, and its item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The design review of the plan for the bridge DAC, the trim ROM and the HBRM engi
      - HBRM corrects only the ratio between the arrays, so mismatch inside the MSB array remains at the mid-scale carry (sigma about sqrt(63) sigma_unit Q steps).
      - high
      - The unit size per kit is set by a behavioural Monte Carlo study, and the Monte Carlo rows for missing codes, DNL and INL bind on every one of 30 samples.
-     - The behavioural Monte Carlo in ``doc/study.md`` (section on choosing Ca and the unit) keeps the 20 fF unit and sets Ca. The rows ``missing_codes_mc``, ``dnl_mc`` and ``inl_mc`` of ``signoff/alocap_sky130A.toml`` run HBRM on each of 30 transistor-level mismatch samples and are met.
+     - The behavioural Monte Carlo in ``doc/study.md`` keeps the 20 fF unit on sky130A and sets 60 fF on ihp-sg13g2 (1 %/sqrt(um2)), where every die passes over a whole period of Q. The rows ``missing_codes_mc``, ``dnl_mc`` and ``inl_mc`` of both configurations run HBRM on each of 30 transistor-level mismatch samples and are met (worst DNL 0.68 LSB on sky130A and 0.83 LSB on ihp-sg13g2).
    * - 2
      - The sky130A MIM mismatch is 2.8 %/sqrt(um2) in ``libs.tech/ngspice`` and 0.47 %/sqrt(um2) in ``libs.tech/combined``, which sign-off simulates.
      - medium
@@ -25,13 +25,13 @@ The design review of the plan for the bridge DAC, the trim ROM and the HBRM engi
    * - 3
      - A standard-Vt ``vcm`` gate at mid-supply is almost off at ss, low VDD and -40 C, so the MSB step settles far too slowly there.
      - high
-     - The ``vcm``, ``vin`` and top-plate gates are LVT transmission gates, sized at ss, 1.62 V and -40 C from measured on-resistance (``benches/switch_ron.spice``, table in ``doc/study.md``).
-     - ``benches/switch_ron.spice`` gives the resistances the sizing uses. The ``settle`` row at ss_cold needs the ``convert`` bench, which is not built yet.
+     - On sky130A the ``vcm``, ``vin`` and top-plate gates are LVT transmission gates, sized at ss, 1.62 V and -40 C from measured on-resistance. ihp-sg13g2 has no LVT device, so there they are ``sg13_lv`` transmission gates widened for ss, 1.08 V and -40 C (183 kohm um, 27.4 um per device and unit at 60 fF). Tables in ``doc/study.md``.
+     - ``benches/switch_ron.spice``, run for each kit by ``benches/switch_ron.tcl``, gives the resistances the sizing uses, and ``tests/switch_ron.test`` checks each kit's cold figure by a settling run. The ``settle`` rows at ss_cold need the ``convert`` bench, which is not built yet, and stand in ``signoff/pending`` for both kits.
    * - 4
      - With Ca drawn at Ca_ideal (alpha 1), HBRM counts the wide code as 1, so nothing is corrected and spec:dnl fails only above about 3% C_PB/C_LS.
      - high
      - spec:ratio_margin carries the fault, and the DNL part is listed as a miss with its figure where it is not caught.
-     - The fault ``ca_at_ideal`` (``tests/faults/ca_at_ideal.patch``) fails ``spec:ratio_margin``. Its DNL stays under the limit with the extracted C_PB, so that part is listed in ``tests/misses`` with the figure.
+     - The fault ``ca_at_ideal`` (``tests/faults/ca_at_ideal.patch``, alpha 1 on both kits) fails ``spec:ratio_margin`` in both configurations. On sky130A its DNL stays under the limit with the extracted C_PB, so that part is listed in ``tests/misses`` with the figure.
    * - 5
      - The plan's runs would take about 150 minutes on a 2-core machine.
      - high
@@ -66,7 +66,7 @@ The design review of the plan for the bridge DAC, the trim ROM and the HBRM engi
      - A square Ca has another perimeter-to-area ratio than the unit, so alpha moves between the kit's capacitor corners.
      - medium
      - Ca is drawn with the unit's perimeter-to-area ratio, clamped at the kit's minimum side.
-     - ``tests/sizing.test`` checks the shape. The ``linearity`` bench reports ``alpha`` and ``frac_q`` at every corner and in every Monte Carlo sample.
+     - ``tests/sizing.test`` checks the shape. The ``linearity`` bench reports ``alpha`` and ``frac_q`` at every corner and in every Monte Carlo sample. On ihp-sg13g2 frac(Q) runs from 0.41 to 0.64 over the corners, because the junctions of the widened gate at B move C_PB/C_LS from 13.3% to 15.8%, and the 60 fF unit passes over the whole period.
    * - 12
      - A floating-point floor at an integer S_m created hundreds of missing codes in a probe.
      - high
@@ -93,7 +93,7 @@ A second reading of the plan raised four cases, numbered 13 to 16 as in the revi
    * - 14
      - The plan's SAR loop runs 11 decisions over 11 weights, while the Vcm-based sequence takes 12 decisions, so the stored S_m and the HBRM window would belong to another converter.
      - Held for the plan. With 12 decisions the raw code has 12 bits, an MSB segment holds about 2Q = 50 raw codes, and S_m does not fit Q5.11.
-     - ``alo::cal::sar_vcm`` runs the 12 decisions (n = 12, i = 6), the window runs from 2058 to 2121, S_m is stored as Q7.9, and the output is the 11-bit code. ``tests/hbrm.test`` follows one conversion decision by decision against the residues written in the test (``loop-1.1``) and checks that ideal weights give every raw code and D = raw code / 2 (``loop-1.3``, ``loop-1.4``). The ``linearity`` post script and the study run the same loop.
+     - ``alo::cal::sar_vcm`` runs the 12 decisions (n = 12, i = 6), the window runs from 2058 to 2121, S_m is stored as Q7.9, and the output is the 11-bit code. ``tests/hbrm.test`` follows one conversion decision by decision against the residues written in the test (``loop-1.1``) and checks that ideal weights give every raw code and D = raw code / 2 (``loop-1.3``, ``loop-1.4``). The ``linearity`` post script and the study run the same loop, on both kits' extracted DACs.
    * - 15
      - A ROM output latch that stays open while ``clk`` is held high lets a leaking bitline of a read 1 turn ``q`` to 0.
      - Not built yet (trim ROM).
@@ -101,7 +101,7 @@ A second reading of the plan raised four cases, numbered 13 to 16 as in the revi
    * - 16
      - A standard-Vt ``vin`` gate is almost off at mid-supply at ss, low VDD and -40 C, and no figure checks that the input is acquired.
      - Held for the plan. ``benches/switch_ron.spice`` gives 1.27 Mohm um for a standard-Vt transmission gate at ss, 1.62 V and -40 C, against 28.1 kohm um for the LVT pair.
-     - The ``vin`` gates are LVT transmission gates sized at ss, 1.62 V and -40 C for a 20 ns sample time (``doc/study.md``). The acquisition check belongs to the ``convert`` bench, which is not built yet, and stands with the pending row of the ``settle`` figure.
+     - The ``vin`` gates are sized at ss, low VDD and -40 C for a 20 ns sample time, LVT on sky130A and widened ``sg13_lv`` gates on ihp-sg13g2 (``doc/study.md``). The acquisition check belongs to the ``convert`` bench, which is not built yet, and stands with the pending rows of the ``settle`` figure on both kits.
 
 Cases from the review of the 12-decision conversion
 ---------------------------------------------------
@@ -117,11 +117,11 @@ Cases from the review of the 12-decision conversion
    * - 17
      - Each carry leaves two partial raw codes. HBRM counts a partial code whole from a width of about 0.4, so S_m comes out high by up to 2(1 - frac(Q)), and the plain mapping then fails the Monte Carlo rows in some samples.
      - Held. The study's sweep shows the band of frac(Q) where every sample meets every row, and the S_m bias against 2Q at each point.
-     - The clamped, centre-referenced output mapping (``alo::cal::output``), and Ca set from the sweep so that frac(Q) sits inside the band at every corner and in every sample (``doc/study.md``). Rows ``missing_codes_mc``, ``dnl_mc`` and ``inl_mc``.
+     - The clamped, centre-referenced output mapping (``alo::cal::output``), and Ca set from the sweep so that frac(Q) sits inside the band at every corner and in every sample (``doc/study.md``), on sky130A at alpha 1.27 and on ihp-sg13g2 at alpha 1.313 (frac(Q) 0.636 at tt). Rows ``missing_codes_mc``, ``dnl_mc`` and ``inl_mc`` of both configurations.
    * - 18
      - With Ca at Ca_ideal every window code is hit and S_m is about 64, so each carry gives two wide codes and ``spec:dnl`` does not catch the fault at the drawn C_PB.
      - Held. The fault gives a DNL of 0.31 LSB at tt (C_PB/C_LS 3.8%).
-     - The fault ``ca_at_ideal`` names ``spec:ratio_margin`` only (margin 0.987), and the DNL part is listed in ``tests/misses``.
+     - On sky130A the fault ``ca_at_ideal`` names ``spec:ratio_margin`` only (margin 0.987), and the DNL part is listed in ``tests/misses``. On ihp-sg13g2, where the drawn C_PB/C_LS is about 14%, a second entry ``ca_at_ideal_dnl`` names ``spec:dnl`` as the plan expects above 6%, beside ``ca_at_ideal`` on ``spec:ratio_margin`` (margin 0.896 to 0.903).
    * - 19
      - The carry codes (M 31, L 63) and (M 32, L 0) never occur above alpha 1, and their step is mostly the LSB array's swing.
      - Held for the plan.
@@ -134,3 +134,29 @@ Cases from the review of the 12-decision conversion
      - The CI budget counted no fault runs, which re-extract their layouts and simulate their rows at every corner.
      - Held. Each fault run re-extracts the DAC and simulates its row at four corners.
      - CI time on 2 cores is measured with every issue and given in its closing note.
+
+Cases found while drawing the DAC on ihp-sg13g2
+-----------------------------------------------
+
+These cases came up in the work on the second kit, and each has a fix or an open row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - #
+     - case
+     - result
+     - fix and cover
+   * - 22
+     - A generator called from ``tclsh`` without ``-kit`` drew on sky130A whatever ``alo::kit`` had set, because the batch Magic script did not set the kit.
+     - Found when the first ihp-sg13g2 cell landed in ``build/sky130A``.
+     - The batch script sets the caller's kit. ``tests/kits.test`` (``current-kit``) draws a cell after ``alo::kit ihp-sg13g2`` and checks where it lands, and (``magic-shell-*``) compares a cell drawn inside Magic with the kit's magicrc against the same cell drawn from ``tclsh`` on each kit.
+   * - 23
+     - The gates near mid-supply, widened for ss, 1.08 V and -40 C on ihp-sg13g2, put 950 fF on X and about 200 fF on B. Their junctions leak into the floating X and B at 125 C, 144 uV in a 15 ns state at ff_hot.
+     - The flips of the ``linearity`` bench took the drift into every step, which gave a DNL of 1.93 LSB and a carry step error of 1.87 LSB at ff_hot.
+     - The bench reads the drift of X and B with every plate at ``vcm`` before the first bit and after the last and removes it from each step. Every linearity row is met on ihp-sg13g2, but ``carry_step`` at ff_hot stays at 0.39 LSB and stands in ``signoff/pending`` (``doc/study.md``). The drift acts on a conversion as droop, which the ``convert`` bench must measure.
+   * - 24
+     - The cross-kit netlists could drift apart, because each kit's cells are drawn by the same code with different rules, sizes and layers.
+     - Held as a risk.
+     - ``tests/kits.test`` draws the whole DAC on both kits with one call each and checks that every cell holds the same devices on the same nets, apart from the kit's device names, finger counts and sizes. A netlist with two reference nets swapped or a unit moved to another bit is told apart.

@@ -147,98 +147,101 @@ test ca-shape-below-unit {a Ca below the unit is refused, naming -alpha} {
 } {1 1}
 
 # Switch sizes
-test switch-minimum {every switch width of weights 1 and 32 is at or above the kit minimum} {
-    set short {}
-    foreach weight {1 32} {
-        dict for {device size} [alo::dac::switch_sizes $kit $unit $weight] {
-            if {[dict get $size w] < [alo::fact $kit devices [dict get $size kind] wmin]} {
-                lappend short $weight/$device
+# Check the switch sizing of each kit at its reference unit
+foreach {kit unit} {sky130A 20e-15 ihp-sg13g2 60e-15} {
+    test switch-minimum-$kit "on $kit: every switch width of weights 1 and 32 is at or above the kit minimum" {
+        set short {}
+        foreach weight {1 32} {
+            dict for {device size} [alo::dac::switch_sizes $kit $unit $weight] {
+                if {[dict get $size w] < [alo::fact $kit devices [dict get $size kind] wmin]} {
+                    lappend short $weight/$device
+                }
             }
         }
-    }
-    set short
-} {}
+        set short
+    } {}
 
-test switch-finger-maximum {no finger of weights 1 and 32 is wider than the maximum} {
-    set wide {}
-    foreach weight {1 32} {
-        dict for {device size} [alo::dac::switch_sizes $kit $unit $weight] {
-            if {[dict get $size w] > $alo::dac::finger_max_um} {
-                lappend wide $weight/$device
+    test switch-finger-maximum-$kit "on $kit: no finger of weights 1 and 32 is wider than the maximum" {
+        set wide {}
+        foreach weight {1 32} {
+            dict for {device size} [alo::dac::switch_sizes $kit $unit $weight] {
+                if {[dict get $size w] > [alo::fact $kit switch finger_max_um]} {
+                    lappend wide $weight/$device
+                }
             }
         }
-    }
-    set wide
-} {}
+        set wide
+    } {}
 
-test switch-grid {every finger width is on the 0.01 um grid} {
-    set off {}
-    foreach weight {1 32} {
-        dict for {device size} [alo::dac::switch_sizes $kit $unit $weight] {
-            set hundredths [expr {[dict get $size w] * 100.0}]
-            if {abs($hundredths - round($hundredths)) > 1e-6} {
-                lappend off $weight/$device
+    test switch-grid-$kit "on $kit: every finger width is on the 0.01 um grid" {
+        set off {}
+        foreach weight {1 32} {
+            dict for {device size} [alo::dac::switch_sizes $kit $unit $weight] {
+                set hundredths [expr {[dict get $size w] * 100.0}]
+                if {abs($hundredths - round($hundredths)) > 1e-6} {
+                    lappend off $weight/$device
+                }
             }
         }
-    }
-    set off
-} {}
+        set off
+    } {}
 
-test switch-monotonic {a larger weight never draws a smaller device} {
-    set smaller {}
-    set previous [alo::dac::switch_sizes $kit $unit 1]
-    foreach weight {2 4 8 16 32} {
-        set sizes [alo::dac::switch_sizes $kit $unit $weight]
-        dict for {device size} $sizes {
-            if {[drawn $size] < [drawn [dict get $previous $device]]} {
-                lappend smaller $weight/$device
+    test switch-monotonic-$kit "on $kit: a larger weight never draws a smaller device" {
+        set smaller {}
+        set previous [alo::dac::switch_sizes $kit $unit 1]
+        foreach weight {2 4 8 16 32} {
+            set sizes [alo::dac::switch_sizes $kit $unit $weight]
+            dict for {device size} $sizes {
+                if {[drawn $size] < [drawn [dict get $previous $device]]} {
+                    lappend smaller $weight/$device
+                }
             }
+            set previous $sizes
         }
-        set previous $sizes
-    }
-    set smaller
-} {}
+        set smaller
+    } {}
 
-test switch-msb-settles {the MSB step settles to 0.5 LSB in 5 ns with the sizing margin at weight 32} {
-    set sizes [alo::dac::switch_sizes $kit $unit 32]
-    set pmos [expr {[alo::dac::switch_ohm_um $kit vrefp] / [drawn [dict get $sizes vrefp]]}]
-    set gate [expr {[alo::dac::switch_ohm_um $kit tg_lvt] / [drawn [dict get $sizes vcm_n]]}]
-    set tau [expr {($pmos + $gate) * 320e-15}]
-    set settle [expr {log(4096) * $tau * 1e9}]
-    puts [format "    MSB step: tau %.3f ns, 0.5 LSB after %.2f ns" [expr {$tau * 1e9}] $settle]
-    expr {$settle * [dict get $alo::dac::timing margin] <= 5.0 + 1e-9}
-} 1
+    test switch-msb-settles-$kit "on $kit: the MSB step settles to 0.5 LSB in 5 ns with the sizing margin at weight 32" {
+        set sizes [alo::dac::switch_sizes $kit $unit 32]
+        set pmos [expr {[alo::dac::switch_ohm_um $kit vrefp] / [drawn [dict get $sizes vrefp]]}]
+        set gate [expr {[alo::dac::switch_ohm_um $kit mid_gate] / [drawn [dict get $sizes vcm_n]]}]
+        set tau [expr {($pmos + $gate) * 16 * $unit}]
+        set settle [expr {log(4096) * $tau * 1e9}]
+        puts [format "    MSB step: tau %.3f ns, 0.5 LSB after %.2f ns" [expr {$tau * 1e9}] $settle]
+        expr {$settle * [dict get $alo::dac::timing margin] <= 5.0 + 1e-9}
+    } 1
 
-test switch-kit-values {switch sizes come from the kit's measured R x W} {
-    set saved [alo::kit_facts $kit]
-    set doubled $saved
-    dict set doubled switch ohm_um vrefp {-40 9460 125 9140}
-    dict set alo::kits $kit $doubled
-    set wide [drawn [dict get [alo::dac::switch_sizes $kit $unit 32] vrefp]]
-    dict set alo::kits $kit $saved
-    set narrow [drawn [dict get [alo::dac::switch_sizes $kit $unit 32] vrefp]]
-    expr {$wide > 1.9 * $narrow}
-} 1
+    test switch-kit-values-$kit "on $kit: switch sizes come from the kit's measured R x W" {
+        set saved [alo::kit_facts $kit]
+        set doubled $saved
+        dict set doubled switch ohm_um vrefp {-40 9460 125 9140}
+        dict set alo::kits $kit $doubled
+        set wide [drawn [dict get [alo::dac::switch_sizes $kit $unit 32] vrefp]]
+        dict set alo::kits $kit $saved
+        set narrow [drawn [dict get [alo::dac::switch_sizes $kit $unit 32] vrefp]]
+        expr {$wide > 1.9 * $narrow}
+    } 1
 
-test top-switch {the top-plate gate at X settles sampling to 0.5 LSB in the sample time} {
-    set sizes [alo::dac::top_switch_sizes $kit $unit 64]
-    set gate [alo::dac::switch_ohm_um $kit tg_lvt]
-    set top [expr {$gate / [drawn [dict get $sizes top_n]] * 64 * $unit}]
-    set vin [expr {$gate / [drawn [dict get [alo::dac::switch_sizes $kit $unit 1] vin_n]] * $unit}]
-    set settle [expr {log(4096) * ($top + $vin) * 1e9}]
-    puts [format "    sampling: tau %.3f ns, 0.5 LSB after %.2f ns" [expr {($top + $vin) * 1e9}] $settle]
-    list [expr {$settle * [dict get $alo::dac::timing margin] <= [dict get $alo::dac::timing sample_ns] + 1e-9}] \
-        [expr {[dict get $sizes top_n w] <= $alo::dac::finger_max_um}] \
-        [dict get $sizes top_n kind] [dict get $sizes top_p kind]
-} {1 1 nmos_lvt pmos_lvt}
+    test top-switch-$kit "on $kit: the top-plate gate at X settles sampling to 0.5 LSB in the sample time" {
+        set sizes [alo::dac::top_switch_sizes $kit $unit 64]
+        set gate [alo::dac::switch_ohm_um $kit mid_gate]
+        set top [expr {$gate / [drawn [dict get $sizes top_n]] * 64 * $unit}]
+        set vin [expr {$gate / [drawn [dict get [alo::dac::switch_sizes $kit $unit 1] vin_n]] * $unit}]
+        set settle [expr {log(4096) * ($top + $vin) * 1e9}]
+        puts [format "    sampling: tau %.3f ns, 0.5 LSB after %.2f ns" [expr {($top + $vin) * 1e9}] $settle]
+        list [expr {$settle * [dict get $alo::dac::timing margin] <= [dict get $alo::dac::timing sample_ns] + 1e-9}] \
+            [expr {[dict get $sizes top_n w] <= [alo::fact $kit switch finger_max_um]}] \
+            [dict get $sizes top_n kind] [dict get $sizes top_p kind]
+    } [list 1 1 {*}[dict values [alo::fact $kit switch mid_gate]]]
 
-test top-switch-bridge {the gate at B, with its error reduced on the way to X, is narrower than at X} {
-    set ca [expr {1.3 * [alo::dac::ca_ideal $unit 5]}]
-    set coupling [expr {$ca / ($ca + 64 * $unit)}]
-    set bridge [alo::dac::top_switch_sizes $kit $unit [expr {32 + $ca / $unit}] $coupling]
-    set top [alo::dac::top_switch_sizes $kit $unit 64]
-    expr {[drawn [dict get $bridge top_n]] < 0.5 * [drawn [dict get $top top_n]]}
-} 1
+    test top-switch-bridge-$kit "on $kit: the gate at B, with its error reduced on the way to X, is narrower than at X" {
+        set ca [expr {1.3 * [alo::dac::ca_ideal $unit 5]}]
+        set coupling [expr {$ca / ($ca + 64 * $unit)}]
+        set bridge [alo::dac::top_switch_sizes $kit $unit [expr {32 + $ca / $unit}] $coupling]
+        set top [alo::dac::top_switch_sizes $kit $unit 64]
+        expr {[drawn [dict get $bridge top_n]] < 0.5 * [drawn [dict get $top top_n]]}
+    } 1
+}
 
 # Report and exit with the count of failures
 set failed $::tcltest::numTests(Failed)

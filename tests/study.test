@@ -44,6 +44,27 @@ test models-1.1 {the ngspice model set gives a unit sigma six times the combined
     set sigma
 } -result 0.938
 
+# Tell whether a table's unit sigma is within 5% of A over the drawn side
+proc sigma_near {text pct_um} {
+    if {![regexp {Unit ([0-9.]+) um square \(sigma ([0-9.]+) %\)} $text -> side sigma]} {
+        error "no unit side and sigma in the table"
+    }
+    return [list $sigma [expr {abs($sigma * $side / $pct_um - 1.0) < 0.05}]]
+}
+
+puts "study: ihp-sg13g2 kit"
+test kits-1.1 {a 60 fF unit on ihp-sg13g2 has about 1 %/sqrt(side^2) of sigma} -body {
+    sigma_near [study ihp -kit ihp-sg13g2 -models combined -unit 60f -cpb 2.9 -samples 1] 1.0
+} -result {0.158 1}
+
+test kits-1.2 {the sigma check catches twice the kit's mismatch} -body {
+    sigma_near [study ihp_double -kit ihp-sg13g2 -models combined -unit 60f -cpb 2.9 -samples 1 -mismatch 2] 1.0
+} -result {0.316 0}
+
+test kits-1.3 {the ngspice model set is refused on ihp-sg13g2} -body {
+    study bad -kit ihp-sg13g2 -models ngspice -unit 60f -samples 1
+} -returnCodes error -match glob -result {hbrm_study: -models: ihp-sg13g2 has no ngspice mismatch set*}
+
 puts "study: bad options"
 test options-1.1 {an unknown model set fails and names the option} -body {
     study bad -models nokit -unit 20f -samples 1
@@ -60,6 +81,10 @@ test options-1.3 {a sweep with a garbled value fails} -body {
 test options-1.4 {an option with no value fails} -body {
     study bad -models combined -unit 20f -samples
 } -returnCodes error -match glob -result {hbrm_study: -samples: no value given*}
+
+test options-1.5 {an unknown kit fails and names the option} -body {
+    study bad -kit nokit -models combined -unit 20f -samples 1
+} -returnCodes error -match glob -result {hbrm_study: -kit: 'nokit' is not a kit*}
 
 file delete -force $folder
 cleanupTests

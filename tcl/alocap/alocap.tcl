@@ -166,11 +166,12 @@ proc alo::run_in_magic {kit command arguments} {
     puts $handle [list lappend ::auto_path [file dirname $root]]
     puts $handle "package require alocap"
     puts $handle [list set alo::build $build]
+    puts $handle [list alo::kit $kit]
     puts $handle "if {\[catch {[list $command {*}$arguments]} message\]} {puts stderr \"error: \$message\"; exit 1}"
     puts $handle "quit -noprompt"
     close $handle
     try {
-        exec magic -dnull -noconsole -rcfile $magicrc $script 2>@1
+        exec magic -dnull -noconsole -rcfile $magicrc [file normalize $script] 2>@1
     } on error {output} {
         set lines [lsearch -all -inline -regexp [split $output \n] {^error: }]
         error [expr {$lines ne "" ? [string range [lindex $lines end] 7 end] : $output}]

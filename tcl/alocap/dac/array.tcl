@@ -65,7 +65,7 @@ proc alo::dac::array_geometry {kit capacitance bits dummy termination exit} {
     if {$termination} {
         lappend buses term
     }
-    set bus_pitch 500
+    set bus_pitch [expr {max(500, 300 + [dict get $rules m2_space])}]
     set bus_y {}
     set count [llength $buses]
     foreach bus $buses {
@@ -104,14 +104,14 @@ proc alo::dac::array_geometry {kit capacitance bits dummy termination exit} {
         set x [expr {$pitch_x / 2 + $col * $pitch_x - 1100}]
         foreach role $held {
             dict set tracks [list $col $role] $x
-            incr x 400
+            incr x [expr {max(400, 260 + [dict get $rules m1_space])}]
         }
     }
 
     # Run the top-plate strap down the gap beside the exit column
     set strap_col [expr {$exit eq "left" ? $dummy : $cols + $dummy - 1}]
     set strap_x [expr {$pitch_x / 2 + $strap_col * $pitch_x + ($exit eq "left" ? -$pitch_x / 2 : $pitch_x / 2)}]
-    set top_y [expr {$first_y + ($all_rows - 1) * $pitch_y + $half + [dict get $rules mim_m3_enclosure]}]
+    set top_y [expr {$first_y + ($all_rows - 1) * $pitch_y + $half + [dict get $rules mim_plate_enclosure]}]
     return [dict create unit $unit bits $bits rows $rows cols $cols dummy $dummy all_rows $all_rows all_cols $all_cols \
         termination $termination plan $plan centres $centres tracks $tracks buses $buses bus_y $bus_y \
         pitch_x $pitch_x pitch_y $pitch_y first_y $first_y bank_top $bank_top strap_x $strap_x exit $exit \
@@ -202,6 +202,10 @@ proc alo::dac::draw_array {kit name geometry} {
     set shield_y2 [expr {[dict get $geometry height] - 200}]
     alo::mag::rect m2 0 $shield_y1 $width $shield_y2
     set space [dict get $rules m2_wide_space]
+    set drop_m2 [alo::dac::via_enclosure $kit [alo::dac::drop_via $kit] m2]
+    set via_end [dict get $rules via1_end]
+    lassign [dict get $unit drop] vx1 vy1 vx2 vy2
+    set taller [expr {max(0, ([dict get $rules via1_size] + 20 - ($vy2 - $vy1)) / 2)}]
     set strips {}
     dict for {slot centre} [dict get $geometry centres] {
         lassign $slot row col
@@ -209,13 +213,12 @@ proc alo::dac::draw_array {kit name geometry} {
         if {$role in {dummy spare}} {
             continue
         }
-        lassign [dict get $unit via2] vx1 vy1 vx2 vy2
         set track [dict get [dict get $geometry tracks] [list $col $role]]
-        set x1 [expr {$x + $vx1 - [dict get $rules via2_m2_enclosure]}]
-        set x2 [expr {max($x + $vx2 + [dict get $rules via2_m2_enclosure], $track + 160)}]
-        set strip [list $x1 [expr {$y + $vy1}] $x2 [expr {$y + $vy2}]]
+        set x1 [expr {$x + $vx1 - $drop_m2}]
+        set x2 [expr {max($x + $vx2 + $drop_m2, $track + 130 + $via_end)}]
+        set strip [list $x1 [expr {$y + $vy1 - $taller}] $x2 [expr {$y + $vy2 + $taller}]]
         lappend strips [list $strip $track $col $role]
-        alo::mag::erase_rect m2 [expr {$x1 - $space}] [expr {$y + $vy1 - $space}] [expr {$x2 + $space}] [expr {$y + $vy2 + $space}]
+        alo::mag::erase_rect m2 [expr {$x1 - $space}] [expr {$y + $vy1 - $taller - $space}] [expr {$x2 + $space}] [expr {$y + $vy2 + $taller + $space}]
     }
 
     # Drop each unit to its column track
@@ -226,8 +229,8 @@ proc alo::dac::draw_array {kit name geometry} {
         alo::mag::rect m2 {*}$strip
         alo::mag::rect via1 [expr {$track - 130}] [expr {$y1 + 10}] [expr {$track + 130}] [expr {$y2 - 10}]
         set key [list $col $role]
-        if {![dict exists $lowest $key] || [dict get $lowest $key] < $y2 + 20} {
-            dict set lowest $key [expr {$y2 + 20}]
+        if {![dict exists $lowest $key] || [dict get $lowest $key] < $y2 - 10 + $via_end} {
+            dict set lowest $key [expr {$y2 - 10 + $via_end}]
         }
     }
 
@@ -236,7 +239,7 @@ proc alo::dac::draw_array {kit name geometry} {
         lassign $key col role
         set track [dict get [dict get $geometry tracks] $key]
         lassign [dict get [dict get $geometry bus_y] $role] by1 by2
-        alo::mag::rect m1 [expr {$track - 130}] [expr {$by1 - 10}] [expr {$track + 130}] $top
+        alo::mag::rect m1 [expr {$track - 130}] [expr {$by1 + 20 - $via_end}] [expr {$track + 130}] $top
         alo::mag::rect via1 [expr {$track - 130}] [expr {$by1 + 20}] [expr {$track + 130}] [expr {$by2 - 20}]
     }
 
@@ -248,6 +251,8 @@ proc alo::dac::draw_array {kit name geometry} {
 
     # Strap the top plates row by row to the exit strap
     set strap_x [dict get $geometry strap_x]
+    set top_layer [alo::fact $kit mim top]
+    set half_strap [expr {[strap_width $kit] / 2}]
     set active_y {}
     dict for {slot centre} [dict get $geometry centres] {
         lassign $centre x y role
@@ -258,10 +263,20 @@ proc alo::dac::draw_array {kit name geometry} {
     set ys [lsort -integer [dict keys $active_y]]
     dict for {y xs} $active_y {
         set xs [lsort -integer $xs]
-        alo::mag::rect m4 [expr {min([lindex $xs 0], $strap_x - 500)}] [expr {$y - 500}] [expr {max([lindex $xs end], $strap_x + 500)}] [expr {$y + 500}]
+        alo::mag::rect $top_layer [expr {min([lindex $xs 0], $strap_x - $half_strap)}] [expr {$y - $half_strap}] [expr {max([lindex $xs end], $strap_x + $half_strap)}] [expr {$y + $half_strap}]
     }
-    alo::mag::rect m4 [expr {$strap_x - 500}] 0 [expr {$strap_x + 500}] [expr {[lindex $ys end] + 500}]
-    alo::mag::label top m4 [expr {$strap_x - 500}] 0 [expr {$strap_x + 500}] 1000 inout
+    alo::mag::rect $top_layer [expr {$strap_x - $half_strap}] 0 [expr {$strap_x + $half_strap}] [expr {[lindex $ys end] + $half_strap}]
+
+    # Fill the notch between the strap and the exit column's top metal where it is under a space
+    set rules [alo::fact $kit rules]
+    set edge [expr {$half - [dict get $rules mimcc_inset] + [dict get $rules mimcc_top_enclosure]}]
+    set gap [expr {[dict get $geometry pitch_x] / 2 - $edge - $half_strap}]
+    if {$gap > 0 && $gap < [dict get $rules ${top_layer}_space]} {
+        set side [expr {[dict get $geometry exit] eq "left" ? 1 : -1}]
+        set far [expr {$strap_x + $side * ($half_strap + $gap)}]
+        alo::mag::rect $top_layer [expr {min($strap_x, $far)}] [expr {[lindex $ys 0] - $edge}] [expr {max($strap_x, $far)}] [expr {[lindex $ys end] + $edge}]
+    }
+    alo::mag::label top $top_layer [expr {$strap_x - $half_strap}] 0 [expr {$strap_x + $half_strap}] [expr {2 * $half_strap}] inout
     alo::mag::label vss m2 0 [expr {$shield_y2 - 400}] 400 $shield_y2 inout
 
     alo::write_views $kit $name

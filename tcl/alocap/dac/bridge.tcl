@@ -11,22 +11,32 @@ proc alo::dac::bit_weight {bit lsb} {
 proc alo::dac::draw_ca {kit name width length} {
     set rules [alo::fact $kit rules]
     set model [alo::fact $kit mim model]
+    set bottom [alo::fact $kit mim bottom]
+    set top [alo::fact $kit mim top]
     alo::net::cell $name {{top inout} {bot inout}}
     alo::net::device $name XC1 mim $model {top bot} [mim_params $width $length]
     alo::mag::start $kit $name
     draw_mim $kit $width $length
     set x [expr {$width / 2}]
     set y [expr {$length / 2}]
-    set plate [dict get $rules mim_m3_enclosure]
-    set via3 [dict get $rules via3_size]
-    set x2 [expr {-$x - [dict get $rules mim_via3_space] - 40}]
-    set x1 [expr {$x2 - $via3}]
-    alo::mag::rect m3 [expr {$x1 - 30}] [expr {-$y - $plate}] [expr {-$x - $plate + 10}] [expr {$y + $plate}]
-    alo::mag::rect via3 $x1 [expr {-$via3 / 2}] $x2 [expr {$via3 / 2}]
-    alo::mag::label bot m4 [expr {$x1 - 5}] [expr {-$y - $plate}] [expr {$x2 + 5}] [expr {$y + $plate}] inout
-    alo::mag::label top m4 [expr {-$x + 200}] [expr {-$y + 200}] [expr {$x - 200}] [expr {$y - 200}] inout
+    set plate [dict get $rules mim_plate_enclosure]
+    set via [tie_via $kit]
+    set size [dict get $rules ${via}_size]
+    set above [via_enclosure $kit $via $top]
+    set pad [expr {max($size + 2 * $above, [dict get $rules ${top}_width])}]
+
+    # Keep the bottom plate's pad a top-metal space from the top plate's metal
+    set clear [expr {[dict get $rules mimcc_inset] - [dict get $rules mimcc_top_enclosure] - [dict get $rules ${top}_space] - ($pad - $size) / 2}]
+    set x2 [expr {-$x - max([dict get $rules mim_tie_space] + 40, -$clear)}]
+    set x1 [expr {$x2 - $size}]
+    set pad_x1 [expr {($x1 + $x2 - $pad) / 2}]
+    set pad_x2 [expr {$pad_x1 + $pad}]
+    alo::mag::rect $bottom [expr {$x1 - [via_enclosure $kit $via $bottom]}] [expr {-$y - $plate}] [expr {-$x - $plate + 10}] [expr {$y + $plate}]
+    alo::mag::rect $via $x1 [expr {-$size / 2}] $x2 [expr {$size / 2}]
+    alo::mag::label bot $top $pad_x1 [expr {-$y - $plate}] $pad_x2 [expr {$y + $plate}] inout
+    alo::mag::label top $top [expr {-$x + 200}] [expr {-$y + 200}] [expr {$x - 200}] [expr {$y - 200}] inout
     alo::write_views $kit $name
-    return [list [expr {$x1 - 5}] [expr {$x2 + 5}]]
+    return [list $pad_x1 $pad_x2]
 }
 
 # Generate the whole bridge DAC
@@ -67,12 +77,12 @@ proc alo::dac::bridge_ports {bits} {
 }
 
 # Choose a free x for a metal1 drop, away from tracks and taken positions
-proc alo::dac::free_x {low high target blocked} {
+proc alo::dac::free_x {low high target blocked {clearance 470}} {
     set best {}
     for {set x [expr {[snap $low] + 400}]} {$x <= $high - 400} {incr x 10} {
         set clear 1
         foreach other $blocked {
-            if {abs($x - $other) < 470} {
+            if {abs($x - $other) < $clearance} {
                 set clear 0
                 break
             }
@@ -91,6 +101,14 @@ proc alo::dac::free_x {low high target blocked} {
 proc alo::dac::draw_bridge {kit name msb lsb unit_text alpha shape} {
     set unit [alo::value -unit $unit_text]
     set bits [expr {$msb + $lsb}]
+    set rules [alo::fact $kit rules]
+    set top_layer [alo::fact $kit mim top]
+    set strap [strap_width $kit]
+    set half_strap [expr {$strap / 2}]
+    set top_space [dict get $rules ${top_layer}_space]
+    set via_end [dict get $rules via1_end]
+    set jog_pitch [expr {max(500, 300 + [dict get $rules m2_space])}]
+    set drop_clear [expr {max(470, 320 + [dict get $rules m1_space])}]
 
     # Generate the parts
     set msb_array [alo::cap_array -kit $kit -bits $msb -unit $unit_text -exit right]
@@ -139,7 +157,7 @@ proc alo::dac::draw_bridge {kit name msb lsb unit_text alpha shape} {
     lassign [dict get $node_pin bridge] bx1 bx2 b_top
     set x_x [snap [expr {($xx1 + $xx2) / 2}]]
     set b_x [snap [expr {($bx1 + $bx2) / 2}]]
-    if {$b_x < $x_x + 1400} {
+    if {$b_x < $x_x + max(1400, $strap + $top_space)} {
         error "internal: the top-plate switch puts b left of x or too close to it"
     }
     set ca_x [snap [expr {$x_x - ($ca_pad_x1 + $ca_pad_x2) / 2}]]
@@ -167,8 +185,10 @@ proc alo::dac::draw_bridge {kit name msb lsb unit_text alpha shape} {
     lassign [dict get $frame rails vcm] vcm_y1 vcm_y2
     alo::mag::rect m3 $lsb_row_end $vin_y1 [expr {$lsb_row_end + 1000}] $vin_y2
     alo::mag::rect m3 $lsb_row_end $vcm_y1 [expr {$lsb_row_end + 1000}] $vcm_y2
-    alo::mag::rect via2 [expr {$lsb_row_end + 360}] [expr {$vin_y1 + 100}] [expr {$lsb_row_end + 640}] [expr {$vin_y1 + 380}]
-    alo::mag::rect via2 [expr {$lsb_row_end + 360}] [expr {$vcm_y1 + 100}] [expr {$lsb_row_end + 640}] [expr {$vcm_y1 + 380}]
+    set half_via [expr {[dict get $rules via2_size] / 2}]
+    foreach rail_y1 [list $vin_y1 $vcm_y1] {
+        alo::mag::rect via2 [expr {$lsb_row_end + 500 - $half_via}] [expr {$rail_y1 + 240 - $half_via}] [expr {$lsb_row_end + 500 + $half_via}] [expr {$rail_y1 + 240 + $half_via}]
+    }
 
     # Bring the controls out at the bottom edge
     dict for {bit cell} $switches {
@@ -185,7 +205,7 @@ proc alo::dac::draw_bridge {kit name msb lsb unit_text alpha shape} {
     # Stack the jog bank above the row and the arrays above it
     set jog_base [expr {$height + 1000}]
     set jog_levels [expr {max($msb, $lsb + 1)}]
-    set route_y [expr {$jog_base + $jog_levels * 500 + 800}]
+    set route_y [expr {$jog_base + $jog_levels * $jog_pitch + 800}]
     set array_y [expr {$route_y + 2500}]
     set lsb_array_x [expr {$gap_end}]
     alo::mag::place $msb_array XMSB 0 $array_y
@@ -207,56 +227,60 @@ proc alo::dac::draw_bridge {kit name msb lsb unit_text alpha shape} {
             set level [expr {$bit - $last}]
             lassign [dict get $pin_xs $bit] px1 px2 pin_top
             set pin_x [snap [expr {($px1 + $px2) / 2}]]
-            set drop_x [free_x [expr {$array_x + 200}] [expr {$array_x + [dict get $geometry width] - 200}] $pin_x $blocked]
+            set drop_x [free_x [expr {$array_x + 200}] [expr {$array_x + [dict get $geometry width] - 200}] $pin_x $blocked $drop_clear]
             lappend blocked $drop_x
             set bus [expr {$bit - ($bit >= $lsb ? $lsb : 0)}]
             lassign [dict get $geometry bus_y $bus] by1 by2
             set bus_y1 [expr {$array_y + $by1}]
-            set jog_y1 [expr {$jog_base + $level * 500}]
+            set jog_y1 [expr {$jog_base + $level * $jog_pitch}]
             drop $drop_x $jog_y1 $bus_y1
-            jog $drop_x $pin_x $jog_y1
+            jog $drop_x $pin_x $jog_y1 $via_end
 
             # Name the plate in the top cell, so that a bench can probe it even where a layout fault breaks the match
-            alo::mag::label bp\[$bit\] m2 [expr {min($drop_x, $pin_x) - 160}] $jog_y1 [expr {max($drop_x, $pin_x) + 160}] [expr {$jog_y1 + 300}]
+            alo::mag::label bp\[$bit\] m2 [expr {min($drop_x, $pin_x) - 130 - $via_end}] $jog_y1 [expr {max($drop_x, $pin_x) + 130 + $via_end}] [expr {$jog_y1 + 300}]
             alo::mag::rect m1 [expr {$pin_x - 160}] [expr {$pin_top + 170}] [expr {$pin_x + 160}] [expr {$jog_y1 + 330}]
-            alo::mag::rect m2 $px1 [expr {$pin_top - 10}] $px2 [expr {$pin_top + 520}]
+            set pin_half [expr {max(($px2 - $px1) / 2, 130 + $via_end)}]
+            set pin_middle [expr {($px1 + $px2) / 2}]
+            alo::mag::rect m2 [expr {$pin_middle - $pin_half}] [expr {$pin_top - 10}] [expr {$pin_middle + $pin_half}] [expr {$pin_top + 520}]
             alo::mag::rect via1 [expr {$pin_x - 130}] [expr {$pin_top + 230}] [expr {$pin_x + 130}] [expr {$pin_top + 490}]
         }
     }
 
     # Tie the termination bus to the jumper between the LSB group's input rail and vcm
     set jumper_x [expr {$lsb_row_end + 500}]
-    set term_drop [free_x [expr {$lsb_array_x + 200}] [expr {$lsb_array_x + [dict get $lsb_geometry width] - 200}] $jumper_x $blocked]
+    set term_drop [free_x [expr {$lsb_array_x + 200}] [expr {$lsb_array_x + [dict get $lsb_geometry width] - 200}] $jumper_x $blocked $drop_clear]
     lassign [dict get $lsb_geometry bus_y term] by1 by2
     set bus_y1 [expr {$array_y + $by1}]
-    set jog_y1 [expr {$jog_base + $lsb * 500}]
+    set jog_y1 [expr {$jog_base + $lsb * $jog_pitch}]
     drop $term_drop $jog_y1 $bus_y1
     alo::mag::rect via1 [expr {$term_drop - 130}] [expr {$jog_y1 + 20}] [expr {$term_drop + 130}] [expr {$jog_y1 + 280}]
-    alo::mag::rect m2 [expr {$term_drop - 160}] $jog_y1 [expr {$jumper_x + 200}] [expr {$jog_y1 + 300}]
+    alo::mag::rect m2 [expr {$term_drop - 130 - $via_end}] $jog_y1 [expr {$jumper_x + 200}] [expr {$jog_y1 + 300}]
     alo::mag::rect m2 [expr {$jumper_x - 200}] [expr {min($vin_y1, $vcm_y1)}] [expr {$jumper_x + 200}] [expr {$jog_y1 + 300}]
 
     # Join the top plates through the attenuation capacitor to the top-plate switch
-    set ca_y [snap [expr {$route_y + 1300 + $ca_length / 2}]]
+    set ca_rise [expr {max(1300, $half_strap + $top_space - [dict get $rules mimcc_inset] + [dict get $rules mimcc_top_enclosure])}]
+    set ca_y [snap [expr {$route_y + $ca_rise + $ca_length / 2}]]
     alo::mag::place $ca_cell XCA $ca_x $ca_y
     set ca_b_x [snap [expr {min(max($b_x, $ca_x - $ca_width / 2 + 1100), $ca_x + $ca_width / 2 - 700)}]]
     set msb_strap [dict get $msb_geometry strap_x]
     set lsb_strap [expr {$lsb_array_x + [dict get $lsb_geometry strap_x]}]
     foreach {net pin_x pin_top pin_x1 pin_x2} [list top $x_x $x_top $xx1 $xx2 bridge $b_x $b_top $bx1 $bx2] {
         alo::mag::rect m2 $pin_x1 [expr {$pin_top - 10}] $pin_x2 [expr {$pin_top + 600}]
-        alo::mag::rect via2 [expr {$pin_x - 140}] [expr {$pin_top + 160}] [expr {$pin_x + 140}] [expr {$pin_top + 440}]
-        alo::mag::rect m3 [expr {$pin_x - 250}] [expr {$pin_top + 50}] [expr {$pin_x + 250}] [expr {$pin_top + 550}]
-        alo::mag::rect via3 [expr {$pin_x - 160}] [expr {$pin_top + 140}] [expr {$pin_x + 160}] [expr {$pin_top + 460}]
+        via_stack $kit $pin_x [expr {$pin_top + 300}] $top_layer m2 500
     }
-    alo::mag::rect m4 [expr {$x_x - 500}] [expr {$x_top + 100}] [expr {$x_x + 500}] [expr {$route_y + 500}]
-    alo::mag::rect m4 [expr {$x_x - 160}] $route_y [expr {$x_x + 160}] [expr {$ca_y + 500}]
-    alo::mag::rect m4 [expr {$msb_strap - 500}] [expr {$route_y - 500}] [expr {$x_x + 500}] [expr {$route_y + 500}]
-    alo::mag::rect m4 [expr {$msb_strap - 500}] [expr {$route_y - 500}] [expr {$msb_strap + 500}] [expr {$array_y + 1000}]
-    alo::mag::label top m4 [expr {$x_x - 500}] [expr {$route_y - 500}] [expr {$x_x + 500}] [expr {$route_y + 500}] inout
-    alo::mag::rect m4 [expr {$b_x - 500}] [expr {$b_top + 100}] [expr {$b_x + 500}] [expr {$route_y + 500}]
-    alo::mag::rect m4 [expr {min($b_x, $ca_b_x) - 500}] [expr {$route_y - 500}] [expr {$lsb_strap + 500}] [expr {$route_y + 500}]
-    alo::mag::rect m4 [expr {$ca_b_x - 500}] [expr {$route_y - 500}] [expr {$ca_b_x + 500}] [expr {$ca_y}]
-    alo::mag::rect m4 [expr {$lsb_strap - 500}] [expr {$route_y - 500}] [expr {$lsb_strap + 500}] [expr {$array_y + 1000}]
-    alo::mag::label bridge m4 [expr {$lsb_strap - 500}] [expr {$route_y - 500}] [expr {$lsb_strap + 500}] [expr {$route_y + 500}]
+    set narrow [expr {max(160, [dict get $rules ${top_layer}_width] / 2)}]
+    set top_via [lindex [vias_between $top_layer m2] 0]
+    set route_start [expr {min(100, 300 - [dict get $rules ${top_via}_size] / 2 - [via_enclosure $kit $top_via $top_layer])}]
+    alo::mag::rect $top_layer [expr {$x_x - $half_strap}] [expr {$x_top + $route_start}] [expr {$x_x + $half_strap}] [expr {$route_y + $half_strap}]
+    alo::mag::rect $top_layer [expr {$x_x - $narrow}] $route_y [expr {$x_x + $narrow}] [expr {$ca_y + 500}]
+    alo::mag::rect $top_layer [expr {$msb_strap - $half_strap}] [expr {$route_y - $half_strap}] [expr {$x_x + $half_strap}] [expr {$route_y + $half_strap}]
+    alo::mag::rect $top_layer [expr {$msb_strap - $half_strap}] [expr {$route_y - $half_strap}] [expr {$msb_strap + $half_strap}] [expr {$array_y + 2 * $half_strap}]
+    alo::mag::label top $top_layer [expr {$x_x - $half_strap}] [expr {$route_y - $half_strap}] [expr {$x_x + $half_strap}] [expr {$route_y + $half_strap}] inout
+    alo::mag::rect $top_layer [expr {$b_x - $half_strap}] [expr {$b_top + $route_start}] [expr {$b_x + $half_strap}] [expr {$route_y + $half_strap}]
+    alo::mag::rect $top_layer [expr {min($b_x, $ca_b_x) - $half_strap}] [expr {$route_y - $half_strap}] [expr {$lsb_strap + $half_strap}] [expr {$route_y + $half_strap}]
+    alo::mag::rect $top_layer [expr {$ca_b_x - $half_strap}] [expr {$route_y - $half_strap}] [expr {$ca_b_x + $half_strap}] [expr {$ca_y}]
+    alo::mag::rect $top_layer [expr {$lsb_strap - $half_strap}] [expr {$route_y - $half_strap}] [expr {$lsb_strap + $half_strap}] [expr {$array_y + 2 * $half_strap}]
+    alo::mag::label bridge $top_layer [expr {$lsb_strap - $half_strap}] [expr {$route_y - $half_strap}] [expr {$lsb_strap + $half_strap}] [expr {$route_y + $half_strap}]
 
     # Enclose everything in the guard ring and tie the shields and rails to it
     alo::mag::finish $name
@@ -267,7 +291,7 @@ proc alo::dac::draw_bridge {kit name msb lsb unit_text alpha shape} {
     lassign [alo::mag::bbox $ring] rx1 ry1 rx2 ry2
     lassign [dict get $frame rails vss] vss_y1 vss_y2
     alo::mag::rect m3 $rx1 $vss_y1 -1500 $vss_y2
-    via_stack_to_m1 [expr {$rx1 + 205}] [expr {($vss_y1 + $vss_y2) / 2}]
+    via_stack $kit [expr {$rx1 + 205}] [expr {($vss_y1 + $vss_y2) / 2}] m3 m1
     foreach {array_x geometry side} [list 0 $msb_geometry left $lsb_array_x $lsb_geometry right] {
         set shield_top [expr {$array_y + [dict get $geometry height] - 200}]
         if {$side eq "left"} {
@@ -289,18 +313,11 @@ proc alo::dac::drop {x jog_y1 bus_y1} {
 }
 
 # Jog on metal2 between two metal1 lines, with landing pads
-proc alo::dac::jog {from to y1} {
-    alo::mag::rect m2 [expr {min($from, $to) - 160}] $y1 [expr {max($from, $to) + 160}] [expr {$y1 + 300}]
+proc alo::dac::jog {from to y1 {via_end 30}} {
+    alo::mag::rect m2 [expr {min($from, $to) - 130 - $via_end}] $y1 [expr {max($from, $to) + 130 + $via_end}] [expr {$y1 + 300}]
     foreach x [list $from $to] {
         alo::mag::rect via1 [expr {$x - 130}] [expr {$y1 + 20}] [expr {$x + 130}] [expr {$y1 + 280}]
     }
-}
-
-# Drop from metal3 to metal1 at a point
-proc alo::dac::via_stack_to_m1 {x y} {
-    alo::mag::rect via2 [expr {$x - 140}] [expr {$y - 140}] [expr {$x + 140}] [expr {$y + 140}]
-    alo::mag::rect m2 [expr {$x - 185}] [expr {$y - 185}] [expr {$x + 185}] [expr {$y + 185}]
-    alo::mag::rect via1 [expr {$x - 130}] [expr {$y - 130}] [expr {$x + 130}] [expr {$y + 130}]
 }
 
 # Integers from first to last inclusive, counting either way

@@ -60,9 +60,10 @@ proc alo::dac::draw_ring {kit name box width space} {
     set y2 [expr {[snap $y2] + $space + $width}]
     set contact [dict get $rules tap_size]
     set inset [expr {($width - $contact) / 2}]
+    set via_inset [expr {($width - max($contact, [dict get $rules mcon_size])) / 2}]
     alo::net::cell $name {{vss inout}}
     alo::mag::start $kit $name
-    foreach {layer grow} [list ptap 0 li 0 m1 0 ptapc $inset mcon $inset] {
+    foreach {layer grow} [list ptap 0 li 0 m1 0 ptapc $inset mcon $via_inset] {
         set w [expr {$width - 2 * $grow}]
         set a [expr {$x1 + $grow}]
         set b [expr {$y1 + $grow}]

@@ -2,7 +2,6 @@
 
 namespace eval alo::dac {
     variable timing {bits 11 settle_ns 5.0 sample_ns 20.0 margin 1.5 vin_share 0.25}
-    variable finger_max_um 4.0
 }
 
 # Ideal attenuation capacitor for an LSB array of i bits
@@ -103,7 +102,7 @@ proc alo::dac::settle_steps {bits {coupling 1.0}} {
 
 # Split a total width into fingers no wider than the maximum
 proc alo::dac::fingers {kit kind total} {
-    variable finger_max_um
+    set finger_max_um [alo::fact $kit switch finger_max_um]
     set wmin [alo::fact $kit devices $kind wmin]
     set total [expr {max($wmin, $total)}]
     set count [expr {int(ceil($total / $finger_max_um - 1e-9))}]
@@ -126,7 +125,7 @@ proc alo::dac::unit_widths {kit unit} {
     # Every switch in the step loop gets the same per-unit resistance, so every bit has the same time constant
     set step_ohm [expr {$settle_ns * 1e-9 / ($steps * $margin * $unit)}]
     set sample_ohm [expr {$vin_share * $sample_ns * 1e-9 / ($steps * $margin * $unit)}]
-    set gate [switch_ohm_um $kit tg_lvt]
+    set gate [switch_ohm_um $kit mid_gate]
     return [dict create \
         vin [expr {$gate / $sample_ohm}] \
         vcm [expr {$gate / $step_ohm}] \
@@ -137,11 +136,12 @@ proc alo::dac::unit_widths {kit unit} {
 # Switch devices of one bit, scaled by its weight in units
 proc alo::dac::switch_sizes {kit unit weight} {
     set widths [unit_widths $kit $unit]
+    set mid_n [alo::fact $kit switch mid_gate nmos]
+    set mid_p [alo::fact $kit switch mid_gate pmos]
     set sizes {}
-    foreach {device kind role} {
-        vin_n nmos_lvt vin vin_p pmos_lvt vin vcm_n nmos_lvt vcm vcm_p pmos_lvt vcm
-        vrefp pmos vrefp vrefn nmos vrefn
-    } {
+    foreach {device kind role} [list \
+        vin_n $mid_n vin vin_p $mid_p vin vcm_n $mid_n vcm vcm_p $mid_p vcm \
+        vrefp pmos vrefp vrefn nmos vrefn] {
         dict set sizes $device [fingers $kit $kind [expr {[dict get $widths $role] * $weight}]]
     }
     return $sizes
@@ -162,6 +162,7 @@ proc alo::dac::top_switch_sizes {kit unit units {coupling 1.0}} {
         error "top_switch_sizes: the vin gates use the whole sampling time"
     }
     set ohm [expr {($tau - $vin_tau) / ($units * $unit)}]
-    set total [expr {[switch_ohm_um $kit tg_lvt] / $ohm}]
-    return [dict create top_n [fingers $kit nmos_lvt $total] top_p [fingers $kit pmos_lvt $total]]
+    set total [expr {[switch_ohm_um $kit mid_gate] / $ohm}]
+    return [dict create top_n [fingers $kit [alo::fact $kit switch mid_gate nmos] $total] \
+        top_p [fingers $kit [alo::fact $kit switch mid_gate pmos] $total]]
 }

@@ -23,32 +23,37 @@ proc alo::dac::switch_rules {kit names} {
 # Widths of the drawn pieces that every switch cell shares, in nm
 proc alo::dac::switch_geometry {kit} {
     set rules [switch_rules $kit {
-        diffc_size diffc_gate diffc_end li_end li_space mcon_m1_enclosure mcon_m1_end
-        via1_size via1_enclosure via2_size via2_m2_enclosure m1_space m2_space
+        diffc_size diffc_gate diffc_end li_end li_space mcon_size mcon_li_enclosure mcon_m1_enclosure mcon_m1_end
+        via1_size via1_enclosure via1_end via2_size via2_m2_enclosure m1_space m2_space
         polyc_size polyc_end poly_space poly_endcap lvt_space
     }]
     dict with rules {}
     set line [expr {$via1_size + 2 * $via1_enclosure}]
     set pad [expr {$polyc_size + 2 * max($polyc_end, $li_end)}]
-    set m2pad [expr {max($line, $via2_size + 2 * $via2_m2_enclosure)}]
+    set m1pad [via_pad $kit via1 m1]
+    set m1pad [expr {max($m1pad, $line, [via_pad $kit mcon m1])}]
+    set m2pad [expr {max($line, $via2_size + 2 * $via2_m2_enclosure, [via_pad $kit via2 m2])}]
+    set column [expr {max($diffc_size, $mcon_size + 2 * $mcon_li_enclosure)}]
     return [dict create \
         contact $diffc_size gate_gap $diffc_gate end $diffc_end li_end $li_end \
-        m1_side $mcon_m1_enclosure m1_end $mcon_m1_end \
-        via1 $via1_size via2 $via2_size line $line m2pad $m2pad pad $pad polyc $polyc_size \
+        mcon $mcon_size column $column m1_side $mcon_m1_enclosure m1_end $mcon_m1_end \
+        m1_reach [expr {$mcon_m1_enclosure + (max($diffc_size, $mcon_size) - $diffc_size) / 2}] \
+        via1_reach [expr {$via1_size / 2 + $via1_end}] \
+        via1 $via1_size via2 $via2_size line $line m1pad $m1pad m2pad $m2pad pad $pad polyc $polyc_size \
         m1_space $m1_space m2_space $m2_space li_space $li_space poly_space $poly_space \
         poly_endcap $poly_endcap lvt_space $lvt_space \
-        pad_pitch [expr {max($pad + $poly_space, $pad + $li_space, $m2pad + $m2_space, $line + $m1_space)}]]
+        pad_pitch [expr {max($pad + $poly_space, $pad + $li_space, $m2pad + $m2_space, $m1pad + $m1_space)}]]
 }
 
 # Vertical plan of the switch cells, in nm from the bottom edge
 proc alo::dac::switch_bands {kit} {
-    variable finger_max_um
     variable rail_heights
+    set finger_max_um [alo::fact $kit switch finger_max_um]
     set rules [switch_rules $kit {
         diff_space lvt_space implant_enclosure implant_space tap_size tapc_enclosure
         via1_size via1_enclosure m1_space m3_space li_space li_end diffc_end
         polyc_size polyc_end polyc_diff polyc_pdiff poly_endcap poly_tap
-        nwell_ndiff nwell_pdiff nwell_ntap nwell_space
+        nwell_ndiff nwell_pdiff nwell_ntap nwell_space mcon_size mcon_li_enclosure
     }]
     dict with rules {}
     set finger [expr {round($finger_max_um * 1000)}]
@@ -57,7 +62,7 @@ proc alo::dac::switch_bands {kit} {
     set tap [expr {$tap_size + 2 * $tapc_enclosure}]
 
     # Keep diffusion far enough from every edge that implants of abutted cells never meet
-    set margin [snap_up [expr {max(max($diff_space, $lvt_space) / 2.0, $implant_enclosure + $implant_space / 2.0)}] 10]
+    set margin [snap_up [expr {max(max($diff_space, $lvt_space) / 2.0, $implant_enclosure + $implant_space / 2.0, $nwell_ntap, $nwell_pdiff)}] 10]
 
     # Stack the NMOS side: substrate tap, source bus, gate pads, diffusion
     set ptap_mid [expr {$margin + $tap / 2}]
@@ -77,7 +82,8 @@ proc alo::dac::switch_bands {kit} {
     # Stack the PMOS side: gate pads, source bus, well tap
     set ppad_mid [expr {$pdiff + max($poly_endcap, $li_end - $diffc_end + $li_space, $polyc_pdiff - $polyc_end) + $pad / 2}]
     set ntap [expr {max($ppad_mid + $polyc_size / 2 + $polyc_diff, $ppad_mid + $pad / 2 + $poly_tap)}]
-    set ntap_mid [expr {max($ntap + $tap / 2, $pdiff + 2 * $m1_space + $strip + $strip / 2)}]
+    set li_strip [expr {max($tap_size, $mcon_size + 2 * $mcon_li_enclosure)}]
+    set ntap_mid [expr {max($ntap + $tap / 2, $pdiff + 2 * $m1_space + $strip + $strip / 2, $ppad_mid + $pad / 2 + $li_space + $li_strip / 2)}]
     set psource [expr {$ntap_mid - $strip / 2 - $m1_space - $strip}]
     set nwell_top [expr {$ntap_mid + $tap / 2 + $nwell_ntap}]
     set height [snap_up [expr {max($nwell_top + $nwell_space / 2.0, $ntap_mid + $tap / 2 + $margin)}] 10]
@@ -152,6 +158,7 @@ proc alo::dac::sketch_square {layer x y side} {
 # Sketch a row of gate fingers sharing diffusion, sources on the even columns
 proc alo::dac::sketch_fet {geometry kind x0 y1 y2 length fingers source_to drain_to} {
     dict with geometry {}
+    set column_width $column
     set diff [expr {[string match n* $kind] ? "ndiff" : "pdiff"}]
     set pitch [expr {$contact + 2 * $gate_gap + $length}]
     set right [expr {$x0 + 2 * $end + ($fingers + 1) * $contact + $fingers * (2 * $gate_gap + $length)}]
@@ -161,13 +168,16 @@ proc alo::dac::sketch_fet {geometry kind x0 y1 y2 length fingers source_to drain
     set gates {}
     for {set column 0} {$column <= $fingers} {incr column} {
         set x [expr {$x0 + $end + $column * $pitch}]
+        set middle [expr {$x + $contact / 2}]
         sketch_rect ${diff}c $x [expr {$y1 + $end}] [expr {$x + $contact}] [expr {$y2 - $end}]
-        sketch_rect li $x [expr {$y1 + $end - $li_end}] [expr {$x + $contact}] [expr {$y2 - $end + $li_end}]
+        sketch_rect li [expr {$middle - $column_width / 2}] [expr {$y1 + $end - $li_end}] [expr {$middle + $column_width / 2}] [expr {$y2 - $end + $li_end}]
         set target [expr {$column % 2 ? $drain_to : $source_to}]
         if {$target ne ""} {
-            sketch_rect mcon $x [expr {$y1 + $end}] [expr {$x + $contact}] [expr {$y2 - $end}]
-            sketch_rect m1 [expr {$x - $m1_side}] [expr {min($target, $y1 + $end - $m1_end)}] \
-                [expr {$x + $contact + $m1_side}] [expr {max($target, $y2 - $end + $m1_end)}]
+            set via_x1 [expr {$middle - max($contact, $mcon) / 2}]
+            set via_x2 [expr {$middle + max($contact, $mcon) / 2}]
+            sketch_rect mcon $via_x1 [expr {$y1 + $end}] $via_x2 [expr {$y2 - $end}]
+            sketch_rect m1 [expr {$via_x1 - $m1_side}] [expr {min($target, $y1 + $end - $m1_end)}] \
+                [expr {$via_x2 + $m1_side}] [expr {max($target, $y2 - $end + $m1_end)}]
         }
         if {$column % 2} {
             lappend drains $x
@@ -190,8 +200,8 @@ proc alo::dac::sketch_gate_pad {geometry bands x net} {
     sketch_square poly $x $y $pad
     sketch_square polyc $x $y $polyc
     sketch_square li $x $y $pad
-    sketch_square mcon $x $y $polyc
-    sketch_square m1 $x $y $line
+    sketch_square mcon $x $y [expr {max($polyc, $mcon)}]
+    sketch_square m1 $x $y $m1pad
     sketch_square via1 $x $y $via1
     sketch_square m2 $x $y $m2pad
     if {[dict exists $bands rails $net]} {
@@ -263,8 +273,8 @@ proc alo::dac::sketch_group {bands geometry group} {
         }
 
         # Clear the last source tooth and the supply stack with the first pad
-        set tooth [expr {[lindex [dict get $inverter_n sources] end] + $contact + $m1_side}]
-        set x [expr {max($tooth + $m1_space + $line / 2, $stack_x + $m2pad + $m2_space)}]
+        set tooth [expr {[lindex [dict get $inverter_n sources] end] + $contact + $m1_reach}]
+        set x [expr {max($tooth + $m1_space + $m1pad / 2, $stack_x + $m2pad + $m2_space)}]
         lappend pads [list $x $input]
         if {$input ne $gate_n} {
             lappend pads [list [expr {$x + $pad_pitch}] $gate_n]
@@ -282,7 +292,7 @@ proc alo::dac::sketch_group {bands geometry group} {
         }
     }
     set last_pad [lindex $pads end 0]
-    set switch_x [expr {max($switch_x, $last_pad + $line / 2 + $m1_space - $end + $m1_side)}]
+    set switch_x [expr {max($switch_x, $last_pad + $m1pad / 2 + $m1_space - $end + $m1_reach)}]
 
     # Draw the switch pair, NMOS below and PMOS above, left-aligned
     set switch_n [sketch_fet $geometry [dict get $nmos kind] $switch_x $ndiff [expr {$ndiff + [dict get $nmos w]}] \
@@ -331,9 +341,11 @@ proc alo::dac::sketch_group {bands geometry group} {
     set width [expr {max([dict get $switch_n right], [dict get $switch_p right]) - $switch_x}]
     set stub [alo::dac::snap [expr {$switch_x + $width / 2.0}] 5]
     set half_line [expr {$line / 2}]
+    set nsource_middle [expr {($nsource_y1 + $nsource_y2) / 2}]
+    set psource_middle [expr {($psource_y1 + $psource_y2) / 2}]
     foreach fet [list $switch_n $switch_p] y1 [list $nsource_y1 $psource_y1] y2 [list $nsource_y2 $psource_y2] {
-        set x1 [expr {min([lindex [dict get $fet sources] 0] - $m1_side, $stub - $half_line)}]
-        set x2 [expr {max([lindex [dict get $fet sources] end] + $contact + $m1_side, $stub + $half_line)}]
+        set x1 [expr {min([lindex [dict get $fet sources] 0] - $m1_reach, $stub - max($half_line, $via1_reach))}]
+        set x2 [expr {max([lindex [dict get $fet sources] end] + $contact + $m1_reach, $stub + max($half_line, $via1_reach))}]
         sketch_rect m1 $x1 $y1 $x2 $y2
         sketch_square via1 $stub [expr {($y1 + $y2) / 2}] $via1
     }
@@ -343,25 +355,25 @@ proc alo::dac::sketch_group {bands geometry group} {
     set rail_p [expr {[tcl::mathop::+ {*}[dict get $bands rails $source_p]] / 2}]
     set reach [expr {$m2pad / 2}]
     if {$source_n eq $source_p} {
-        sketch_rect m2 [expr {$stub - $half_line}] $nsource_y1 [expr {$stub + $half_line}] $psource_y2
+        sketch_rect m2 [expr {$stub - $half_line}] [expr {min($nsource_y1, $nsource_middle - $via1_reach)}] [expr {$stub + $half_line}] [expr {max($psource_y2, $psource_middle + $via1_reach)}]
     } else {
         if {$rail_n + $reach + $m2_space > $rail_p - $reach} {
             error "internal: the $source_n and $source_p drops of group $name overlap"
         }
-        sketch_rect m2 [expr {$stub - $half_line}] $nsource_y1 [expr {$stub + $half_line}] [expr {$rail_n + $reach}]
-        sketch_rect m2 [expr {$stub - $half_line}] [expr {$rail_p - $reach}] [expr {$stub + $half_line}] $psource_y2
+        sketch_rect m2 [expr {$stub - $half_line}] [expr {min($nsource_y1, $nsource_middle - $via1_reach)}] [expr {$stub + $half_line}] [expr {$rail_n + $reach}]
+        sketch_rect m2 [expr {$stub - $half_line}] [expr {$rail_p - $reach}] [expr {$stub + $half_line}] [expr {max($psource_y2, $psource_middle + $via1_reach)}]
     }
     sketch_square via2 $stub $rail_n $via2
     sketch_square via2 $stub $rail_p $via2
 
     # Collect the drains on the bus between the rows, with a riser to the top edge
     set drains [concat [dict get $switch_n drains] [dict get $switch_p drains]]
-    set x1 [expr {[tcl::mathfunc::min {*}$drains] - $m1_side}]
-    set x2 [expr {[tcl::mathfunc::max {*}$drains] + $contact + $m1_side}]
+    set x1 [expr {[tcl::mathfunc::min {*}$drains] - $m1_reach}]
+    set x2 [expr {[tcl::mathfunc::max {*}$drains] + $contact + $m1_reach}]
     if {[dict get $group riser]} {
         set riser [expr {$stub + $line + $m2_space}]
-        set x2 [expr {max($x2, $riser + $half_line)}]
-        set pin [list m2 [expr {$riser - $half_line}] $drain_y1 [expr {$riser + $half_line}] [dict get $bands height]]
+        set x2 [expr {max($x2, $riser + max($half_line, $via1_reach))}]
+        set pin [list m2 [expr {$riser - $half_line}] [expr {min($drain_y1, ($drain_y1 + $drain_y2) / 2 - $via1_reach)}] [expr {$riser + $half_line}] [dict get $bands height]]
         sketch_rect {*}$pin
         sketch_square via1 $riser [expr {($drain_y1 + $drain_y2) / 2}] $via1
         lappend pins [list $drain {*}$pin]
@@ -469,13 +481,15 @@ proc alo::dac::draw_switch_cell {kit name ports groups} {
     set contact_half [expr {[alo::fact $kit rules tap_size] / 2}]
     set strip_half [expr {[dict get $bands strip] / 2}]
     set tap_half [expr {[dict get $bands tap] / 2}]
+    set via_half [expr {max($contact_half, [dict get $geometry mcon] / 2)}]
+    set li_half [expr {max($contact_half, [dict get $geometry column] / 2)}]
     foreach {tap y} [list ptap [dict get $bands ptap_mid] ntap [dict get $bands ntap_mid]] {
         set x1 $margin
         set x2 [expr {$width - $margin}]
         lappend shapes [list $tap $x1 [expr {$y - $tap_half}] $x2 [expr {$y + $tap_half}]]
         lappend shapes [list ${tap}c [expr {$x1 + $tapc}] [expr {$y - $contact_half}] [expr {$x2 - $tapc}] [expr {$y + $contact_half}]]
-        lappend shapes [list li [expr {$x1 + $tapc - $li_end}] [expr {$y - $contact_half}] [expr {$x2 - $tapc + $li_end}] [expr {$y + $contact_half}]]
-        lappend shapes [list mcon [expr {$x1 + $tapc}] [expr {$y - $contact_half}] [expr {$x2 - $tapc}] [expr {$y + $contact_half}]]
+        lappend shapes [list li [expr {$x1 + $tapc - $li_end}] [expr {$y - $li_half}] [expr {$x2 - $tapc + $li_end}] [expr {$y + $li_half}]]
+        lappend shapes [list mcon [expr {$x1 + $tapc}] [expr {$y - $via_half}] [expr {$x2 - $tapc}] [expr {$y + $via_half}]]
         lappend shapes [list m1 $x1 [expr {$y - $strip_half}] $x2 [expr {$y + $strip_half}]]
     }
     lassign [dict get $bands nwell] y1 y2

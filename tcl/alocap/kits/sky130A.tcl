@@ -3,7 +3,7 @@ dict create \
     name sky130A \
     signoff_kit sky130 \
     supply {nominal 1.8 low 1.62 high 1.98} \
-    models {lib libs.tech/combined/sky130.lib.spice typical tt} \
+    models {lib libs.tech/combined/sky130.lib.spice typical tt slow ss fast ff} \
     magic {
         rcfile_rel libs.tech/magic/sky130A.magicrc
         internal_nm 5
@@ -32,6 +32,7 @@ dict create \
         spiceprefix X
         attributes {m mult}
     } \
+    netlist {W {W {}} L {L {}} MF {MF {}}} \
     devices {
         nmos     {model sky130_fd_pr__nfet_01v8     xschem_model nfet_01v8     lmin 0.15 wmin 0.42}
         pmos     {model sky130_fd_pr__pfet_01v8     xschem_model pfet_01v8     lmin 0.15 wmin 0.42}
@@ -40,8 +41,12 @@ dict create \
     } \
     switch {
         bench benches/switch_ron.spice models ss vdd 1.62
+        spiceinit libs.tech/ngspice/spinit environment {}
+        device_params {w=%W l=%L}
+        mid_gate {nmos nmos_lvt pmos pmos_lvt}
+        finger_max_um 4.0
         ohm_um {
-            tg_lvt {-40 28100 125 13600}
+            mid_gate {-40 28100 125 13600}
             tg {-40 1270000 125 22900}
             vrefp {-40 4730 125 4570}
             vrefn {-40 831 125 1380}
@@ -61,12 +66,14 @@ dict create \
         m2_width 140 m2_space 140 m2_area 67600 m2_wide_space 280
         m3_width 300 m3_space 300 m3_area 240000
         m4_width 300 m4_space 300 m4_area 240000
-        mcon_size 170 mcon_m1_enclosure 30 mcon_m1_end 60
-        via1_size 260 via1_enclosure 30
+        m5_width 1600 m5_space 1600
+        mcon_size 170 mcon_li_enclosure 0 mcon_m1_enclosure 30 mcon_m1_end 60
+        via1_size 260 via1_enclosure 30 via1_end 30
         via2_size 280 via2_m2_enclosure 45 via2_m3_enclosure 25
         via3_size 320 via3_m3_enclosure 30 via3_m4_enclosure 5
-        mim_space 840 mim_m3_enclosure 140 mim_other_m3 1340
-        mimcc_inset 80 mimcc_min 320 mim_via2_space 100 mim_via3_space 80
+        via4_size 1180 via4_m4_enclosure 190 via4_m5_enclosure 310
+        mim_space 840 mim_plate_enclosure 140 mim_other_plate 1340
+        mimcc_inset 200 mimcc_top_enclosure 5 mim_drop_space 100 mim_tie_space 80 mim_strap_space 0
         li_width 170 li_space 170
         poly_width 150 poly_space 210 poly_endcap 130
         diff_width 150 diff_space 270 diffc_size 170 diffc_gate 55 diffc_enclosure 40 diffc_end 60

@@ -26,6 +26,7 @@ proc alo::mag::start {kitname name} {
         magic::load $name -silent
     } else {
         magic::load $name -silent
+        magic::units internal
         magic::snap internal
         magic::select top cell
         magic::select area
@@ -33,6 +34,7 @@ proc alo::mag::start {kitname name} {
         magic::box values -200000000 -200000000 200000000 200000000
         magic::erase *
     }
+    magic::units internal
     magic::snap internal
     magic::box values 0 0 0 0
 }
@@ -118,6 +120,7 @@ proc alo::mag::erase_rect {layer x1 y1 x2 y2} {
 proc alo::mag::resume {kitname name} {
     adopt $kitname $name
     magic::load $name -silent
+    magic::units internal
     magic::snap internal
 }
 

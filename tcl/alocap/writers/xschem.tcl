@@ -163,14 +163,14 @@ proc alo::xschem::element_view {kit cell element} {
 
     # Pass every parameter to an attribute the format prints
     set renames [alo::fact $kit xschem attributes]
-    foreach {key value} [dict get $element params] {
+    foreach {key text} [alo::spice::kit_params $kit [dict get $element params]] {
         if {[dict exists $renames $key]} {
             set key [dict get $renames $key]
         }
         if {![regexp "@$key\\M" [dict get $symbol format]]} {
             error "internal: $reference does not print attribute $key, needed by $cell/$name"
         }
-        lappend attributes $key [alo::spice::number $value]
+        lappend attributes $key $text
     }
     return [dict create reference $reference symbol $symbol \
         pins [alo::fact $kit xschem pins $device] attributes $attributes]

@@ -1,13 +1,27 @@
 # alocap
 
-alocap is a Tcl primitive library that draws the capacitive DAC and the trim ROM of a SAR front end on the open kits under `$PDK_ROOT`. You type the same commands in `tclsh` or in `magic -dnull -noconsole`, and each command writes a Magic cell, an xschem schematic and symbol, and a SPICE netlist for every cell it makes. The reference design is an 11-bit bridge DAC (6-bit MSB array, 5-bit LSB array, 20 fF unit, alpha 1.27) with Vcm-based bottom-plate switches, calibrated by a Tcl engine for histogram-based ratio mismatch (HBRM) calibration. This release draws the DAC on sky130A. The ihp-sg13g2 kit and the trim ROM are not built yet (see `signoff/pending`).
+alocap is a Tcl primitive library that draws the capacitive DAC and the trim ROM of a SAR front end on the open kits under `$PDK_ROOT`. You type the same commands in `tclsh` or in `magic -dnull -noconsole`, and each command writes a Magic cell, an xschem schematic and symbol, and a SPICE netlist for every cell it makes. The reference design is an 11-bit bridge DAC (6-bit MSB array, 5-bit LSB array) with Vcm-based bottom-plate switches, calibrated by a Tcl engine for histogram-based ratio mismatch (HBRM) calibration. This release draws the same DAC on sky130A and on ihp-sg13g2 from the same generators. The trim ROM is not built yet (see `signoff/pending`).
+
+## Kits
+
+Every fact that differs between the kits (layers, rules, devices, model names, supplies, MIM density and mismatch, measured switch resistance) is held in `tcl/alocap/kits/KIT.tcl`, and the generators read nothing else. Metal layers are named by their place in the stack above the contact layer (`li`, `m1` to `m5`), so `m1` is metal1 on sky130A and Metal2 on ihp-sg13g2, whose contacts land on Metal1.
+
+| item | sky130A | ihp-sg13g2 |
+|---|---|---|
+| supply | 1.8 V (1.62 to 1.98 V) | 1.2 V (1.08 to 1.32 V) |
+| MIM | `sky130_fd_pr__cap_mim_m3_1`, metal3 to metal4 | `cap_cmim`, Metal5 to TopMetal1 |
+| unit and alpha of the reference design | 20 fF, 1.27 | 60 fF, 1.313 |
+| gates near mid-supply (`vin`, `vcm`, top plate) | LVT pair | `sg13_lv_nmos` and `sg13_lv_pmos`, widened for ss, 1.08 V, -40 C |
+| switch fingers | at most 4 um | at most 16 um |
+
+The unit of each kit comes from the HBRM study in `doc/study.md`, and alpha puts frac(Q) near the middle of its band on the extracted DAC at the typical corner.
 
 ## Set-up
 
 You need Magic, xschem, ngspice, netgen, Tcl 8.6 and the kits under `$PDK_ROOT`. Two commands build and test the project:
 
 ```
-make            # draws the reference design for KIT (default sky130A) into build/KIT/
+make            # draws the reference design for KIT (default sky130A, or KIT=ihp-sg13g2) into build/KIT/
 make test       # runs the test suite; the last line is "N passed, N failed"
 ```
 
@@ -48,7 +62,7 @@ alo::bridge_switch -bit 10 -unit 20f
 alo::bridge_dac -msb 6 -lsb 5 -unit 20f -alpha 1.27
 ```
 
-The reference design is built by `designs/reference.tcl`, which is the only place where its values are written. Its alpha of 1.27 comes from the study in `doc/study.md`, which puts frac(Q) near 0.64 on the extracted DAC.
+The reference design is built by `designs/reference.tcl`, which is the only place where its values are written. Its unit and alpha per kit come from the study in `doc/study.md`, which puts frac(Q) near 0.63 on the extracted DAC at the typical corner of each kit.
 
 ## Calibration
 

@@ -6,16 +6,13 @@ The bottom-plate switches and the top-plate gates of the bridge DAC are sized fr
 
 ### On-resistance
 
-`benches/switch_ron.spice` holds each 1 um device 1 mV across, with both terminals at the channel voltage, and sweeps that voltage from 0 to VDD in 10 mV steps at -40 C and at 125 C. It uses the `ss` section of `libs.tech/combined/sky130.lib.spice`, the model set that sign-off simulates. Run it from a folder of its own, with the kit's `spinit` as `.spiceinit` (`ngbehavior=hsa`, as in sign-off):
+`benches/switch_ron.spice` holds each 1 um device 1 mV across, with both terminals at the channel voltage, and sweeps that voltage from 0 to VDD in 10 mV steps at -40 C and at 125 C. On sky130A it uses the `ss` section of `libs.tech/combined/sky130.lib.spice`, the model set that sign-off simulates, with the kit's `spinit` (`ngbehavior=hsa`, as in sign-off). `benches/switch_ron.tcl` writes the kit's part of the deck (models, devices, supply) from the kit file and runs it in a folder of its own:
 
 ```
-mkdir -p /tmp/work_sizing
-cp benches/switch_ron.spice /tmp/work_sizing
-cp $PDK_ROOT/sky130A/libs.tech/ngspice/spinit /tmp/work_sizing/.spiceinit
-cd /tmp/work_sizing && ngspice -b switch_ron.spice
+tclsh benches/switch_ron.tcl sky130A        # or ihp-sg13g2; runs in build/KIT/switch_ron
 ```
 
-It prints the figures below and writes the whole sweep to `switch_ron_c-40` and `switch_ron_c125`.
+It prints the figures below and writes the whole sweep to `switch_ron_c-40` and `switch_ron_c125` in its run folder.
 
 | device | channel voltage | R x W at -40 C | R x W at 125 C |
 |---|---|---|---|
@@ -65,6 +62,40 @@ A bit's width is the per-unit width times its weight, raised to the kit minimum 
 
 With these widths and the worst R x W, `tests/sizing.test` gives a MSB-step time constant of 0.40 ns (0.5 LSB after 3.3 ns) and a sampling time constant at X of 1.60 ns (0.5 LSB after 13.3 ns). These are estimates from the small-signal resistance. The binding figure is `convert.msb_settle_ns` at ss, 1.62 V and -40 C on the extracted DAC, which also sees the wiring, the junctions and the control edges.
 
+### Switches on ihp-sg13g2
+
+The kit has no low-Vt device, so the `vin`, `vcm` and top-plate gates are `sg13_lv_nmos` and `sg13_lv_pmos` at L 0.13 um, widened to meet the same time constants at the cold corner. A boosted gate was not chosen. It needs a bootstrap capacitor and several switches for each of the 24 gates, and a gate taken to vcm + VDD (1.98 V at ff_hot) sees that voltage against a plate that sits at `vrefn` or at a low input, which is above the rating of the lv devices. The same deck gives, at `mos_ss` and 1.08 V (`tclsh benches/switch_ron.tcl ihp-sg13g2`):
+
+| device | R x W at -40 C | R x W at 125 C |
+|---|---|---|
+| transmission gate, worst from 0 to VDD | 183 kohm um (at 0.55 V) | 17.1 kohm um |
+| `vrefp` PMOS, source at 1.08 V | 2.41 kohm um | 2.79 kohm um |
+| `vrefn` NMOS, source at 0 | 851 ohm um | 1.07 kohm um |
+
+At tt, 1.2 V and 27 C the gate reads 7.93 kohm um, so the cold corner is 23 times worse than tt, against 3.4 times on sky130A's LVT pair. `tests/switch_ron.test` checks the cold figure of each kit by settling a 1 pF load through a 10 um gate, which gave 184.6 kohm um on ihp-sg13g2.
+
+With the 60 fF unit the same sizing rule gives 27.4 um of each gate device per unit, against 1.40 um on sky130A, and 0.42 um and 0.16 um for the reference switches. The fingers are allowed up to 16 um on this kit, which keeps every NMOS within 20 um of the substrate tie (LU.b) and halves the device count against 4 um fingers.
+
+| switch | weight 1 | weight 32 |
+|---|---|---|
+| `vin_n`, `vin_p`, `vcm_n`, `vcm_p` | 2 x 13.70 um | 55 x 15.95 um |
+| `vrefp` | 1 x 0.48 um | 1 x 13.37 um |
+| `vrefn` | 1 x 0.48 um | 1 x 5.13 um |
+| top-plate gate at X (64 units) | 37 x 15.80 um | |
+| top-plate gate at B (33.4 units, factor 0.021) | 9 x 15.61 um | |
+
+The wide gate at B is what the choice costs. `benches/junction.tcl` holds the top-plate cell in conversion (both gates off, X and B at vcm) and reads the small-signal capacitance at each node:
+
+| kit | corner | at B | share of C_LS | at X |
+|---|---|---|---|---|
+| sky130A | tt | 3.7 fF | 0.58% | 15.4 fF |
+| ihp-sg13g2 | tt | 227 fF | 11.8% | 946 fF |
+| ihp-sg13g2 | ss_cold | 233 fF | 12.1% | 969 fF |
+| ihp-sg13g2 | ss_hot | 238 fF | 12.4% | 988 fF |
+| ihp-sg13g2 | ff_hot | 223 fF | 11.6% | 927 fF |
+
+On ihp-sg13g2 about 62% of it is gate-drain overlap and 38% drain junction. The generated netlist carries no drain areas, so the model takes one unshared drain per finger, and the figure is 35 fF above the 192 fF (10.0% of C_LS) that the drawn, shared drains give at tt. `tests/junction.test` compares the tt figure with a calculation from the PSP junction and overlap parameters for the same geometry (254 fF, 11% above the simulation, within the test's 30% tolerance that still rejects a factor of 2). The sky130A figure holds only the overlap, because the sky130 models take zero drain area when none is given; with the drawn areas it reads 5.2 fF. The extracted DAC, which carries the drawn areas and the wiring, has C_PB/C_LS of 14.4% at tt on ihp-sg13g2 against 3.9% on sky130A (section on the linearity bench).
+
 ## Shape of Ca
 
 `alo::dac::ca_shape` draws Ca as a rectangle whose model sides (w + edge and l + edge) have the perimeter-to-area ratio of the unit, so Ca/C does not move with the MIM edge term to first order. At alpha 1.3 and the 3.01 um unit, the exact short side is 1.95 um, under the 2.0 um minimum of sky130A. The short side is then clamped at 2.0 um and the long side is 6.09 um. The shape stays exact up to about alpha 1.24.
@@ -80,18 +111,37 @@ Q is taken at 25.2 (alpha 1.308, C_PB/C_LS 2%). The rectangle keeps the capacito
 
 ## Linearity bench on the extracted DAC
 
-The `linearity` bench samples mid-scale and returns every bottom plate to `vcm`. One transient then flips each bit in turn from `vrefn` to `vrefp` and returns it to `vcm`, MSB first, and gives every state 15 ns to settle. A bit's weight is the change of X across its flip over the flip's swing, so it is in volts at X per volt of a step from `vcm` to `vrefp`. Each flip swings X about `vcm` by the same amount either way, as the converter does about its threshold, so the junctions at X add no error to first order. The same transient then leaves every plate where the 12-decision sequence leaves it for M = 31 at L = 32 and flips the MSB array to M = 32, which gives the mid-scale carry alone. Two short runs sample an input 30 mV from either rail and step bit 4 towards the far rail, for the headroom of B. The bench writes the weights and the two carry codes to `weights.txt`, and its post script runs HBRM on them with the seed of the run and measures the output on a ramp.
+The `linearity` bench samples mid-scale and returns every bottom plate to `vcm`. One transient then flips each bit in turn from `vrefn` to `vrefp` and returns it to `vcm`, MSB first, and gives every state 15 ns to settle. Each bit returns to `vcm` at the same edge as the next bit steps to `vrefn`, which saves a third of the states and gave the same weights within 0.0001% on both kits. A bit's weight is the change of X across its flip over the flip's swing, so it is in volts at X per volt of a step from `vcm` to `vrefp`. Each flip swings X about `vcm` by the same amount either way, as the converter does about its threshold, so the junctions at X add no error to first order. The same transient then leaves every plate where the 12-decision sequence leaves it for M = 31 at L = 32 and flips the MSB array to M = 32, which gives the mid-scale carry alone. Two short runs sample an input 30 mV from either rail and step bit 4 towards the far rail, for the headroom of B. The bench writes the weights and the two carry codes to `weights.txt`, and its post script runs HBRM on them with the seed of the run and measures the output on a ramp.
 
-C_PB/C_LS and alpha come from the changes of X and B across the flips, each scaled by the measured swing of its bottom plate. The figures below come from the CI run of commit f5537ca on eight cores (`signoff run signoff/alocap_sky130A.toml`, 20 fF unit, alpha 1.27, `parasitics = "rc"`).
+C_PB/C_LS and alpha come from the changes of X and B across the flips, each scaled by the measured swing of its bottom plate.
+
+X and B float through the flips, so any leakage onto them adds to every step. The bench reads X and B at the end of a settled state with every plate at `vcm` before the first bit and again after the last, and removes their drift over one state from each step and from the carry step. On sky130A the drift is under 1.3 uV a state at every corner. On ihp-sg13g2 at 125 C it is 88 uV (ss_hot) and 144 uV (ff_hot) at X, about a third of the smallest step, because the junctions of the widened top-plate gate leak into X. Without the correction the ff_hot run on ihp-sg13g2 gave a DNL of 1.93 LSB and a carry step error of 1.87 LSB.
+
+The figures below come from `signoff run signoff/alocap_sky130A.toml` on the working tree of 2026-12-22 (20 fF unit, alpha 1.27, `parasitics = "rc"`), the commit that brought the drift correction. Against the single flips with three states a bit (CI run of commit f5537ca) the margin, DNL and INL are unchanged at every corner, frac(Q) moved by at most 0.004 and the carry step error by at most 0.007 LSB.
 
 | corner | margin | C_PB/C_LS | alpha | frac(Q) | S_m | missing codes | DNL | INL | reversals | carry step error | headroom of B |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 1.2477 | 3.92% | 1.306 | 0.647 | 52.000 | 0 | 0.387 LSB | 1.032 LSB | 0 | 0.084 LSB | 0.452 V |
-| ss_hot | 1.2483 | 3.39% | 1.301 | 0.636 | 52.000 | 0 | 0.387 LSB | 0.934 LSB | 0 | 0.086 LSB | 0.405 V |
-| ss_cold | 1.2486 | 3.38% | 1.301 | 0.629 | 52.000 | 0 | 0.387 LSB | 0.966 LSB | 0 | 0.070 LSB | 0.403 V |
-| ff_hot | 1.2476 | 4.57% | 1.314 | 0.648 | 52.000 | 0 | 0.470 LSB | 1.074 LSB | 0 | 0.142 LSB | 0.501 V |
+| ss_hot | 1.2483 | 3.39% | 1.301 | 0.632 | 52.000 | 0 | 0.387 LSB | 0.934 LSB | 0 | 0.092 LSB | 0.405 V |
+| ss_cold | 1.2486 | 3.38% | 1.301 | 0.629 | 52.000 | 0 | 0.387 LSB | 0.966 LSB | 0 | 0.071 LSB | 0.403 V |
+| ff_hot | 1.2476 | 4.57% | 1.314 | 0.644 | 52.000 | 0 | 0.470 LSB | 1.073 LSB | 0 | 0.149 LSB | 0.502 V |
 
-Over the 30 mismatch samples at tt, no code is missing and the output never steps back. The largest DNL is 0.693 LSB (mean 0.474) and the largest INL 1.436 LSB (mean 1.068). frac(Q) runs from 0.568 to 0.697 and the die's S_m from 51.881 to 52.000. The margin has a mean of 1.2477 and a sigma of 0.0015, so the mean minus 3 sigma is 1.2432, and the carry step error stays between 0.083 and 0.086 LSB.
+Over the 30 mismatch samples at tt, no code is missing and the output never steps back. The largest DNL is 0.679 LSB (mean 0.474) and the largest INL 1.436 LSB (mean 1.068). frac(Q) runs from 0.568 to 0.697 and the die's S_m from 51.88 to 52.00. The margin has a mean of 1.2477 and a sigma of 0.0015, so the mean minus 3 sigma is 1.2433, and the carry step error stays between 0.083 and 0.086 LSB.
+
+### The DAC on ihp-sg13g2
+
+The same bench on the extracted ihp-sg13g2 DAC (60 fF unit, alpha 1.313, `signoff run signoff/alocap_ihp-sg13g2.toml` on the working tree of 2026-12-22) gives the figures below.
+
+| corner | margin | C_PB/C_LS | alpha | frac(Q) | S_m | missing codes | DNL | INL | reversals | carry step error | headroom of B |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.1579 | 14.43% | 1.331 | 0.636 | 56.000 | 0 | 0.429 LSB | 0.909 LSB | 0 | 0.102 LSB | 0.332 V |
+| ss_hot | 1.1667 | 13.43% | 1.330 | 0.428 | 55.770 | 0 | 0.429 LSB | 0.866 LSB | 0 | 0.002 LSB | 0.299 V |
+| ss_cold | 1.1676 | 13.31% | 1.330 | 0.407 | 55.750 | 0 | 0.443 LSB | 0.894 LSB | 0 | 0.044 LSB | 0.290 V |
+| ff_hot | 1.1600 | 15.77% | 1.340 | 0.585 | 56.000 | 0 | 0.568 LSB | 1.181 LSB | 0 | 0.390 LSB | 0.351 V |
+
+Over the 30 mismatch samples at tt, no code is missing and the output never steps back. The largest DNL is 0.833 LSB (mean 0.494) and the largest INL 1.271 LSB (mean 0.908). frac(Q) runs from 0.535 to 0.704. The margin has a mean of 1.158 and a sigma of 0.0016, so the mean minus 3 sigma is 1.153. Every linearity row is met on this kit but the own row `carry_step` at ff_hot (section on the carry codes below).
+
+The measured alpha is 1.33 to 1.34 against the drawn 1.313, because the wiring of Ca and the route of B add to Ca's share. C_PB/C_LS moves from 13.3% cold to 15.8% at ff_hot, with the junctions of the gate at B, so frac(Q) runs from 0.41 to 0.64 over the corners. At the 60 fF unit the study passes every die over the whole period of Q, so this spread costs no row.
 
 A run of the bench takes 17 s of ngspice and 0.4 s of post script on one core at every corner (tt, ss_cold and ff_hot, each alone on one core of the 8-core machine). The transient lets its step size follow the truncation error through the quiet settling, because a 2 ns ceiling gave the same weights within 0.001 LSB as a 200 ps one and saved 30%.
 
@@ -114,6 +164,18 @@ The own row `carry_step` compares the measured step from M = 31 to M = 32 (both 
 The first row was run at tt on the DAC at alpha 1.3 before the jog change, and the second on the same DAC with the jog change, by `signoff sim` at each corner. The bits of weight 2 and 4 settle with a time constant near 0.8 ns at tt, because the per-unit sizing of their reference switches does not cover the fixed load of their routes and minimum-size legs. After 5 ns bit 6 was still 0.36% short, which left its weight 0.1 LSB low. At ss_cold 10 ns of settling left bit 6 short by 0.02 LSB, and 15 ns held every weight within 0.001 LSB of 25 ns.
 
 At ff_hot a single step does not describe the converter. There the plates that go to `vrefp` settle 1.15 to 1.68% short of it, held back by the leakage of the off LVT `vin` and `vcm` gates against the `vrefp` PMOS, while the plates that go to `vrefn` come within 0.1% of it. The shortfall differs from bit to bit (1.15% on the one-unit bits with their minimum-size switches, 1.68% on bits 6 and 7), so the steps to `vrefp` alone mispredicted the carry by 0.36 LSB. A flip from `vrefn` to `vrefp` carries both shortfalls, as a decision does, and met the bound at every corner. Note that this leakage depends on the input, because the off `vin` gate connects each plate to `vin`. The `linearity` bench samples mid-scale only, so the `convert` bench will have to show the error at the ends of the input range at ff_hot.
+
+### Carry codes on ihp-sg13g2
+
+On ihp-sg13g2 the carry step error is 0.102 LSB at tt, 0.002 at ss_hot and 0.044 at ss_cold, but 0.390 LSB at ff_hot, over the 0.25 LSB bound. The row stands in `signoff/pending` with that figure. Three attempts were recorded, each at ff_hot on the extracted DAC at alpha 1.313.
+
+| attempt | carry step error at ff_hot |
+|---|---|
+| flips without a drift correction | 1.87 LSB |
+| drift of X and B read in the states with every plate at `vcm` and removed from each step (the bench now) | 0.390 LSB |
+| drift read separately in the last 5 ns of each MSB bit's `vrefp` state, where X sits 6 to 247 mV above `vcm` | about 0.38 LSB (computed from a probe run's drift figures) |
+
+The probe of the third attempt showed that the drift does depend on the level of X (88 uV a state at 0.91 V against 144 uV at `vcm`), but the MSB weights' changes cancel in the carry prediction to 4 uV, so a level-dependent correction is not worth a bench change. The remaining 0.19 mV at X (0.39 LSB) is therefore not drift. It is attributed to the 950 fF of gate overlap and junction that the widened top-plate gate puts on X, against 15 fF on sky130A, which no run has confirmed on its own yet. That capacitance depends on the voltage of X, so a flip that swings X by 250 mV either side of `vcm` weighs the MSB differently from the carry codes, which move X by a few millivolts about `vcm`. The bench's flips cancel the first-order term, and the second-order term is what remains. A gate at X that puts less capacitance on X (a boosted gate, or sizing it for the hot corner alone) would remove the cause. Note that the converter decides on charge at X = `vcm`, where the carry codes are taken, so the carry codes describe the converter better than the flips at this corner.
 
 ## HBRM calibration
 
@@ -185,3 +247,80 @@ The unit stays at 20 fF. With the sign-off models it meets every row on all 660 
 Ca is set so that frac(Q) lies in the middle of the region from 0.53 to 0.72 where the worst behavioural DNL is 0.39 to 0.46 LSB and the worst INL at most 1.00 LSB. At alpha 1.3 the extracted DAC had Q of 25.10 (frac(Q) 0.09 to 0.10 at every corner), where the model's worst DNL is 0.79 LSB. Q is 1 + (C_LS + C_PB)/Ca, and the extracted alpha of 1.336 against the drawn 1.300 puts 0.71 fF of wiring in parallel with Ca, so a Q of 25.65 needs 26.2 fF drawn, alpha 1.27 (Ca 2.3% lower, 2.00 x 5.95 um). On the extracted DAC this gives frac(Q) of 0.629 to 0.648 over the four corners and 0.568 to 0.697 over the 30 mismatch samples, which stays inside the region. On the transistor-level runs the worst DNL is 0.47 LSB at the corners and 0.69 LSB over the samples, and the worst INL 1.07 LSB and 1.44 LSB. These are above the behavioural figures at the same frac(Q), because the extracted unit weights differ by bit (the coupling of bit 5 above) and S_m sits at 52.000 against 2Q = 51.3.
 
 The default S_m for the trim ROM is that of the typical extracted DAC, 52.000 (word 26624) in the tt run above. Applied to every one of the 30 transistor-level samples instead of each die's own HBRM, it gives no missing code and no reversal, a worst DNL of 0.693 LSB and a worst INL of 1.436 LSB (mean 1.080 against 1.068 with the per-die HBRM). These figures come from `tclsh benches/linearity_post.tcl FOLDER -stored 26624` run on each folder of the CI run of commit f5537ca.
+
+## Unit on ihp-sg13g2
+
+The study runs on ihp-sg13g2 when you give `-kit ihp-sg13g2`, which takes the MIM density, edge term, mismatch and side limits from `tcl/alocap/kits/ihp-sg13g2.tcl`. The unit and Ca are `cap_cmim` devices at 1.5 fF/um2 with an edge term of 0.0533 um, and A is 1.0% um, the mismatch of the sign-off models (a 200-instance ngspice run gave 0.16% sigma on a 6 um x 6 um cmim). The kit has no second model set, so `-models ngspice` is refused there and every run uses `combined`. The sweep, the 30 seeded dies a point and the pass limits are those of the sky130A study above, and Ca is drawn by `alo::dac::ca_shape` at alpha 1.308.
+
+| unit | drawn side | sigma of a unit | Ca drawn | sigma of Ca |
+|---|---|---|---|---|
+| 40 fF | 5.11 um | 0.194% | 54.01 fF, 3.37 x 10.46 um | 0.167% |
+| 50 fF | 5.72 um | 0.173% | 67.51 fF, 3.77 x 11.72 um | 0.149% |
+| 60 fF | 6.27 um | 0.158% | 81.01 fF, 4.14 x 12.83 um | 0.136% |
+| 80 fF | 7.25 um | 0.137% | 108.02 fF, 4.79 x 14.81 um | 0.118% |
+
+A study folder named `KIT_MODELS_UNIT` runs on that kit, and a name without a kit runs on sky130A, so the sky130A folders keep their names. `make -j4 study` runs the four ihp-sg13g2 units with the rest. To run one unit alone, name its table, as in the example below.
+
+```
+make build/study/ihp-sg13g2_combined_60f/table.md
+```
+
+The figures below come from the targets `build/study/ihp-sg13g2_combined_40f/table.md`, `_50f`, `_60f` and `_80f`, run with `make -j3` on the working tree before commit on 2026-12-22. Each unit took 7 to 8 minutes on one core with three running at a time. The same session re-ran `build/study/combined_20f`, which reproduced the sky130A table above row for row.
+
+Each cell gives the failing dies of the clamped mapping, then the worst DNL and INL in LSB over the 30 dies. No die has a missing code or a reversal at any unit.
+
+| C_PB/C_LS (%) | frac(Q) | 40 fF | 50 fF | 60 fF | 80 fF |
+|---:|---:|---:|---:|---:|---:|
+| 1.3 | 0.008 | 0 (0.79, 1.08) | 0 (0.73, 1.04) | 0 (0.70, 1.00) | 0 (0.63, 0.93) |
+| 1.5 | 0.056 | 0 (0.84, 1.05) | 0 (0.79, 0.99) | 0 (0.74, 0.94) | 0 (0.70, 0.88) |
+| 1.7 | 0.103 | 1 (0.91, 1.10) | 0 (0.84, 1.03) | 0 (0.81, 0.90) | 0 (0.76, 0.85) |
+| 1.9 | 0.151 | 1 (0.93, 1.06) | 0 (0.88, 1.02) | 0 (0.84, 0.96) | 0 (0.79, 0.89) |
+| 2.1 | 0.198 | 0 (0.75, 1.12) | 0 (0.69, 0.98) | 0 (0.65, 0.93) | 0 (0.60, 0.87) |
+| 2.3 | 0.245 | 0 (0.72, 1.08) | 0 (0.67, 1.02) | 0 (0.62, 0.98) | 0 (0.57, 0.91) |
+| 2.5 | 0.293 | 0 (0.69, 1.21) | 0 (0.64, 0.99) | 0 (0.60, 0.95) | 0 (0.54, 0.88) |
+| 2.7 | 0.340 | 0 (0.67, 1.17) | 0 (0.61, 1.11) | 0 (0.57, 1.07) | 0 (0.51, 1.00) |
+| 2.9 | 0.388 | 0 (0.62, 1.24) | 0 (0.58, 1.08) | 0 (0.54, 1.02) | 0 (0.48, 0.96) |
+| 3.1 | 0.435 | 0 (0.60, 1.22) | 0 (0.55, 1.15) | 0 (0.51, 1.11) | 0 (0.46, 1.04) |
+| 3.3 | 0.482 | 0 (0.57, 1.17) | 0 (0.53, 1.10) | 0 (0.48, 1.06) | 0 (0.43, 0.99) |
+| 3.5 | 0.530 | 0 (0.54, 1.14) | 0 (0.50, 1.07) | 0 (0.46, 1.02) | 0 (0.40, 0.97) |
+| 3.7 | 0.577 | 0 (0.51, 1.10) | 0 (0.47, 1.05) | 0 (0.43, 0.99) | 0 (0.39, 0.94) |
+| 3.9 | 0.625 | 0 (0.52, 1.06) | 0 (0.45, 1.00) | 0 (0.40, 0.96) | 0 (0.39, 0.89) |
+| 4.1 | 0.672 | 0 (0.58, 1.02) | 0 (0.51, 0.97) | 0 (0.45, 0.93) | 0 (0.39, 0.75) |
+| 4.3 | 0.719 | 0 (0.63, 0.99) | 0 (0.56, 0.93) | 0 (0.49, 0.88) | 0 (0.42, 0.81) |
+| 4.5 | 0.767 | 0 (0.70, 0.96) | 0 (0.62, 0.89) | 0 (0.56, 0.85) | 0 (0.48, 0.79) |
+| 4.7 | 0.814 | 0 (0.76, 0.92) | 0 (0.67, 0.87) | 0 (0.62, 0.82) | 0 (0.53, 0.77) |
+| 4.9 | 0.862 | 0 (0.80, 0.89) | 0 (0.73, 0.85) | 0 (0.67, 0.81) | 0 (0.59, 0.77) |
+| 5.1 | 0.909 | 0 (0.87, 0.88) | 0 (0.78, 0.84) | 0 (0.73, 0.80) | 0 (0.65, 0.76) |
+| 5.3 | 0.956 | 1 (0.92, 0.88) | 0 (0.84, 0.82) | 0 (0.78, 0.79) | 0 (0.70, 0.75) |
+| 5.5 | 0.004 | 0 (0.74, 1.13) | 0 (0.69, 1.06) | 0 (0.66, 1.02) | 0 (0.76, 0.75) |
+
+Over the 660 dies of each unit, the other variants give the failing dies and then the worst DNL and INL in LSB.
+
+| unit | clamped | plain | 12-bit output | integer S_m | default S_m | per-bit |
+|---|---|---|---|---|---|---|
+| 40 fF | 3 (0.93, 1.24) | 208 (1.00, 1.42) | 660 (2.04, 2.72) | 15 (1.09, 1.27) | 3 (1.04, 1.13) | 0 (0.71, 0.67) |
+| 50 fF | 0 (0.88, 1.15) | 199 (1.00, 1.35) | 660 (1.96, 2.52) | 11 (1.07, 1.22) | 1 (0.95, 1.08) | 0 (0.69, 0.67) |
+| 60 fF | 0 (0.84, 1.11) | 188 (1.00, 1.26) | 660 (1.76, 2.43) | 7 (1.01, 1.17) | 0 (0.90, 1.02) | 0 (0.67, 0.68) |
+| 80 fF | 0 (0.79, 1.04) | 176 (1.00, 1.19) | 660 (1.71, 2.30) | 4 (0.97, 1.10) | 0 (0.81, 0.96) | 0 (0.78, 0.66) |
+
+### Passing band
+
+| unit | frac(Q) where all 30 dies pass | worst DNL / INL in the band | worst DNL / INL outside it |
+|---|---|---|---|
+| 40 fF | 0.198 to 0.909 | 0.87 / 1.24 LSB | 0.93 / 1.13 LSB |
+| 50 fF | whole period | 0.88 / 1.15 LSB | |
+| 60 fF | whole period | 0.84 / 1.11 LSB | |
+| 80 fF | whole period | 0.79 / 1.04 LSB | |
+
+At 40 fF three dies fail, one each at frac(Q) 0.103, 0.151 and 0.956, each by a DNL of 0.91 to 0.93 LSB. The points from 0.004 to 0.056 pass again, but the band that holds the operating region runs from 0.198 to 0.909, with its middle at 0.55. This is wider than the plan's 0.58 to 0.82 for the same unit, as the sky130A band was wider than the plan's. From 50 fF up every die passes at every point, so the pass band no longer fixes frac(Q). The worst DNL then has its minimum between frac(Q) 0.58 and 0.67 at every unit, and from 0.53 to 0.72 the 60 fF unit keeps the worst DNL at 0.40 to 0.49 LSB and the worst INL at 0.88 to 1.02 LSB.
+
+### The choice
+
+The results support the 60 fF unit. It meets every row on all 660 dies with a worst DNL of 0.84 LSB, the same margin as the sky130A 20 fF unit (0.83 LSB at 0.149% sigma), and the stored default S_m also passes every die at this unit. The 50 fF unit passes too, but its worst die reaches 0.88 LSB at frac(Q) 0.151 and the default S_m fails one die. The 80 fF unit lowers the worst DNL only to 0.79 LSB for a third more area. The 40 fF unit fails dies inside one period, so frac(Q) would have to be held in its band over every corner and sample.
+
+With the 60 fF unit, frac(Q) should be set near 0.625 at the typical corner, the middle of the region from 0.53 to 0.72 where the worst DNL is lowest. Ca is not chosen here, because it must be set from the extracted C_PB/C_LS of the ihp-sg13g2 layout, as it was on sky130A.
+
+### Ca on ihp-sg13g2
+
+The first extraction of the 60 fF DAC, drawn at alpha 1.3, gave a margin of 1.1472 at tt with C_PB/C_LS of 14.4%, so Q = 32 / 1.1472 = 27.89 and frac(Q) 0.89. Q follows 32 divided by the margin, and the margin follows the drawn alpha, so alpha 1.3 x 1.1584 / 1.1472 = 1.313 moves Q to 27.63, frac(Q) 0.63. The DAC drawn at alpha 1.313 (Ca 81.8 fF) measures frac(Q) 0.636 at tt, 0.428 at ss_hot, 0.407 at ss_cold and 0.585 at ff_hot, and 0.535 to 0.704 over the 30 samples (section on the linearity bench). `designs/reference.tcl` holds the 60 fF unit and alpha 1.313 for ihp-sg13g2.
+
