@@ -177,8 +177,7 @@ C {code_shown.sym} 400 -350 0 0 {name=control only_toplevel=true value=".param t
 .csparam middle=\{vdd/2\}
 
 * reltol is 1e-4, which halves the run on ihp-sg13g2. Against 1e-5 it moved
-* no weight by more than 0.005 LSB and the carry codes' step by at most
-* 0.017 LSB, at every corner of both kits.
+* no weight by more than 0.005 LSB at any corner of either kit.
 * KLU is asked for by name, because the extracted netlist with its wire
 * resistors ran more than ten times slower on the default sparse solver.
 .options reltol=1e-4 vntol=1e-9 abstol=1e-15 klu

@@ -36,7 +36,7 @@ The design review of the plan for the bridge DAC, the trim ROM and the HBRM engi
      - The plan's runs would take about 150 minutes on a 2-core machine.
      - high
      - One ``linearity`` bench of short transients serves weights, margin and C_PB; per-bench budgets are set.
-     - CI time on 2 cores, measured with ``taskset -c 0,1 bash .ci/run`` and recorded with every issue. The CI run of commit 6c058e8 took 8.0 minutes on 2 cores, and that of commit f5537ca 2.8 minutes on 8, with a ``linearity`` run of 17 s on one core.
+     - CI time on 2 cores, measured with ``taskset -c 0,1 bash .ci/run`` and recorded with every issue. With both kits signed off whole, the CI run of commit 1bc1235 took 38.0 minutes on 2 cores (tests 41 s, sky130A 13 minutes, ihp-sg13g2 24 minutes). The ``linearity`` bench runs at reltol 1e-4 and with each bit's return merged into the next bit's step, which halved a run on ihp-sg13g2 (``doc/study.md``). Before the second kit, the CI run of commit 6c058e8 took 8.0 minutes on 2 cores.
    * - 6
      - The HBRM window falls outside the 16 codes of the 4-bit example.
      - medium
@@ -121,7 +121,7 @@ Cases from the review of the 12-decision conversion
    * - 18
      - With Ca at Ca_ideal every window code is hit and S_m is about 64, so each carry gives two wide codes and ``spec:dnl`` does not catch the fault at the drawn C_PB.
      - Held. The fault gives a DNL of 0.31 LSB at tt (C_PB/C_LS 3.8%).
-     - On sky130A the fault ``ca_at_ideal`` names ``spec:ratio_margin`` only (margin 0.987), and the DNL part is listed in ``tests/misses``. On ihp-sg13g2, where the drawn C_PB/C_LS is about 14%, a second entry ``ca_at_ideal_dnl`` names ``spec:dnl`` as the plan expects above 6%, beside ``ca_at_ideal`` on ``spec:ratio_margin`` (margin 0.896 to 0.903).
+     - On sky130A the fault ``ca_at_ideal`` names ``spec:ratio_margin`` only (margin 0.987), and the DNL part is listed in ``tests/misses``. On ihp-sg13g2, where the drawn C_PB/C_LS is about 14%, a second entry ``ca_at_ideal_dnl`` names ``spec:dnl`` as the plan expects above 6%, beside ``ca_at_ideal`` on ``spec:ratio_margin``. In the CI run of commit 1bc1235 the fault gave a margin of 0.896 to 0.903 and a DNL of 1.53 to 1.64 LSB there, and both entries caught it.
    * - 19
      - The carry codes (M 31, L 63) and (M 32, L 0) never occur above alpha 1, and their step is mostly the LSB array's swing.
      - Held for the plan.

@@ -115,31 +115,33 @@ The `linearity` bench samples mid-scale and returns every bottom plate to `vcm`.
 
 C_PB/C_LS and alpha come from the changes of X and B across the flips, each scaled by the measured swing of its bottom plate.
 
-X and B float through the flips, so any leakage onto them adds to every step. The bench reads X and B at the end of a settled state with every plate at `vcm` before the first bit and again after the last, and removes their drift over one state from each step and from the carry step. On sky130A the drift is under 1.3 uV a state at every corner. On ihp-sg13g2 at 125 C it is 88 uV (ss_hot) and 144 uV (ff_hot) at X, about a third of the smallest step, because the junctions of the widened top-plate gate leak into X. Without the correction the ff_hot run on ihp-sg13g2 gave a DNL of 1.93 LSB and a carry step error of 1.87 LSB.
+X and B float through the flips, so any leakage onto them adds to every step. The bench reads X and B at the end of a settled state with every plate at `vcm` before the first bit and again after the last, and removes their drift over one state from each step and from the carry step. On sky130A the drift is under 1.4 uV a state at every corner. On ihp-sg13g2 at 125 C it is 88 uV (ss_hot) and 144 uV (ff_hot) at X, about a third of the smallest step, because the junctions of the widened top-plate gate leak into X. Without the correction the ff_hot run on ihp-sg13g2 gave a DNL of 1.93 LSB and a carry step error of 1.87 LSB.
 
-The figures below come from `signoff run signoff/alocap_sky130A.toml` on the working tree of 2026-12-22 (20 fF unit, alpha 1.27, `parasitics = "rc"`), the commit that brought the drift correction. Against the single flips with three states a bit (CI run of commit f5537ca) the margin, DNL and INL are unchanged at every corner, frac(Q) moved by at most 0.004 and the carry step error by at most 0.007 LSB.
+The bench runs at reltol 1e-4. Against 1e-5 it halved the run on ihp-sg13g2 and took 42% off on sky130A (32 s against 56 s of CPU for one tt run, on one core while CI used two others), and moved no weight by more than 0.005 LSB at any corner of either kit. The figures derived from the weights move further, because S_m is quantised and the carry prediction sums six weights: the carry step error moved by up to 0.04 LSB (ihp-sg13g2, ss_hot) and the DNL by up to 0.014 LSB.
+
+The figures below come from the CI run of commit 1bc1235 on two cores (`signoff run signoff/alocap_sky130A.toml`, 20 fF unit, alpha 1.27, `parasitics = "rc"`), the commit that brought the drift correction, the merged states and reltol 1e-4. Against the bench of commit f5537ca the DNL is unchanged at every corner, the margin moved by at most 0.0003, and frac(Q), the INL and the carry step error by at most 0.005, 0.014 and 0.015 LSB.
 
 | corner | margin | C_PB/C_LS | alpha | frac(Q) | S_m | missing codes | DNL | INL | reversals | carry step error | headroom of B |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.2477 | 3.92% | 1.306 | 0.647 | 52.000 | 0 | 0.387 LSB | 1.032 LSB | 0 | 0.084 LSB | 0.452 V |
-| ss_hot | 1.2483 | 3.39% | 1.301 | 0.632 | 52.000 | 0 | 0.387 LSB | 0.934 LSB | 0 | 0.092 LSB | 0.405 V |
-| ss_cold | 1.2486 | 3.38% | 1.301 | 0.629 | 52.000 | 0 | 0.387 LSB | 0.966 LSB | 0 | 0.071 LSB | 0.403 V |
-| ff_hot | 1.2476 | 4.57% | 1.314 | 0.644 | 52.000 | 0 | 0.470 LSB | 1.073 LSB | 0 | 0.149 LSB | 0.502 V |
+| tt | 1.2477 | 3.92% | 1.306 | 0.648 | 52.000 | 0 | 0.387 LSB | 1.032 LSB | 0 | 0.087 LSB | 0.452 V |
+| ss_hot | 1.2482 | 3.39% | 1.301 | 0.636 | 52.000 | 0 | 0.387 LSB | 0.920 LSB | 0 | 0.101 LSB | 0.405 V |
+| ss_cold | 1.2486 | 3.38% | 1.301 | 0.629 | 52.000 | 0 | 0.387 LSB | 0.966 LSB | 0 | 0.066 LSB | 0.403 V |
+| ff_hot | 1.2479 | 4.57% | 1.314 | 0.643 | 52.000 | 0 | 0.470 LSB | 1.087 LSB | 0 | 0.152 LSB | 0.502 V |
 
-Over the 30 mismatch samples at tt, no code is missing and the output never steps back. The largest DNL is 0.679 LSB (mean 0.474) and the largest INL 1.436 LSB (mean 1.068). frac(Q) runs from 0.568 to 0.697 and the die's S_m from 51.88 to 52.00. The margin has a mean of 1.2477 and a sigma of 0.0015, so the mean minus 3 sigma is 1.2433, and the carry step error stays between 0.083 and 0.086 LSB.
+Over the 30 mismatch samples at tt, no code is missing and the output never steps back. The largest DNL is 0.679 LSB (mean 0.475) and the largest INL 1.436 LSB (mean 1.064). frac(Q) runs from 0.568 to 0.698 and the die's S_m from 51.88 to 52.00. The margin has a mean of 1.2477 and a sigma of 0.0015, so the mean minus 3 sigma is 1.2432, and the carry step error stays between 0.072 and 0.088 LSB.
 
 ### The DAC on ihp-sg13g2
 
-The same bench on the extracted ihp-sg13g2 DAC (60 fF unit, alpha 1.313, `signoff run signoff/alocap_ihp-sg13g2.toml` on the working tree of 2026-12-22) gives the figures below.
+The same bench on the extracted ihp-sg13g2 DAC (60 fF unit, alpha 1.313) gives the figures below, from the same CI run of commit 1bc1235 (`signoff run signoff/alocap_ihp-sg13g2.toml`).
 
 | corner | margin | C_PB/C_LS | alpha | frac(Q) | S_m | missing codes | DNL | INL | reversals | carry step error | headroom of B |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.1579 | 14.43% | 1.331 | 0.636 | 56.000 | 0 | 0.429 LSB | 0.909 LSB | 0 | 0.102 LSB | 0.332 V |
-| ss_hot | 1.1667 | 13.43% | 1.330 | 0.428 | 55.770 | 0 | 0.429 LSB | 0.866 LSB | 0 | 0.002 LSB | 0.299 V |
-| ss_cold | 1.1676 | 13.31% | 1.330 | 0.407 | 55.750 | 0 | 0.443 LSB | 0.894 LSB | 0 | 0.044 LSB | 0.290 V |
-| ff_hot | 1.1600 | 15.77% | 1.340 | 0.585 | 56.000 | 0 | 0.568 LSB | 1.181 LSB | 0 | 0.390 LSB | 0.351 V |
+| tt | 1.1580 | 14.43% | 1.332 | 0.634 | 56.000 | 0 | 0.429 LSB | 0.909 LSB | 0 | 0.102 LSB | 0.331 V |
+| ss_hot | 1.1667 | 13.43% | 1.330 | 0.429 | 55.760 | 0 | 0.429 LSB | 0.880 LSB | 0 | 0.040 LSB | 0.299 V |
+| ss_cold | 1.1676 | 13.31% | 1.330 | 0.406 | 55.750 | 0 | 0.443 LSB | 0.908 LSB | 0 | 0.070 LSB | 0.290 V |
+| ff_hot | 1.1608 | 15.77% | 1.340 | 0.567 | 56.000 | 0 | 0.582 LSB | 1.195 LSB | 0 | 0.389 LSB | 0.350 V |
 
-Over the 30 mismatch samples at tt, no code is missing and the output never steps back. The largest DNL is 0.833 LSB (mean 0.494) and the largest INL 1.271 LSB (mean 0.908). frac(Q) runs from 0.535 to 0.704. The margin has a mean of 1.158 and a sigma of 0.0016, so the mean minus 3 sigma is 1.153. Every linearity row is met on this kit but the own row `carry_step` at ff_hot (section on the carry codes below).
+Over the 30 mismatch samples at tt, no code is missing and the output never steps back. The largest DNL is 0.833 LSB (mean 0.492) and the largest INL 1.271 LSB (mean 0.904). frac(Q) runs from 0.536 to 0.705. The margin has a mean of 1.1579 and a sigma of 0.0016, so the mean minus 3 sigma is 1.1532. Every linearity row is met on this kit but the own row `carry_step` at ff_hot (section on the carry codes below).
 
 The measured alpha is 1.33 to 1.34 against the drawn 1.313, because the wiring of Ca and the route of B add to Ca's share. C_PB/C_LS moves from 13.3% cold to 15.8% at ff_hot, with the junctions of the gate at B, so frac(Q) runs from 0.41 to 0.64 over the corners. At the 60 fF unit the study passes every die over the whole period of Q, so this spread costs no row.
 
@@ -167,7 +169,7 @@ At ff_hot a single step does not describe the converter. There the plates that g
 
 ### Carry codes on ihp-sg13g2
 
-On ihp-sg13g2 the carry step error is 0.102 LSB at tt, 0.002 at ss_hot and 0.044 at ss_cold, but 0.390 LSB at ff_hot, over the 0.25 LSB bound. The row stands in `signoff/pending` with that figure. Three attempts were recorded, each at ff_hot on the extracted DAC at alpha 1.313.
+On ihp-sg13g2 the carry step error is 0.102 LSB at tt, 0.040 at ss_hot and 0.070 at ss_cold, but 0.389 LSB at ff_hot, over the 0.25 LSB bound. The row stands in `signoff/pending` with that figure. Three attempts were recorded, each at ff_hot on the extracted DAC at alpha 1.313 and reltol 1e-5.
 
 | attempt | carry step error at ff_hot |
 |---|---|
@@ -322,5 +324,5 @@ With the 60 fF unit, frac(Q) should be set near 0.625 at the typical corner, the
 
 ### Ca on ihp-sg13g2
 
-The first extraction of the 60 fF DAC, drawn at alpha 1.3, gave a margin of 1.1472 at tt with C_PB/C_LS of 14.4%, so Q = 32 / 1.1472 = 27.89 and frac(Q) 0.89. Q follows 32 divided by the margin, and the margin follows the drawn alpha, so alpha 1.3 x 1.1584 / 1.1472 = 1.313 moves Q to 27.63, frac(Q) 0.63. The DAC drawn at alpha 1.313 (Ca 81.8 fF) measures frac(Q) 0.636 at tt, 0.428 at ss_hot, 0.407 at ss_cold and 0.585 at ff_hot, and 0.535 to 0.704 over the 30 samples (section on the linearity bench). `designs/reference.tcl` holds the 60 fF unit and alpha 1.313 for ihp-sg13g2.
+The first extraction of the 60 fF DAC, drawn at alpha 1.3, gave a margin of 1.1472 at tt with C_PB/C_LS of 14.4%, so Q = 32 / 1.1472 = 27.89 and frac(Q) 0.89. Q follows 32 divided by the margin, and the margin follows the drawn alpha, so alpha 1.3 x 1.1584 / 1.1472 = 1.313 moves Q to 27.63, frac(Q) 0.63. The DAC drawn at alpha 1.313 (Ca 81.8 fF) measures frac(Q) 0.634 at tt, 0.429 at ss_hot, 0.406 at ss_cold and 0.567 at ff_hot, and 0.536 to 0.705 over the 30 samples (section on the linearity bench). `designs/reference.tcl` holds the 60 fF unit and alpha 1.313 for ihp-sg13g2.
 
