@@ -98,7 +98,7 @@ proc alo::dac::tie_via {kit} {
     return [vias_between [alo::fact $kit mim top] [alo::fact $kit mim bottom]]
 }
 
-# Via that drops a bottom plate to the shield layer, and its size
+# Via that lands a bottom plate's drop on the shield layer
 proc alo::dac::drop_via {kit} {
     set vias [vias_between [alo::fact $kit mim bottom] m2]
     return [lindex $vias end]
