@@ -177,7 +177,15 @@ On ihp-sg13g2 the carry step error is 0.102 LSB at tt, 0.040 at ss_hot and 0.070
 | drift of X and B read in the states with every plate at `vcm` and removed from each step (the bench now) | 0.390 LSB |
 | drift read separately in the last 5 ns of each MSB bit's `vrefp` state, where X sits 6 to 247 mV above `vcm` | about 0.38 LSB (computed from a probe run's drift figures) |
 
-The probe of the third attempt showed that the drift does depend on the level of X (88 uV a state at 0.91 V against 144 uV at `vcm`), but the MSB weights' changes cancel in the carry prediction to 4 uV, so a level-dependent correction is not worth a bench change. The remaining 0.19 mV at X (0.39 LSB) is therefore not drift. It is attributed to the 950 fF of gate overlap and junction that the widened top-plate gate puts on X, against 15 fF on sky130A, which no run has confirmed on its own yet. That capacitance depends on the voltage of X, so a flip that swings X by 250 mV either side of `vcm` weighs the MSB differently from the carry codes, which move X by a few millivolts about `vcm`. The bench's flips cancel the first-order term, and the second-order term is what remains. A gate at X that puts less capacitance on X (a boosted gate, or sizing it for the hot corner alone) would remove the cause. Note that the converter decides on charge at X = `vcm`, where the carry codes are taken, so the carry codes describe the converter better than the flips at this corner.
+The probe of the third attempt showed that the drift does depend on the level of X (88 uV a state at 0.91 V against 144 uV at `vcm`), but the MSB weights' changes cancel in the carry prediction to 4 uV, so a level-dependent correction is not worth a bench change. The remaining 0.19 mV at X (0.39 LSB) is therefore not drift. Two more probes on copies of the ff_hot netlist of the CI run of commit 0e449e9 tell how much the widened top-plate gates add:
+
+| probe at ff_hot | drift of X a state | C_PB/C_LS | carry step error |
+|---|---|---|---|
+| extracted DAC as drawn | 144 uV | 15.8% | 0.389 LSB |
+| 30 of the 37 fingers of each device of the gate at X removed | 32 uV | 15.8% | 0.296 LSB |
+| 7 of the 9 fingers of each device of the gate at B removed | 143 uV | 8.8% | 0.388 LSB |
+
+The gate at X accounts for about 0.1 LSB of the error, and the gate at B, which sets 7% of C_PB/C_LS at this corner, for none of it. The rest is not explained yet. Note that the converter decides on charge at X = `vcm`, where the carry codes are taken, so at this corner the carry codes describe the converter better than the flips.
 
 ## HBRM calibration
 
@@ -324,5 +332,5 @@ With the 60 fF unit, frac(Q) should be set near 0.625 at the typical corner, the
 
 ### Ca on ihp-sg13g2
 
-The first extraction of the 60 fF DAC, drawn at alpha 1.3, gave a margin of 1.1472 at tt with C_PB/C_LS of 14.4%, so Q = 32 / 1.1472 = 27.89 and frac(Q) 0.89. Q follows 32 divided by the margin, and the margin follows the drawn alpha, so alpha 1.3 x 1.1584 / 1.1472 = 1.313 moves Q to 27.63, frac(Q) 0.63. The DAC drawn at alpha 1.313 (Ca 81.8 fF) measures frac(Q) 0.634 at tt, 0.429 at ss_hot, 0.406 at ss_cold and 0.567 at ff_hot, and 0.536 to 0.705 over the 30 samples (section on the linearity bench). `designs/reference.tcl` holds the 60 fF unit and alpha 1.313 for ihp-sg13g2.
+The first extraction of the 60 fF DAC, drawn at alpha 1.3, gave a margin of 1.1472 at tt with C_PB/C_LS of 14.4%, so Q = 32 / 1.1472 = 27.89 and frac(Q) 0.89. Q follows 32 divided by the margin, and the margin follows the drawn alpha, so alpha 1.3 x 1.1584 / 1.1472 = 1.313 moves Q to 27.63, frac(Q) 0.63. The DAC drawn at alpha 1.313 (Ca 81.3 fF, 4.13 x 12.91 um) measures frac(Q) 0.634 at tt, 0.429 at ss_hot, 0.406 at ss_cold and 0.567 at ff_hot, and 0.536 to 0.705 over the 30 samples (section on the linearity bench). `designs/reference.tcl` holds the 60 fF unit and alpha 1.313 for ihp-sg13g2.
 
