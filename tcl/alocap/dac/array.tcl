@@ -268,7 +268,6 @@ proc alo::dac::draw_array {kit name geometry} {
     alo::mag::rect $top_layer [expr {$strap_x - $half_strap}] 0 [expr {$strap_x + $half_strap}] [expr {[lindex $ys end] + $half_strap}]
 
     # Fill the notch between the strap and the exit column's top metal where it is under a space
-    set rules [alo::fact $kit rules]
     set edge [expr {$half - [dict get $rules mimcc_inset] + [dict get $rules mimcc_top_enclosure]}]
     set gap [expr {[dict get $geometry pitch_x] / 2 - $edge - $half_strap}]
     if {$gap > 0 && $gap < [dict get $rules ${top_layer}_space]} {

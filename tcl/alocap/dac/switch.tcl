@@ -30,13 +30,12 @@ proc alo::dac::switch_geometry {kit} {
     dict with rules {}
     set line [expr {$via1_size + 2 * $via1_enclosure}]
     set pad [expr {$polyc_size + 2 * max($polyc_end, $li_end)}]
-    set m1pad [via_pad $kit via1 m1]
-    set m1pad [expr {max($m1pad, $line, [via_pad $kit mcon m1])}]
+    set m1pad [expr {max($line, [via_pad $kit via1 m1], [via_pad $kit mcon m1])}]
     set m2pad [expr {max($line, $via2_size + 2 * $via2_m2_enclosure, [via_pad $kit via2 m2])}]
-    set column [expr {max($diffc_size, $mcon_size + 2 * $mcon_li_enclosure)}]
+    set li_column [expr {max($diffc_size, $mcon_size + 2 * $mcon_li_enclosure)}]
     return [dict create \
         contact $diffc_size gate_gap $diffc_gate end $diffc_end li_end $li_end \
-        mcon $mcon_size column $column m1_side $mcon_m1_enclosure m1_end $mcon_m1_end \
+        mcon $mcon_size li_column $li_column m1_side $mcon_m1_enclosure m1_end $mcon_m1_end \
         m1_reach [expr {$mcon_m1_enclosure + (max($diffc_size, $mcon_size) - $diffc_size) / 2}] \
         via1_reach [expr {$via1_size / 2 + $via1_end}] \
         via1 $via1_size via2 $via2_size line $line m1pad $m1pad m2pad $m2pad pad $pad polyc $polyc_size \
@@ -158,7 +157,6 @@ proc alo::dac::sketch_square {layer x y side} {
 # Sketch a row of gate fingers sharing diffusion, sources on the even columns
 proc alo::dac::sketch_fet {geometry kind x0 y1 y2 length fingers source_to drain_to} {
     dict with geometry {}
-    set column_width $column
     set diff [expr {[string match n* $kind] ? "ndiff" : "pdiff"}]
     set pitch [expr {$contact + 2 * $gate_gap + $length}]
     set right [expr {$x0 + 2 * $end + ($fingers + 1) * $contact + $fingers * (2 * $gate_gap + $length)}]
@@ -170,7 +168,7 @@ proc alo::dac::sketch_fet {geometry kind x0 y1 y2 length fingers source_to drain
         set x [expr {$x0 + $end + $column * $pitch}]
         set middle [expr {$x + $contact / 2}]
         sketch_rect ${diff}c $x [expr {$y1 + $end}] [expr {$x + $contact}] [expr {$y2 - $end}]
-        sketch_rect li [expr {$middle - $column_width / 2}] [expr {$y1 + $end - $li_end}] [expr {$middle + $column_width / 2}] [expr {$y2 - $end + $li_end}]
+        sketch_rect li [expr {$middle - $li_column / 2}] [expr {$y1 + $end - $li_end}] [expr {$middle + $li_column / 2}] [expr {$y2 - $end + $li_end}]
         set target [expr {$column % 2 ? $drain_to : $source_to}]
         if {$target ne ""} {
             set via_x1 [expr {$middle - max($contact, $mcon) / 2}]
@@ -482,7 +480,7 @@ proc alo::dac::draw_switch_cell {kit name ports groups} {
     set strip_half [expr {[dict get $bands strip] / 2}]
     set tap_half [expr {[dict get $bands tap] / 2}]
     set via_half [expr {max($contact_half, [dict get $geometry mcon] / 2)}]
-    set li_half [expr {max($contact_half, [dict get $geometry column] / 2)}]
+    set li_half [expr {max($contact_half, [dict get $geometry li_column] / 2)}]
     foreach {tap y} [list ptap [dict get $bands ptap_mid] ntap [dict get $bands ntap_mid]] {
         set x1 $margin
         set x2 [expr {$width - $margin}]
