@@ -4,19 +4,21 @@ KIT ?= sky130A
 BUILD := build/$(KIT)
 XSCHEMRC := $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
 
-.PHONY: all test signoff study clean
+.PHONY: all test signoff study mc clean
 
-all: $(BUILD)/spice/bridge_dac.spice $(BUILD)/benches/linearity.spice
+BENCHES := linearity convert
+
+all: $(BUILD)/spice/bridge_dac.spice $(BENCHES:%=$(BUILD)/benches/%.spice)
 
 $(BUILD)/spice/bridge_dac.spice: designs/reference.tcl $(wildcard tcl/alocap/*.tcl tcl/alocap/*/*.tcl)
 	tclsh designs/reference.tcl $(KIT)
 
-$(BUILD)/benches/linearity.spice: benches/linearity.sch $(BUILD)/spice/bridge_dac.spice
+$(BUILD)/benches/%.spice: benches/%.sch $(BUILD)/spice/bridge_dac.spice
 	mkdir -p $(BUILD)/benches $(HOME)/.xschem
 	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/$(BUILD)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
-		-o $(BUILD)/benches --netlist_filename linearity.raw.spice benches/linearity.sch
+		-o $(BUILD)/benches --netlist_filename $*.raw.spice benches/$*.sch
 	# Drop the copies of the DAC's subcircuits, because sign-off supplies the cell
-	awk '/^\.subckt /{skip=1} !skip{print} /^\.ends/{skip=0}' $(BUILD)/benches/linearity.raw.spice > $@
+	awk '/^\.subckt /{skip=1} !skip{print} /^\.ends/{skip=0}' $(BUILD)/benches/$*.raw.spice > $@
 	grep -q '^xdut ' $@
 
 test: all
@@ -24,6 +26,27 @@ test: all
 
 signoff: all
 	signoff run signoff/alocap_$(KIT).toml
+
+# Monte Carlo of the linearity bench at tt on the extracted DAC (make mc N=200), outside CI
+# signoff sim exits non-zero when a sample fails a row, so the summary is written first and
+# the target then ends with that status.
+N ?= 200
+MC := build/mc/$(KIT)
+MC_SIM = signoff sim signoff/alocap_$(KIT).toml linearity --corner tt --samples $(N) --out $(MC)
+
+ifneq ($(filter mc,$(MAKECMDGOALS)),)
+ifeq ($(shell printf '%s' '$(N)' | grep -Ex '[2-9]|[1-9][0-9]+'),)
+$(error make mc: N must be a whole number of 2 or more (signoff sim and the sigma need two samples), not '$(N)')
+endif
+endif
+
+mc: all
+	status=0; $(MC_SIM) || status=$$?; \
+	tclsh benches/mc_summary.tcl collect -runs $(MC)/spec/linearity -samples $(N) -out $(MC)/values.tsv && \
+	tclsh benches/mc_summary.tcl report -values $(MC)/values.tsv -config signoff/alocap_$(KIT).toml -samples $(N) \
+		-kit $(KIT) -command '$(MC_SIM)' -out $(MC)/summary.md || exit 1; \
+	[ $$status -eq 0 ] || echo "make mc: signoff sim exited with $$status, because a sample failed a row or a run failed (see above)"; \
+	exit $$status
 
 # Behavioural Monte Carlo of HBRM, one folder a configuration (make -j4 study)
 # A folder is named [KIT_]MODELS_UNIT, and a name without a kit runs on sky130A.

@@ -1,0 +1,193 @@
+# Hand figures of the convert bench
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
+package require alocap
+
+namespace eval hand {
+    # Input shares of the bench's conversions, and those that are converted
+    # The first and last only sample and hold, for the acquisition figure.
+    variable shares {0.5 0 1/7 2/7 3/7 4/7 5/7 6/7 1 0.5}
+    variable spread {1 2 3 4 5 6 7 8}
+}
+
+# Time to settle the MSB step to 0.5 LSB from the switches' R x W at one temperature
+# The stepped plate charges through its reference switch, and the other plates
+# hold X through their vcm gates. Every bit has the same R C per switch kind,
+# so with about 32 units on each side the loop is one pole of (tau_ref + tau_vcm) / 2.
+proc hand::settle {kit unit celsius} {
+    set widths [alo::dac::unit_widths $kit $unit]
+    set taus {}
+    foreach role {vrefp vrefn mid_gate} width {vrefp vrefn vcm} {
+        set table [alo::fact $kit switch ohm_um $role]
+        if {![dict exists $table $celsius]} {
+            error "-kit: $kit has no R x W of $role at $celsius C (it has [join [dict keys $table] {, }])"
+        }
+        dict set taus $role [expr {[dict get $table $celsius] / [dict get $widths $width] * $unit}]
+    }
+    set up [expr {([dict get $taus vrefp] + [dict get $taus mid_gate]) / 2.0}]
+    set down [expr {([dict get $taus vrefn] + [dict get $taus mid_gate]) / 2.0}]
+    set steps [expr {log(1024.0)}]
+    return [dict create tau_up_ns [expr {$up * 1e9}] tau_down_ns [expr {$down * 1e9}] \
+        settle_ns [expr {max($up, $down) * $steps * 1e9}]]
+}
+
+# Capacitances of the ideal bridge DAC, node pairs with their values
+# Each plate may carry a parasitic capacitance to ground, as a share of its units.
+proc hand::network {unit alpha cpb_ratio {plate_ratio 0.0}} {
+    set pairs {}
+    for {set bit 10} {$bit >= 5} {incr bit -1} {
+        lappend pairs [list p$bit x [expr {2.0 ** ($bit - 5) * $unit}]]
+        lappend pairs [list p$bit ground [expr {$plate_ratio * 2.0 ** ($bit - 5) * $unit}]]
+    }
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend pairs [list p$bit b [expr {2.0 ** $bit * $unit}]]
+        lappend pairs [list p$bit ground [expr {$plate_ratio * 2.0 ** $bit * $unit}]]
+    }
+    lappend pairs [list term b $unit]
+    lappend pairs [list x b [expr {$alpha * 32.0 / 31.0 * $unit}]]
+    lappend pairs [list b ground [expr {$cpb_ratio * 32.0 * $unit}]]
+    return $pairs
+}
+
+# Move the driven nodes to new levels, solve X and B where they float, and add each source's energy
+# A state maps every node to {source level}, or to "float" for X and B.
+proc hand::move {pairs voltages state energy} {
+    set old $voltages
+    set floating [lmap node {x b} {expr {[dict get $state $node] eq "float" ? $node : [continue]}}]
+    dict for {node drive} $state {
+        if {$drive ne "float"} {
+            dict set voltages $node [lindex $drive 1]
+        }
+    }
+
+    # Keep the charge of a floating node: sum of C (V_node - V_other) is unchanged
+    if {[llength $floating]} {
+        set matrix {}
+        set right {}
+        foreach node $floating {
+            set row [lmap other $floating {expr 0.0}]
+            set sum 0.0
+            foreach pair $pairs {
+                lassign $pair first second value
+                if {$node ni [list $first $second]} {
+                    continue
+                }
+                set other [expr {$first eq $node ? $second : $first}]
+                set position [lsearch -exact $floating $node]
+                lset row $position [expr {[lindex $row $position] + $value}]
+                set sum [expr {$sum + $value * ([dict get $old $node] - [dict get $old $other])}]
+                if {[set index [lsearch -exact $floating $other]] >= 0} {
+                    lset row $index [expr {[lindex $row $index] - $value}]
+                } else {
+                    set sum [expr {$sum + $value * [dict get $voltages $other]}]
+                }
+            }
+            lappend matrix $row
+            lappend right $sum
+        }
+        if {[llength $floating] == 1} {
+            dict set voltages [lindex $floating 0] [expr {[lindex $right 0] / [lindex $matrix 0 0]}]
+        } else {
+            lassign [lindex $matrix 0] a b
+            lassign [lindex $matrix 1] c d
+            lassign $right e f
+            set determinant [expr {$a * $d - $b * $c}]
+            dict set voltages [lindex $floating 0] [expr {($e * $d - $b * $f) / $determinant}]
+            dict set voltages [lindex $floating 1] [expr {($a * $f - $e * $c) / $determinant}]
+        }
+    }
+
+    # Charge into each driven node is drawn from its source at the source's level
+    foreach pair $pairs {
+        lassign $pair first second value
+        foreach node [list $first $second] other [list $second $first] {
+            set drive [dict get $state $node]
+            if {$drive eq "float"} {
+                continue
+            }
+            set charge [expr {$value * (([dict get $voltages $node] - [dict get $voltages $other])
+                - ([dict get $old $node] - [dict get $old $other]))}]
+            lassign $drive source level
+            set before [expr {[dict exists $energy $source] ? [dict get $energy $source] : 0.0}]
+            dict set energy $source [expr {$before + $level * $charge}]
+        }
+    }
+    return [list $voltages $energy]
+}
+
+# Mean energy from vrefp, vrefn and vcm per conversion of the bench's inputs
+proc hand::energy {supply unit alpha cpb_ratio {plate_ratio 0.0}} {
+    variable shares
+    variable spread
+    set pairs [network $unit $alpha $cpb_ratio $plate_ratio]
+    set vcm [expr {$supply / 2.0}]
+    set state [dict create ground {ground 0.0} term [list vcm $vcm]]
+    set voltages [dict create ground 0.0 term $vcm x $vcm b $vcm]
+    for {set bit 10} {$bit >= 0} {incr bit -1} {
+        dict set voltages p$bit $vcm
+    }
+    set total 0.0
+    set codes {}
+    foreach share $shares conversion [lsearch -all [lrepeat [llength $shares] x] x] {
+        set input [expr "$supply * $share"]
+        set energy {}
+
+        # Sample: MSB plates on the input, LSB plates on vcm, X and B on vcm
+        dict set state x [list vcm $vcm]
+        dict set state b [list vcm $vcm]
+        for {set bit 10} {$bit >= 0} {incr bit -1} {
+            dict set state p$bit [expr {$bit >= 5 ? [list vin $input] : [list vcm $vcm]}]
+        }
+        lassign [move $pairs $voltages $state $energy] voltages energy
+
+        # Hold: X and B float, every plate to vcm
+        dict set state x float
+        dict set state b float
+        for {set bit 10} {$bit >= 0} {incr bit -1} {
+            dict set state p$bit [list vcm $vcm]
+        }
+        lassign [move $pairs $voltages $state $energy] voltages energy
+
+        # Decide and move one bit after another, MSB first
+        if {$conversion ni $spread} {
+            continue
+        }
+        set code 0
+        for {set bit 10} {$bit >= 0} {incr bit -1} {
+            set decision [expr {[dict get $voltages x] < $vcm}]
+            set code [expr {2 * $code + $decision}]
+            dict set state p$bit [expr {$decision ? [list vrefp $supply] : [list vrefn 0.0]}]
+            lassign [move $pairs $voltages $state $energy] voltages energy
+        }
+        lappend codes [expr {2 * $code + ([dict get $voltages x] < $vcm)}]
+        foreach source {vrefp vrefn vcm} {
+            if {[dict exists $energy $source]} {
+                set total [expr {$total + [dict get $energy $source]}]
+            }
+        }
+    }
+    return [dict create energy_pj [expr {$total / [llength $spread] * 1e12}] codes $codes]
+}
+
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {
+        if {[llength $argv] ni {5 6}} {
+            error "usage: convert_hand.tcl KIT UNIT ALPHA CPB_RATIO SUPPLY ?PLATE_RATIO?"
+        }
+        lassign $argv kit unit alpha cpb_ratio supply plate_ratio
+        if {$plate_ratio eq ""} {
+            set plate_ratio 0.0
+        }
+        set unit [alo::value -unit $unit]
+        foreach celsius {-40 125} {
+            dict for {name value} [hand::settle $kit $unit $celsius] {
+                puts "$name at $celsius C = [format %.4g $value]"
+            }
+        }
+        set energy [hand::energy $supply $unit $alpha $cpb_ratio $plate_ratio]
+        puts "energy_pj = [format %.4g [dict get $energy energy_pj]]"
+        puts "codes = [dict get $energy codes]"
+    } message]} {
+        puts stderr "convert_hand: $message"
+        exit 1
+    }
+}

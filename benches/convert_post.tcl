@@ -1,0 +1,280 @@
+# Convert post script
+
+namespace eval convert {
+    variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+
+    # Conversions whose MSB step is timed, and those whose energy is averaged
+    variable timed {1 2 3 4 5 6 7 8}
+    variable spread {1 2 3 4 5 6 7 8}
+    variable long 0
+    variable short 9
+
+    # The MSB step is 512 codes of the 11-bit output
+    variable msb_codes 512
+}
+
+# Read a file of "name = number" lines into a dict
+proc convert::read_schedule {path} {
+    variable number
+    if {![file readable $path]} {
+        error "no readable schedule at $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set values {}
+    set count 0
+    foreach line [split $text \n] {
+        incr count
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] || ![regexp $number $value]} {
+            error "line $count of $path is not 'name = number': '$line'"
+        }
+        if {[dict exists $values $name]} {
+            error "$name is given twice in $path"
+        }
+        dict set values $name [scan $value %g]
+    }
+    return $values
+}
+
+# Look up a schedule entry
+proc convert::entry {schedule name} {
+    if {![dict exists $schedule $name]} {
+        error "the schedule lacks $name"
+    }
+    return [dict get $schedule $name]
+}
+
+# Read the waveform columns that wrdata wrote, by their header names
+proc convert::read_waves {path names} {
+    variable number
+    if {![file readable $path]} {
+        error "no readable waveform file at $path"
+    }
+    set handle [open $path]
+    set header [gets $handle]
+    set columns [regexp -all -inline {\S+} $header]
+    set positions {}
+    foreach name [linsert $names 0 time] {
+        set position [lsearch -exact $columns $name]
+        if {$position < 0} {
+            close $handle
+            error "$path has no column $name (header '$header')"
+        }
+        lappend positions $position
+    }
+
+    # Keep one list per column, and demand a rising time
+    set waves [dict create]
+    foreach name [linsert $names 0 time] {
+        dict set waves $name {}
+    }
+    set count 1
+    set last -1e99
+    while {[gets $handle line] >= 0} {
+        incr count
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != [llength $columns]} {
+            close $handle
+            error "line $count of $path has [llength $fields] fields, not [llength $columns]"
+        }
+        foreach name [linsert $names 0 time] position $positions {
+            set field [lindex $fields $position]
+            if {![regexp $number $field]} {
+                close $handle
+                error "line $count of $path holds '$field' in column $name"
+            }
+            dict lappend waves $name [scan $field %g]
+        }
+        set now [lindex [dict get $waves time] end]
+        if {$now < $last} {
+            close $handle
+            error "time runs backwards at line $count of $path"
+        }
+        set last $now
+    }
+    close $handle
+    if {[llength [dict get $waves time]] < 2} {
+        error "$path holds fewer than two points"
+    }
+    return $waves
+}
+
+# Index of the last point at or before a time
+proc convert::index_at {times at} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$at < [lindex $times 0] || $at > [lindex $times $high]} {
+        error "time $at lies outside the waveform ([lindex $times 0] to [lindex $times $high])"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $at} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+# Value of a wave at a time, by linear interpolation
+proc convert::value_at {times values at} {
+    set index [index_at $times $at]
+    set next [expr {min($index + 1, [llength $times] - 1)}]
+    set t0 [lindex $times $index]
+    set t1 [lindex $times $next]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values $next]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+}
+
+# Time after start at which a wave last leaves a band about its value at stop
+# Returns zero when the wave is inside the band from the first point on.
+proc convert::settle_time {times values start stop band} {
+    set final [value_at $times $values $stop]
+    set first [expr {[index_at $times $start] + 1}]
+    set last [index_at $times $stop]
+    set outside -1
+    for {set index $last} {$index >= $first} {incr index -1} {
+        if {abs([lindex $values $index] - $final) > $band} {
+            set outside $index
+            break
+        }
+    }
+    if {$outside < 0} {
+        return 0.0
+    }
+
+    # Interpolate the band crossing between the last point outside and the next one
+    # The error decays as an exponential between the simulator's wide steps in a
+    # settling tail, so its logarithm is interpolated when it falls.
+    set t0 [lindex $times $outside]
+    set t1 [lindex $times [expr {$outside + 1}]]
+    set e0 [expr {abs([lindex $values $outside] - $final)}]
+    set e1 [expr {abs([lindex $values [expr {$outside + 1}]] - $final)}]
+    if {$e1 > 0 && $e1 < $e0} {
+        set crossing [expr {$t0 + ($t1 - $t0) * log($e0 / $band) / log($e0 / $e1)}]
+    } else {
+        set crossing [expr {$e0 == $e1 ? $t1 : $t0 + ($t1 - $t0) * ($e0 - $band) / ($e0 - $e1)}]
+    }
+    return [expr {max(0.0, $crossing - $start)}]
+}
+
+# Integral of a wave between two times, by the trapezoid rule
+proc convert::integral {times values from to} {
+    set first [expr {[index_at $times $from] + 1}]
+    set last [index_at $times $to]
+    set sum 0.0
+    set previous_time $from
+    set previous_value [value_at $times $values $from]
+    for {set index $first} {$index <= $last} {incr index} {
+        set time [lindex $times $index]
+        set value [lindex $values $index]
+        set sum [expr {$sum + 0.5 * ($value + $previous_value) * ($time - $previous_time)}]
+        set previous_time $time
+        set previous_value $value
+    }
+    set value [value_at $times $values $to]
+    return [expr {$sum + 0.5 * ($value + $previous_value) * ($to - $previous_time)}]
+}
+
+# Figures of one run folder
+proc convert::figures {folder} {
+    variable timed
+    variable spread
+    variable msb_codes
+    variable long
+    variable short
+    set schedule [read_schedule [file join $folder schedule.txt]]
+    set waves [read_waves [file join $folder convert.dat] {v(top) i(vrefp) i(vrefn) i(vcm)}]
+    set times [dict get $waves time]
+    set top [dict get $waves v(top)]
+    set edge [entry $schedule edge_time]
+    set supply [entry $schedule vrefp_level]
+
+    # Time the MSB step of each conversion from the 50% point of its control edge
+    # The reference gate opens two edges after the strobe at decision 1.
+    set up {}
+    set down {}
+    set steps {}
+    foreach conversion $timed {
+        set first [entry $schedule first_$conversion]
+        set second [entry $schedule second_$conversion]
+        set before [value_at $times $top $first]
+        set final [value_at $times $top $second]
+        set step [expr {$final - $before}]
+        if {abs($step) < $supply / 16.0} {
+            error "the MSB step of conversion $conversion moves X by only [format %.4g $step] V"
+        }
+        set start [expr {$first + 2.0 * $edge}]
+        set settle [settle_time $times $top $start $second [expr {abs($step) / (2.0 * $msb_codes)}]]
+        lappend steps [expr {abs($step)}]
+        if {$step > 0} {
+            lappend up $settle
+        } else {
+            lappend down $settle
+        }
+    }
+    if {[llength $up] == 0 || [llength $down] == 0} {
+        error "the timed conversions step the MSB only one way ([llength $up] up, [llength $down] down)"
+    }
+    set settle_up [tcl::mathfunc::max {*}$up]
+    set settle_down [tcl::mathfunc::max {*}$down]
+    set step_mean [expr {[tcl::mathop::+ {*}$steps] / [llength $steps]}]
+    set lsb [expr {$step_mean / $msb_codes}]
+
+    # Compare the mid-supply input sampled after full scale with the one sampled long
+    set quick [value_at $times $top [entry $schedule first_$short]]
+    set settled [value_at $times $top [entry $schedule first_$long]]
+    set acquire [expr {abs($quick - $settled) / $lsb}]
+
+    # Add up the energy each reference delivers over each spread conversion
+    set energies {}
+    foreach conversion $spread {
+        set from [entry $schedule rise_$conversion]
+        set to [entry $schedule rise_[expr {$conversion + 1}]]
+        set energy 0.0
+        foreach {source level} [list i(vrefp) vrefp_level i(vrefn) vrefn_level i(vcm) vcm_level] {
+            set charge [integral $times [dict get $waves $source] $from $to]
+            set energy [expr {$energy - [entry $schedule $level] * $charge}]
+        }
+        lappend energies $energy
+    }
+    set energy_mean [expr {[tcl::mathop::+ {*}$energies] / [llength $energies]}]
+
+    return [list \
+        msb_settle_ns [expr {max($settle_up, $settle_down) * 1e9}] \
+        msb_settle_up_ns [expr {$settle_up * 1e9}] \
+        msb_settle_down_ns [expr {$settle_down * 1e9}] \
+        msb_step_v $step_mean \
+        acquire_lsb $acquire \
+        energy_pj [expr {$energy_mean * 1e12}] \
+        energy_least_pj [expr {[tcl::mathfunc::min {*}$energies] * 1e12}] \
+        energy_greatest_pj [expr {[tcl::mathfunc::max {*}$energies] * 1e12}]]
+}
+
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    set folder [expr {[llength $argv] ? [lindex $argv 0] : ([info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ".")}]
+    if {[llength $argv] > 1} {
+        puts stderr "convert_post: one run folder at most, not '$argv'"
+        exit 1
+    }
+    if {[catch {convert::figures $folder} figures]} {
+        puts stderr "convert_post: $figures"
+        exit 1
+    }
+    foreach {name value} $figures {
+        puts "$name = [format %.5g $value]"
+    }
+}

@@ -1,0 +1,1 @@
+include = "tests/cases/mc/nofile.toml"

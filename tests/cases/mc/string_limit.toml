@@ -1,0 +1,4 @@
+[[spec]]
+name = "ratio_margin"
+figure = "linearity.margin"
+min = "1.05"

@@ -1,0 +1,4 @@
+[[spec]]
+name = "dnl"
+figure = "linearity.dnl_max"
+max = [0.9]

@@ -27,6 +27,8 @@ make test       # runs the test suite; the last line is "N passed, N failed"
 
 `make signoff` builds and then runs `signoff run signoff/alocap_$(KIT).toml`. `make -j4 study` runs the behavioural Monte Carlo of the calibrated converter into `build/study/` (about 9 minutes a configuration, outside CI).
 
+`make mc N=200` runs the `linearity` bench at tt on the extracted DAC with N mismatch samples (default 200, at least 2) into `build/mc/KIT/`, outside CI, which takes about 90 core-minutes for 200 samples. It collects the figures of every sample into `values.tsv` and writes `summary.md` with the mean, sigma, worst value and yield of each figure against the rows of the sign-off configuration. When a sample fails a row, the target ends with an error after the summary is written.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command of this machine, in addition to the design tools above. It judges the layouts (DRC, LVS, extraction) and simulates the benches on the extracted netlists at every corner and over mismatch. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, which is printed by CI.
