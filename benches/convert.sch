@@ -242,8 +242,8 @@ end
 alter @vsample[pwl] = [ $sample_wave ]
 alter @vin[pwl] = [ $input_wave ]
 
-* The plate leaves vcm half an edge after its decision and its reference
-* gate opens one edge later, so no two gates of a plate are on together
+* The plate leaves vcm at its decision and its reference gate opens one
+* edge later, so no two gates of a plate are on together
 foreach k 10 9 8 7 6 5 4 3 2 1 0
   let decision = 11 - $k
   set plate = ( 0 0 )
@@ -260,9 +260,8 @@ foreach k 10 9 8 7 6 5 4 3 2 1 0
       if c = 0
         let at = first[0]
       end
-      let t3 = at + $&edge / 2
-      let t4 = t3 + $&edge
-      set plate = ( $plate $&t3 $&supply $&t4 0 )
+      let t3 = at + $&edge
+      set plate = ( $plate $&at $&supply $&t3 0 )
     end
     let c = c + 1
   end
@@ -287,7 +286,7 @@ while c < 9
     end
     stop when time = $&at
     if started = 0
-      tran 5n $&finish
+      tran 20n $&finish
       let started = 1
     else
       resume
@@ -307,7 +306,7 @@ while c < 9
         if decision = 1
           let when = first[done]
         end
-        let t1 = when + 3 * $&edge / 2
+        let t1 = when + $&edge
         let t2 = t1 + $&edge
         let t3 = rise[done + 1] - $&edge
         let t4 = rise[done + 1]
@@ -344,8 +343,11 @@ foreach c 0 1 2 3 4 5 6 7 8 9
   let rise_$c = rise[$c]
   let first_$c = first[$c]
   let second_$c = second[$c]
+  set names = ( $names share_$c rise_$c first_$c second_$c )
+end
+foreach c 1 2 3 4 5 6 7 8
   let code_$c = code[$c]
-  set names = ( $names share_$c rise_$c first_$c second_$c code_$c )
+  set names = ( $names code_$c )
 end
 print $names > schedule.txt
 .endc"}

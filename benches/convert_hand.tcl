@@ -12,8 +12,10 @@ namespace eval hand {
 # Time to settle the MSB step to 0.5 LSB from the switches' R x W at one temperature
 # The stepped plate charges through its reference switch, and the other plates
 # hold X through their vcm gates. Every bit has the same R C per switch kind,
-# so with about 32 units on each side the loop is one pole of (tau_ref + tau_vcm) / 2.
-proc hand::settle {kit unit celsius} {
+# so with about 32 units on each side the loop is one pole of
+# tau_ref (1/2 + k) + tau_vcm / 2, where k is the plate's own parasitic
+# capacitance over its MIM, which swings with it through the reference switch.
+proc hand::settle {kit unit celsius {plate_ratio 0.0}} {
     set widths [alo::dac::unit_widths $kit $unit]
     set taus {}
     foreach role {vrefp vrefn mid_gate} width {vrefp vrefn vcm} {
@@ -23,8 +25,9 @@ proc hand::settle {kit unit celsius} {
         }
         dict set taus $role [expr {[dict get $table $celsius] / [dict get $widths $width] * $unit}]
     }
-    set up [expr {([dict get $taus vrefp] + [dict get $taus mid_gate]) / 2.0}]
-    set down [expr {([dict get $taus vrefn] + [dict get $taus mid_gate]) / 2.0}]
+    set share [expr {0.5 + $plate_ratio}]
+    set up [expr {[dict get $taus vrefp] * $share + [dict get $taus mid_gate] / 2.0}]
+    set down [expr {[dict get $taus vrefn] * $share + [dict get $taus mid_gate] / 2.0}]
     set steps [expr {log(1024.0)}]
     return [dict create tau_up_ns [expr {$up * 1e9}] tau_down_ns [expr {$down * 1e9}] \
         settle_ns [expr {max($up, $down) * $steps * 1e9}]]
@@ -48,11 +51,11 @@ proc hand::network {unit alpha cpb_ratio {plate_ratio 0.0}} {
     return $pairs
 }
 
-# Move the driven nodes to new levels, solve X and B where they float, and add each source's energy
-# A state maps every node to {source level}, or to "float" for X and B.
+# Move the driven nodes to new levels, solve the floating ones, and add each source's energy
+# A state maps every node to {source level}, or to "float". At most two nodes float.
 proc hand::move {pairs voltages state energy} {
     set old $voltages
-    set floating [lmap node {x b} {expr {[dict get $state $node] eq "float" ? $node : [continue]}}]
+    set floating [dict keys [dict filter $state value float]]
     dict for {node drive} $state {
         if {$drive ne "float"} {
             dict set voltages $node [lindex $drive 1]
@@ -83,6 +86,9 @@ proc hand::move {pairs voltages state energy} {
             }
             lappend matrix $row
             lappend right $sum
+        }
+        if {[llength $floating] > 2} {
+            error "hand::move solves at most two floating nodes, not [llength $floating]"
         }
         if {[llength $floating] == 1} {
             dict set voltages [lindex $floating 0] [expr {[lindex $right 0] / [lindex $matrix 0 0]}]
@@ -179,7 +185,7 @@ if {[file normalize [info script]] eq [file normalize $::argv0]} {
         }
         set unit [alo::value -unit $unit]
         foreach celsius {-40 125} {
-            dict for {name value} [hand::settle $kit $unit $celsius] {
+            dict for {name value} [hand::settle $kit $unit $celsius $plate_ratio] {
                 puts "$name at $celsius C = [format %.4g $value]"
             }
         }

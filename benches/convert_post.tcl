@@ -204,7 +204,7 @@ proc convert::figures {folder} {
     set supply [entry $schedule vrefp_level]
 
     # Time the MSB step of each conversion from the 50% point of its control edge
-    # The reference gate opens two edges after the strobe at decision 1.
+    # The reference gate opens one edge after decision 1.
     set up {}
     set down {}
     set steps {}
@@ -217,7 +217,7 @@ proc convert::figures {folder} {
         if {abs($step) < $supply / 16.0} {
             error "the MSB step of conversion $conversion moves X by only [format %.4g $step] V"
         }
-        set start [expr {$first + 2.0 * $edge}]
+        set start [expr {$first + 1.5 * $edge}]
         set settle [settle_time $times $top $start $second [expr {abs($step) / (2.0 * $msb_codes)}]]
         lappend steps [expr {abs($step)}]
         if {$step > 0} {

@@ -1,6 +1,7 @@
 # Convert post script
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $repository benches convert_post.tcl]
+source [file join $repository benches convert_hand.tcl]
 set folder [test_folder convert]
 set script [file join $repository benches convert_post.tcl]
 
@@ -49,7 +50,7 @@ proc synthetic {name args} {
         lappend times $time
     }
     for {set conversion 0} {$conversion <= 9} {incr conversion} {
-        lappend times [expr {$conversion * 100e-9 + 30e-9 + 2 * $edge}]
+        lappend times [expr {$conversion * 100e-9 + 30e-9 + 1.5 * $edge}]
     }
     foreach time [lsort -real -unique $times] {
         set conversion [expr {min(9, int($time / 100e-9 + 1e-9))}]
@@ -60,9 +61,9 @@ proc synthetic {name args} {
         } elseif {$conversion == 9 && $local >= 30e-9} {
             set top [dict get $options -short]
         }
-        if {$conversion >= 1 && $conversion <= 8 && $local >= 30e-9 + 2 * $edge && $local <= 60e-9} {
+        if {$conversion >= 1 && $conversion <= 8 && $local >= 30e-9 + 1.5 * $edge && $local <= 60e-9} {
             lassign [lindex $steps [expr {$conversion - 1}]] size tau
-            set top [expr {0.9 + $size * (1.0 - exp(-($local - 30e-9 - 2 * $edge) / $tau))}]
+            set top [expr {0.9 + $size * (1.0 - exp(-($local - 30e-9 - 1.5 * $edge) / $tau))}]
         }
         set current [expr {$local >= 40e-9 && $local <= 41e-9 ? [dict get $options -current] : 0.0}]
         set returned [expr {$local >= 40e-9 && $local <= 41e-9 ? [dict get $options -vcm_current] : 0.0}]
@@ -226,5 +227,38 @@ test input-3.8 {a waveform that ends before the schedule fails} -body {
     close $handle
     lindex [run $run] 0
 } -result 1
+
+puts "convert: hand figures"
+test hand-4.1 {sky130A at -40 C: both switch kinds at 0.4 ns, one pole of their mean} -body {
+    set figures [hand::settle sky130A 20e-15 -40]
+    lmap name {tau_up_ns settle_ns} {format %.3f [dict get $figures $name]}
+} -result {0.401 2.778}
+
+test hand-4.2 {the plate's own parasitic adds to the reference switch's share} -body {
+    set bare [dict get [hand::settle sky130A 20e-15 -40] tau_up_ns]
+    set loaded [dict get [hand::settle sky130A 20e-15 -40 1.0] tau_up_ns]
+    set vrefp [expr {4730.0 / [dict get [alo::dac::unit_widths sky130A 20e-15] vrefp] * 20e-15 * 1e9}]
+    format %.4f [expr {$loaded - $bare - $vrefp}]
+} -result 0.0000
+
+test hand-4.3 {a temperature the kit has no resistance for fails} -body {
+    hand::settle sky130A 20e-15 27
+} -returnCodes error -result {-kit: sky130A has no R x W of vrefp at 27 C (it has -40, 125)}
+
+test hand-4.4 {one plate stepped to vrefp against a floating node draws V C C2 / (C + C2) dV} -body {
+    set pairs {{p x 2e-12} {x ground 1e-12}}
+    set voltages {p 0.9 x 0.9 ground 0.0}
+    set state {p {vrefp 1.8} x float ground {ground 0.0}}
+    lassign [hand::move $pairs $voltages $state {}] voltages energy
+    list [format %.4f [dict get $voltages x]] [format %.4f [expr {[dict get $energy vrefp] * 1e12}]]
+} -result [list 1.5000 [format %.4f [expr {1.8 * 2.0 * 1.0 / 3.0 * 0.9}]]]
+
+test hand-4.5 {vrefn at 0 V draws nothing, and charge pushed back into vcm counts against it} -body {
+    set pairs {{p x 2e-12} {q x 1e-12}}
+    set voltages {p 0.9 q 0.9 x 0.9}
+    lassign [hand::move $pairs $voltages {p {vrefn 0.0} q {vcm 0.9} x float} {}] low lowered
+    lassign [hand::move $pairs $voltages {p {vrefp 1.8} q {vcm 0.9} x float} {}] high raised
+    list [format %.4f [dict get $lowered vrefn]] [expr {[dict get $lowered vcm] > 0}] [expr {[dict get $raised vcm] < 0}]
+} -result {0.0000 1 1}
 
 cleanupTests
