@@ -271,9 +271,14 @@ end
 * Run the eight conversions, pausing at every decision
 * The comparator and the sequencer are this loop: a decision of 1 (X below
 * vcm) moves the bit to vrefp, a 0 to vrefn, and the bit's reference gate is
-* closed again before the next sample.
+* closed again before the next sample. Each pause is asked for half an edge
+* early, because a stop at an exact time was seen to be passed over, and the
+* plate's edge at the decision holds the pause to that time. The condition is
+* deleted once met, since it stays true. A pause after the decision is counted
+* as late and fails the post script.
 let decided = vector(88)
 let code = vector(10)
+let late = 0
 let started = 0
 let c = 1
 while c < 9
@@ -284,14 +289,19 @@ while c < 9
     if decision = 1
       let at = first[c]
     end
-    stop when time = $&at
+    let early = at - $&edge / 2
+    stop when time > $&early
     if started = 0
-      tran 20n $&finish
+      tran 5n $&finish
       let started = 1
     else
       resume
     end
+    delete all
     let last = length(v(top)) - 1
+    if time[last] > at
+      let late = late + 1
+    end
     let level = v(top)[last]
     let bit = level lt v(vcm)[last]
     let value = 2 * value + bit
@@ -337,7 +347,8 @@ let edge_time = $&edge
 let vrefp_level = v(vrefp)[0]
 let vrefn_level = v(vrefn)[0]
 let vcm_level = v(vcm)[0]
-set names = ( edge_time vrefp_level vrefn_level vcm_level )
+let pauses_late = late
+set names = ( edge_time vrefp_level vrefn_level vcm_level pauses_late )
 foreach c 0 1 2 3 4 5 6 7 8 9
   let share_$c = share[$c]
   let rise_$c = rise[$c]

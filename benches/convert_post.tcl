@@ -203,6 +203,19 @@ proc convert::figures {folder} {
     set edge [entry $schedule edge_time]
     set supply [entry $schedule vrefp_level]
 
+    # Refuse a run whose sequencer paused after a decision or whose codes fall
+    if {[entry $schedule pauses_late] != 0} {
+        error "[format %g [entry $schedule pauses_late]] of the decisions paused after their time"
+    }
+    set previous -1
+    foreach conversion $timed {
+        set code [entry $schedule code_$conversion]
+        if {$code <= $previous} {
+            error "code [format %g $code] of conversion $conversion does not rise above [format %g $previous] of the one before"
+        }
+        set previous $code
+    }
+
     # Time the MSB step of each conversion from the 50% point of its control edge
     # The reference gate opens one edge after decision 1.
     set up {}

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the plan for the bridge DAC, the trim ROM and the HBRM engine gave twelve findings, a second reading gave four more (13 to 16), a review of the 12-decision conversion gave five (17 to 21), and the work on ihp-sg13g2 three (22 to 24). The tables below list each finding with its severity, the fix that the design carries, and the test or run that covers it. A finding whose cover is not built yet says so, and its item stands in ``signoff/pending``.
+The design review of the plan for the bridge DAC, the trim ROM and the HBRM engine gave twelve findings, a second reading gave four more (13 to 16), a review of the 12-decision conversion gave five (17 to 21), the work on ihp-sg13g2 three (22 to 24), and the conversion bench one (25). The tables below list each finding with its severity, the fix that the design carries, and the test or run that covers it. A finding whose cover is not built yet says so, and its item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The design review of the plan for the bridge DAC, the trim ROM and the HBRM engi
      - A standard-Vt ``vcm`` gate at mid-supply is almost off at ss, low VDD and -40 C, so the MSB step settles far too slowly there.
      - high
      - On sky130A the ``vcm``, ``vin`` and top-plate gates are LVT transmission gates, sized at ss, 1.62 V and -40 C from measured on-resistance. ihp-sg13g2 has no LVT device, so there they are ``sg13_lv`` transmission gates widened for ss, 1.08 V and -40 C (183 kohm um, 27.4 um per device and unit at 60 fF). Tables in ``doc/study.md``.
-     - ``benches/switch_ron.spice``, run for each kit by ``benches/switch_ron.tcl``, gives the resistances the sizing uses, and ``tests/switch_ron.test`` checks each kit's cold figure by a settling run. The ``settle`` rows at ss_cold need the ``convert`` bench, which is not built yet, and stand in ``signoff/pending`` for both kits.
+     - ``benches/switch_ron.spice``, run for each kit by ``benches/switch_ron.tcl``, gives the resistances the sizing uses, and ``tests/switch_ron.test`` checks each kit's cold figure by a settling run. The ``convert`` bench times the MSB step on the extracted DAC at every corner (row ``settle``). sky130A meets it at every corner, with ss_cold the slowest. ihp-sg13g2 misses it at every corner, because the bottom plates carry the junctions of the widened gates (finding 25), and the row stands in ``signoff/pending`` with its figures.
    * - 4
      - With Ca drawn at Ca_ideal (alpha 1), HBRM counts the wide code as 1, so nothing is corrected and spec:dnl fails only above about 3% C_PB/C_LS.
      - high
@@ -56,12 +56,12 @@ The design review of the plan for the bridge DAC, the trim ROM and the HBRM engi
      - The DAC had no input path, so every input converted to one code.
      - medium
      - Each bit has a fourth switch to ``vin``, and X and B are held at ``vcm`` while ``sample`` is high.
-     - The ``linearity`` bench samples an input before it steps the bits. The ``convert`` bench at several inputs is not built yet.
+     - The ``linearity`` bench samples an input before it steps the bits. The ``convert`` bench samples and converts eight inputs from 0 to full scale on the extracted DAC, and its mean energy per conversion is the ``energy`` figure.
    * - 10
      - The numpy check reads only capacitors and misses the switches' junction capacitance at B.
      - medium
      - The check adds the junction capacitance or bounds it by a hand estimate.
-     - Not covered yet (numpy check).
+     - ``check/dac_weights.py`` adds the junction and overlap of every switch on X and B from the kit's model cards for the drawn sizes (on ihp-sg13g2 they are about 8% of C_LS at B, not 0.5 to 0.7%), runs at every corner of both kits in CI, and stays within 2% of the bench's weights, margin and alpha and within 0.002 of C_PB/C_LS. ``tests/numpy_check.test`` shows that two swapped bits, a halved unit and a doubled weight fail.
    * - 11
      - A square Ca has another perimeter-to-area ratio than the unit, so alpha moves between the kit's capacitor corners.
      - medium
@@ -101,7 +101,7 @@ A second reading of the plan raised four cases, numbered 13 to 16 as in the revi
    * - 16
      - A standard-Vt ``vin`` gate is almost off at mid-supply at ss, low VDD and -40 C, and no figure checks that the input is acquired.
      - Held for the plan. ``benches/switch_ron.spice`` gives 1.27 Mohm um for a standard-Vt transmission gate at ss, 1.62 V and -40 C, against 28.1 kohm um for the LVT pair.
-     - The ``vin`` gates are sized at ss, low VDD and -40 C for a 20 ns sample time, LVT on sky130A and widened ``sg13_lv`` gates on ihp-sg13g2 (``doc/study.md``). The acquisition check belongs to the ``convert`` bench, which is not built yet, and stands with the pending rows of the ``settle`` figure on both kits.
+     - The ``vin`` gates are sized at ss, low VDD and -40 C for a 20 ns sample time, LVT on sky130A and widened ``sg13_lv`` gates on ihp-sg13g2 (``doc/study.md``). The ``convert`` bench samples mid-supply for 20 ns right after a full-scale conversion and compares X with a 1 us sample, and the own row ``acquire`` bounds the error at 0.5 LSB at every corner of both kits.
 
 Cases from the review of the 12-decision conversion
 ---------------------------------------------------

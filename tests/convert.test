@@ -13,7 +13,7 @@ set script [file join $repository benches convert_post.tcl]
 proc synthetic {name args} {
     global folder
     set options [dict merge {
-        -steps {} -short 0.9 -long 0.9 -spacing 0.5e-9 -current -2e-3 -vcm_current 0.0
+        -steps {} -short 0.9 -long 0.9 -spacing 0.5e-9 -current -2e-3 -vcm_current 0.0 -late 0 -codes {}
     } $args]
     set run [file join $folder $name]
     file mkdir $run
@@ -31,13 +31,15 @@ proc synthetic {name args} {
     puts $schedule "vrefp_level = 1.8"
     puts $schedule "vrefn_level = 0"
     puts $schedule "vcm_level = 0.9"
+    puts $schedule "pauses_late = [dict get $options -late]"
     for {set conversion 0} {$conversion <= 9} {incr conversion} {
         set rise [expr {$conversion * 100e-9}]
         puts $schedule "share_$conversion = 0.5"
         puts $schedule "rise_$conversion = $rise"
         puts $schedule "first_$conversion = [expr {$rise + 30e-9}]"
         puts $schedule "second_$conversion = [expr {$rise + 45e-9}]"
-        puts $schedule "code_$conversion = 2048"
+        set code [expr {[llength [dict get $options -codes]] ? [lindex [dict get $options -codes] $conversion] : 256 * $conversion}]
+        puts $schedule "code_$conversion = $code"
     }
     close $schedule
 
@@ -125,6 +127,14 @@ test settle-1.6 {steps all one way fail} -body {
     set steps [lrepeat 8 {0.4 0.4e-9}]
     convert::figures [synthetic oneway -steps $steps]
 } -returnCodes error -result {the timed conversions step the MSB only one way (8 up, 0 down)}
+
+test settle-1.7 {a decision that paused late fails the run} -body {
+    convert::figures [synthetic late -late 2]
+} -returnCodes error -result {2 of the decisions paused after their time}
+
+test settle-1.8 {codes that do not rise with the input fail the run} -body {
+    convert::figures [synthetic codes -codes {0 30 604 1179 1536 0 0 0 0 0}]
+} -returnCodes error -result {code 0 of conversion 5 does not rise above 1536 of the one before}
 
 puts "convert: acquisition and energy"
 test acquire-2.1 {the short sample's error is counted in LSB of the MSB step over 512} -body {
