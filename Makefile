@@ -28,8 +28,9 @@ signoff: all
 	signoff run signoff/alocap_$(KIT).toml
 
 # Monte Carlo of the linearity bench at tt on the extracted DAC (make mc N=200), outside CI
-# signoff sim exits non-zero when a sample fails a row, so the summary is written first and
-# the target then ends with that status.
+# The summary names the commit as it was when the run started. signoff sim exits non-zero
+# when a sample fails a row, so the summary is written first and the target then ends with
+# that status.
 N ?= 200
 MC := build/mc/$(KIT)
 MC_SIM = signoff sim signoff/alocap_$(KIT).toml linearity --corner tt --samples $(N) --out $(MC)
@@ -41,10 +42,11 @@ endif
 endif
 
 mc: all
+	made=$$(tclsh benches/mc_summary.tcl commit) || exit 1; \
 	status=0; $(MC_SIM) || status=$$?; \
 	tclsh benches/mc_summary.tcl collect -runs $(MC)/spec/linearity -samples $(N) -out $(MC)/values.tsv && \
 	tclsh benches/mc_summary.tcl report -values $(MC)/values.tsv -config signoff/alocap_$(KIT).toml -samples $(N) \
-		-kit $(KIT) -command '$(MC_SIM)' -out $(MC)/summary.md || exit 1; \
+		-kit $(KIT) -command '$(MC_SIM)' -commit "$$made" -out $(MC)/summary.md || exit 1; \
 	[ $$status -eq 0 ] || echo "make mc: signoff sim exited with $$status, because a sample failed a row or a run failed (see above)"; \
 	exit $$status
 

@@ -552,18 +552,25 @@ proc mc::main {arguments} {
             puts "mc_summary: $samples samples of [dict get $options -runs], [llength [dict get $data order]] figures each, in [dict get $options -out]"
         }
         report {
-            set options [options report [lrange $arguments 1 end] {-values {} -config {} -samples {} -kit {} -command {} -out {}}]
+            set options [options report [lrange $arguments 1 end] {-values {} -config {} -samples {} -kit {} -command {} -out {} -commit now}]
             set samples [sample_count [dict get $options -samples]]
             set data [read_values [dict get $options -values] $samples]
             set rows [read_rows [dict get $options -config]]
             set lines [table_lines $data $rows]
-            set text [markdown $lines [dict get $options -kit] $samples [dict get $options -command] [commit]]
+            set made [expr {[dict get $options -commit] eq "now" ? [commit] : [dict get $options -commit]}]
+            set text [markdown $lines [dict get $options -kit] $samples [dict get $options -command] $made]
             write_file [dict get $options -out] $text
             puts -nonewline $text
             puts "mc_summary: [llength $rows] rows and [llength $lines] table lines in [dict get $options -out]"
         }
+        commit {
+            if {[llength $arguments] != 1} {
+                error "commit takes no options"
+            }
+            puts [commit]
+        }
         default {
-            error "the first word must be collect or report, not '$step'"
+            error "the first word must be collect, report or commit, not '$step'"
         }
     }
 }

@@ -155,8 +155,24 @@ These cases came up in the work on the second kit, and each has a fix or an open
    * - 23
      - The gates near mid-supply, widened for ss, 1.08 V and -40 C on ihp-sg13g2, put 950 fF on X and about 200 fF on B. Their junctions leak into the floating X and B at 125 C, 144 uV in a 15 ns state at ff_hot.
      - The flips of the ``linearity`` bench took the drift into every step, which gave a DNL of 1.93 LSB and a carry step error of 1.87 LSB at ff_hot.
-     - The bench reads the drift of X and B with every plate at ``vcm`` before the first bit and after the last and removes it from each step. Every linearity row is met on ihp-sg13g2, but ``carry_step`` at ff_hot stays at 0.39 LSB and stands in ``signoff/pending`` (``doc/study.md``). The drift acts on a conversion as droop, which the ``convert`` bench must measure.
+     - The bench reads the drift of X and B with every plate at ``vcm`` before the first bit and after the last and removes it from each step. Every linearity row is met on ihp-sg13g2, but ``carry_step`` at ff_hot stays at 0.39 LSB and stands in ``signoff/pending`` (``doc/study.md``). The drift acts on a conversion as droop. The ``convert`` bench sees it in the MSB step's final value, which it takes at decision 2, and the acquisition error of ihp-sg13g2 at ff_hot (0.462 LSB against 0.5) is not traced yet.
    * - 24
      - The cross-kit netlists could drift apart, because each kit's cells are drawn by the same code with different rules, sizes and layers.
      - Held as a risk.
      - ``tests/kits.test`` draws the whole DAC on both kits with one call each and checks that every cell holds the same devices on the same nets, apart from the kit's device names, finger counts and sizes. A netlist with two reference nets swapped or a unit moved to another bit is told apart.
+
+Cases found by the conversion bench
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - #
+     - case
+     - result
+     - fix and cover
+   * - 25
+     - The ``vrefp`` and ``vrefn`` switches are sized for the MIM unit alone, but on ihp-sg13g2 each bottom plate also carries 1.6 to 1.7 times its MIM in wiring and in the junctions and overlap of the ``vin`` and ``vcm`` gates widened for the cold corner (27.4 um a device and unit). The stepped plate swings that load through its reference switch.
+     - The MSB step settles in 5.58 ns (ff_hot) to 9.59 ns (ss_hot) on ihp-sg13g2, against 5 ns, in the CI run of commit f68cba0. The hand figure of the sizing (2.59 ns at ss_cold) misses the bench's 8.38 ns by a factor of 3.2, and the same figure with the extracted plate load (6.33 ns) comes within 32%. sky130A, whose plates carry 0.34 to 0.39 of their MIM, meets the row at every corner (2.45 to 4.05 ns).
+     - Not fixed yet: the reference switches must be sized for the unit times (1 + 2k), k being the plate's load over its MIM, about 4.2 times wider on ihp-sg13g2, and the switch cells of both kits then change. The row ``settle`` of ihp-sg13g2 stands in ``signoff/pending`` with its figures, and ``doc/study.md`` (section Conversion bench) gives the hand figures.

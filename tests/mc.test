@@ -6,6 +6,13 @@ source [file join $repository benches mc_summary.tcl]
 cd $repository
 set folder [test_folder mc]
 set cases tests/cases/mc
+
+# Stage the sample folders as signoff leaves them, with the logs under their own names
+set runs [file join $folder runs]
+file copy $cases/runs $runs
+foreach path [glob -directory $runs */*/*.txt] {
+    file rename $path [file rootname $path].log
+}
 set script [file join $repository benches mc_summary.tcl]
 
 # Build the table lines of a values file against a configuration
@@ -119,7 +126,7 @@ test values-1.6 {a row whose figure no sample holds fails} -body {
 
 puts "mc: sample folders"
 test collect-1.1 {the figures of both logs of every sample give the hand-written values file} -body {
-    mc::write_values [file join $folder good.tsv] [mc::collect $cases/runs/good 2 tt]
+    mc::write_values [file join $folder good.tsv] [mc::collect $runs/good 2 tt]
     set handle [open [file join $folder good.tsv]]
     set written [read $handle]
     close $handle
@@ -130,37 +137,32 @@ test collect-1.1 {the figures of both logs of every sample give the hand-written
 } -result 1
 
 test collect-2.1 {a sample without post.log fails} -body {
-    mc::collect $cases/runs/no_post 2 tt
-} -returnCodes error -result {no post.log in tests/cases/mc/runs/no_post/tt_sample_2}
-
+    mc::collect $runs/no_post 2 tt
+} -returnCodes error -result "no post.log in $runs/no_post/tt_sample_2"
 test collect-2.2 {a sample missing a figure that the other has fails} -body {
-    mc::collect $cases/runs/lacking 2 tt
+    mc::collect $runs/lacking 2 tt
 } -returnCodes error -result {sample 2 lacks dnl_max, which other samples have}
 
 test collect-2.3 {a figure line of the bench that is not a number fails} -body {
-    mc::collect $cases/runs/garbled_run 2 tt
-} -returnCodes error -result {tests/cases/mc/runs/garbled_run/tt_sample_2/run.log:17: 'failed' of margin is not a number}
-
+    mc::collect $runs/garbled_run 2 tt
+} -returnCodes error -result "$runs/garbled_run/tt_sample_2/run.log:17: 'failed' of margin is not a number"
 test collect-2.4 {a line of the post script that is not a figure fails} -body {
-    mc::collect $cases/runs/garbled_post 2 tt
-} -returnCodes error -result {tests/cases/mc/runs/garbled_post/tt_sample_2/post.log:4: cannot read 'linearity_post: no weights file'}
-
+    mc::collect $runs/garbled_post 2 tt
+} -returnCodes error -result "$runs/garbled_post/tt_sample_2/post.log:4: cannot read 'linearity_post: no weights file'"
 test collect-2.5 {a sample count other than N fails, in both directions} -body {
     lmap samples {3 1} {
-        catch {mc::collect $cases/runs/good $samples tt} message
+        catch {mc::collect $runs/good $samples tt} message
         set message
     }
-} -result {{found 2 sample folders tt_sample_K in tests/cases/mc/runs/good, expected 3} {found 2 sample folders tt_sample_K in tests/cases/mc/runs/good, expected 1}}
-
+} -result "{found 2 sample folders tt_sample_K in $runs/good, expected 3} {found 2 sample folders tt_sample_K in $runs/good, expected 1}"
 test collect-2.6 {a missing run folder fails} -body {
-    mc::collect $cases/runs/nofolder 2 tt
-} -returnCodes error -result {no run folder tests/cases/mc/runs/nofolder}
-
+    mc::collect $runs/nofolder 2 tt
+} -returnCodes error -result "no run folder $runs/nofolder"
 puts "mc: both steps from the command line"
 test script-1.1 {collect and report write the values file and a summary that names kit, N, command and commit} -body {
     set values [file join $folder values.tsv]
     set summary [file join $folder summary.md]
-    set collected [run collect -runs $cases/runs/good -samples 2 -out $values]
+    set collected [run collect -runs $runs/good -samples 2 -out $values]
     set reported [run report -values $values -config $cases/config.toml -samples 2 -kit sky130A -command "signoff sim X" -out $summary]
     set handle [open $summary]
     set title [gets $handle]
@@ -174,8 +176,23 @@ test script-1.2 {a failing step exits with an error and its message} -body {
 } -result [list 1 "mc_summary: tests/cases/mc/garbled.tsv:4: cannot read '2\tmargin 1.3'"]
 
 test script-1.3 {a sample count below 2 is refused} -body {
-    run collect -runs $cases/runs/good -samples 1 -out [file join $folder one.tsv]
+    run collect -runs $runs/good -samples 1 -out [file join $folder one.tsv]
 } -result {1 {mc_summary: -samples: '1' must be a whole number of 2 or more, because sigma needs two samples}}
+
+test script-1.4 {the commit given at the start of a run is the one the summary names} -body {
+    set values [file join $folder given.tsv]
+    set summary [file join $folder given.md]
+    run collect -runs $runs/good -samples 2 -out $values
+    run report -values $values -config $cases/config.toml -samples 2 -kit sky130A -command X -commit "commit 0123abc" -out $summary
+    set handle [open $summary]
+    set title [gets $handle]
+    close $handle
+    set title
+} -result {# sky130A linearity Monte Carlo, N = 2, commit 0123abc, `X`}
+
+test script-1.5 {the commit step names the checked-out commit and takes no options} -body {
+    list [regexp {^commit [0-9a-f]+( with uncommitted changes)?$} [exec tclsh $script commit]] [run commit -now 1]
+} -result {1 {1 {mc_summary: commit takes no options}}}
 
 file delete -force $folder
 cleanupTests

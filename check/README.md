@@ -38,4 +38,4 @@ A full extraction is too large for the test cases, so `reduce_netlist.py` keeps 
 python3 check/reduce_netlist.py build/signoff/alocap_sky130A/netlists/bridge_dac.spice reduced.spice
 ```
 
-The cases in `tests/cases/numpy_check/` were made this way from the tt runs of each kit, and `tests/numpy_check.test` runs the check on them.
+The cases in `tests/cases/numpy_check/` were made this way from the tt runs of each kit, with the bench's `weights.txt` and the tail of its log as `run.txt`. `tests/numpy_check.test` copies each case into a run folder, names the log `run.log` there, and runs the check on it.

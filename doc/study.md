@@ -165,7 +165,7 @@ The own row `carry_step` compares the measured step from M = 31 to M = 32 (both 
 
 The first row was run at tt on the DAC at alpha 1.3 before the jog change, and the second on the same DAC with the jog change, by `signoff sim` at each corner. The bits of weight 2 and 4 settle with a time constant near 0.8 ns at tt, because the per-unit sizing of their reference switches does not cover the fixed load of their routes and minimum-size legs. After 5 ns bit 6 was still 0.36% short, which left its weight 0.1 LSB low. At ss_cold 10 ns of settling left bit 6 short by 0.02 LSB, and 15 ns held every weight within 0.001 LSB of 25 ns.
 
-At ff_hot a single step does not describe the converter. There the plates that go to `vrefp` settle 1.15 to 1.68% short of it, held back by the leakage of the off LVT `vin` and `vcm` gates against the `vrefp` PMOS, while the plates that go to `vrefn` come within 0.1% of it. The shortfall differs from bit to bit (1.15% on the one-unit bits with their minimum-size switches, 1.68% on bits 6 and 7), so the steps to `vrefp` alone mispredicted the carry by 0.36 LSB. A flip from `vrefn` to `vrefp` carries both shortfalls, as a decision does, and met the bound at every corner. Note that this leakage depends on the input, because the off `vin` gate connects each plate to `vin`. The `linearity` bench samples mid-scale only, so the `convert` bench will have to show the error at the ends of the input range at ff_hot.
+At ff_hot a single step does not describe the converter. There the plates that go to `vrefp` settle 1.15 to 1.68% short of it, held back by the leakage of the off LVT `vin` and `vcm` gates against the `vrefp` PMOS, while the plates that go to `vrefn` come within 0.1% of it. The shortfall differs from bit to bit (1.15% on the one-unit bits with their minimum-size switches, 1.68% on bits 6 and 7), so the steps to `vrefp` alone mispredicted the carry by 0.36 LSB. A flip from `vrefn` to `vrefp` carries both shortfalls, as a decision does, and met the bound at every corner. Note that this leakage depends on the input, because the off `vin` gate connects each plate to `vin`. The `linearity` bench samples mid-scale only. The `convert` bench converts inputs from 0 to full scale at every corner and its codes rise with the input at ff_hot as well (section Conversion bench), but it does not measure this error against the weights.
 
 ### Carry codes on ihp-sg13g2
 
@@ -186,6 +186,104 @@ The probe of the third attempt showed that the drift does depend on the level of
 | 7 of the 9 fingers of each device of the gate at B removed | 143 uV | 8.8% | 0.388 LSB |
 
 The gate at X accounts for about 0.1 LSB of the error, and the gate at B, which sets 7% of C_PB/C_LS at this corner, for none of it. The rest is not explained yet. Note that the converter decides on charge at X = `vcm`, where the carry codes are taken, so at this corner the carry codes describe the converter better than the flips.
+
+## Conversion bench
+
+The `convert` bench converts on the extracted DAC as the converter will: it samples, returns the plates to `vcm`, and takes the 12 decisions with an ideal comparator, which is the bench's control script. The transient pauses at each decision, the script reads X against `vcm` and writes the bit's reference edge into the future of its source, and the run goes on. Eight inputs spread from 0 to full scale are converted, each in 102 ns (a 20 ns sample, 6 ns a decision and 15 ns for the MSB step). A mid-supply input is sampled for 1 us first and again for 20 ns right after the full-scale conversion, for the acquisition figure. The energy of a conversion is taken from the start of its sample to the start of the next, so it holds the return of the plates and of X and B as well as the switching.
+
+The figures below come from the CI run of commit f68cba0 on four cores (`signoff run` of each configuration, extracted DAC with `parasitics = "rc"`).
+
+| kit | corner | MSB settling (to `vrefp`, to `vrefn`) | acquisition | energy a conversion (least to greatest) |
+|---|---|---|---|---|
+| sky130A | tt | 2.59 ns (2.56, 2.59) | 0.018 LSB | 1.82 pJ (1.29 to 2.73) |
+| sky130A | ss_hot | 4.05 ns (3.50, 4.05) | 0.017 LSB | 1.70 pJ (1.31 to 2.52) |
+| sky130A | ss_cold | 3.84 ns (3.84, 2.93) | 0.006 LSB | 1.62 pJ (1.11 to 2.53) |
+| sky130A | ff_hot | 2.45 ns (1.90, 2.45) | 0.001 LSB | 4.48 pJ (2.80 to 7.09) |
+| ihp-sg13g2 | tt | 6.59 ns (6.59, 5.55) | 0.016 LSB | 5.02 pJ (4.33 to 6.76) |
+| ihp-sg13g2 | ss_hot | 9.59 ns (9.59, 7.85) | 0.039 LSB | 4.18 pJ (2.69 to 5.81) |
+| ihp-sg13g2 | ss_cold | 8.38 ns (8.38, 6.62) | 0.015 LSB | 4.39 pJ (3.84 to 5.63) |
+| ihp-sg13g2 | ff_hot | 5.58 ns (5.58, 5.30) | 0.462 LSB | 6.71 pJ (5.19 to 7.81) |
+
+On sky130A the MSB settles within 5 ns at every corner, the slowest being the step to `vrefn` at ss_hot, where the NMOS reference switch is weakest (1380 ohm um against 831 at -40 C). On ihp-sg13g2 it misses 5 ns at every corner (next section). The acquisition error is under 0.04 LSB at every corner but one, so the `vin` and top-plate gates, sized for the cold corner with a quarter of the 20 ns given to the `vin` gates, leave a wide margin there. The exception is ihp-sg13g2 at ff_hot, at 0.462 LSB against the 0.5 LSB row. Its cause is not traced yet. The two mid-supply samples differ only in what came before them (the operating point against a full-scale conversion), and at ff_hot the widened gates leak most, so a probe of X and B through the short sample at that corner is the next step. The energy at ff_hot is two to three times that at tt, because at 125 C the off LVT gates of sky130A and the wide `sg13_lv` gates of ihp-sg13g2 leak from `vrefp` into `vcm` and `vrefn` through every conversion.
+
+### Settling against the hand figure
+
+The sizing gives each switch of a bit the same R C per unit, so the MSB step is one pole. The stepped plate charges through its reference switch while X drives the other plates, which their `vcm` gates hold, so tau = tau_ref (1/2 + k) + tau_vcm / 2, and X is within 0.5 LSB after tau ln 1024. tau_ref and tau_vcm are the kit's R x W at the corner's temperature over the drawn width per unit, times the unit. k is the stepped plate's own capacitance over its MIM (wiring from the extraction, junction and overlap of its switches from `check/dac_weights.py`'s device models), which the plate swings through the reference switch. The sizing itself takes k = 0. `tclsh benches/convert_hand.tcl KIT UNIT ALPHA CPB_RATIO SUPPLY K` prints the figures.
+
+| kit | corner | k (bit 10) | hand, k = 0 | hand, with k | bench |
+|---|---|---|---|---|---|
+| sky130A | ss_cold | 0.34 | 2.78 ns | 3.72 ns | 3.84 ns |
+| sky130A | ss_hot | 0.34 | 2.06 ns | 3.01 ns | 4.05 ns |
+| ihp-sg13g2 | ss_cold | 1.56 | 2.59 ns | 6.33 ns | 8.38 ns |
+| ihp-sg13g2 | ss_hot | 1.57 | 1.52 ns | 5.88 ns | 9.59 ns |
+
+With the plate's own load the hand figure comes within 4% of the bench at ss_cold on sky130A and 32% on ihp-sg13g2. At ss_hot the bench is slower than the hand figure by 35% on sky130A and 63% on ihp-sg13g2. The MIM is 9 to 18% larger at the high capacitor corner than the unit the hand figure takes, and at 125 C the leakage of the off gates moves X through the 15 ns of the MSB step, by about 6 uV a ns on ihp-sg13g2 at ss_hot (the `linearity` bench's drift). The wiring resistance and the gate edges are not in the hand figure either. The hand figure of the sizing alone (k = 0) is 1.4 to 2.0 times below the bench on sky130A and 3.2 to 6.3 times below on ihp-sg13g2, so only the figure with the plate load describes the bench.
+
+### Settling on ihp-sg13g2
+
+Each bottom plate of ihp-sg13g2 carries 1.6 to 1.7 times its MIM: on bit 10, 1288 fF of wiring, about 600 fF of junction and 1350 fF of overlap against 1919 fF of MIM at tt. The junction and overlap are those of the `vin` and `vcm` gates, widened to 27.4 um a device and unit for ss, 1.08 V and -40 C. The reference switches were sized for the MIM alone (0.4 ns per unit at the worst corner), so the stepped plate settles with tau_ref (1/2 + k), about 2.1 times what the sizing meant. A probe at tt (the first conversion alone, `v(xdut.bp[10])` read every 0.5 ns) showed the plate falling to `vrefn` with a time constant of 0.78 ns, and X with it, while the `vcm` gates are fast at tt. So the row is missed at every corner, 5.58 ns at ff_hot being the nearest, and at tt too (6.59 ns), where the cold-corner `vcm` gates play no part.
+
+The fix is to size `vrefp` and `vrefn` for the unit times 1 + 2k, which is about 4.2 times wider on ihp-sg13g2 (bit 10's PMOS from 13.4 um to about 56 um) and 1.7 times on sky130A. That changes the switch cells of both kits and needs a new extraction, sign-off and Monte Carlo, so it is left to a later issue. The row `settle` of ihp-sg13g2 stands in `signoff/pending` with its figures.
+
+### Energy against the Vcm-based switching formula
+
+The hand figure runs the same ten inputs through the Vcm-based sequence on an ideal network: the units, Ca from the measured alpha, C_PB from the measured C_PB/C_LS and, where given, a capacitance from each plate to ground of k times its MIM. At each step the floating X and B keep their charge, and a source delivers its voltage times the charge that flows through it, so `vrefn` at 0 V delivers nothing and charge pushed back into `vcm` counts against it. The eight conversions' mean is compared with the bench at tt.
+
+| kit | k | formula, k = 0 | formula, with k | bench at tt |
+|---|---|---|---|---|
+| sky130A (alpha 1.306, C_PB/C_LS 3.92%) | 0.39 | 0.93 pJ | 1.52 pJ | 1.82 pJ |
+| ihp-sg13g2 (alpha 1.332, C_PB/C_LS 14.4%) | 1.69 | 1.25 pJ | 4.68 pJ | 5.02 pJ |
+
+The formula over the MIM alone is a factor of 2 (sky130A) and 4 (ihp-sg13g2) below the bench, because the bottom plates' own capacitance is charged from the references on every step. With that load the formula comes within 20% on sky130A and 7% on ihp-sg13g2. The rest is the switches' gate-drain charge and, even at tt, some leakage. The codes of the hand sequence are within 5 of the bench's for every input on sky130A. The stretch rows (0.5 pJ on sky130A, 0.25 pJ on ihp-sg13g2) are missed, and the bottom plates' load is where the energy goes.
+
+### Running the bench
+
+A run takes about 100 s of CPU on sky130A and 170 s on ihp-sg13g2 (four `signoff sim` runs side by side on four cores while a Monte Carlo run used the other four). The extracted DAC needs KLU, and three ways of building the comparator were tried before the control script took it over:
+
+| comparator and sequencer | result on the extracted DAC |
+|---|---|
+| behavioural sources with a held decision per bit (`B` elements) | the operating point failed with KLU (gmin and source stepping failed), and the same deck converged without KLU, which is more than ten times slower here |
+| voltage-controlled switches holding each decision on a capacitor | ran, but with 9,672 time points for eleven conversions, 2.5 times the control script's count, from the switch events |
+| the control script pausing at each decision (the bench now) | about 4,500 time points on sky130A |
+
+A pause asked for at the decision's exact time was once passed over when the step ceiling was 20 ns, and the run went on to its end. The bench now asks for each pause half an edge early, where the plate's edge at the decision holds the step, deletes the condition once met, and counts a pause that came after its decision. The post script refuses a run with a late pause or with codes that do not rise with the input.
+
+## Weight cross-check
+
+`check/dac_weights.py` rebuilds the weights from the extracted netlist at each corner and compares them with the `linearity` bench of the same CI run. The largest deviations in the CI run of commit f68cba0 are below. The bounds are 2% on each weight, on the margin and on alpha, and 0.002 on C_PB/C_LS.
+
+| kit | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| sky130A | 0.017% (weight_2) | 0.107% (weight_1) | 0.017% (weight_1) | 0.876% (weight_7) |
+| ihp-sg13g2 | 0.150% (weight_0) | 0.134% (weight_0) | 0.130% (weight_0) | 1.206% (margin) |
+
+C_PB/C_LS agrees within 0.00003 on sky130A and 0.00032 on ihp-sg13g2 at every corner.
+
+On ihp-sg13g2 the switches on X and B add 8% of C_LS at B, which the check takes from the kit's PSP and JUNCAP2 cards for the drawn devices. At ff_hot both kits' benches read differently from the capacitor network, because leakage through the off switches acts within a 15 ns state: on sky130A the plates stop 0.8% short of `vrefp`, and on ihp-sg13g2 the bench's LSB steps come out about 1% above the network's. The check's tests show that two swapped bits, a unit at half area and one weight doubled each fail.
+
+## Monte Carlo of the linearity bench
+
+`make mc N=200` runs the `linearity` bench at tt with 200 mismatch samples. The sky130A run started at commit 79755fc and the ihp-sg13g2 run at commit e67e81f, and the DAC generators, the bench and the rows it is judged by are the same at both commits and at the final main. The tables give each row's figure over the 200 samples, and yield is the share of samples that meet the row.
+
+| figure | row and limit | sky130A mean | sigma | worst | yield | ihp-sg13g2 mean | sigma | worst | yield |
+|---|---|---|---|---|---|---|---|---|---|
+| margin | ratio_margin, at least 1.05 | 1.2477 | 0.0015 | 1.2440 | 200/200 | 1.1578 | 0.0015 | 1.1549 | 200/200 |
+| margin, mean - 3 sigma | ratio_margin_mc, at least 1.05 | | | 1.2433 | met | | | 1.1535 | met |
+| missing_codes | missing_codes(_mc), at most 0 | 0 | 0 | 0 | 200/200 | 0 | 0 | 0 | 200/200 |
+| dnl_max | dnl(_mc), at most 0.9 LSB | 0.471 | 0.098 | 0.819 | 200/200 | 0.486 | 0.088 | 0.833 | 200/200 |
+| inl_max | inl(_mc), at most 2 LSB | 1.078 | 0.139 | 1.436 | 200/200 | 0.920 | 0.150 | 1.341 | 200/200 |
+| reversals | monotonic(_mc), at most 0 | 0 | 0 | 0 | 200/200 | 0 | 0 | 0 | 200/200 |
+| carry_step_lsb | carry_step, at most 0.25 LSB | 0.080 | 0.0044 | 0.090 | 200/200 | 0.104 | 0.0022 | 0.109 | 200/200 |
+| bridge_headroom_v | bridge_rails, at least 0 V | 0.4516 | 0.0002 | 0.4511 | 200/200 | 0.3322 | 0.0001 | 0.3319 | 200/200 |
+
+| figure without a row | sky130A mean | sigma | least to greatest | ihp-sg13g2 mean | sigma | least to greatest |
+|---|---|---|---|---|---|---|
+| cpb_ratio | 0.03916 | 0.00005 | 0.03903 to 0.03932 | 0.14432 | 0.00007 | 0.14415 to 0.14449 |
+| alpha | 1.3064 | 0.0016 | 1.3024 to 1.3106 | 1.3314 | 0.0018 | 1.3274 to 1.3364 |
+| s_m | 51.992 | 0.030 | 51.859 to 52.000 | 55.945 | 0.079 | 55.641 to 56.000 |
+| frac_q | 0.647 | 0.030 | 0.567 to 0.724 | 0.638 | 0.035 | 0.536 to 0.708 |
+
+Every row holds in all 200 samples on both kits. The worst DNL is 0.819 LSB on sky130A (sample 138) and 0.833 LSB on ihp-sg13g2 (sample 12), against 0.679 and 0.833 in the 30 samples that sign-off runs, so the larger run finds a worse die on sky130A but no failing one. The full tables with every weight are `build/mc/KIT/summary.md`, which the run writes and which is not committed. The sky130A run took 28 minutes and the ihp-sg13g2 run 54 minutes on four cores while other runs used the other four.
 
 ## HBRM calibration
 
