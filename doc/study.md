@@ -204,7 +204,7 @@ The figures below come from the CI run of commit f68cba0 on four cores (`signoff
 | ihp-sg13g2 | ss_cold | 8.38 ns (8.38, 6.62) | 0.015 LSB | 4.39 pJ (3.84 to 5.63) |
 | ihp-sg13g2 | ff_hot | 5.58 ns (5.58, 5.30) | 0.462 LSB | 6.71 pJ (5.19 to 7.81) |
 
-On sky130A the MSB settles within 5 ns at every corner, the slowest being the step to `vrefn` at ss_hot, where the NMOS reference switch is weakest (1380 ohm um against 831 at -40 C). On ihp-sg13g2 it misses 5 ns at every corner (next section). The acquisition error is under 0.04 LSB at every corner but one, so the `vin` and top-plate gates, sized for the cold corner with a quarter of the 20 ns given to the `vin` gates, leave a wide margin there. The exception is ihp-sg13g2 at ff_hot, at 0.462 LSB against the 0.5 LSB row. Its cause is not traced yet. The two mid-supply samples differ only in what came before them (the operating point against a full-scale conversion), and at ff_hot the widened gates leak most, so a probe of X and B through the short sample at that corner is the next step. The energy at ff_hot is two to three times that at tt, because at 125 C the off LVT gates of sky130A and the wide `sg13_lv` gates of ihp-sg13g2 leak from `vrefp` into `vcm` and `vrefn` through every conversion.
+On sky130A the MSB settles within 5 ns at every corner, the slowest being the step to `vrefn` at ss_hot, where the NMOS reference switch is weakest (1380 ohm um against 831 at -40 C). On ihp-sg13g2 it misses 5 ns at every corner (next section). The acquisition error is under 0.04 LSB at every corner but one, so the `vin` and top-plate gates, sized for the cold corner with a quarter of the 20 ns given to the `vin` gates, leave a wide margin there. The exception is ihp-sg13g2 at ff_hot, at 0.462 LSB against the 0.5 LSB row. Its cause is not traced yet. The two mid-supply samples differ only in what came before them (the operating point against a full-scale conversion), and at ff_hot the widened gates leak most, so a probe of X and B through the short sample at that corner is the next step. The energy at ff_hot is 2.5 times that at tt on sky130A and 1.3 times on ihp-sg13g2. At 125 C the off gates leak from `vrefp` into `vcm` and `vrefn` through every conversion, and on sky130A the `linearity` bench sees the same leakage hold the plates 1.15 to 1.68% short of `vrefp`.
 
 ### Settling against the hand figure
 
@@ -217,11 +217,11 @@ The sizing gives each switch of a bit the same R C per unit, so the MSB step is 
 | ihp-sg13g2 | ss_cold | 1.56 | 2.59 ns | 6.33 ns | 8.38 ns |
 | ihp-sg13g2 | ss_hot | 1.57 | 1.52 ns | 5.88 ns | 9.59 ns |
 
-With the plate's own load the hand figure comes within 4% of the bench at ss_cold on sky130A and 32% on ihp-sg13g2. At ss_hot the bench is slower than the hand figure by 35% on sky130A and 63% on ihp-sg13g2. The MIM is 9 to 18% larger at the high capacitor corner than the unit the hand figure takes, and at 125 C the leakage of the off gates moves X through the 15 ns of the MSB step, by about 6 uV a ns on ihp-sg13g2 at ss_hot (the `linearity` bench's drift). The wiring resistance and the gate edges are not in the hand figure either. The hand figure of the sizing alone (k = 0) is 1.4 to 2.0 times below the bench on sky130A and 3.2 to 6.3 times below on ihp-sg13g2, so only the figure with the plate load describes the bench.
+With the plate's own load the hand figure comes within 4% of the bench at ss_cold on sky130A and 32% on ihp-sg13g2. At ss_hot the bench is slower than the hand figure by 35% on sky130A and 63% on ihp-sg13g2. The MIM is 9 to 18% larger at the high capacitor corner than the unit the hand figure takes, and at 125 C the leakage of the off gates moves X through the 15 ns of the MSB step, by about 6 uV a ns on ihp-sg13g2 at ss_hot (the `linearity` bench's drift). The wiring resistance and the gate edges are not in the hand figure either. Against the hand figure of the sizing alone (k = 0) the bench is 1.4 to 2.0 times slower on sky130A and 3.2 to 6.3 times on ihp-sg13g2, so only the figure with the plate load describes the bench.
 
 ### Settling on ihp-sg13g2
 
-Each bottom plate of ihp-sg13g2 carries 1.6 to 1.7 times its MIM: on bit 10, 1288 fF of wiring, about 600 fF of junction and 1350 fF of overlap against 1919 fF of MIM at tt. The junction and overlap are those of the `vin` and `vcm` gates, widened to 27.4 um a device and unit for ss, 1.08 V and -40 C. The reference switches were sized for the MIM alone (0.4 ns per unit at the worst corner), so the stepped plate settles with tau_ref (1/2 + k), about 2.1 times what the sizing meant. A probe at tt (the first conversion alone, `v(xdut.bp[10])` read every 0.5 ns) showed the plate falling to `vrefn` with a time constant of 0.78 ns, and X with it, while the `vcm` gates are fast at tt. So the row is missed at every corner, 5.58 ns at ff_hot being the nearest, and at tt too (6.59 ns), where the cold-corner `vcm` gates play no part.
+Each bottom plate of ihp-sg13g2 carries 1.6 to 1.7 times its MIM: on bit 10, 1288 fF of wiring, about 600 fF of junction and 1350 fF of overlap against 1919 fF of MIM at tt. The junction and overlap are those of the `vin` and `vcm` gates, widened to 27.4 um a device and unit for ss, 1.08 V and -40 C. The reference switches were sized for the MIM alone (0.4 ns per unit at the worst corner), so the plate load takes the hand figure at ss_cold from 2.59 ns to 6.33 ns. A probe at tt (the first conversion alone, `v(xdut.bp[10])` read every 0.5 ns) showed the plate falling to `vrefn` with a time constant of 0.78 ns, and X with it, while the `vcm` gates are fast at tt. So the row is missed at every corner, 5.58 ns at ff_hot being the nearest, and at tt too (6.59 ns), where the cold-corner `vcm` gates play no part.
 
 The fix is to size `vrefp` and `vrefn` for the unit times 1 + 2k, which is about 4.2 times wider on ihp-sg13g2 (bit 10's PMOS from 13.4 um to about 56 um) and 1.7 times on sky130A. That changes the switch cells of both kits and needs a new extraction, sign-off and Monte Carlo, so it is left to a later issue. The row `settle` of ihp-sg13g2 stands in `signoff/pending` with its figures.
 
@@ -234,7 +234,7 @@ The hand figure runs the same ten inputs through the Vcm-based sequence on an id
 | sky130A (alpha 1.306, C_PB/C_LS 3.92%) | 0.39 | 0.93 pJ | 1.52 pJ | 1.82 pJ |
 | ihp-sg13g2 (alpha 1.332, C_PB/C_LS 14.4%) | 1.69 | 1.25 pJ | 4.68 pJ | 5.02 pJ |
 
-The formula over the MIM alone is a factor of 2 (sky130A) and 4 (ihp-sg13g2) below the bench, because the bottom plates' own capacitance is charged from the references on every step. With that load the formula comes within 20% on sky130A and 7% on ihp-sg13g2. The rest is the switches' gate-drain charge and, even at tt, some leakage. The codes of the hand sequence are within 5 of the bench's for every input on sky130A. The stretch rows (0.5 pJ on sky130A, 0.25 pJ on ihp-sg13g2) are missed, and the bottom plates' load is where the energy goes.
+The formula over the MIM alone is a factor of 2 (sky130A) and 4 (ihp-sg13g2) below the bench, because the bottom plates' own capacitance is charged from the references on every step. With that load the formula comes within 20% on sky130A and 7% on ihp-sg13g2. The switches' gate-drain charge and their leakage are not in the formula, and the rest is not broken down further. The codes of the hand sequence are within 5 of the bench's for every input on sky130A. The stretch rows (0.5 pJ on sky130A, 0.25 pJ on ihp-sg13g2) are missed, and the bottom plates' load is where the energy goes.
 
 ### Running the bench
 
@@ -243,8 +243,8 @@ A run takes about 100 s of CPU on sky130A and 170 s on ihp-sg13g2 (four `signoff
 | comparator and sequencer | result on the extracted DAC |
 |---|---|
 | behavioural sources with a held decision per bit (`B` elements) | the operating point failed with KLU (gmin and source stepping failed), and the same deck converged without KLU, which is more than ten times slower here |
-| voltage-controlled switches holding each decision on a capacitor | ran, but with 9,672 time points for eleven conversions, 2.5 times the control script's count, from the switch events |
-| the control script pausing at each decision (the bench now) | about 4,500 time points on sky130A |
+| voltage-controlled switches holding each decision on a capacitor | ran, with 9,672 time points for eleven conversions on sky130A, most of them at the switch events |
+| the control script pausing at each decision (the bench now) | about 4,500 time points for eight conversions on sky130A |
 
 A pause asked for at the decision's exact time was once passed over when the step ceiling was 20 ns, and the run went on to its end. The bench now asks for each pause half an edge early, where the plate's edge at the decision holds the step, deletes the condition once met, and counts a pause that came after its decision. The post script refuses a run with a late pause or with codes that do not rise with the input.
 
