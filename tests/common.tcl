@@ -25,3 +25,20 @@ proc fingerprint {folder} {
     }
     return $result
 }
+
+# Copy committed cases to a run folder, naming the kept bench logs as signoff does
+# The cases keep run.txt and post.txt, because logs are never committed.
+proc stage_cases {source target} {
+    file copy $source $target
+    set folders [list $target]
+    while {[llength $folders]} {
+        set folders [lassign $folders folder]
+        foreach name {run post} {
+            if {[file exists [file join $folder $name.txt]]} {
+                file rename [file join $folder $name.txt] [file join $folder $name.log]
+            }
+        }
+        lappend folders {*}[glob -nocomplain -directory $folder -type d *]
+    }
+    return $target
+}

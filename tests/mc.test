@@ -7,12 +7,7 @@ cd $repository
 set folder [test_folder mc]
 set cases tests/cases/mc
 
-# Stage the sample folders as signoff leaves them, with the logs under their own names
-set runs [file join $folder runs]
-file copy $cases/runs $runs
-foreach path [glob -directory $runs */*/*.txt] {
-    file rename $path [file rootname $path].log
-}
+set runs [stage_cases $cases/runs [file join $folder runs]]
 set script [file join $repository benches mc_summary.tcl]
 
 # Build the table lines of a values file against a configuration
@@ -139,6 +134,7 @@ test collect-1.1 {the figures of both logs of every sample give the hand-written
 test collect-2.1 {a sample without post.log fails} -body {
     mc::collect $runs/no_post 2 tt
 } -returnCodes error -result "no post.log in $runs/no_post/tt_sample_2"
+
 test collect-2.2 {a sample missing a figure that the other has fails} -body {
     mc::collect $runs/lacking 2 tt
 } -returnCodes error -result {sample 2 lacks dnl_max, which other samples have}
@@ -146,18 +142,22 @@ test collect-2.2 {a sample missing a figure that the other has fails} -body {
 test collect-2.3 {a figure line of the bench that is not a number fails} -body {
     mc::collect $runs/garbled_run 2 tt
 } -returnCodes error -result "$runs/garbled_run/tt_sample_2/run.log:17: 'failed' of margin is not a number"
+
 test collect-2.4 {a line of the post script that is not a figure fails} -body {
     mc::collect $runs/garbled_post 2 tt
 } -returnCodes error -result "$runs/garbled_post/tt_sample_2/post.log:4: cannot read 'linearity_post: no weights file'"
+
 test collect-2.5 {a sample count other than N fails, in both directions} -body {
     lmap samples {3 1} {
         catch {mc::collect $runs/good $samples tt} message
         set message
     }
 } -result "{found 2 sample folders tt_sample_K in $runs/good, expected 3} {found 2 sample folders tt_sample_K in $runs/good, expected 1}"
+
 test collect-2.6 {a missing run folder fails} -body {
     mc::collect $runs/nofolder 2 tt
 } -returnCodes error -result "no run folder $runs/nofolder"
+
 puts "mc: both steps from the command line"
 test script-1.1 {collect and report write the values file and a summary that names kit, N, command and commit} -body {
     set values [file join $folder values.tsv]

@@ -5,12 +5,7 @@ set script [file join $repository check dac_weights.py]
 set reducer [file join $repository check reduce_netlist.py]
 set folder [test_folder numpy_check]
 
-# Stage the committed cases as run folders, with the bench's log under its own name
-set cases [file join $folder cases]
-file copy [file join $repository tests cases numpy_check] $cases
-foreach path [glob -directory $cases */run.txt] {
-    file rename $path [file join [file dirname $path] run.log]
-}
+set cases [stage_cases [file join $repository tests cases numpy_check] [file join $folder cases]]
 
 # Bounds as check/dac_weights.py gives them
 set bounds {weight 0.02 ratio 0.02 cpb 0.002}
