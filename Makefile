@@ -6,18 +6,22 @@ XSCHEMRC := $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
 
 .PHONY: all test signoff study mc clean
 
-BENCHES := linearity convert
+# Benches of each kit; the read bench needs the trim ROM, which is drawn where the kit has a content file
+BENCHES_sky130A := linearity convert read
+BENCHES_ihp-sg13g2 := linearity convert
+BENCHES := $(BENCHES_$(KIT))
 
 all: $(BUILD)/spice/bridge_dac.spice $(BENCHES:%=$(BUILD)/benches/%.spice)
 
-$(BUILD)/spice/bridge_dac.spice: designs/reference.tcl $(wildcard tcl/alocap/*.tcl tcl/alocap/*/*.tcl)
+# The reference design writes the DAC and then the ROM, so the DAC's netlist stands for both
+$(BUILD)/spice/bridge_dac.spice: designs/reference.tcl $(wildcard tcl/alocap/*.tcl tcl/alocap/*/*.tcl) $(wildcard tests/cases/*.hex)
 	tclsh designs/reference.tcl $(KIT)
 
 $(BUILD)/benches/%.spice: benches/%.sch $(BUILD)/spice/bridge_dac.spice
 	mkdir -p $(BUILD)/benches $(HOME)/.xschem
 	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/$(BUILD)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 		-o $(BUILD)/benches --netlist_filename $*.raw.spice benches/$*.sch
-	# Drop the copies of the DAC's subcircuits, because sign-off supplies the cell
+	# Drop the copies of the cell's subcircuits, because sign-off supplies the cell
 	awk '/^\.subckt /{skip=1} !skip{print} /^\.ends/{skip=0}' $(BUILD)/benches/$*.raw.spice > $@
 	grep -q '^xdut ' $@
 

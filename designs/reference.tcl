@@ -1,6 +1,7 @@
 # Reference design
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require alocap
+set root [file dirname [file dirname [file normalize [info script]]]]
 
 # Pick the kit from the command line
 set kit [expr {[llength $argv] ? [lindex $argv 0] : "sky130A"}]
@@ -18,3 +19,12 @@ if {![dict exists $choices $kit]} {
 # Draw the 11-bit bridge DAC
 puts "reference: bridge_dac on $kit"
 alo::bridge_dac -msb 6 -lsb 5 -unit [dict get $choices $kit unit] -alpha [dict get $choices $kit alpha]
+
+# Draw the trim ROM with the content of its kit
+set contents {
+    sky130A tests/cases/beta.hex
+}
+if {[dict exists $contents $kit]} {
+    puts "reference: rom on $kit"
+    alo::rom -words 16 -bits 8 -code [file join $root [dict get $contents $kit]]
+}

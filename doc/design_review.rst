@@ -46,12 +46,12 @@ The design review of the plan for the bridge DAC, the trim ROM and the HBRM engi
      - A ROM latch that is open through evaluation shows false ones, and one that closes on the precharge edge races the bitline.
      - medium
      - The latch opens on a delayed sense strobe and closes before precharge.
-     - Not covered yet (trim ROM).
+     - On sky130A the strobe is timed from ``clk`` by long-channel inverters, four stages to open and three more to close, and precharge waits for it (the precharge gate is ``clk`` or strobe). The ``read`` bench samples ``q`` at the end of the 10 ns window and again just before the next rising ``clk``, and counts every bit that crosses half the supply between the two (row ``rom_pattern``, at every corner and over 30 samples). It also reports the strobe's earliest opening and latest closing, and the own row ``rom_strobe`` holds the closing inside the window (``doc/study.md``, section Trim ROM). ihp-sg13g2 follows with its ROM.
    * - 8
      - beta stored as Q2.14 turns an integer step sum into 25.9999, which moves every segment down one code.
      - medium
      - The ROM stores S_m as Q7.9, and the binding figures use each die's own S_m rounded to Q7.9.
-     - ``tests/hbrm.test`` (``q79-1.*``, ``integer-1.*``) checks the rounding and that an integer S_m stays exact. The ``linearity`` post script maps the ramp with the rounded word. The round trip through the ROM is not built yet (trim ROM).
+     - ``tests/hbrm.test`` (``q79-1.*``, ``integer-1.*``) checks the rounding and that an integer S_m stays exact. The ``linearity`` post script maps the ramp with the rounded word. On sky130A the ROM stores the tt run's word 0x6800 in words 0 and 1 (``tests/cases/beta.hex``), and CI reads it back with ``benches/rom_round_trip.tcl`` from the ``read`` bench at tt, checks that ``alo::cal::output`` maps all 4096 raw codes alike with the word read and the word stored, and that it is the word of the same CI run's ``linearity`` bench at tt. ``tests/round_trip.test`` covers the script.
    * - 9
      - The DAC had no input path, so every input converted to one code.
      - medium
@@ -96,8 +96,8 @@ A second reading of the plan raised four cases, numbered 13 to 16 as in the revi
      - ``alo::cal::sar_vcm`` runs the 12 decisions (n = 12, i = 6), the window runs from 2058 to 2121, S_m is stored as Q7.9, and the output is the 11-bit code. ``tests/hbrm.test`` follows one conversion decision by decision against the residues written in the test (``loop-1.1``) and checks that ideal weights give every raw code and D = raw code / 2 (``loop-1.3``, ``loop-1.4``). The ``linearity`` post script and the study run the same loop, on both kits' extracted DACs.
    * - 15
      - A ROM output latch that stays open while ``clk`` is held high lets a leaking bitline of a read 1 turn ``q`` to 0.
-     - Not built yet (trim ROM).
-     - The latch must close on a self-timed strobe inside the 10 ns window whatever ``clk`` does, and the ``read`` bench must hold ``clk`` high for microseconds at ff_hot and count any change of ``q``. The case stands in the pending rows of the ROM.
+     - The latch closes on its self-timed strobe.
+     - The latch must close on a self-timed strobe inside the 10 ns window whatever ``clk`` does, and the ``read`` bench must hold ``clk`` high for microseconds at ff_hot and count any change of ``q``. On sky130A the strobe closes three delay stages after it opens (row ``rom_strobe``), and the ``read`` bench ends with word 15 read again with ``clk`` held high for 2 us at every corner, ff_hot among them, counting any change of ``q`` as an error (row ``rom_pattern``). Bitline 1, the single 1 among seven programmed cells, is read there. ihp-sg13g2 follows with its ROM.
    * - 16
      - A standard-Vt ``vin`` gate is almost off at mid-supply at ss, low VDD and -40 C, and no figure checks that the input is acquired.
      - Held for the plan. ``benches/switch_ron.spice`` gives 1.27 Mohm um for a standard-Vt transmission gate at ss, 1.62 V and -40 C, against 28.1 kohm um for the LVT pair.

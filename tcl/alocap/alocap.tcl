@@ -56,7 +56,21 @@ proc alo::options {command defaults arguments} {
     if {[dict get $result -kit] eq ""} {
         dict set result -kit $alo::current_kit
     }
+    check_tech [dict get $result -kit]
     return $result
+}
+
+# Refuse to draw in a Magic that has another kit's technology loaded
+proc alo::check_tech {kit} {
+    if {![in_magic]} {
+        return
+    }
+    set wanted [fact $kit magic tech]
+    set loaded [magic::tech name]
+    if {$loaded ne $wanted} {
+        set rcfile [file join \$PDK_ROOT $kit [fact $kit magic rcfile_rel]]
+        error "Magic has technology '$loaded' loaded, but kit $kit draws in technology '$wanted'; start Magic as 'magic -dnull -noconsole -rcfile $rcfile'"
+    }
 }
 
 # Load a kit file and return its facts

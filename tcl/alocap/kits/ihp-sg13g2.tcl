@@ -5,6 +5,7 @@ dict create \
     supply {nominal 1.2 low 1.08 high 1.32} \
     models {lib libs.tech/ngspice/models/cornerMOSlv.lib typical mos_tt slow mos_ss fast mos_ff} \
     magic {
+        tech ihp-sg13g2
         rcfile_rel libs.tech/magic/ihp-sg13g2.magicrc
         internal_nm 5
         types {
@@ -55,6 +56,9 @@ dict create \
         bottom m4 top m5 cap mim contact mimcc
         sigma_pct_um 1.0
     } \
+    rom {
+        cell_w 0.48 logic_wn 0.64 logic_wp 0.96 delay_l 1.0 delay_stages {4 3} keeper_l 2.0
+    } \
     rules {
         grid 5
         m1_width 200 m1_space 210 m1_area 144000
@@ -70,7 +74,7 @@ dict create \
         mim_space 600 mim_plate_enclosure 600 mim_other_plate 840
         mimcc_inset 200 mimcc_top_enclosure 0 mim_drop_space 810 mim_tie_space 920 mim_strap_space 600
         li_width 160 li_space 180
-        poly_width 130 poly_space 180 poly_endcap 180
+        poly_width 130 poly_space 180 poly_endcap 180 poly_diff 70
         diff_width 150 diff_space 210 diffc_size 160 diffc_gate 110 diffc_enclosure 70 diffc_end 70
         polyc_size 160 polyc_enclosure 70 polyc_end 70 polyc_diff 140
         nwell_pdiff 310 nwell_ndiff 310 nwell_width 620 nwell_space 620 nwell_ntap 240

@@ -5,6 +5,7 @@ dict create \
     supply {nominal 1.8 low 1.62 high 1.98} \
     models {lib libs.tech/combined/sky130.lib.spice typical tt slow ss fast ff} \
     magic {
+        tech sky130A
         rcfile_rel libs.tech/magic/sky130A.magicrc
         internal_nm 5
         types {
@@ -60,6 +61,9 @@ dict create \
         sigma_pct_um 0.47
         other_models {lib libs.tech/ngspice sigma_pct_um 2.8 edge_um -0.025}
     } \
+    rom {
+        cell_w 0.42 logic_wn 0.64 logic_wp 0.96 delay_l 0.8 delay_stages {4 3} keeper_l 2.0
+    } \
     rules {
         grid 5
         m1_width 140 m1_space 140 m1_area 83000
@@ -75,7 +79,7 @@ dict create \
         mim_space 840 mim_plate_enclosure 140 mim_other_plate 1340
         mimcc_inset 200 mimcc_top_enclosure 5 mim_drop_space 100 mim_tie_space 80 mim_strap_space 0
         li_width 170 li_space 170
-        poly_width 150 poly_space 210 poly_endcap 130
+        poly_width 150 poly_space 210 poly_endcap 130 poly_diff 75
         diff_width 150 diff_space 270 diffc_size 170 diffc_gate 55 diffc_enclosure 40 diffc_end 60
         polyc_size 170 polyc_enclosure 50 polyc_end 80 polyc_diff 190
         nwell_pdiff 180 nwell_ndiff 340 nwell_width 840 nwell_space 1270 nwell_ntap 180

@@ -1,0 +1,248 @@
+# ROM read hand figures
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
+package require alocap
+source [file join [file dirname [file normalize [info script]]] junction.tcl]
+
+namespace eval read_hand {
+    # Probe frequency for node capacitance, and the q load of the read bench
+    variable frequency 1e8
+    variable q_load 10e-15
+
+    # Word read for the figures: word 15 puts the single 1 of bitline 1 on row 7
+    variable word 15
+    variable column 1
+    variable bit 0
+}
+
+# Stages from the rising clk to q: node, driver current name and share of that current
+# The NAND stacks pass their series current, and the latch's node l is driven by the
+# sense inverter through a transmission gate, taken as half the inverter's current.
+proc read_hand::strobe_stages {} {
+    return {
+        xread_clk_b      n_logic   1.0
+        xread_clk_buf    p_logic   2.0
+        xread_delay1     n_delay   1.0
+        xread_delay2     p_delay   1.0
+        xread_delay3     n_delay   1.0
+        xread_clk_d1     p_delay   1.0
+        xread_strobe_b   n_logic   1.0
+        strobe           p_logic   2.0
+    }
+}
+
+# Stages from the rising clk to a settled sense inverter output on the slow column
+proc read_hand::data_stages {row bit} {
+    return [list \
+        xread_clk_b n_logic 1.0 \
+        xread_clk_buf p_logic 2.0 \
+        xread_decode${row}_b n_logic 0.25 \
+        wl\[$row\] p_logic 1.0]
+}
+
+# Flat copy of an extracted netlist's subcircuit, its ports left as nodes
+proc read_hand::flat_lines {path} {
+    if {![file readable $path]} {
+        error "no readable extracted netlist at $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+rom\s} $line]} {
+            set inside 1
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line] && $inside} {
+            set inside 0
+            continue
+        }
+        if {$inside} {
+            lappend lines $line
+        }
+    }
+    if {![llength $lines]} {
+        error "$path holds no subcircuit rom"
+    }
+    return $lines
+}
+
+# Deck that measures device currents and node capacitances, or the bitline droop with the keeper off
+proc read_hand::deck {kit corner netlist nodes droop} {
+    variable frequency
+    variable word
+    variable bit
+    set facts [dict get $junction::corners $corner]
+    set supply [alo::fact $kit supply [dict get $facts supply]]
+    set sizes [alo::rom::logic_sizes $kit]
+    set nmos [alo::fact $kit devices nmos model]
+    set pmos [alo::fact $kit devices pmos model]
+    set lmin [alo::fact $kit devices nmos lmin]
+    set cell_w [alo::fact $kit rom cell_w]
+    set half [expr {$supply / 2.0}]
+    set lines [list "ROM read hand figures, $kit $corner" \
+        [junction::models_line $kit $corner] \
+        ".temp [dict get $facts celsius]" "" "* extracted ROM, flat" \
+        {*}[flat_lines $netlist] "" \
+        "* supplies and a read of word $word with clk high" \
+        "vdd vdd 0 $supply" "vss vss 0 0" "vclk clk 0 pwl(0 0 10n 0 10.1n $supply)"]
+    for {set index 3} {$index >= 0} {incr index -1} {
+        lappend lines "va$index a\[$index\] 0 [expr {(($word >> $index) & 1) * $supply}]"
+    }
+
+    # Hold the keeper of the slow column off with its gate at vdd, so that the droop is leakage alone
+    if {$droop} {
+        lappend lines "vkeeper xread_latch${bit}_s vdd 0" "" ".control" "set num_threads=1" "tran 10p 20.1n" \
+            "meas tran bitline_end find v(\"bl\[[set read_hand::column]\]\") at=20.1n" \
+            "print bitline_end" ".endc" ".end"
+        return $lines
+    }
+
+    # Probe every node with an AC current that is switched on one node at a time
+    set index 0
+    foreach node $nodes {
+        lappend lines "iprobe$index 0 $node dc 0 ac 0"
+        incr index
+    }
+
+    # Single devices: drain through a 0 V source to read the current
+    lappend lines "" "* single devices at the corner"
+    foreach {name model width length gate drain} [list \
+        cell_on  $nmos $cell_w $lmin $supply $half \
+        cell_off $nmos $cell_w $lmin 0 $supply \
+        n_logic  $nmos [dict get $sizes wn] $lmin $supply $half \
+        n_delay  $nmos [dict get $sizes wn] [dict get $sizes delay_l] $supply $half] {
+        lappend lines "v$name ${name}_d 0 $drain" "vg$name ${name}_g 0 $gate" \
+            "x$name ${name}_d ${name}_g 0 0 $model w=$width l=$length"
+    }
+    foreach {name width length gate} [list \
+        p_logic [dict get $sizes wp] $lmin 0 \
+        p_delay [dict get $sizes wp] [dict get $sizes delay_l] 0 \
+        p_off   [dict get $sizes wp] $lmin $supply] {
+        lappend lines "v$name ${name}_d 0 [expr {$name eq "p_off" ? 0 : $half}]" "vg$name ${name}_g 0 $gate" \
+            "x$name ${name}_d ${name}_g vdd vdd $pmos w=$width l=$length"
+    }
+
+    # Currents, then each node's capacitance, then the droop over the window
+    lappend lines "" ".control" "set num_threads=1" "op"
+    foreach name {cell_on cell_off n_logic n_delay p_logic p_delay p_off} {
+        lappend lines "let current_$name = abs(i(v$name))" "print current_$name"
+    }
+    set index 0
+    foreach node $nodes {
+        lappend lines "alter @iprobe$index\[acmag\] = 1" "ac lin 1 $frequency $frequency" \
+            "let farad_$index = imag(1 / v(\"$node\")) / (2 * pi * $frequency)" "print farad_$index" \
+            "alter @iprobe$index\[acmag\] = 0"
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    return $lines
+}
+
+# Parse "name = value" lines that ngspice printed
+proc read_hand::printed {log names} {
+    set values {}
+    foreach name $names {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
+            error "ngspice printed no value for $name"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+# Stage delay by C dV / I, dV being half the supply
+proc read_hand::stage {farad supply current} {
+    if {$current <= 0} {
+        error "a stage has no drive current"
+    }
+    return [expr {$farad * $supply / 2.0 / $current}]
+}
+
+# Sum the delays of stages given as node, current name and share
+proc read_hand::path {stages capacitance currents supply} {
+    set total 0.0
+    foreach {node current share} $stages {
+        set total [expr {$total + [stage [dict get $capacitance $node] $supply [expr {$share * [dict get $currents $current]}]]}]
+    }
+    return $total
+}
+
+# Hand figures of one corner from measured currents and capacitances
+proc read_hand::figures {supply currents capacitance row bit column window} {
+    variable q_load
+    set strobe [path [strobe_stages] $capacitance $currents $supply]
+    set latch [expr {[stage [dict get $capacitance xread_latch${bit}_l] $supply [expr {0.5 * [dict get $currents n_logic]}]] \
+        + [stage [expr {[dict get $capacitance q\[$bit\]] + $q_load}] $supply [dict get $currents p_logic]]}]
+    set bitline [stage [dict get $capacitance bl\[$column\]] $supply [dict get $currents cell_on]]
+    set sense [stage [dict get $capacitance xread_latch${bit}_s] $supply [dict get $currents p_logic]]
+    set data [expr {[path [data_stages $row $bit] $capacitance $currents $supply] + $bitline + $sense}]
+
+    # Droop of the slow column over the window: seven programmed cells leak down, the off precharge device leaks up
+    set leak [expr {7 * [dict get $currents cell_off] - [dict get $currents p_off]}]
+    set droop [expr {$leak * $window / [dict get $capacitance bl\[$column\]]}]
+    return [dict create strobe_ns [expr {$strobe * 1e9}] latch_ns [expr {$latch * 1e9}] \
+        access_ns [expr {(max($strobe, $data) + $latch) * 1e9}] data_ns [expr {$data * 1e9}] \
+        bitline_ns [expr {$bitline * 1e9}] leak_na [expr {$leak * 1e9}] \
+        droop_mv [expr {$droop * 1e3}] bl_one_pct [expr {100.0 * (1.0 - $droop / $supply)}]]
+}
+
+# Run one corner and print the hand figures beside the droop simulated with the keeper held off
+proc read_hand::main {arguments} {
+    variable word
+    variable column
+    variable bit
+    if {[llength $arguments] != 4} {
+        error "usage: tclsh benches/read_hand.tcl KIT CORNER EXTRACTED_ROM_NETLIST FOLDER"
+    }
+    lassign $arguments kit corner netlist folder
+    if {![dict exists $junction::corners $corner]} {
+        error "corner '$corner' is not one of [join [dict keys $junction::corners] {, }]"
+    }
+    set row [expr {$word / 2}]
+    set nodes [lsort -unique [concat \
+        [lmap {node current share} [strobe_stages] {set node}] \
+        [lmap {node current share} [data_stages $row $bit] {set node}] \
+        [list bl\[$column\] xread_latch${bit}_s xread_latch${bit}_l q\[$bit\]]]]
+    file mkdir $folder
+    foreach {name droop} {read_hand 0 read_droop 1} {
+        set handle [open [file join $folder $name.spice] w]
+        puts $handle [join [deck $kit $corner [file normalize $netlist] $nodes $droop] \n]
+        close $handle
+    }
+    set log [bench::ngspice $kit $folder read_hand.spice]
+    set droop_log [bench::ngspice $kit $folder read_droop.spice]
+    set supply [alo::fact $kit supply [dict get $junction::corners $corner supply]]
+    set currents {}
+    dict for {name value} [printed $log [lmap name {cell_on cell_off n_logic n_delay p_logic p_delay p_off} {string cat current_$name}]] {
+        dict set currents [string range $name 8 end] $value
+    }
+    set capacitance {}
+    set index 0
+    foreach node $nodes {
+        dict set capacitance $node [dict get [printed $log [list farad_$index]] farad_$index]
+        incr index
+    }
+    set bitline_end [dict get [printed $droop_log bitline_end] bitline_end]
+    set figures [figures $supply $currents $capacitance $row $bit $column 10e-9]
+    puts "corner = $corner"
+    foreach {name value} $currents {
+        puts [format "current_%s_ua = %.4g" $name [expr {$value * 1e6}]]
+    }
+    foreach node $nodes {
+        puts [format "farad_%s_ff = %.4g" $node [expr {[dict get $capacitance $node] * 1e15}]]
+    }
+    dict for {name value} $figures {
+        puts [format "hand_%s = %.4g" $name $value]
+    }
+    puts [format "keeper_off_bl_one_pct = %.4g" [expr {100.0 * $bitline_end / $supply}]]
+    puts [format "keeper_off_droop_mv = %.4g" [expr {($supply - $bitline_end) * 1e3}]]
+}
+
+if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {read_hand::main $argv} message]} {
+        puts stderr "read_hand: $message"
+        exit 1
+    }
+}

@@ -1,6 +1,6 @@
 # alocap
 
-alocap is a Tcl primitive library that draws the capacitive DAC and the trim ROM of a SAR front end on the open kits under `$PDK_ROOT`. You type the same commands in `tclsh` or in `magic -dnull -noconsole`, and each command writes a Magic cell, an xschem schematic and symbol, and a SPICE netlist for every cell it makes. The reference design is an 11-bit bridge DAC (6-bit MSB array, 5-bit LSB array) with Vcm-based bottom-plate switches, calibrated by a Tcl engine for histogram-based ratio mismatch (HBRM) calibration. This release draws the same DAC on sky130A and on ihp-sg13g2 from the same generators. The trim ROM is not built yet (see `signoff/pending`).
+alocap is a Tcl primitive library that draws the capacitive DAC and the trim ROM of a SAR front end on the open kits under `$PDK_ROOT`. You type the same commands in `tclsh` or in `magic -dnull -noconsole`, and each command writes a Magic cell, an xschem schematic and symbol, and a SPICE netlist for every cell it makes. The reference design is an 11-bit bridge DAC (6-bit MSB array, 5-bit LSB array) with Vcm-based bottom-plate switches, calibrated by a Tcl engine for histogram-based ratio mismatch (HBRM) calibration. This release draws the same DAC on sky130A and on ihp-sg13g2 from the same generators, and the 16-word by 8-bit trim ROM that stores the default calibration beside it on sky130A. The ROM on ihp-sg13g2 is not built yet (see `signoff/pending`).
 
 ## Kits
 
@@ -51,8 +51,11 @@ alo::kit sky130A
 | `alo::bridge_switch` | `-bit N -lsb 5 -unit 20f`, or `-bit top` | the four bottom-plate switches of one bit, or the top-plate switches at X and B |
 | `alo::guard_ring` | `-type ptap -around CELL -width 0.41u -space 1u` | a tap ring around a generated cell's bounding box |
 | `alo::bridge_dac` | `-msb 6 -lsb 5 -unit 20f -alpha 1.3` | the whole DAC |
+| `alo::rom_array` | `-words 16 -bits 8 -code FILE -mux 2` | the via-programmed NMOS cell array (`rom_array`) |
+| `alo::rom_read` | `-words 16 -bits 8 -mux 2 -sense inv -precharge p` | precharge, column mux, sense inverters, output latches, strobe timing and row decoder (`rom_read`) |
+| `alo::rom` | `-words 16 -bits 8 -code FILE -mux 2 -sense inv -precharge p` | the whole ROM: the array above its read path (`rom`, with `rom_array` and `rom_read`) |
 
-Every command also takes `-kit` (default: the current kit) and `-name`, and returns the cell name. The files go to `build/KIT/mag/CELL.mag`, `build/KIT/xschem/CELL.sch` and `.sym`, and `build/KIT/spice/CELL.spice`. Values take SPICE suffixes (`20f`). A bad option, a kit that is not installed, `-alpha` below 1, or a size the kit can't draw ends with an error that names the option, and the files of a previous run are left as they were, because every command writes to a staging folder and renames the files only when the whole cell is done.
+Every command also takes `-kit` (default: the current kit) and `-name`, and returns the cell name. The files go to `build/KIT/mag/CELL.mag`, `build/KIT/xschem/CELL.sch` and `.sym`, and `build/KIT/spice/CELL.spice`. Values take SPICE suffixes (`20f`). A bad option, a kit that is not installed, `-alpha` below 1, a size the kit can't draw, or a missing or garbled content file ends with an error that names the option, and the files of a previous run are left as they were, because every command writes to a staging folder and renames the files only when the whole cell is done. Inside Magic, a command also ends with an error when Magic has another technology loaded than the kit's, and the message gives the `magic -rcfile` line that loads the kit's technology.
 
 For example, these commands draw a unit, a 4-bit array with its dummy ring and a ptap ring around it, the switches of bit 10, and the whole reference DAC:
 
@@ -62,6 +65,7 @@ alo::cap_array -kit sky130A -bits 4 -unit 20f
 alo::guard_ring -type ptap -around cap_array_4b
 alo::bridge_switch -bit 10 -unit 20f
 alo::bridge_dac -msb 6 -lsb 5 -unit 20f -alpha 1.27
+alo::rom -kit sky130A -code tests/cases/beta.hex
 ```
 
 The reference design is built by `designs/reference.tcl`, which is the only place where its values are written. Its unit and alpha per kit come from the study in `doc/study.md`, which puts frac(Q) near 0.63 on the extracted DAC at the typical corner of each kit.
@@ -106,6 +110,38 @@ The rows `settle` and `energy` (stretch) read this bench, and the own row `acqui
 
 `check/dac_weights.py` (Python with numpy) derives the eleven weights, C_PB/C_LS and alpha from the extracted netlist by solving the capacitor network with X and B floating, adds the switches' junction and overlap capacitance at X and B from the kit's model cards, and compares the result with the `linearity` bench of the same corner (`check/README.md`). CI runs it at every corner of both kits after sign-off, and `make test` runs it on the reduced netlists in `tests/cases/numpy_check/`.
 
+## Trim ROM
+
+The trim ROM stores 16 words of 8 bits in an array of 8 rows by 16 columns, one NMOS transistor a cell, with its gate on the wordline and its source on `vss`. A via from the cell's drain to the bitline stores 0, and a cell without the via stores 1, because the precharged bitline then stays high. Address bits `a[3:1]` select the row and `a[0]` selects one column of each pair, so bit B of word W is stored in row W/2 on bitline 2B + (W mod 2).
+
+| port | direction | function |
+|---|---|---|
+| `clk` | in | low precharges the bitlines, high reads the selected row |
+| `a[3:0]` | in | address, stable from before the rising `clk` until its falling edge |
+| `q[7:0]` | out | data, valid one access time after the rising `clk` and held until the next read's strobe |
+| `vdd`, `vss` | inout | supplies |
+
+Each output bit has a PMOS precharge on both of its bitlines, a 2:1 mux of transmission gates, an inverter that senses the selected bitline and an output latch. A long PMOS keeper holds the sensed bitline at `vdd` while it reads 1, against coupling from the bitlines beside it and against leakage, and a cell overpowers it. The latch is transparent while an internal sense strobe is high. The strobe is timed from `clk` by a chain of long-channel inverters: it opens once the bitlines have developed (four stages after the rising `clk`) and closes three stages later, whatever `clk` does, so `q` is held when `clk` stays high. Precharge starts only when `clk` is low and the strobe has closed (the precharge gate is `clk` or strobe), so the latch never sees a bitline that is being precharged. The row decoder gates each wordline with `clk`. The read path's logic is drawn in rows of complementary gates, each row routed on metal1 tracks between its NMOS and PMOS, with metal2 between rows, and the array sits above it.
+
+The content file is plain text with one hexadecimal word per line, word 0 first, 16 lines. Blank lines and lines that begin with `#` are ignored. Any other line that is not a hexadecimal number that fits in `-bits`, or a count other than `-words`, ends the command with an error. The sky130A content is `tests/cases/beta.hex`:
+
+| word | content |
+|---|---|
+| 0, 1 | default S_m of the typical extracted DAC as unsigned Q7.9, high byte first (S_m = 52.000, word 0x6800) |
+| 2 | Ca trim word: the drawn alpha of the reference design as unsigned Q1.7 (1.27, 0xA3) |
+| 3 to 15 | a pattern in which every output bit and every bitline but two reads both values, bitline 10 reads all ones, and bitline 1 holds a single 1 (word 15) with the other seven cells programmed, which is the worst case for leakage |
+
+The `read` bench (`benches/read.sch`) reads all 16 words of the extracted ROM, one every 20 ns with `clk` high for 10 ns, and then reads word 15 again with `clk` held high for 2 us, at every corner. It writes `q`, the bitlines and the strobe to `read.dat` and the schedule to `schedule.txt`, and its post script (`tclsh benches/read_post.tcl CONTENT [FOLDER]`) prints:
+
+| figure | meaning |
+|---|---|
+| `errors` | bits of `q` that differ from the content at the end of the 10 ns window or just before the next rising `clk`, plus bits that cross half the supply between the two (while `clk` is low, or while it is held high) |
+| `access_ns` | 50% of the rising `clk` to 50% of the last `q` bit that changes, worst read |
+| `bl_one_pct` | lowest bitline of a bit that reads 1 at the end of the window, in % of the supply |
+| `strobe_open_ns`, `strobe_close_ns` | earliest rise and latest fall of the sense strobe after the rising `clk` |
+
+The rows `rom_pattern` (at every corner and over 30 mismatch samples), `rom_access` and `rom_bitline` read this bench, and the own row `rom_strobe` holds the strobe's fall inside the 10 ns window. `tclsh benches/read_hand.tcl KIT CORNER NETLIST FOLDER` gives the hand figures the bench is compared with in `doc/study.md`: each stage's delay as its node capacitance from the extracted netlist times half the supply over its driver's current from the kit's models, and the droop of the worst bitline from the leakage of its programmed cells. `tclsh benches/rom_round_trip.tcl CONTENT READ_RUN LINEARITY_RUN` reads the S_m word back from words 0 and 1 of a read run, checks that `alo::cal::output` maps every raw code alike with it and with the stored word, and that it is the word of the linearity run. CI runs it on the tt runs of each kit that has a ROM.
+
 ## Bridge DAC ports
 
 | port | direction | function |
@@ -123,12 +159,12 @@ Bits 10 to 5 are the MSB array (32 to 1 units), bits 4 to 0 the LSB array (16 to
 
 | path | contents |
 |---|---|
-| `tcl/alocap/` | the package: `kits/` (one file per kit), `writers/` (Magic, xschem, SPICE), `dac/` (unit, array, switch, guard ring, bridge DAC, sizing), `calibration/` (SAR loop, HBRM, output mapping, static figures) |
+| `tcl/alocap/` | the package: `kits/` (one file per kit), `writers/` (Magic, xschem, SPICE), `dac/` (unit, array, switch, guard ring, bridge DAC, sizing), `rom/` (content file, cell array, logic rows and their router, read path and the whole ROM), `calibration/` (SAR loop, HBRM, output mapping, static figures) |
 | `designs/` | the reference design script |
-| `benches/` | xschem testbenches, their post scripts, the hand figures of the `convert` bench, the Monte Carlo summary and the HBRM study |
+| `benches/` | xschem testbenches (`linearity`, `convert`, `read`), their post scripts and shared file readers, the hand figures of the `convert` and `read` benches, the ROM round trip, the Monte Carlo summary and the HBRM study |
 | `check/` | numpy cross-check of the weights and the netlist reducer for its cases |
 | `signoff/` | sign-off configurations, locked limits, pending list |
-| `tests/` | tcltest files, `cases/` own inputs, `fixtures/` files from elsewhere, `faults/` patches |
+| `tests/` | tcltest files, `cases/` own inputs (among them the ROM content `beta.hex`), `fixtures/` files from elsewhere, `faults/` patches |
 | `doc/` | design review table and study |
 
-CI runs `.ci/run`, which installs what it uses (python3 and numpy as well), runs `make test`, builds every kit from source, runs each sign-off configuration whole, runs the numpy check at every corner and prints `signoff/pending` and `tests/misses`.
+CI runs `.ci/run`, which installs what it uses (python3 and numpy as well), runs `make test`, builds every kit from source, runs each sign-off configuration whole, runs the ROM round trip and the numpy check at every corner and prints `signoff/pending` and `tests/misses`.
