@@ -87,10 +87,10 @@ proc alo::rom::premux {name bl0 bl1 sense pre_b sel0 sel1 wn wp} {
 
 # Sense inverter with its keeper, and output latch of one output bit
 # The keeper holds the sense node, and through the mux the selected bitline, at vdd while
-# it reads 1, against coupling from the bitlines beside it and against leakage; a cell
-# overpowers it because it is long. The latch is transparent while strobe is high: a
-# transmission gate passes the inverted bitline to node l, q = not l, and the feedback
-# inverter closes the loop through a second transmission gate while strobe is low.
+# it reads 1, against coupling from the bitlines beside it and against leakage. It is long,
+# so a cell overpowers it. The latch is transparent while strobe is high: a transmission
+# gate passes the inverted bitline to node l, q = not l, and the feedback inverter closes
+# the loop through a second transmission gate while strobe is low.
 proc alo::rom::sense_latch {name sense q strobe strobe_b wn wp keeper_l} {
     set s ${name}_s
     set l ${name}_l

@@ -285,6 +285,57 @@ On ihp-sg13g2 the switches on X and B add 8% of C_LS at B, which the check takes
 
 Every row holds in all 200 samples on both kits. The worst DNL is 0.819 LSB on sky130A (sample 138) and 0.833 LSB on ihp-sg13g2 (sample 12), against 0.679 and 0.833 in the 30 samples that sign-off runs, so the larger run finds a worse die on sky130A but no failing one. The full tables with every weight are `build/mc/KIT/summary.md`, which the run writes and which is not committed. The sky130A run took 28 minutes and the ihp-sg13g2 run 54 minutes on four cores while other runs used the other four.
 
+## Trim ROM
+
+The trim ROM reads a row of via-programmed NMOS cells onto precharged bitlines and latches the selected column of each pair. Its read path is timed from `clk` alone. While `clk` is low the bitlines, and through the mux the sense nodes, are precharged, and the wordlines are off. On the rising `clk` one wordline rises, and every bitline whose cell has its via discharges. A chain of long-channel inverters (0.8 um on sky130A) opens the output latches four stages after the rising `clk` and closes them three stages later, whatever `clk` does. Precharge starts only once `clk` is low and the strobe has closed. A PMOS keeper of 2 um length holds each sense node at `vdd` while it reads 1.
+
+| device | sky130A |
+|---|---|
+| cell | `nfet_01v8`, 0.42/0.15 um |
+| logic NMOS, PMOS | 0.64/0.15 um, 0.96/0.15 um (NAND gates that drive the strobe and precharge buses twice as wide) |
+| delay stages | 0.64/0.8 um and 0.96/0.8 um |
+| keeper | 0.96/2.0 um |
+
+### Keeper
+
+The first version had no keeper. In a read at tt on the extracted ROM, a bitline that reads 1 fell from 1.80 V to 1.42 V (79% of the supply) within a nanosecond of the rising `clk`, as its neighbours discharged, and stayed there, while the wordline's rise had first lifted it by up to 0.18 V. The coupling comes from the neighbouring bitlines in the array and from the metal1 tracks that fan the bitlines out to their slices, which run side by side in the read rows. The keeper restores the selected bitline within the window, and the lowest bitline of a 1 rose to 99.7% or more at every corner.
+
+### Figures per corner
+
+The figures below come from the CI run of commit eb6f3dd on two cores (`signoff run signoff/alocap_sky130A.toml`, ROM extracted with capacitance only).
+
+| corner | errors | access | lowest bitline of a 1 | strobe opens | strobe closes |
+|---|---|---|---|---|---|
+| tt | 0 | 3.458 ns | 99.99% | 3.115 ns | 4.383 ns |
+| ss_hot | 0 | 5.026 ns | 99.76% | 4.480 ns | 6.331 ns |
+| ss_cold | 0 | 5.237 ns | 99.85% | 4.699 ns | 6.449 ns |
+| ff_hot | 0 | 2.809 ns | 99.70% | 2.562 ns | 3.632 ns |
+
+Over the 30 mismatch samples at tt, no bit was read wrong, the access time ran from 3.401 to 3.565 ns (mean 3.492 ns, sigma 0.037 ns) and the lowest bitline of a 1 from 99.97 to 100.00%. The access time is the strobe's opening plus the latch and the output inverter, because at ss_cold the last bitline that discharges crosses half the supply 1.55 ns after the rising `clk`, three times earlier than the strobe opens. The strobe closes 3.6 ns or more before the end of the window at every corner. The read of word 15 with `clk` held high for 2 us at the end of each run changed no bit of `q` at any corner.
+
+### Access time against the hand figure
+
+`benches/read_hand.tcl` takes each node's capacitance from the extracted netlist (the imaginary part of the node's admittance at 100 MHz, with the ROM in a read of word 15) and each driver's current from the kit's models at the corner, with the gate at the supply and the drain at half of it. Each stage then takes C times half the supply over the current, and the stages are summed along the strobe path (clock buffers, the four delay stages, the strobe NAND and inverter) and the data path (clock buffers, decoder NAND4, wordline driver, bitline, sense inverter). The latch adds the transmission gate and the output inverter with the bench's 10 fF load.
+
+| corner | bitline (C, cell current, half swing) | data path | strobe opens, hand / bench | access, hand / bench |
+|---|---|---|---|---|
+| ss_cold | 29.5 fF, 109 uA, 0.22 ns | 1.03 ns | 3.03 ns / 4.70 ns | 3.33 ns / 5.24 ns (0.64) |
+| ff_hot | 30.0 fF, 212 uA, 0.14 ns | 0.60 ns | 1.60 ns / 2.56 ns | 1.77 ns / 2.81 ns (0.63) |
+
+The hand figure is 0.63 to 0.64 of the bench at both ends of the corners. It steps each stage's input, while the long delay stages drive each other with slow edges, so every stage in the bench starts late. Like the bench, the hand figure puts the strobe, not the bitline, on the access path.
+
+### Bitline against the leakage
+
+The worst column for leakage is bitline 1, which reads the single 1 of word 15 with the seven other cells programmed. At ff_hot a cell leaks 76 pA (0.42/0.15 um, 1.98 V, 125 C), so the seven pull 0.53 nA, which lowers the bitline's 30.0 fF by 0.18 mV over the 10 ns window (99.99% of the supply). The off precharge PMOS of the same bitline leaks 0.20 uA towards `vdd`, 380 times more, so the cells can't lower the bitline at all. A second run of the same read with the keeper's gate held at `vdd` ends bitline 1 at 101.3% of the supply, lifted by the wordline's edge, and in the bench it ends the window at 100.0%. The lowest bitline of a 1 at ff_hot (99.70%, bitline 6 in word 10) is set by coupling from its discharging neighbours, which the keeper takes back. The droop that the off-current explains is below 1 mV in the hand figure and in both runs, so the two can't be compared to within a factor of 2.
+
+### Wire resistance
+
+The ROM is extracted with capacitance only. With wire resistance (about 5,700 resistors) one read run took more than ten minutes, against the 20 s budget, where it now takes 9 to 10 s (CI run of commit eb6f3dd on two cores, post script included). A run of the same bench with the hold shortened to 10 ns, once with each extraction at ss_cold, gave an access of 5.57 ns with wire resistance and 5.24 ns without, 6.4% apart, and a lowest bitline of 99.76% and 99.85%. The access row keeps 4.8 ns of margin, so the capacitance-only figures are used.
+
+### Area
+
+The ROM takes 2163 um2 against the 1200 um2 of the stretch row: the read path 51.1 by 32.6 um, the array 13.2 by 7.7 um above it and the wordline jogs between them. The read path is four rows of logic (timing and address buffers, row decoder, and four slices a row), and most of each row's height is its routing channel, which holds up to a dozen metal1 tracks because the bitlines fan out from the array's 0.69 um column pitch to slices about 12 um wide. The DAC and the ROM together take 13331 um2 (`dac_rom_area_um2`, recorded without a bound). The space beside the array on the top row is empty.
+
 ## HBRM calibration
 
 A conversion takes 12 decisions on the 11 capacitors, and the raw code holds decision t at bit 12 - t. Within an MSB segment the LSB decisions split the residue about the segment's centre, so a segment of 2Q raw codes has a partial code at each end, each frac(Q) wide. HBRM collects m 2^i = 1280 raw codes a pass in the window from 2058 to 2121, which straddles the carry from M = 32 to 33. A code with at least m/2 hits adds 1 to S_m and a code with fewer adds N/m. Five passes are averaged as a ratio of integers and rounded to Q7.9. Because only about 2Q of the window's 64 codes are ever hit, a full code collects about 1.26 m hits, so a partial code counts whole from a width of about 0.4 and S_m comes out above 2Q by up to 2(1 - frac(Q)). The output mapping refers the LSB part to the segment's centre and clamps it to the segment, so a partial code is never placed outside its own segment.
