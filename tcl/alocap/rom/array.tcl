@@ -131,20 +131,8 @@ proc alo::rom::draw_array {kit name shape values} {
     set mux [dict get $shape mux]
     set geometry [array_geometry $kit $rows $columns]
     set row_geometry [row_rules $kit]
-    set rules [alo::fact $kit rules]
     dict with geometry {}
-    set contact [dict get $rules diffc_size]
-    set diff_end [dict get $rules diffc_end]
-    set li_end [dict get $rules li_end]
-    set mcon [dict get $rules mcon_size]
-    set stripe [dict get $row_geometry stripe]
-    set tap [dict get $row_geometry tap]
-    set tap_size [dict get $rules tap_size]
-    set tapc [dict get $rules tapc_enclosure]
-    set rail [dict get $row_geometry rail]
-    set endcap [dict get $rules poly_endcap]
-    set pad [dict get $row_geometry pad]
-    set polyc [dict get $rules polyc_size]
+    dict with row_geometry {}
     set half_w [expr {$cell_w / 2}]
     set half_l [expr {$length / 2}]
 
@@ -240,7 +228,7 @@ proc alo::rom::draw_array {kit name shape values} {
     set top_drain [dict get [array_row $geometry [expr {$rows - 1}]] drain]
     set column 0
     foreach x $xs {
-        shape m1 [expr {$x - $m1_line / 2}] $landing [expr {$x + $m1_line / 2}] [expr {$top_drain + $mcon / 2 + [dict get $rules mcon_m1_end]}]
+        shape m1 [expr {$x - $m1_line / 2}] $landing [expr {$x + $m1_line / 2}] [expr {$top_drain + $mcon / 2 + [alo::fact $kit rules mcon_m1_end]}]
         stack_up $kit $x $landing m1 m2
         shape m2 [expr {$x - $m1_pad / 2}] 0 [expr {$x + $m1_pad / 2}] [expr {$landing + $m1_pad / 2}]
         lappend labels [list bl\[$column\] m2 [expr {$x - $m1_pad / 2}] 0 [expr {$x + $m1_pad / 2}] $m1_pad inout]

@@ -377,13 +377,9 @@ proc alo::rom::stack_rows {heights} {
 
 # Keep a rectangle given in a row's own frame, for painting in layer order
 proc alo::rom::row_rect {frame layer x1 y1 x2 y2} {
-    set base [dict get $frame base]
-    if {[dict get $frame flip]} {
-        set height [dict get $frame height]
-        shape $layer $x1 [expr {$base + $height - $y2}] $x2 [expr {$base + $height - $y1}]
-    } else {
-        shape $layer $x1 [expr {$base + $y1}] $x2 [expr {$base + $y2}]
-    }
+    set low [row_y $frame $y1]
+    set high [row_y $frame $y2]
+    shape $layer $x1 [expr {min($low, $high)}] $x2 [expr {max($low, $high)}]
 }
 
 # Keep a rectangle given in the cell's frame
