@@ -6,10 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
 
 .PHONY: all test signoff study mc clean
 
-# Benches of each kit; the read bench needs the trim ROM, which is drawn where the kit has a content file
-BENCHES_sky130A := linearity convert read
-BENCHES_ihp-sg13g2 := linearity convert
-BENCHES := $(BENCHES_$(KIT))
+BENCHES := linearity convert read
 
 all: $(BUILD)/spice/bridge_dac.spice $(BENCHES:%=$(BUILD)/benches/%.spice)
 

@@ -12,6 +12,10 @@ namespace eval read_hand {
     variable word 15
     variable column 1
     variable bit 0
+
+    # Span of the simulated droop with the keeper off and clk held high, in ns
+    variable droop_from 100.0
+    variable droop_to 200.0
 }
 
 # Stages from the rising clk to q: node, driver current name and share of that current
@@ -68,9 +72,16 @@ proc read_hand::flat_lines {path} {
     return $lines
 }
 
+# Size parameters of a single device in the kit's own form
+proc read_hand::device_params {kit width length} {
+    return [string map [list %W $width %L $length] [alo::fact $kit switch device_params]]
+}
+
 # Deck that measures device currents and node capacitances, or the bitline droop with the keeper off
 proc read_hand::deck {kit corner netlist nodes droop} {
     variable frequency
+    variable droop_from
+    variable droop_to
     variable word
     variable bit
     set facts [dict get $junction::corners $corner]
@@ -92,10 +103,13 @@ proc read_hand::deck {kit corner netlist nodes droop} {
     }
 
     # Hold the keeper of the slow column off with its gate at vdd, so that the droop is leakage alone
+    # The droop is taken from 100 ns on, after the kick that the rising precharge gate,
+    # wordline and strobe couple into the bitline has decayed.
     if {$droop} {
-        lappend lines "vkeeper xread_latch${bit}_s vdd 0" "" ".control" "set num_threads=1" "tran 10p 20.1n" \
-            "meas tran bitline_end find v(\"bl\[[set read_hand::column]\]\") at=20.1n" \
-            "print bitline_end" ".endc" ".end"
+        lappend lines "vkeeper xread_latch${bit}_s vdd 0" "" ".control" "set num_threads=1" "tran 100p ${droop_to}n" \
+            "meas tran bitline_start find v(\"bl\[[set read_hand::column]\]\") at=${droop_from}n" \
+            "meas tran bitline_end find v(\"bl\[[set read_hand::column]\]\") at=${droop_to}n" \
+            "print bitline_start" "print bitline_end" ".endc" ".end"
         return $lines
     }
 
@@ -107,26 +121,30 @@ proc read_hand::deck {kit corner netlist nodes droop} {
     }
 
     # Single devices: drain through a 0 V source to read the current
+    # Each switching device is also biased at the low point of the effective current,
+    # gate at half the supply and drain across the whole supply.
     lappend lines "" "* single devices at the corner"
-    foreach {name model width length gate drain} [list \
-        cell_on  $nmos $cell_w $lmin $supply $half \
-        cell_off $nmos $cell_w $lmin 0 $supply \
-        n_logic  $nmos [dict get $sizes wn] $lmin $supply $half \
-        n_delay  $nmos [dict get $sizes wn] [dict get $sizes delay_l] $supply $half] {
-        lappend lines "v$name ${name}_d 0 $drain" "vg$name ${name}_g 0 $gate" \
-            "x$name ${name}_d ${name}_g 0 0 $model w=$width l=$length"
+    set nmos_devices [list cell_off $cell_w $lmin 0 $supply]
+    foreach {name width length} [list cell_on $cell_w $lmin n_logic [dict get $sizes wn] $lmin \
+            n_delay [dict get $sizes wn] [dict get $sizes delay_l]] {
+        lappend nmos_devices $name $width $length $supply $half ${name}_low $width $length $half $supply
     }
-    foreach {name width length gate} [list \
-        p_logic [dict get $sizes wp] $lmin 0 \
-        p_delay [dict get $sizes wp] [dict get $sizes delay_l] 0 \
-        p_off   [dict get $sizes wp] $lmin $supply] {
-        lappend lines "v$name ${name}_d 0 [expr {$name eq "p_off" ? 0 : $half}]" "vg$name ${name}_g 0 $gate" \
-            "x$name ${name}_d ${name}_g vdd vdd $pmos w=$width l=$length"
+    foreach {name width length gate drain} $nmos_devices {
+        lappend lines "v$name ${name}_d 0 $drain" "vg$name ${name}_g 0 $gate" \
+            "x$name ${name}_d ${name}_g 0 0 $nmos [device_params $kit $width $length]"
+    }
+    set pmos_devices {}
+    foreach {name width length} [list p_logic [dict get $sizes wp] $lmin p_delay [dict get $sizes wp] [dict get $sizes delay_l]] {
+        lappend pmos_devices $name $width $length 0 $half ${name}_low $width $length $half 0
+    }
+    foreach {name width length gate drain} $pmos_devices {
+        lappend lines "v$name ${name}_d 0 $drain" "vg$name ${name}_g 0 $gate" \
+            "x$name ${name}_d ${name}_g vdd vdd $pmos [device_params $kit $width $length]"
     }
 
     # Currents, then each node's capacitance, then the droop over the window
     lappend lines "" ".control" "set num_threads=1" "op"
-    foreach name {cell_on cell_off n_logic n_delay p_logic p_delay p_off} {
+    foreach name [current_names] {
         lappend lines "let current_$name = abs(i(v$name))" "print current_$name"
     }
     set index 0
@@ -138,6 +156,20 @@ proc read_hand::deck {kit corner netlist nodes droop} {
     }
     lappend lines ".endc" ".end"
     return $lines
+}
+
+# Currents that the deck measures
+proc read_hand::current_names {} {
+    return {cell_on cell_on_low cell_off n_logic n_logic_low n_delay n_delay_low p_logic p_logic_low p_delay p_delay_low}
+}
+
+# Effective drive current of a switching device, the mean of its high and low points
+# A stage driven by a ramp conducts less than its full-gate current for much of the
+# ramp. The mean of the current at full gate and half drain (high point) and at half
+# gate and full drain (low point) accounts for it, after "The effective drive current
+# in CMOS inverters" (Na and others, IEDM 2002).
+proc read_hand::effective {currents name} {
+    return [expr {([dict get $currents $name] + [dict get $currents ${name}_low]) / 2.0}]
 }
 
 # Parse "name = value" lines that ngspice printed
@@ -164,7 +196,7 @@ proc read_hand::stage {farad supply current} {
 proc read_hand::path {stages capacitance currents supply} {
     set total 0.0
     foreach {node current share} $stages {
-        set total [expr {$total + [stage [dict get $capacitance $node] $supply [expr {$share * [dict get $currents $current]}]]}]
+        set total [expr {$total + [stage [dict get $capacitance $node] $supply [expr {$share * [effective $currents $current]}]]}]
     }
     return $total
 }
@@ -173,14 +205,15 @@ proc read_hand::path {stages capacitance currents supply} {
 proc read_hand::figures {supply currents capacitance row bit column window} {
     variable q_load
     set strobe [path [strobe_stages] $capacitance $currents $supply]
-    set latch [expr {[stage [dict get $capacitance xread_latch${bit}_l] $supply [expr {0.5 * [dict get $currents n_logic]}]] \
-        + [stage [expr {[dict get $capacitance q\[$bit\]] + $q_load}] $supply [dict get $currents p_logic]]}]
-    set bitline [stage [dict get $capacitance bl\[$column\]] $supply [dict get $currents cell_on]]
-    set sense [stage [dict get $capacitance xread_latch${bit}_s] $supply [dict get $currents p_logic]]
+    set latch [expr {[stage [dict get $capacitance xread_latch${bit}_l] $supply [expr {0.5 * [effective $currents n_logic]}]] \
+        + [stage [expr {[dict get $capacitance q\[$bit\]] + $q_load}] $supply [effective $currents p_logic]]}]
+    set bitline [stage [dict get $capacitance bl\[$column\]] $supply [effective $currents cell_on]]
+    set sense [stage [dict get $capacitance xread_latch${bit}_s] $supply [effective $currents p_logic]]
     set data [expr {[path [data_stages $row $bit] $capacitance $currents $supply] + $bitline + $sense}]
 
-    # Droop of the slow column over the window: seven programmed cells leak down, the off precharge device leaks up
-    set leak [expr {7 * [dict get $currents cell_off] - [dict get $currents p_off]}]
+    # Droop of the slow column over the window: seven programmed cells leak it down
+    # The off precharge device has almost no voltage across it while the bitline is near vdd.
+    set leak [expr {7 * [dict get $currents cell_off]}]
     set droop [expr {$leak * $window / [dict get $capacitance bl\[$column\]]}]
     return [dict create strobe_ns [expr {$strobe * 1e9}] latch_ns [expr {$latch * 1e9}] \
         access_ns [expr {(max($strobe, $data) + $latch) * 1e9}] data_ns [expr {$data * 1e9}] \
@@ -193,6 +226,8 @@ proc read_hand::main {arguments} {
     variable word
     variable column
     variable bit
+    variable droop_from
+    variable droop_to
     if {[llength $arguments] != 4} {
         error "usage: tclsh benches/read_hand.tcl KIT CORNER EXTRACTED_ROM_NETLIST FOLDER"
     }
@@ -215,7 +250,7 @@ proc read_hand::main {arguments} {
     set droop_log [bench::ngspice $kit $folder read_droop.spice]
     set supply [alo::fact $kit supply [dict get $junction::corners $corner supply]]
     set currents {}
-    dict for {name value} [printed $log [lmap name {cell_on cell_off n_logic n_delay p_logic p_delay p_off} {string cat current_$name}]] {
+    dict for {name value} [printed $log [lmap name [current_names] {string cat current_$name}]] {
         dict set currents [string range $name 8 end] $value
     }
     set capacitance {}
@@ -224,7 +259,8 @@ proc read_hand::main {arguments} {
         dict set capacitance $node [dict get [printed $log [list farad_$index]] farad_$index]
         incr index
     }
-    set bitline_end [dict get [printed $droop_log bitline_end] bitline_end]
+    set bitline [printed $droop_log {bitline_start bitline_end}]
+    set simulated [expr {([dict get $bitline bitline_start] - [dict get $bitline bitline_end]) * 10.0 / ($droop_to - $droop_from)}]
     set figures [figures $supply $currents $capacitance $row $bit $column 10e-9]
     puts "corner = $corner"
     foreach {name value} $currents {
@@ -236,8 +272,9 @@ proc read_hand::main {arguments} {
     dict for {name value} $figures {
         puts [format "hand_%s = %.4g" $name $value]
     }
-    puts [format "keeper_off_bl_one_pct = %.4g" [expr {100.0 * $bitline_end / $supply}]]
-    puts [format "keeper_off_droop_mv = %.4g" [expr {($supply - $bitline_end) * 1e3}]]
+    puts [format "keeper_off_bl_end_pct = %.4g" [expr {100.0 * [dict get $bitline bitline_end] / $supply}]]
+    puts [format "keeper_off_droop_mv = %.4g" [expr {$simulated * 1e3}]]
+    puts [format "droop_ratio = %.4g" [expr {[dict get $figures droop_mv] / ($simulated * 1e3)}]]
 }
 
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {

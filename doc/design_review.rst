@@ -46,12 +46,12 @@ The design review of the plan for the bridge DAC, the trim ROM and the HBRM engi
      - A ROM latch that is open through evaluation shows false ones, and one that closes on the precharge edge races the bitline.
      - medium
      - The latch opens on a delayed sense strobe and closes before precharge.
-     - On sky130A the strobe is timed from ``clk`` by long-channel inverters, four stages to open and three more to close, and precharge waits for it (the precharge gate is ``clk`` or strobe). The ``read`` bench samples ``q`` at the end of the 10 ns window and again just before the next rising ``clk``, and counts every bit that crosses half the supply between the two (row ``rom_pattern``, at every corner and over 30 samples). It also reports the strobe's earliest opening and latest closing, and the own row ``rom_strobe`` holds the closing inside the window (``doc/study.md``, section Trim ROM). ihp-sg13g2 follows with its ROM.
+     - On both kits the strobe is timed from ``clk`` by long-channel inverters (0.8 um on sky130A, 1.0 um on ihp-sg13g2), four stages to open and three more to close, and precharge waits for it (the precharge gate is ``clk`` or strobe). The ``read`` bench samples ``q`` at the end of the 10 ns window and again just before the next rising ``clk``, and counts every bit that crosses half the supply between the two (row ``rom_pattern``, at every corner and over 30 samples). It also reports the strobe's earliest opening and latest closing, and the own row ``rom_strobe`` of each configuration holds the closing inside the window (``doc/study.md``, section Trim ROM).
    * - 8
      - beta stored as Q2.14 turns an integer step sum into 25.9999, which moves every segment down one code.
      - medium
      - The ROM stores S_m as Q7.9, and the binding figures use each die's own S_m rounded to Q7.9.
-     - ``tests/hbrm.test`` (``q79-1.*``, ``integer-1.*``) checks the rounding and that an integer S_m stays exact. The ``linearity`` post script maps the ramp with the rounded word. On sky130A the ROM stores the tt run's word 0x6800 in words 0 and 1 (``tests/cases/beta.hex``), and CI reads it back with ``benches/rom_round_trip.tcl`` from the ``read`` bench at tt, checks that ``alo::cal::output`` maps all 4096 raw codes alike with the word read and the word stored, and that it is the word of the same CI run's ``linearity`` bench at tt. ``tests/round_trip.test`` covers the script.
+     - ``tests/hbrm.test`` (``q79-1.*``, ``integer-1.*``) checks the rounding and that an integer S_m stays exact. The ``linearity`` post script maps the ramp with the rounded word. The ROM stores the tt run's word in words 0 and 1, 0x6800 on sky130A (``tests/cases/beta.hex``) and 0x7000 on ihp-sg13g2 (``tests/cases/beta_ihp-sg13g2.hex``). On each kit CI reads it back with ``benches/rom_round_trip.tcl`` from the ``read`` bench at tt, checks that ``alo::cal::output`` maps all 4096 raw codes alike with the word read and the word stored, and that it is the word of the same CI run's ``linearity`` bench at tt. ``tests/round_trip.test`` covers the script.
    * - 9
      - The DAC had no input path, so every input converted to one code.
      - medium
@@ -97,7 +97,7 @@ A second reading of the plan raised four cases, numbered 13 to 16 as in the revi
    * - 15
      - A ROM output latch that stays open while ``clk`` is held high lets a leaking bitline of a read 1 turn ``q`` to 0.
      - The latch closes on its self-timed strobe.
-     - The latch must close on a self-timed strobe inside the 10 ns window whatever ``clk`` does, and the ``read`` bench must hold ``clk`` high for microseconds at ff_hot and count any change of ``q``. On sky130A the strobe closes three delay stages after it opens (row ``rom_strobe``), and the ``read`` bench ends with word 15 read again with ``clk`` held high for 2 us at every corner, ff_hot among them, counting any change of ``q`` as an error (row ``rom_pattern``). Bitline 1, the single 1 among seven programmed cells, is read there. ihp-sg13g2 follows with its ROM.
+     - The latch must close on a self-timed strobe inside the 10 ns window whatever ``clk`` does, and the ``read`` bench must hold ``clk`` high for microseconds at ff_hot and count any change of ``q``. On both kits the strobe closes three delay stages after it opens (row ``rom_strobe``), and the ``read`` bench ends with word 15 read again with ``clk`` held high for 2 us at every corner, ff_hot among them, counting any change of ``q`` as an error (row ``rom_pattern``). Bitline 1, the single 1 among seven programmed cells, is read there.
    * - 16
      - A standard-Vt ``vin`` gate is almost off at mid-supply at ss, low VDD and -40 C, and no figure checks that the input is acquired.
      - Held for the plan. ``benches/switch_ron.spice`` gives 1.27 Mohm um for a standard-Vt transmission gate at ss, 1.62 V and -40 C, against 28.1 kohm um for the LVT pair.
@@ -159,7 +159,7 @@ These cases came up in the work on the second kit, and each has a fix or an open
    * - 24
      - The cross-kit netlists could drift apart, because each kit's cells are drawn by the same code with different rules, sizes and layers.
      - Held as a risk.
-     - ``tests/kits.test`` draws the whole DAC on both kits with one call each and checks that every cell holds the same devices on the same nets, apart from the kit's device names, finger counts and sizes. A netlist with two reference nets swapped or a unit moved to another bit is told apart.
+     - ``tests/kits.test`` draws the whole DAC and the whole ROM on both kits with one call each and checks that every cell holds the same devices on the same nets, apart from the kit's device names, finger counts and sizes. A netlist with two reference nets swapped, a unit moved to another bit or a ROM cell cut off its bitline is told apart.
 
 Cases found by the conversion bench
 -----------------------------------

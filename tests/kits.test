@@ -110,6 +110,47 @@ foreach {case cell from to} {
     } -result {2 1 1}
 }
 
+# Draw the trim ROM on each kit with one call and one content file
+set content [file join $repository tests cases beta.hex]
+foreach kit {sky130A ihp-sg13g2} {
+    puts "kits: drawing rom on $kit"
+    alo::rom -kit $kit -code $content
+    dict set rom_netlists $kit [file join $alo::build $kit spice rom.spice]
+}
+set sky_rom [neutral_cells sky130A [dict get $rom_netlists sky130A]]
+set ihp_rom [neutral_cells ihp-sg13g2 [dict get $rom_netlists ihp-sg13g2]]
+
+test rom-cells "both kits draw the array, the read path and the whole ROM" -body {
+    list [lsort [dict keys $sky_rom]] [lsort [dict keys $ihp_rom]]
+} -result {{rom rom_array rom_read} {rom rom_array rom_read}}
+
+test rom-devices "every ROM cell holds the same devices on the same nets on both kits" -body {
+    kit_differences $sky_rom $ihp_rom
+} -result {}
+
+test rom-sizes "the ROM keeps each kit's devices and cell width" -body {
+    set widths {}
+    foreach kit {sky130A ihp-sg13g2} {
+        set element [dict get [netlist_read [dict get $rom_netlists $kit]] rom_array elements XC0_0]
+        lappend widths [dict get $element model] [dict get $element params]
+    }
+    set widths
+} -result {sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15} sg13_lv_nmos {w 0.48u l 0.13u}}
+
+# A cell moved off its bitline on one kit must be told apart
+test changed-rom-via "a ROM cell without its via on one kit is told apart, in the array alone" -body {
+    set source [open [dict get $rom_netlists ihp-sg13g2]]
+    set text [read $source]
+    close $source
+    set copy [file join $folder rom_via.spice]
+    set handle [open $copy w]
+    puts -nonewline $handle [string map {"XC0_0 bl\[0\] " "XC0_0 open_0_0 "} $text]
+    close $handle
+    set found [kit_differences $sky_rom [neutral_cells ihp-sg13g2 $copy]]
+    list [llength $found] [llength [lsearch -all -glob $found "rom_array: * only on the first kit"]] \
+        [llength [lsearch -all -glob $found "rom_array: * only on the second kit"]]
+} -result {2 1 1}
+
 test missing-netlist "a missing netlist ends with an error" -body {
     list [catch {neutral_cells ihp-sg13g2 [file join $folder none.spice]}] 
 } -result 1

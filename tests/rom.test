@@ -4,6 +4,7 @@ source [file join [file dirname [file normalize [info script]]] netlist_compare.
 
 set folder [test_folder rom]
 set beta [file join $repository tests cases beta.hex]
+set contents [dict create sky130A $beta ihp-sg13g2 [file join $repository tests cases beta_ihp-sg13g2.hex]]
 
 # Read the words of a content file without the parser under test
 proc content_words {path} {
@@ -47,6 +48,49 @@ test code-beta "the committed content file holds 16 words" -body {
     set values [alo::rom::read_code $beta 16 8]
     list [llength $values] {*}[lmap value [lrange $values 0 2] {format 0x%02X $value}]
 } -result {16 0x68 0x00 0xA3}
+
+test code-ihp "the content file of ihp-sg13g2 holds 16 words with its own S_m and trim word" -body {
+    set values [alo::rom::read_code [dict get $contents ihp-sg13g2] 16 8]
+    list [llength $values] {*}[lmap value [lrange $values 0 2] {format 0x%02X $value}]
+} -result {16 0x70 0x00 0xA8}
+
+# Values that a bitline or an output bit reads over the words of a content file
+proc read_values {values bit parity} {
+    set seen {}
+    for {set word 0} {$word < 16} {incr word} {
+        if {$parity eq "any" || $word % 2 == $parity} {
+            lappend seen [expr {([lindex $values $word] >> $bit) & 1}]
+        }
+    }
+    return $seen
+}
+
+dict for {kit path} $contents {
+    test pattern-$kit "every bit and bitline of the $kit content reads both values but bitlines 10 and 1" -body {
+        set values [alo::rom::read_code $path 16 8]
+        set found {}
+        for {set bit 0} {$bit < 8} {incr bit} {
+            if {[lsort -unique [read_values $values $bit any]] ne {0 1}} {
+                lappend found "bit $bit"
+            }
+            foreach parity {0 1} {
+                set column [expr {2 * $bit + $parity}]
+                set seen [read_values $values $bit $parity]
+                if {$column == 10} {
+                    set good [expr {[lsort -unique $seen] eq {1}}]
+                } elseif {$column == 1} {
+                    set good [expr {$seen eq {0 0 0 0 0 0 0 1}}]
+                } else {
+                    set good [expr {[lsort -unique $seen] eq {0 1}}]
+                }
+                if {!$good} {
+                    lappend found "bitline $column: $seen"
+                }
+            }
+        }
+        set found
+    } -result {}
+}
 
 test code-wide "a word one bit too wide ends with an error naming its line" -body {
     list [catch {alo::rom::read_code [dict get $codes wide] 16 8} message] \
@@ -120,7 +164,10 @@ test no-staging "no staging folder is left behind" -body {
     glob -nocomplain -directory [file join $alo::build sky130A] -types d .staging*
 } -result {}
 
-puts "rom: checking the netlist against the content file"
+puts "rom: drawing the ROM on ihp-sg13g2 with its content"
+alo::rom -kit ihp-sg13g2 -code [dict get $contents ihp-sg13g2]
+
+puts "rom: checking the netlists against the content files"
 set circuits [netlist_read [file join $alo::build sky130A spice rom.spice]]
 
 test rom-ports "the ROM has the clock, four address bits, eight outputs and the supplies" -body {
@@ -138,7 +185,8 @@ test array-cells "the array holds one transistor for each of the 128 cells" -bod
     list [llength $names] [expr {$names eq [lsort -dictionary $expected]}]
 } -result {128 1}
 
-test array-content "every cell reaches its bitline exactly when its bit is 0" -body {
+# Drains of the array that disagree with a content file
+proc content_errors {circuits words} {
     set elements [dict get $circuits rom_array elements]
     set ports [dict get $circuits rom_array ports]
 
@@ -167,8 +215,14 @@ test array-content "every cell reaches its bitline exactly when its bit is 0" -b
             }
         }
     }
-    set wrong
-} -result {}
+    return $wrong
+}
+
+dict for {kit path} $contents {
+    test array-content-$kit "every cell on $kit reaches its bitline exactly when its bit is 0" -body {
+        content_errors [netlist_read [file join $alo::build $kit spice rom.spice]] [content_words $path]
+    } -result {}
+}
 
 # Run both generators in a Magic that has its minimum technology loaded
 puts "rom: calling the generators in Magic with the minimum technology"

@@ -66,19 +66,19 @@ dict create \
         m3_width 200 m3_space 240 m3_area 144000
         m4_width 200 m4_space 240 m4_area 144000
         m5_width 1640 m5_space 1640
-        mcon_size 200 mcon_li_enclosure 5 mcon_m1_enclosure 5 mcon_m1_end 50
+        mcon_size 200 mcon_li_enclosure 5 mcon_li_end 45 mcon_m1_enclosure 5 mcon_m1_end 50
         via1_size 200 via1_enclosure 5 via1_end 45
         via2_size 200 via2_m2_enclosure 50 via2_m3_enclosure 5
         via3_size 200 via3_m3_enclosure 50 via3_m4_enclosure 50
         via4_size 620 via4_m4_enclosure 0 via4_m5_enclosure 320
         mim_space 600 mim_plate_enclosure 600 mim_other_plate 840
         mimcc_inset 200 mimcc_top_enclosure 0 mim_drop_space 810 mim_tie_space 920 mim_strap_space 600
-        li_width 160 li_space 180
+        li_width 160 li_space 180 li_area 90000
         poly_width 130 poly_space 180 poly_endcap 180 poly_diff 70
         diff_width 150 diff_space 210 diffc_size 160 diffc_gate 110 diffc_enclosure 70 diffc_end 70
         polyc_size 160 polyc_enclosure 70 polyc_end 70 polyc_diff 140
         nwell_pdiff 310 nwell_ndiff 310 nwell_width 620 nwell_space 620 nwell_ntap 240
         tap_size 160 tapc_enclosure 70
-        li_end 50 polyc_pdiff 140 poly_tap 70
+        li_end 50 polyc_pdiff 140 poly_tap 70 gate_tap 330
         lvt_space 210 implant_enclosure 0 implant_space 300
     }

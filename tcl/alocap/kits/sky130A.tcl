@@ -71,19 +71,19 @@ dict create \
         m3_width 300 m3_space 300 m3_area 240000
         m4_width 300 m4_space 300 m4_area 240000
         m5_width 1600 m5_space 1600
-        mcon_size 170 mcon_li_enclosure 0 mcon_m1_enclosure 30 mcon_m1_end 60
+        mcon_size 170 mcon_li_enclosure 0 mcon_li_end 0 mcon_m1_enclosure 30 mcon_m1_end 60
         via1_size 260 via1_enclosure 30 via1_end 30
         via2_size 280 via2_m2_enclosure 45 via2_m3_enclosure 25
         via3_size 320 via3_m3_enclosure 30 via3_m4_enclosure 5
         via4_size 1180 via4_m4_enclosure 190 via4_m5_enclosure 310
         mim_space 840 mim_plate_enclosure 140 mim_other_plate 1340
         mimcc_inset 200 mimcc_top_enclosure 5 mim_drop_space 100 mim_tie_space 80 mim_strap_space 0
-        li_width 170 li_space 170
+        li_width 170 li_space 170 li_area 56100
         poly_width 150 poly_space 210 poly_endcap 130 poly_diff 75
         diff_width 150 diff_space 270 diffc_size 170 diffc_gate 55 diffc_enclosure 40 diffc_end 60
         polyc_size 170 polyc_enclosure 50 polyc_end 80 polyc_diff 190
         nwell_pdiff 180 nwell_ndiff 340 nwell_width 840 nwell_space 1270 nwell_ntap 180
         tap_size 170 tapc_enclosure 120
-        li_end 80 polyc_pdiff 235 poly_tap 55
+        li_end 80 polyc_pdiff 235 poly_tap 55 gate_tap 270
         lvt_space 360 implant_enclosure 125 implant_space 380
     }

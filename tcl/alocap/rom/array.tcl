@@ -42,24 +42,28 @@ proc alo::rom::array_geometry {kit rows columns} {
     set m1_pad [alo::dac::via_pad $kit via1 m1]
     set trunk_pitch [dict get $row trunk_pitch]
 
+    # Size the drain pad of li for its via's end enclosure and for the least li area
+    set drain_h [expr {max($diffc_size + 2 * $li_end, $mcon_size + 2 * max($mcon_li_enclosure, $mcon_li_end))}]
+    set drain_w [expr {max($stripe, [alo::dac::snap_up [expr {double($li_area) / $drain_h}] 10])}]
+
     # Space the columns for diffusion, li and the bitline trunks below
-    set pitch [alo::dac::snap_up [expr {max($cell_w + $diff_space, $stripe + $li_space, $m1_line + $m1_space, $trunk_pitch)}] 10]
+    set pitch [alo::dac::snap_up [expr {max($cell_w + $diff_space, $drain_w + $li_space, $m1_line + $m1_space, $trunk_pitch)}] 10]
 
     # Stack one pair: drain, gate, source, gate, drain
-    set step [alo::dac::snap_up [expr {max($diffc_size / 2 + $diffc_gate + $length / 2, ($diffc_size / 2 + $li_end + $li_space + $stripe / 2 - $length / 2) / 2.0 + $length / 2)}] 5]
+    set step [alo::dac::snap_up [expr {max($diffc_size / 2 + $diffc_gate + $length / 2, ($drain_h / 2 + $li_space + $stripe / 2 - $length / 2) / 2.0 + $length / 2)}] 5]
     set drain_low [expr {$diffc_end + $diffc_size / 2}]
     set gate_low [expr {$drain_low + $step}]
     set source [expr {$gate_low + $step}]
     set gate_high [expr {$source + $step}]
     set drain_high [expr {$gate_high + $step}]
     set pair_top [expr {$drain_high + $diffc_size / 2 + $diffc_end}]
-    set pair_pitch [alo::dac::snap_up [expr {$pair_top + $diff_space}] 10]
+    set pair_pitch [alo::dac::snap_up [expr {max($pair_top + $diff_space, $drain_high - $drain_low + $drain_h + $li_space)}] 10]
     set jog [alo::dac::snap_up [expr {max(0, $pad / 2 + $li_space + $stripe / 2 - $step)}] 5]
 
     # Place the tap columns, the pad columns and the cell columns from the left
     set tap_x [expr {$nwell_ntap + $tap / 2}]
     set pad_x [alo::dac::snap_up [expr {$tap_x + max($rail / 2 + $m1_space + $m1_pad / 2, $tap_size / 2 + $li_space + $pad / 2, $tap / 2 + $poly_tap + $pad / 2, $tap / 2 + $polyc_pdiff + $polyc_size / 2)}] 10]
-    set first [alo::dac::snap_up [expr {$pad_x + max($pad / 2 + $li_space + $stripe / 2, $m1_pad / 2 + $m1_space + $m1_line / 2, $pad / 2 + $poly_diff + $cell_w / 2, $polyc_size / 2 + $polyc_diff + $cell_w / 2)}] 10]
+    set first [alo::dac::snap_up [expr {$pad_x + max($pad / 2 + $li_space + $drain_w / 2, $m1_pad / 2 + $m1_space + $m1_line / 2, $pad / 2 + $poly_diff + $cell_w / 2, $polyc_size / 2 + $polyc_diff + $cell_w / 2)}] 10]
     set xs {}
     for {set column 0} {$column < $columns} {incr column} {
         lappend xs [expr {$first + $column * $pitch}]
@@ -77,7 +81,7 @@ proc alo::rom::array_geometry {kit rows columns} {
     return [dict create pitch $pitch xs $xs tap_x [list $tap_x $right_tap_x] pad_x [list $pad_x $right_pad_x] \
         base $base pair_pitch $pair_pitch drain [list $drain_low $drain_high] gate [list $gate_low $gate_high] \
         source $source pair_top $pair_top jog $jog landing $landing width $width height $height \
-        cell_w $cell_w length $length m1_line $m1_line m1_pad $m1_pad rows $rows columns $columns]
+        cell_w $cell_w length $length drain_w $drain_w drain_h $drain_h m1_line $m1_line m1_pad $m1_pad rows $rows columns $columns]
 }
 
 # Y of a row's gate, its drain and its pad, in the array's frame
@@ -180,7 +184,7 @@ proc alo::rom::draw_array {kit name shape values} {
         foreach x $xs {
             shape nmos [expr {$x - $half_w}] [expr {$gate_y - $half_l}] [expr {$x + $half_w}] [expr {$gate_y + $half_l}]
             square ndiffc $x $drain_y $contact
-            shape li [expr {$x - $stripe / 2}] [expr {$drain_y - $contact / 2 - $li_end}] [expr {$x + $stripe / 2}] [expr {$drain_y + $contact / 2 + $li_end}]
+            shape li [expr {$x - $drain_w / 2}] [expr {$drain_y - $drain_h / 2}] [expr {$x + $drain_w / 2}] [expr {$drain_y + $drain_h / 2}]
             if {[dict get $programmed $row,$column]} {
                 square mcon $x $drain_y $mcon
             }
@@ -237,10 +241,12 @@ proc alo::rom::draw_array {kit name shape values} {
 
     # Put a tap column with a metal1 strap on each side, joined by the source strips
     set y1 [expr {$tap / 2}]
+    set tap_li [expr {max($tap_size, $mcon + 2 * $mcon_li)}]
+    set tap_end [expr {max($li_end, $mcon_li_end)}]
     foreach x $tap_x {
         shape ptap [expr {$x - $tap / 2}] $y1 [expr {$x + $tap / 2}] [expr {$height - $tap / 2}]
         shape ptapc [expr {$x - $tap_size / 2}] [expr {$y1 + $tapc}] [expr {$x + $tap_size / 2}] [expr {$height - $tap / 2 - $tapc}]
-        shape li [expr {$x - $tap_size / 2}] [expr {$y1 + $tapc - $li_end}] [expr {$x + $tap_size / 2}] [expr {$height - $tap / 2 - $tapc + $li_end}]
+        shape li [expr {$x - $tap_li / 2}] [expr {$y1 + $tapc - $tap_end}] [expr {$x + $tap_li / 2}] [expr {$height - $tap / 2 - $tapc + $tap_end}]
         shape mcon [expr {$x - $mcon / 2}] [expr {$y1 + $tapc}] [expr {$x + $mcon / 2}] [expr {$height - $tap / 2 - $tapc}]
         shape m1 [expr {$x - $rail / 2}] $y1 [expr {$x + $rail / 2}] [expr {$height - $tap / 2}]
     }

@@ -16,16 +16,20 @@ proc alo::rom::row_rules {kit} {
     set track [expr {max($mcon_size + 2 * $mcon_m1_enclosure, $via1_size + 2 * $via1_enclosure, $m1_width)}]
     set trunk [expr {max($via1_size + 2 * $via1_m2, [alo::dac::via_pad $kit via2 m2], $m2_width)}]
     set tap [expr {$tap_size + 2 * $tapc_enclosure}]
+    set reach [expr {$mcon_size / 2 + max($mcon_li_enclosure, $mcon_li_end)}]
+
+    # Space the tracks so that stripes from both sides of one column, or a stripe and a gate pad, stay a space apart
+    set track_pitch [alo::dac::snap_up [expr {max($track + $m1_space, $li_space + 2 * $reach, $li_space + $reach + $pad / 2)}] 10]
 
     # Keep a gate pad and its contact clear of the diffusion below it
     set pad_clear [alo::dac::snap_up [expr {max($polyc_diff + $polyc_size / 2.0, $poly_diff + $pad / 2.0, $li_end - $diffc_end + $li_space + $pad / 2.0)}] 10]
-    set diff_clear [alo::dac::snap_up [expr {max($diff_space, $poly_tap + $poly_endcap)}] 10]
+    set diff_clear [alo::dac::snap_up [expr {max($diff_space, $poly_tap + $poly_endcap, $gate_tap)}] 10]
     set lmin [expr {round(max([alo::fact $kit devices nmos lmin], [alo::fact $kit devices pmos lmin]) * 1000)}]
     return [dict create lmin $lmin \
         contact $diffc_size gate_gap $diffc_gate diff_end $diffc_end diff_space $diff_space \
         stripe $stripe pad $pad polyc $polyc_size poly_space $poly_space endcap $poly_endcap \
-        li_space $li_space li_end $li_end mcon $mcon_size mcon_li $mcon_li_enclosure \
-        track $track track_pitch [alo::dac::snap_up [expr {$track + $m1_space}] 10] \
+        li_space $li_space li_end $li_end li_area $li_area mcon $mcon_size mcon_li $mcon_li_enclosure \
+        mcon_li_end $mcon_li_end reach $reach track $track track_pitch $track_pitch \
         track_end [expr {max($mcon_size / 2 + $mcon_m1_end, $via1_size / 2 + $via1_end)}] \
         track_length [alo::dac::snap_up [expr {double($m1_area) / $track}] 10] m1_space $m1_space \
         trunk $trunk trunk_pitch [alo::dac::snap_up [expr {$trunk + $m2_space}] 10] \
@@ -784,7 +788,6 @@ proc alo::rom::draw_row {kit geometry columns netlist heights frame levels trunk
                     continue
                 }
                 set y [expr {$low + [dict get $levels $net] * $track_pitch}]
-                set reach [expr {$mcon / 2 + $mcon_li}]
                 if {$side eq "below"} {
                     set from [expr {$nkind eq "g" ? $low : $n_bottom + $wn - $diff_end}]
                     row_rect $frame li [expr {$x - $half_stripe}] $from [expr {$x + $half_stripe}] [expr {max($from, $y) + $reach}]

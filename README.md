@@ -1,6 +1,6 @@
 # alocap
 
-alocap is a Tcl primitive library that draws the capacitive DAC and the trim ROM of a SAR front end on the open kits under `$PDK_ROOT`. You type the same commands in `tclsh` or in `magic -dnull -noconsole`, and each command writes a Magic cell, an xschem schematic and symbol, and a SPICE netlist for every cell it makes. The reference design is an 11-bit bridge DAC (6-bit MSB array, 5-bit LSB array) with Vcm-based bottom-plate switches, calibrated by a Tcl engine for histogram-based ratio mismatch (HBRM) calibration. This release draws the same DAC on sky130A and on ihp-sg13g2 from the same generators, and the 16-word by 8-bit trim ROM that stores the default calibration beside it on sky130A. The ROM on ihp-sg13g2 is not built yet (see `signoff/pending`).
+alocap is a Tcl primitive library that draws the capacitive DAC and the trim ROM of a SAR front end on the open kits under `$PDK_ROOT`. You type the same commands in `tclsh` or in `magic -dnull -noconsole`, and each command writes a Magic cell, an xschem schematic and symbol, and a SPICE netlist for every cell it makes. The reference design is an 11-bit bridge DAC (6-bit MSB array, 5-bit LSB array) with Vcm-based bottom-plate switches, calibrated by a Tcl engine for histogram-based ratio mismatch (HBRM) calibration. This release draws the same DAC and the same 16-word by 8-bit trim ROM, which stores the default calibration, on sky130A and on ihp-sg13g2 from the same generators.
 
 ## Kits
 
@@ -13,6 +13,7 @@ Every fact that differs between the kits (layers, rules, devices, model names, s
 | unit and alpha of the reference design | 20 fF, 1.27 | 60 fF, 1.313 |
 | gates near mid-supply (`vin`, `vcm`, top plate) | LVT pair | `sg13_lv_nmos` and `sg13_lv_pmos`, widened for ss, 1.08 V, -40 C |
 | switch fingers | at most 4 um | at most 16 um |
+| ROM cell, strobe delay stages | `nfet_01v8` 0.42/0.15 um, 0.8 um long | `sg13_lv_nmos` 0.48/0.13 um, 1.0 um long |
 
 The unit of each kit comes from the HBRM study in `doc/study.md`, and alpha puts frac(Q) near the middle of its band on the extracted DAC at the typical corner.
 
@@ -66,6 +67,7 @@ alo::guard_ring -type ptap -around cap_array_4b
 alo::bridge_switch -bit 10 -unit 20f
 alo::bridge_dac -msb 6 -lsb 5 -unit 20f -alpha 1.27
 alo::rom -kit sky130A -code tests/cases/beta.hex
+alo::rom -kit ihp-sg13g2 -code tests/cases/beta_ihp-sg13g2.hex
 ```
 
 The reference design is built by `designs/reference.tcl`, which is the only place where its values are written. Its unit and alpha per kit come from the study in `doc/study.md`, which puts frac(Q) near 0.63 on the extracted DAC at the typical corner of each kit.
@@ -123,13 +125,13 @@ The trim ROM stores 16 words of 8 bits in an array of 8 rows by 16 columns, one 
 
 Each output bit has a PMOS precharge on both of its bitlines, a 2:1 mux of transmission gates, an inverter that senses the selected bitline and an output latch. A long PMOS keeper holds the sensed bitline at `vdd` while it reads 1, against coupling from the bitlines beside it and against leakage, and a cell overpowers it. The latch is transparent while an internal sense strobe is high. The strobe is timed from `clk` by a chain of long-channel inverters: it opens once the bitlines have developed (four stages after the rising `clk`) and closes three stages later, whatever `clk` does, so `q` is held when `clk` stays high. Precharge starts only when `clk` is low and the strobe has closed (the precharge gate is `clk` or strobe), so the latch never sees a bitline that is being precharged. The row decoder gates each wordline with `clk`. The read path's logic is drawn in rows of complementary gates, each row routed on metal1 tracks between its NMOS and PMOS, with metal2 between rows, and the array sits above it.
 
-The content file is plain text with one hexadecimal word per line, word 0 first, 16 lines. Blank lines and lines that begin with `#` are ignored. Any other line that is not a hexadecimal number that fits in `-bits`, or a count other than `-words`, ends the command with an error. The sky130A content is `tests/cases/beta.hex`:
+The content file is plain text with one hexadecimal word per line, word 0 first, 16 lines. Blank lines and lines that begin with `#` are ignored. Any other line that is not a hexadecimal number that fits in `-bits`, or a count other than `-words`, ends the command with an error. Each kit has its own content, `tests/cases/beta.hex` for sky130A and `tests/cases/beta_ihp-sg13g2.hex` for ihp-sg13g2:
 
 | word | content |
 |---|---|
-| 0, 1 | default S_m of the typical extracted DAC as unsigned Q7.9, high byte first (S_m = 52.000, word 0x6800) |
-| 2 | Ca trim word: the drawn alpha of the reference design as unsigned Q1.7 (1.27, 0xA3) |
-| 3 to 15 | a pattern in which every output bit and every bitline but two reads both values, bitline 10 reads all ones, and bitline 1 holds a single 1 (word 15) with the other seven cells programmed, which is the worst case for leakage |
+| 0, 1 | default S_m of the typical extracted DAC as unsigned Q7.9, high byte first (sky130A: S_m = 52.000, word 0x6800; ihp-sg13g2: S_m = 56.000, word 0x7000) |
+| 2 | Ca trim word: the drawn alpha of the reference design as unsigned Q1.7 (sky130A: 1.27, 0xA3; ihp-sg13g2: 1.313, 0xA8) |
+| 3 to 15 | the same on both kits, a pattern in which every output bit and every bitline but two reads both values, bitline 10 reads all ones, and bitline 1 holds a single 1 (word 15) with the other seven cells programmed, which is the worst case for leakage |
 
 The `read` bench (`benches/read.sch`) reads all 16 words of the extracted ROM, one every 20 ns with `clk` high for 10 ns, and then reads word 15 again with `clk` held high for 2 us, at every corner. It writes `q`, the bitlines and the strobe to `read.dat` and the schedule to `schedule.txt`, and its post script (`tclsh benches/read_post.tcl CONTENT [FOLDER]`) prints:
 
@@ -140,7 +142,7 @@ The `read` bench (`benches/read.sch`) reads all 16 words of the extracted ROM, o
 | `bl_one_pct` | lowest bitline of a bit that reads 1 at the end of the window, in % of the supply |
 | `strobe_open_ns`, `strobe_close_ns` | earliest rise and latest fall of the sense strobe after the rising `clk` |
 
-The rows `rom_pattern` (at every corner and over 30 mismatch samples), `rom_access` and `rom_bitline` read this bench, and the own row `rom_strobe` holds the strobe's fall inside the 10 ns window. `tclsh benches/read_hand.tcl KIT CORNER NETLIST FOLDER` gives the hand figures the bench is compared with in `doc/study.md`: each stage's delay as its node capacitance from the extracted netlist times half the supply over its driver's current from the kit's models, and the droop of the worst bitline from the leakage of its programmed cells. `tclsh benches/rom_round_trip.tcl CONTENT READ_RUN LINEARITY_RUN` reads the S_m word back from words 0 and 1 of a read run, checks that `alo::cal::output` maps every raw code alike with it and with the stored word, and that it is the word of the linearity run. CI runs it on the tt runs of each kit that has a ROM.
+The rows `rom_pattern` (at every corner and over 30 mismatch samples), `rom_access` and `rom_bitline` read this bench, and the own row `rom_strobe` holds the strobe's fall inside the 10 ns window. `tclsh benches/read_hand.tcl KIT CORNER NETLIST FOLDER` gives the hand figures the bench is compared with in `doc/study.md`: each stage's delay as its node capacitance from the extracted netlist times half the supply over its driver's effective current from the kit's models, and the droop of the worst bitline from the leakage of its programmed cells beside a run with its keeper held off. `tclsh benches/rom_round_trip.tcl CONTENT READ_RUN LINEARITY_RUN` reads the S_m word back from words 0 and 1 of a read run, checks that `alo::cal::output` maps every raw code alike with it and with the stored word, and that it is the word of the linearity run. CI runs it on the tt runs of both kits.
 
 ## Bridge DAC ports
 
@@ -164,7 +166,7 @@ Bits 10 to 5 are the MSB array (32 to 1 units), bits 4 to 0 the LSB array (16 to
 | `benches/` | xschem testbenches (`linearity`, `convert`, `read`), their post scripts and shared file readers, the hand figures of the `convert` and `read` benches, the ROM round trip, the Monte Carlo summary and the HBRM study |
 | `check/` | numpy cross-check of the weights and the netlist reducer for its cases |
 | `signoff/` | sign-off configurations, locked limits, pending list |
-| `tests/` | tcltest files, `cases/` own inputs (among them the ROM content `beta.hex`), `fixtures/` files from elsewhere, `faults/` patches |
+| `tests/` | tcltest files, `cases/` own inputs (among them the ROM contents `beta.hex` and `beta_ihp-sg13g2.hex`), `fixtures/` files from elsewhere, `faults/` patches |
 | `doc/` | design review table and study |
 
 CI runs `.ci/run`, which installs what it uses (python3 and numpy as well), runs `make test`, builds every kit from source, runs each sign-off configuration whole, runs the ROM round trip and the numpy check at every corner and prints `signoff/pending` and `tests/misses`.
