@@ -287,54 +287,86 @@ Every row holds in all 200 samples on both kits. The worst DNL is 0.819 LSB on s
 
 ## Trim ROM
 
-The trim ROM reads a row of via-programmed NMOS cells onto precharged bitlines and latches the selected column of each pair. Its read path is timed from `clk` alone. While `clk` is low the bitlines, and through the mux the sense nodes, are precharged, and the wordlines are off. On the rising `clk` one wordline rises, and every bitline whose cell has its via discharges. A chain of long-channel inverters (0.8 um on sky130A) opens the output latches four stages after the rising `clk` and closes them three stages later, whatever `clk` does. Precharge starts only once `clk` is low and the strobe has closed. A PMOS keeper of 2 um length holds each sense node at `vdd` while it reads 1.
+The trim ROM reads a row of via-programmed NMOS cells onto precharged bitlines and latches the selected column of each pair. Its read path is timed from `clk` alone. While `clk` is low the bitlines, and through the mux the sense nodes, are precharged, and the wordlines are off. On the rising `clk` one wordline rises, and every bitline whose cell has its via discharges. A chain of long-channel inverters opens the output latches four stages after the rising `clk` and closes them three stages later, whatever `clk` does. Precharge starts only once `clk` is low and the strobe has closed. A PMOS keeper of 2 um length holds each sense node at `vdd` while it reads 1. The same generators draw the ROM on both kits, and only the sizes below come from the kit files.
 
-| device | sky130A |
-|---|---|
-| cell | `nfet_01v8`, 0.42/0.15 um |
-| logic NMOS, PMOS | 0.64/0.15 um, 0.96/0.15 um (NAND gates that drive the strobe and precharge buses twice as wide) |
-| delay stages | 0.64/0.8 um and 0.96/0.8 um |
-| keeper | 0.96/2.0 um |
+| device | sky130A | ihp-sg13g2 |
+|---|---|---|
+| cell | `nfet_01v8`, 0.42/0.15 um | `sg13_lv_nmos`, 0.48/0.13 um |
+| logic NMOS, PMOS | 0.64/0.15 um, 0.96/0.15 um | 0.64/0.13 um, 0.96/0.13 um |
+| delay stages | 0.64/0.8 um and 0.96/0.8 um | 0.64/1.0 um and 0.96/1.0 um |
+| keeper | 0.96/2.0 um | 0.96/2.0 um |
+
+The NAND gates that drive the strobe and precharge buses are twice as wide as the other logic on both kits.
 
 ### Keeper
 
-The first version had no keeper. In a read at tt on the extracted ROM, a bitline that reads 1 fell from 1.80 V to 1.42 V (79% of the supply) within a nanosecond of the rising `clk`, as its neighbours discharged, and stayed there, while the wordline's rise had first lifted it by up to 0.18 V. The coupling comes from the neighbouring bitlines in the array and from the metal1 tracks that fan the bitlines out to their slices, which run side by side in the read rows. The keeper restores the selected bitline within the window, and the lowest bitline of a 1 rose to 99.7% or more at every corner.
+The first version had no keeper. In a read at tt on the extracted ROM on sky130A, a bitline that reads 1 fell from 1.80 V to 1.42 V (79% of the supply) within a nanosecond of the rising `clk`, as its neighbours discharged, and stayed there, while the wordline's rise had first lifted it by up to 0.18 V. The coupling comes from the neighbouring bitlines in the array and from the metal1 tracks that fan the bitlines out to their slices, which run side by side in the read rows. The keeper restores the selected bitline within the window, and the lowest bitline of a 1 rose to 99.5% or more at every corner of both kits.
+
+### Rules of ihp-sg13g2
+
+The first ROM drawn on ihp-sg13g2 passed LVS and failed DRC on the rules below, which sky130A does not have or which the layout met there by its sizes. Each is now a rule in the kit file that the generators read, and every view drawn on sky130A stayed byte-identical apart from Magic's timestamps.
+
+| rule (KLayout deck) | kit rule | what the generators do |
+|---|---|---|
+| Metal1 endcap enclosure of Via1 0.05 um on two opposite sides (V1.c1) | `mcon_li_end`, 45 nm beyond the via's 0.2 um square | the li under the via of each channel pin runs on past it |
+| Metal1 space 0.18 um (M1.b), between a gate pad and the li of another pin in the same column | `li_space` | the channel tracks are spaced so that two pins in one column, or a pin and a gate pad, keep the space (a track pitch of 0.48 um instead of 0.42 um) |
+| Metal1 area 0.09 um2 (M1.d) | `li_area` | the li pad on each cell's drain is 0.32 by 0.29 um |
+| pSD enclosure of a PFET gate and space to an NFET gate 0.30 um (pSD.i, pSD.j) | `gate_tap`, 330 nm | each logic row keeps its gates 0.33 um from the tap strips |
+| Metal1 enclosure of Via1 0.01 um (V1.c) | `mcon_li_enclosure` | the li of the array's tap columns is as wide as its vias |
 
 ### Figures per corner
 
-The figures below come from the CI run of commit eb6f3dd on two cores (`signoff run signoff/alocap_sky130A.toml`, ROM extracted with capacitance only).
+The figures below come from the CI run of commit 643894a on two cores (`signoff run signoff/alocap_KIT.toml`, ROM extracted with capacitance only). The sky130A figures are the same as in the CI run of commit eb6f3dd, before the bench's step ceiling was raised.
 
 | corner | errors | access | lowest bitline of a 1 | strobe opens | strobe closes |
 |---|---|---|---|---|---|
-| tt | 0 | 3.458 ns | 99.99% | 3.115 ns | 4.383 ns |
-| ss_hot | 0 | 5.026 ns | 99.76% | 4.480 ns | 6.331 ns |
-| ss_cold | 0 | 5.237 ns | 99.85% | 4.699 ns | 6.449 ns |
-| ff_hot | 0 | 2.809 ns | 99.70% | 2.562 ns | 3.632 ns |
+| sky130A tt | 0 | 3.458 ns | 99.99% | 3.115 ns | 4.383 ns |
+| sky130A ss_hot | 0 | 5.026 ns | 99.76% | 4.480 ns | 6.331 ns |
+| sky130A ss_cold | 0 | 5.237 ns | 99.85% | 4.699 ns | 6.449 ns |
+| sky130A ff_hot | 0 | 2.809 ns | 99.70% | 2.562 ns | 3.632 ns |
+| ihp-sg13g2 tt | 0 | 3.521 ns | 99.99% | 3.246 ns | 4.475 ns |
+| ihp-sg13g2 ss_hot | 0 | 5.691 ns | 99.59% | 5.162 ns | 7.264 ns |
+| ihp-sg13g2 ss_cold | 0 | 4.422 ns | 99.99% | 3.918 ns | 5.130 ns |
+| ihp-sg13g2 ff_hot | 0 | 3.344 ns | 99.90% | 3.084 ns | 4.519 ns |
 
-Over the 30 mismatch samples at tt, no bit was read wrong, the access time ran from 3.401 to 3.565 ns (mean 3.492 ns, sigma 0.037 ns) and the lowest bitline of a 1 from 99.97 to 100.00%. The access time is the strobe's opening plus the latch and the output inverter, because at ss_cold the last bitline that discharges crosses half the supply 1.55 ns after the rising `clk`, three times earlier than the strobe opens. The strobe closes 3.6 ns or more before the end of the window at every corner. The read of word 15 with `clk` held high for 2 us at the end of each run changed no bit of `q` at any corner.
+Over the 30 mismatch samples at tt, no bit was read wrong on either kit. On sky130A the access time ran from 3.401 to 3.565 ns (mean 3.492 ns, sigma 0.037 ns) and the lowest bitline of a 1 from 99.97 to 100.00%. On ihp-sg13g2 the access time ran from 3.489 to 3.595 ns (mean 3.554 ns, sigma 0.027 ns) and the lowest bitline of a 1 from 99.97 to 100.00%. The access time is the strobe's opening plus the latch and the output inverter, because at sky130A ss_cold the last bitline that discharges crosses half the supply 1.55 ns after the rising `clk`, three times earlier than the strobe opens. The strobe closes 2.7 ns or more before the end of the window at every corner of both kits. The read of word 15 with `clk` held high for 2 us at the end of each run changed no bit of `q` at any corner.
+
+On ihp-sg13g2 the slowest corner is ss_hot, not ss_cold, and the strobe opens 1.2 ns later there. The 1.0 um delay stages lose more drive to the mobility at 125 C than to the threshold voltage at -40 C: the effective current of their NMOS is 22 uA at ss_hot against 36 uA at ss_cold, and the hand figure of the strobe's opening is 5.09 ns against 4.12 ns (`benches/read_hand.tcl`).
 
 ### Access time against the hand figure
 
-`benches/read_hand.tcl` takes each node's capacitance from the extracted netlist (the imaginary part of the node's admittance at 100 MHz, with the ROM in a read of word 15) and each driver's current from the kit's models at the corner, with the gate at the supply and the drain at half of it. Each stage then takes C times half the supply over the current, and the stages are summed along the strobe path (clock buffers, the four delay stages, the strobe NAND and inverter) and the data path (clock buffers, decoder NAND4, wordline driver, bitline, sense inverter). The latch adds the transmission gate and the output inverter with the bench's 10 fF load.
+`benches/read_hand.tcl` takes each node's capacitance from the extracted netlist (the imaginary part of the node's admittance at 100 MHz, with the ROM in a read of word 15) and each driver's current from the kit's models at the corner. Each stage takes C times half the supply over the driver's effective current, the mean of its current at full gate and half drain and at half gate and full drain, after "The effective drive current in CMOS inverters" (Na and others, IEDM 2002). The stages are summed along the strobe path (clock buffers, the four delay stages, the strobe NAND and inverter) and the data path (clock buffers, decoder NAND4, wordline driver, bitline, sense inverter). The latch adds the transmission gate and the output inverter with the bench's 10 fF load. The hand figures come from the extracted netlists of the same CI run.
 
-| corner | bitline (C, cell current, half swing) | data path | strobe opens, hand / bench | access, hand / bench |
+| kit, corner | bitline (C, half swing) | data path | strobe opens, hand / bench | access, hand / bench |
 |---|---|---|---|---|
-| ss_cold | 29.5 fF, 109 uA, 0.22 ns | 1.03 ns | 3.03 ns / 4.70 ns | 3.33 ns / 5.24 ns (0.64) |
-| ff_hot | 30.0 fF, 212 uA, 0.14 ns | 0.60 ns | 1.60 ns / 2.56 ns | 1.77 ns / 2.81 ns (0.63) |
+| sky130A ss_cold | 29.5 fF, 0.43 ns | 2.03 ns | 6.01 ns / 4.70 ns | 6.61 ns / 5.24 ns (1.26) |
+| sky130A ff_hot | 30.0 fF, 0.22 ns | 0.93 ns | 2.81 ns / 2.56 ns | 3.07 ns / 2.81 ns (1.09) |
+| ihp-sg13g2 ss_hot | 36.8 fF, 0.44 ns | 1.61 ns | 5.09 ns / 5.16 ns | 5.54 ns / 5.69 ns (0.97) |
+| ihp-sg13g2 ff_hot | 37.5 fF, 0.20 ns | 0.70 ns | 2.85 ns / 3.08 ns | 3.04 ns / 3.34 ns (0.91) |
 
-The hand figure is 0.63 to 0.64 of the bench at both ends of the corners. It steps each stage's input, while the long delay stages drive each other with slow edges, so every stage in the bench starts late. Like the bench, the hand figure puts the strobe, not the bitline, on the access path.
+The hand figure is within 26% of the bench at both ends of the corners on both kits, and like the bench it puts the strobe, not the bitline, on the access path. The first hand figure used the current at full gate alone and came out at 0.63 to 0.64 of the bench on sky130A and 0.53 to 0.55 on ihp-sg13g2. It steps each stage's input, while the long delay stages drive each other with slow edges, and at 1.08 V the threshold voltage is a larger share of the supply, so that figure fell furthest short on ihp-sg13g2.
 
 ### Bitline against the leakage
 
-The worst column for leakage is bitline 1, which reads the single 1 of word 15 with the seven other cells programmed. At ff_hot a cell leaks 76 pA (0.42/0.15 um, 1.98 V, 125 C), so the seven pull 0.53 nA, which lowers the bitline's 30.0 fF by 0.18 mV over the 10 ns window (99.99% of the supply). The off precharge PMOS of the same bitline leaks 0.20 uA towards `vdd`, 380 times more, so the cells can't lower the bitline at all. A second run of the same read with the keeper's gate held at `vdd` ends bitline 1 at 101.3% of the supply, lifted by the wordline's edge, and in the bench it ends the window at 100.0%. The lowest bitline of a 1 at ff_hot (99.70%, bitline 6 in word 10) is set by coupling from its discharging neighbours, which the keeper takes back. The droop that the off-current explains is below 1 mV in the hand figure and in both runs, so the two can't be compared to within a factor of 2.
+The worst column for leakage is bitline 1, which reads the single 1 of word 15 with the seven other cells programmed. While the bitline is near `vdd`, its off precharge PMOS has almost no voltage across it, so the seven cells' off current alone lowers it. A second run of the same read with the keeper's gate held at `vdd` and `clk` held high measures the droop from 100 ns to 200 ns, once the kick that the rising precharge gate, wordline and strobe couple into the bitline has decayed, and scales it to the 10 ns window.
+
+| kit, corner | seven cells' leakage | bitline C | droop in 10 ns, hand / keeper held off | lowest bitline of a 1 in the bench |
+|---|---|---|---|---|
+| ihp-sg13g2 ff_hot | 22.2 nA | 37.5 fF | 5.91 mV / 6.97 mV (0.85) | 99.90% |
+| ihp-sg13g2 ss_hot | 0.45 nA | 36.8 fF | 0.12 mV / 0.39 mV | 99.59% |
+| sky130A ff_hot | 0.53 nA | 30.0 fF | 0.18 mV / 0.84 mV | 99.70% |
+
+On ihp-sg13g2 at ff_hot a cell leaks 3.2 nA (0.48/0.13 um, 1.32 V, 125 C), and the hand droop is within 15% of the run with the keeper held off. Without the keeper, that bitline would lose 0.7 V in the 2 us hold. The bench's lowest bitline of a 1 is set by coupling from discharging neighbours, which the keeper takes back (bitline 2 in word 14 at ff_hot). Where the leakage is below 1 nA (ss_hot, and every corner of sky130A), the run with the keeper held off still drifts from the kick, and the two figures are 3 to 5 times apart, all below 1 mV. An earlier hand figure on sky130A subtracted the off current of the precharge PMOS at its full drain voltage (0.20 uA), which does not flow while the bitline is near `vdd`.
 
 ### Wire resistance
 
-The ROM is extracted with capacitance only. With wire resistance (about 5,700 resistors) one read run took more than ten minutes, against the 20 s budget, where it now takes 9 to 10 s (CI run of commit eb6f3dd on two cores, post script included). A run of the same bench with the hold shortened to 10 ns, once with each extraction at ss_cold, gave an access of 5.57 ns with wire resistance and 5.24 ns without, 6.4% apart, and a lowest bitline of 99.76% and 99.85%. The access row keeps 4.8 ns of margin, so the capacitance-only figures are used.
+The ROM is extracted with capacitance only. On sky130A, with wire resistance (about 5,700 resistors) one read run took more than ten minutes, against the 20 s budget, where it now takes 9 to 10 s (CI run of commit eb6f3dd on two cores, post script included). A run of the same bench with the hold shortened to 10 ns, once with each extraction at ss_cold, gave an access of 5.57 ns with wire resistance and 5.24 ns without, 6.4% apart, and a lowest bitline of 99.76% and 99.85%. On ihp-sg13g2 the extraction with wire resistance holds 1,813 resistors, and a whole `read` run at ss_hot gave an access of 5.723 ns with it and 5.691 ns without (0.6% apart) and a lowest bitline of 99.47% and 99.59%, in 90 s and 28 s (`signoff sim ... read --corner ss_hot`, one core each, extraction included). The access row keeps more than 4 ns of margin on both kits, so the capacitance-only figures are used.
+
+The first `read` run on ihp-sg13g2 took 22.5 s of one core at ss_hot (ngspice alone), against the 20 s budget. Loading the 390 PSP transistors took 19 of its 21.5 s of analysis (`rusage` of ngspice), for 8,861 Newton iterations over 1,837 time points, about 500 of them in the 2 us hold under the 4 ns step ceiling. With a ceiling of 20 ns the run takes 16.0 s and 7,673 iterations, and every figure of the post script stayed the same at every corner of both kits, so the bench now uses it. A looser voltage tolerance (1e-5 V, 1e-10 A) saved 3% of the iterations and moved the lowest bitline by 0.01%, and Gear integration took longer.
 
 ### Area
 
-The ROM takes 2163 um2 against the 1200 um2 of the stretch row: the read path 51.1 by 32.6 um, the array 13.2 by 7.7 um above it and the wordline jogs between them. The read path is four rows of logic (timing and address buffers, row decoder, and four slices a row), and most of each row's height is its routing channel, which holds up to a dozen metal1 tracks because the bitlines fan out from the array's 0.69 um column pitch to slices about 12 um wide. The DAC and the ROM together take 13331 um2 (`dac_rom_area_um2`, recorded without a bound). The space beside the array on the top row is empty.
+The ROM takes 2163 um2 on sky130A and 2243 um2 on ihp-sg13g2 against the 1200 um2 of the stretch row. On sky130A the read path is 51.1 by 32.6 um and the array 13.2 by 7.7 um above it, with the wordline jogs between them, and on ihp-sg13g2 52.7 by 33.3 um and 13.2 by 7.7 um. The read path is four rows of logic (timing and address buffers, row decoder, and four slices a row), and most of each row's height is its routing channel, which holds up to a dozen metal1 tracks because the bitlines fan out from the array's 0.69 um column pitch to slices about 12 um wide. The DAC and the ROM together take 13331 um2 on sky130A and 49947 um2 on ihp-sg13g2 (`dac_rom_area_um2`, recorded without a bound). The space beside the array on the top row is empty.
 
 ## HBRM calibration
 
