@@ -43,7 +43,7 @@ proc alo::rom::array_geometry {kit rows columns} {
     set trunk_pitch [dict get $row trunk_pitch]
 
     # Size the drain pad of li for its via's end enclosure and for the least li area
-    set drain_h [expr {max($diffc_size + 2 * $li_end, $mcon_size + 2 * max($mcon_li_enclosure, $mcon_li_end))}]
+    set drain_h [expr {max($diffc_size + 2 * $li_end, 2 * [dict get $row reach])}]
     set drain_w [expr {max($stripe, [alo::dac::snap_up [expr {double($li_area) / $drain_h}] 10])}]
 
     # Space the columns for diffusion, li and the bitline trunks below
@@ -241,8 +241,6 @@ proc alo::rom::draw_array {kit name shape values} {
 
     # Put a tap column with a metal1 strap on each side, joined by the source strips
     set y1 [expr {$tap / 2}]
-    set tap_li [expr {max($tap_size, $mcon + 2 * $mcon_li)}]
-    set tap_end [expr {max($li_end, $mcon_li_end)}]
     foreach x $tap_x {
         shape ptap [expr {$x - $tap / 2}] $y1 [expr {$x + $tap / 2}] [expr {$height - $tap / 2}]
         shape ptapc [expr {$x - $tap_size / 2}] [expr {$y1 + $tapc}] [expr {$x + $tap_size / 2}] [expr {$height - $tap / 2 - $tapc}]

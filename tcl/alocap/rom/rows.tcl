@@ -18,6 +18,10 @@ proc alo::rom::row_rules {kit} {
     set tap [expr {$tap_size + 2 * $tapc_enclosure}]
     set reach [expr {$mcon_size / 2 + max($mcon_li_enclosure, $mcon_li_end)}]
 
+    # Cover a tap strip's contacts and vias with li, its ends past both
+    set tap_li [expr {max($tap_size, $mcon_size + 2 * $mcon_li_enclosure)}]
+    set tap_end [expr {max($li_end, $mcon_li_end)}]
+
     # Space the tracks so that stripes from both sides of one column, or a stripe and a gate pad, stay a space apart
     set track_pitch [alo::dac::snap_up [expr {max($track + $m1_space, $li_space + 2 * $reach, $li_space + $reach + $pad / 2)}] 10]
 
@@ -34,7 +38,7 @@ proc alo::rom::row_rules {kit} {
         track_length [alo::dac::snap_up [expr {double($m1_area) / $track}] 10] m1_space $m1_space \
         trunk $trunk trunk_pitch [alo::dac::snap_up [expr {$trunk + $m2_space}] 10] \
         trunk_end [expr {$via1_size / 2 + $via1_end}] via1 $via1_size \
-        tap $tap tap_size $tap_size tapc $tapc_enclosure rail $track \
+        tap $tap tap_size $tap_size tapc $tapc_enclosure tap_li $tap_li tap_end $tap_end rail $track \
         pad_clear $pad_clear diff_clear $diff_clear \
         nwell_pdiff $nwell_pdiff nwell_ntap $nwell_ntap]
 }
@@ -679,10 +683,10 @@ proc alo::rom::draw_row {kit geometry columns netlist heights frame levels trunk
         set half_tap [expr {$tap / 2}]
         set half_contact [expr {$tap_size / 2}]
         set half_mcon [expr {$mcon / 2}]
-        set half_li [expr {max($half_contact, $mcon / 2 + $mcon_li)}]
+        set half_li [expr {$tap_li / 2}]
         row_rect $frame $tap_layer $inset [expr {$y - $half_tap}] [expr {$width - $inset}] [expr {$y + $half_tap}]
         row_rect $frame ${tap_layer}c [expr {$inset + $tapc}] [expr {$y - $half_contact}] [expr {$width - $inset - $tapc}] [expr {$y + $half_contact}]
-        row_rect $frame li [expr {$inset + $tapc - $li_end}] [expr {$y - $half_li}] [expr {$width - $inset - $tapc + $li_end}] [expr {$y + $half_li}]
+        row_rect $frame li [expr {$inset + $tapc - $tap_end}] [expr {$y - $half_li}] [expr {$width - $inset - $tapc + $tap_end}] [expr {$y + $half_li}]
         row_rect $frame mcon [expr {$inset + $tapc}] [expr {$y - $half_mcon}] [expr {$width - $inset - $tapc}] [expr {$y + $half_mcon}]
         row_rect $frame m1 0 [expr {$y - $rail / 2}] $width [expr {$y + $rail / 2}]
     }
