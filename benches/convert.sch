@@ -178,27 +178,29 @@ set numdgt=10
 save v(top) v(vrefp) v(vrefn) v(vcm) i(vrefp) i(vrefn) i(vcm)
 
 * Inputs as shares of the supply: mid-supply sampled long from the operating
-* point, eight spread over the range up to full scale, and mid-supply sampled
-* for the short time right after full scale. Only the eight are converted.
-let share = vector(10)
+* point, three converted (0, 6/7 and full scale), and mid-supply sampled for
+* the short time right after full scale. Of eight inputs spread from 0 to full
+* scale, the slowest MSB step up came at 5/7 to full scale and the slowest
+* step down at 0, so these three keep both.
+let share = vector(5)
 let share[0] = 0.5
-let j = 0
-while j < 8
-  let share[j + 1] = j / 7
-  let j = j + 1
-end
-let share[9] = 0.5
+let share[1] = 0
+let share[2] = 6 / 7
+let share[3] = 1
+let share[4] = 0.5
+let slots = length(share)
+let converted = slots - 2
 
 * Time the conversions: sample fall, plates to vcm, decisions 1 and 2, and
 * the next sample rise. Every later decision follows at one bit time.
-let rise = vector(10)
-let fall = vector(10)
-let bottom = vector(10)
-let first = vector(10)
-let second = vector(10)
+let rise = vector(slots)
+let fall = vector(slots)
+let bottom = vector(slots)
+let first = vector(slots)
+let second = vector(slots)
 let rise[0] = 0
 let c = 0
-while c < 10
+while c < slots
   let hold = $&sample_time
   if c = 0
     let hold = $&long_time
@@ -207,7 +209,7 @@ while c < 10
   let bottom[c] = fall[c] + $&edge + $&gap
   let first[c] = bottom[c] + $&edge + $&bit_time
   let second[c] = first[c] + $&msb_time
-  if c < 9
+  if c < slots - 1
     let rise[c + 1] = second[c] + 10 * $&bit_time + $&edge
     if c = 0
       let rise[c + 1] = first[c] + 3 * $&edge
@@ -215,7 +217,7 @@ while c < 10
   end
   let c = c + 1
 end
-let finish = first[9] + $&edge
+let finish = first[slots - 1] + $&edge
 
 * Sample each input, change the input while the plates sit at vcm, and
 * move every plate to vcm after sampling
@@ -223,11 +225,11 @@ set sample_wave = ( 0 $&supply )
 let level = share[0] * $&supply
 set input_wave = ( 0 $&level )
 let c = 0
-while c < 10
+while c < slots
   let t1 = fall[c]
   let t2 = t1 + $&edge
   set sample_wave = ( $sample_wave $&t1 $&supply $&t2 0 )
-  if c < 9
+  if c < slots - 1
     let t3 = rise[c + 1]
     let t4 = t3 + $&edge
     set sample_wave = ( $sample_wave $&t3 0 $&t4 $&supply )
@@ -248,11 +250,11 @@ foreach k 10 9 8 7 6 5 4 3 2 1 0
   let decision = 11 - $k
   set plate = ( 0 0 )
   let c = 0
-  while c < 10
+  while c < slots
     let t1 = bottom[c]
     let t2 = t1 + $&edge
     set plate = ( $plate $&t1 0 $&t2 $&supply )
-    if c < 9
+    if c < slots - 1
       let at = second[c] + (decision - 2) * $&bit_time
       if decision = 1
         let at = first[c]
@@ -268,7 +270,7 @@ foreach k 10 9 8 7 6 5 4 3 2 1 0
   alter @vm\{$k\}[pwl] = [ $plate ]
 end
 
-* Run the eight conversions, pausing at every decision
+* Run the conversions, pausing at every decision
 * The comparator and the sequencer are this loop: a decision of 1 (X below
 * vcm) moves the bit to vrefp, a 0 to vrefn, and the bit's reference gate is
 * closed again before the next sample. Each pause is asked for half an edge
@@ -276,12 +278,12 @@ end
 * plate's edge at the decision holds the pause to that time. The condition is
 * deleted once met, since it stays true. A pause after the decision is counted
 * as late and fails the post script.
-let decided = vector(88)
-let code = vector(10)
+let decided = vector(11 * converted)
+let code = vector(slots)
 let late = 0
 let started = 0
 let c = 1
-while c < 9
+while c <= converted
   let value = 0
   let decision = 1
   while decision < 13
@@ -348,15 +350,16 @@ let vrefp_level = v(vrefp)[0]
 let vrefn_level = v(vrefn)[0]
 let vcm_level = v(vcm)[0]
 let pauses_late = late
-set names = ( edge_time vrefp_level vrefn_level vcm_level pauses_late )
-foreach c 0 1 2 3 4 5 6 7 8 9
+let conversions = converted
+set names = ( edge_time vrefp_level vrefn_level vcm_level pauses_late conversions )
+foreach c 0 1 2 3 4
   let share_$c = share[$c]
   let rise_$c = rise[$c]
   let first_$c = first[$c]
   let second_$c = second[$c]
   set names = ( $names share_$c rise_$c first_$c second_$c )
 end
-foreach c 1 2 3 4 5 6 7 8
+foreach c 1 2 3
   let code_$c = code[$c]
   set names = ( $names code_$c )
 end

@@ -5,25 +5,27 @@ package require alocap
 namespace eval hand {
     # Input shares of the bench's conversions, and those that are converted
     # The first and last only sample and hold, for the acquisition figure.
-    variable shares {0.5 0 1/7 2/7 3/7 4/7 5/7 6/7 1 0.5}
-    variable spread {1 2 3 4 5 6 7 8}
+    variable shares {0.5 0 6/7 1 0.5}
+    variable spread {1 2 3}
 }
 
 # Time to settle the MSB step to 0.5 LSB from the switches' R x W at one temperature
 # The stepped plate charges through its reference switch, and the other plates
-# hold X through their vcm gates. Every bit has the same R C per switch kind,
-# so with about 32 units on each side the loop is one pole of
-# tau_ref (1/2 + k) + tau_vcm / 2, where k is the plate's own parasitic
-# capacitance over its MIM, which swings with it through the reference switch.
+# hold X through their vcm gates. With about 32 units on each side the loop is
+# one pole of tau_ref (1/2 + k) + tau_vcm / 2, where k is the plate's own
+# parasitic capacitance over its MIM, which swings with it through the
+# reference switch. The time constants are those of bit 10's drawn switches
+# per unit.
 proc hand::settle {kit unit celsius {plate_ratio 0.0}} {
-    set widths [alo::dac::unit_widths $kit $unit]
+    set sizes [alo::dac::switch_sizes $kit $unit 32]
     set taus {}
-    foreach role {vrefp vrefn mid_gate} width {vrefp vrefn vcm} {
+    foreach role {vrefp vrefn mid_gate} device {vrefp vrefn vcm_n} {
         set table [alo::fact $kit switch ohm_um $role]
         if {![dict exists $table $celsius]} {
             error "-kit: $kit has no R x W of $role at $celsius C (it has [join [dict keys $table] {, }])"
         }
-        dict set taus $role [expr {[dict get $table $celsius] / [dict get $widths $width] * $unit}]
+        set width [expr {[alo::dac::total_width [dict get $sizes $device]] / 32.0}]
+        dict set taus $role [expr {[dict get $table $celsius] / $width * $unit}]
     }
     set share [expr {0.5 + $plate_ratio}]
     set up [expr {[dict get $taus vrefp] * $share + [dict get $taus mid_gate] / 2.0}]

@@ -4,11 +4,8 @@ source [file join [file dirname [file normalize [info script]]] waves.tcl]
 namespace eval convert {
     namespace import ::waves::*
 
-    # Conversions whose MSB step is timed, and those whose energy is averaged
-    variable timed {1 2 3 4 5 6 7 8}
-    variable spread {1 2 3 4 5 6 7 8}
+    # The long sample comes first, then the converted inputs and the short sample
     variable long 0
-    variable short 9
 
     # The MSB step is 512 codes of the 11-bit output
     variable msb_codes 512
@@ -66,17 +63,27 @@ proc convert::integral {times values from to} {
 
 # Figures of one run folder
 proc convert::figures {folder} {
-    variable timed
-    variable spread
     variable msb_codes
     variable long
-    variable short
     set schedule [read_schedule [file join $folder schedule.txt]]
     set waves [read_waves [file join $folder convert.dat] {v(top) i(vrefp) i(vrefn) i(vcm)}]
     set times [dict get $waves time]
     set top [dict get $waves v(top)]
     set edge [entry $schedule edge_time]
     set supply [entry $schedule vrefp_level]
+
+    # Time every converted input and average its energy, and take the short sample after them
+    set count [entry $schedule conversions]
+    if {$count != round($count) || $count < 2} {
+        error "the schedule's conversions = [format %g $count] is not a whole number of 2 or more"
+    }
+    set count [expr {int(round($count))}]
+    set timed {}
+    for {set conversion 1} {$conversion <= $count} {incr conversion} {
+        lappend timed $conversion
+    }
+    set spread $timed
+    set short [expr {$count + 1}]
 
     # Refuse a run whose sequencer paused after a decision or whose codes fall
     if {[entry $schedule pauses_late] != 0} {

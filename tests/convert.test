@@ -5,22 +5,25 @@ source [file join $repository benches convert_hand.tcl]
 set folder [test_folder convert]
 set script [file join $repository benches convert_post.tcl]
 
-# Write a run folder of ten conversions with exponential MSB steps
-# Conversion c starts at c * 100 ns, takes decision 1 at 30 ns and decision 2
-# 15 ns later. Steps are given as {size tau} for conversions 1 to 8, X sits at
-# 0.9 V before each step, and vrefp delivers a constant current from 40 ns to
-# 41 ns of each conversion. Conversion 0 is the long sample and 9 the short one.
+# Write a run folder of converted inputs with exponential MSB steps
+# Slot c starts at c * 100 ns, takes decision 1 at 30 ns and decision 2 15 ns
+# later. Steps are given as {size tau} for the converted slots 1 to count, X
+# sits at 0.9 V before each step, and vrefp delivers a constant current from
+# 40 ns to 41 ns of each slot. Slot 0 is the long sample and count + 1 the short one.
 proc synthetic {name args} {
     global folder
     set options [dict merge {
         -steps {} -short 0.9 -long 0.9 -spacing 0.5e-9 -current -2e-3 -vcm_current 0.0 -late 0 -codes {}
+        -count 8 -conversions {}
     } $args]
+    set count [dict get $options -count]
+    set last [expr {$count + 1}]
     set run [file join $folder $name]
     file mkdir $run
     set edge 100e-12
     set steps [dict get $options -steps]
     if {[llength $steps] == 0} {
-        foreach conversion {1 2 3 4 5 6 7 8} {
+        for {set conversion 1} {$conversion <= $count} {incr conversion} {
             lappend steps [list [expr {$conversion % 2 ? 0.4 : -0.4}] 0.4e-9]
         }
     }
@@ -32,7 +35,11 @@ proc synthetic {name args} {
     puts $schedule "vrefn_level = 0"
     puts $schedule "vcm_level = 0.9"
     puts $schedule "pauses_late = [dict get $options -late]"
-    for {set conversion 0} {$conversion <= 9} {incr conversion} {
+    if {[dict get $options -conversions] ne "none"} {
+        set written [expr {[dict get $options -conversions] eq "" ? $count : [dict get $options -conversions]}]
+        puts $schedule "conversions = $written"
+    }
+    for {set conversion 0} {$conversion <= $last} {incr conversion} {
         set rise [expr {$conversion * 100e-9}]
         puts $schedule "share_$conversion = 0.5"
         puts $schedule "rise_$conversion = $rise"
@@ -48,22 +55,22 @@ proc synthetic {name args} {
     puts $data " time v(top) i(vrefp) i(vrefn) i(vcm)"
     set spacing [dict get $options -spacing]
     set times {}
-    for {set time 0.0} {$time <= 1000e-9 + 1e-15} {set time [expr {$time + $spacing}]} {
+    for {set time 0.0} {$time <= ($last + 1) * 100e-9 + 1e-15} {set time [expr {$time + $spacing}]} {
         lappend times $time
     }
-    for {set conversion 0} {$conversion <= 9} {incr conversion} {
+    for {set conversion 0} {$conversion <= $last} {incr conversion} {
         lappend times [expr {$conversion * 100e-9 + 30e-9 + 1.5 * $edge}]
     }
     foreach time [lsort -real -unique $times] {
-        set conversion [expr {min(9, int($time / 100e-9 + 1e-9))}]
+        set conversion [expr {min($last, int($time / 100e-9 + 1e-9))}]
         set local [expr {$time - $conversion * 100e-9}]
         set top 0.9
-        if {$conversion == 0 && $local >= 30e-9} {
+        if {$conversion == 0 && $local >= 30e-9 - 1e-15} {
             set top [dict get $options -long]
-        } elseif {$conversion == 9 && $local >= 30e-9} {
+        } elseif {$conversion == $last && $local >= 30e-9 - 1e-15} {
             set top [dict get $options -short]
         }
-        if {$conversion >= 1 && $conversion <= 8 && $local >= 30e-9 + 1.5 * $edge && $local <= 60e-9} {
+        if {$conversion >= 1 && $conversion <= $count && $local >= 30e-9 + 1.5 * $edge && $local <= 60e-9} {
             lassign [lindex $steps [expr {$conversion - 1}]] size tau
             set top [expr {0.9 + $size * (1.0 - exp(-($local - 30e-9 - 1.5 * $edge) / $tau))}]
         }
@@ -164,6 +171,19 @@ test energy-2.5 {the post script prints every figure} -body {
     lindex [run $run] 0
 } -result 0
 
+test count-2.6 {three converted inputs: the slowest step of each direction and the sample after the third count} -body {
+    set lsb [expr {0.4 / 512}]
+    set run [synthetic three -count 3 -steps {{0.4 0.4e-9} {-0.4 0.5e-9} {0.4 0.6e-9}} -short [expr {0.9 + 0.3 * $lsb}]]
+    set figures [convert::figures $run]
+    lmap name {msb_settle_up_ns msb_settle_down_ns acquire_lsb energy_pj} {format %.3f [dict get $figures $name]}
+} -result [list [format %.3f [expr {0.6 * log(1024)}]] [format %.3f [expr {0.5 * log(1024)}]] 0.300 3.600]
+
+test count-2.7 {a slot after the last converted input is not timed} -body {
+    set run [synthetic beyond -count 3 -steps {{0.4 0.4e-9} {-0.4 0.4e-9} {0.4 0.4e-9}}]
+    set figures [convert::figures $run]
+    format %.3f [dict get $figures msb_settle_ns]
+} -result [format %.3f [expr {0.4 * log(1024)}]]
+
 puts "convert: missing and garbled inputs"
 test input-3.1 {a folder without a schedule fails} -body {
     set run [synthetic noschedule]
@@ -238,16 +258,25 @@ test input-3.8 {a waveform that ends before the schedule fails} -body {
     lindex [run $run] 0
 } -result 1
 
+test input-3.9 {a schedule without the count of conversions fails} -body {
+    run [synthetic uncounted -conversions none]
+} -result {1 {convert_post: the schedule lacks conversions}}
+
+test input-3.10 {a count of one conversion, or one that is not whole, fails} -body {
+    list [run [synthetic single -conversions 1]] [run [synthetic fraction -conversions 2.5]]
+} -result {{1 {convert_post: the schedule's conversions = 1 is not a whole number of 2 or more}} {1 {convert_post: the schedule's conversions = 2.5 is not a whole number of 2 or more}}}
+
 puts "convert: hand figures"
-test hand-4.1 {sky130A at -40 C: both switch kinds at 0.4 ns, one pole of their mean} -body {
-    set figures [hand::settle sky130A 20e-15 -40]
+test hand-4.1 {sky130A at -40 C with bit 10's own plate load: both switch kinds share 0.4 ns} -body {
+    set figures [hand::settle sky130A 20e-15 -40 0.460]
     lmap name {tau_up_ns settle_ns} {format %.3f [dict get $figures $name]}
-} -result {0.401 2.778}
+} -result {0.401 2.776}
 
 test hand-4.2 {the plate's own parasitic adds to the reference switch's share} -body {
     set bare [dict get [hand::settle sky130A 20e-15 -40] tau_up_ns]
     set loaded [dict get [hand::settle sky130A 20e-15 -40 1.0] tau_up_ns]
-    set vrefp [expr {4730.0 / [dict get [alo::dac::unit_widths sky130A 20e-15] vrefp] * 20e-15 * 1e9}]
+    set pmos [dict get [alo::dac::switch_sizes sky130A 20e-15 32] vrefp]
+    set vrefp [expr {4730.0 / ([alo::dac::total_width $pmos] / 32.0) * 20e-15 * 1e9}]
     format %.4f [expr {$loaded - $bare - $vrefp}]
 } -result 0.0000
 

@@ -201,14 +201,47 @@ foreach {kit unit} {sky130A 20e-15 ihp-sg13g2 60e-15} {
         set smaller
     } {}
 
-    test switch-msb-settles-$kit "on $kit: the MSB step settles to 0.5 LSB in 5 ns with the sizing margin at weight 32" {
-        set sizes [alo::dac::switch_sizes $kit $unit 32]
+    test switch-msb-settles-$kit "on $kit: the MSB step with its plate load settles to 0.5 LSB in 5 ns with the sizing margin" {
+        set sizing [alo::dac::plate_sizing $kit $unit 32]
+        set sizes [dict get $sizing sizes]
+        set ratio [dict get $sizing ratio]
         set pmos [expr {[alo::dac::switch_ohm_um $kit vrefp] / [drawn [dict get $sizes vrefp]]}]
         set gate [expr {[alo::dac::switch_ohm_um $kit mid_gate] / [drawn [dict get $sizes vcm_n]]}]
-        set tau [expr {($pmos + $gate) * 16 * $unit}]
+        set tau [expr {($pmos * (16 + 32 * $ratio) + $gate * 16) * $unit}]
         set settle [expr {log(4096) * $tau * 1e9}]
-        puts [format "    MSB step: tau %.3f ns, 0.5 LSB after %.2f ns" [expr {$tau * 1e9}] $settle]
+        puts [format "    MSB step: k %.3f, tau %.3f ns, 0.5 LSB after %.2f ns" $ratio [expr {$tau * 1e9}] $settle]
         expr {$settle * [dict get $alo::dac::timing margin] <= 5.0 + 1e-9}
+    } 1
+
+    test switch-msb-load-past-$kit "on $kit: the same MSB switches miss the bound with a plate load 3% above the sized one" {
+        set sizing [alo::dac::plate_sizing $kit $unit 32]
+        set sizes [dict get $sizing sizes]
+        set ratio [expr {1.03 * [dict get $sizing ratio]}]
+        set pmos [expr {[alo::dac::switch_ohm_um $kit vrefp] / [drawn [dict get $sizes vrefp]]}]
+        set gate [expr {[alo::dac::switch_ohm_um $kit mid_gate] / [drawn [dict get $sizes vcm_n]]}]
+        set tau [expr {($pmos * (16 + 32 * $ratio) + $gate * 16) * $unit}]
+        expr {log(4096) * $tau * 1e9 * [dict get $alo::dac::timing margin] <= 5.0 + 1e-9}
+    } 0
+
+    test plate-ratio-factor-$kit "on $kit: a plate load of 1.6 widens both reference switches 4.2 times against 0, in both orders" {
+        set loaded [alo::dac::bit_sizes $kit $unit 32 1.6]
+        set bare [alo::dac::bit_sizes $kit $unit 32 0.0]
+        set again [alo::dac::bit_sizes $kit $unit 32 1.6]
+        set result {}
+        foreach device {vrefp vrefn} {
+            lappend result [near [expr {[drawn [dict get $loaded $device]] / [drawn [dict get $bare $device]]}] 4.2 0.05] \
+                [near [expr {[drawn [dict get $bare $device]] / [drawn [dict get $again $device]]}] [expr {1 / 4.2}] 0.003]
+        }
+        foreach device {vin_n vin_p vcm_n vcm_p} {
+            lappend result [expr {[dict get $loaded $device] eq [dict get $bare $device]}]
+        }
+        set result
+    } {1 1 1 1 1 1 1 1}
+
+    test plate-ratio-settles-$kit "on $kit: the returned plate load ratio is that of the returned devices" {
+        set sizing [alo::dac::plate_sizing $kit $unit 32]
+        set load [alo::dac::plate_load $kit [dict get $sizing sizes]]
+        near [dict get $sizing ratio] [expr {$load / (32 * $unit)}] 1e-12
     } 1
 
     test switch-kit-values-$kit "on $kit: switch sizes come from the kit's measured R x W" {
@@ -242,6 +275,45 @@ foreach {kit unit} {sky130A 20e-15 ihp-sg13g2 60e-15} {
         expr {[drawn [dict get $bridge top_n]] < 0.5 * [drawn [dict get $top top_n]]}
     } 1
 }
+
+# Plate load against a hand calculation at bit 10
+# Widths are fingers x finger width from the kit's R x W at the worst temperature,
+# the plate load is the kit's fit, and the unit's step resistance is 5 ns over
+# ln(4096) time constants, the margin of 1.5 and the unit.
+test plate-hand-sky130A {on sky130A: bit 10 carries 0.460 of its MIM and its vrefp PMOS is 4 x 3.63 um} {
+    set step_ohm [expr {5e-9 / (log(4096) * 1.5 * 20e-15)}]
+    set width [expr {4 * 12 * 3.74 + 4 * 3.63 + 2 * 2.12}]
+    set ratio [expr {(1.37e-15 * $width + 23e-15) / (32 * 20e-15)}]
+    set vrefp [expr {4730 / $step_ohm * 32 * (1 + 2 * $ratio)}]
+    set sizing [alo::dac::plate_sizing sky130A 20e-15 32]
+    list [format %.3f $ratio] [near [dict get $sizing ratio] $ratio 1e-6] [format %.2f $vrefp] \
+        [dict get $sizing sizes vrefp fingers] [dict get $sizing sizes vrefp w]
+} {0.460 1 14.51 4 3.63}
+
+test plate-hand-ihp-sg13g2 {on ihp-sg13g2: bit 10 carries 1.828 of its MIM and its vrefp PMOS is 4 x 15.57 um} {
+    set step_ohm [expr {5e-9 / (log(4096) * 1.5 * 60e-15)}]
+    set width [expr {4 * 55 * 15.95 + 4 * 15.57 + 2 * 11.94}]
+    set ratio [expr {(0.96e-15 * $width + 59e-15) / (32 * 60e-15)}]
+    set vrefp [expr {2790 / $step_ohm * 32 * (1 + 2 * $ratio)}]
+    set sizing [alo::dac::plate_sizing ihp-sg13g2 60e-15 32]
+    list [format %.3f $ratio] [near [dict get $sizing ratio] $ratio 1e-6] [format %.2f $vrefp] \
+        [dict get $sizing sizes vrefp fingers] [dict get $sizing sizes vrefp w]
+} {1.828 1 62.24 4 15.57}
+
+test plate-load-missing {a kit file without the bottom-plate load fails and names the keys} -body {
+    set saved [alo::kit_facts ihp-sg13g2]
+    set lacking $saved
+    dict unset lacking switch plate
+    dict set alo::kits ihp-sg13g2 $lacking
+    set code [catch {alo::dac::plate_sizing ihp-sg13g2 60e-15 32} message]
+    dict set alo::kits ihp-sg13g2 $saved
+    list $code $message
+} -result {1 {-kit: ihp-sg13g2 has no bottom-plate load (keys switch plate width_f_um and route_f in its kit file)}}
+
+test plate-ratio-garbled {a plate load ratio that is not a number, or is negative, fails} -body {
+    list [catch {alo::dac::bit_sizes sky130A 20e-15 32 1.6x} first] $first \
+        [catch {alo::dac::bit_sizes sky130A 20e-15 32 -0.1} second] $second
+} -result {1 {bit_sizes: plate load ratio '1.6x' must be a number of 0 or more} 1 {bit_sizes: plate load ratio '-0.1' must be a number of 0 or more}}
 
 # Report and exit with the count of failures
 set failed $::tcltest::numTests(Failed)

@@ -133,18 +133,61 @@ proc alo::dac::unit_widths {kit unit} {
         vrefn [expr {[switch_ohm_um $kit vrefn] / $step_ohm}]]
 }
 
-# Switch devices of one bit, scaled by its weight in units
-proc alo::dac::switch_sizes {kit unit weight} {
+# Capacitance on a bit's bottom plate besides its MIM, from the switch widths drawn on it
+# The kit's two figures are a fit to the plates of an extracted DAC: a load per um of
+# switch width (junction, overlap and the wiring of the fingers) and the route's own.
+proc alo::dac::plate_load {kit sizes} {
+    if {![dict exists [alo::kit_facts $kit] switch plate width_f_um] || ![dict exists [alo::kit_facts $kit] switch plate route_f]} {
+        error "-kit: $kit has no bottom-plate load (keys switch plate width_f_um and route_f in its kit file)"
+    }
+    set per_um [alo::fact $kit switch plate width_f_um]
+    set route [alo::fact $kit switch plate route_f]
+    set width 0.0
+    dict for {device size} $sizes {
+        set width [expr {$width + [total_width $size]}]
+    }
+    return [expr {$per_um * 1e-15 * $width + $route}]
+}
+
+# Switch devices of one bit for a plate load of ratio times its MIM
+# The reference switch swings the plate's load with the bit, so its width is raised
+# by 1 + 2 ratio, which keeps its part of the step's time constant.
+proc alo::dac::bit_sizes {kit unit weight ratio} {
+    if {![string is double -strict $ratio] || $ratio < 0} {
+        error "bit_sizes: plate load ratio '$ratio' must be a number of 0 or more"
+    }
     set widths [unit_widths $kit $unit]
+    set reference [expr {1.0 + 2.0 * $ratio}]
     set mid_n [alo::fact $kit switch mid_gate nmos]
     set mid_p [alo::fact $kit switch mid_gate pmos]
     set sizes {}
-    foreach {device kind role} [list \
-        vin_n $mid_n vin vin_p $mid_p vin vcm_n $mid_n vcm vcm_p $mid_p vcm \
-        vrefp pmos vrefp vrefn nmos vrefn] {
-        dict set sizes $device [fingers $kit $kind [expr {[dict get $widths $role] * $weight}]]
+    foreach {device kind role scale} [list \
+        vin_n $mid_n vin 1.0 vin_p $mid_p vin 1.0 vcm_n $mid_n vcm 1.0 vcm_p $mid_p vcm 1.0 \
+        vrefp pmos vrefp $reference vrefn nmos vrefn $reference] {
+        dict set sizes $device [fingers $kit $kind [expr {[dict get $widths $role] * $weight * $scale}]]
     }
     return $sizes
+}
+
+# Plate load ratio and switch devices of one bit, sized against each other
+# The reference switches add to the load they are sized for, so the sizing is
+# repeated from a ratio of 0 until the drawn devices stop changing.
+proc alo::dac::plate_sizing {kit unit weight} {
+    set sizes [bit_sizes $kit $unit $weight 0.0]
+    for {set pass 0} {$pass < 50} {incr pass} {
+        set ratio [expr {[plate_load $kit $sizes] / ($weight * $unit)}]
+        set next [bit_sizes $kit $unit $weight $ratio]
+        if {$next eq $sizes} {
+            return [dict create ratio $ratio sizes $sizes]
+        }
+        set sizes $next
+    }
+    error "internal: the switch sizing of weight $weight did not settle in 50 passes"
+}
+
+# Switch devices of one bit, scaled by its weight in units
+proc alo::dac::switch_sizes {kit unit weight} {
+    return [dict get [plate_sizing $kit $unit $weight] sizes]
 }
 
 # Top-plate gate of a node that carries a number of units

@@ -43,6 +43,7 @@ dict create \
         device_params {w=%Wu l=%Lu ng=1}
         mid_gate {nmos nmos pmos pmos}
         finger_max_um 16.0
+        plate {width_f_um 0.96 route_f 59e-15}
         ohm_um {
             mid_gate {-40 183000 125 17100}
             vrefp {-40 2410 125 2790}

@@ -46,6 +46,7 @@ dict create \
         device_params {w=%W l=%L}
         mid_gate {nmos nmos_lvt pmos pmos_lvt}
         finger_max_um 4.0
+        plate {width_f_um 1.37 route_f 23e-15}
         ohm_um {
             mid_gate {-40 28100 125 13600}
             tg {-40 1270000 125 22900}

@@ -98,19 +98,21 @@ The `linearity` bench writes its measured weights and carry codes to `weights.tx
 
 ## Conversion bench
 
-The `convert` bench (`benches/convert.sch`) runs whole conversions on the extracted DAC. Its control script is the comparator and the sequencer: the transient pauses at each of the 12 decisions, reads X against `vcm`, and moves the next bit to `vrefp` (X below `vcm`) or `vrefn`. A plate leaves `vcm` on the decision's edge and its reference gate opens one edge (100 ps) later, so no two gates of a plate conduct together. The bench first samples a mid-supply input for 1 us, then converts eight inputs spread from 0 to full scale (a 6 ns slot per decision and 15 ns for the MSB), and last samples the mid-supply input again for 20 ns right after the full-scale conversion. It writes X and the reference currents to `convert.dat` and the times and codes to `schedule.txt`, and its post script (`tclsh benches/convert_post.tcl FOLDER`) prints:
+The `convert` bench (`benches/convert.sch`) runs whole conversions on the extracted DAC. Its control script is the comparator and the sequencer: the transient pauses at each of the 12 decisions, reads X against `vcm`, and moves the next bit to `vrefp` (X below `vcm`) or `vrefn`. A plate leaves `vcm` on the decision's edge and its reference gate opens one edge (100 ps) later, so no two gates of a plate conduct together. The bench first samples a mid-supply input for 1 us, then converts inputs of 0, 6/7 and full scale (a 6 ns slot per decision and 15 ns for the MSB), and last samples the mid-supply input again for 20 ns right after the full-scale conversion. It writes X and the reference currents to `convert.dat` and the times and codes to `schedule.txt`, and its post script (`tclsh benches/convert_post.tcl FOLDER`) prints:
 
 | figure | meaning |
 |---|---|
 | `msb_settle_ns` | time from the 50% point of the MSB's reference-gate edge until X stays within 0.5 LSB (the MSB step / 1024) of its value at decision 2, the larger of the steps to `vrefp` and to `vrefn` (`msb_settle_up_ns`, `msb_settle_down_ns`) |
 | `acquire_lsb` | X after the 20 ns sample against X after the 1 us sample, in LSB (the mean MSB step / 512) |
-| `energy_pj` | energy drawn from `vrefp`, `vrefn` and `vcm` from one sample's start to the next, mean of the eight conversions (`energy_least_pj`, `energy_greatest_pj`) |
+| `energy_pj` | energy drawn from `vrefp`, `vrefn` and `vcm` from one sample's start to the next, mean of the three conversions (`energy_least_pj`, `energy_greatest_pj`) |
 
-The rows `settle` and `energy` (stretch) read this bench, and the own row `acquire` bounds `acquire_lsb` at 0.5 LSB at every corner. `tclsh benches/convert_hand.tcl KIT UNIT ALPHA CPB_RATIO SUPPLY PLATE_RATIO` gives the hand figures the bench is compared with in `doc/study.md`: the settling time from the kit's switch R x W and the unit, and the Vcm-based switching energy of the ideal network for the bench's inputs, with each plate's parasitic capacitance given as a share of its MIM.
+The rows `settle` and `energy` (stretch) read this bench, and the own row `acquire` bounds `acquire_lsb` at 0.5 LSB at every corner. `tclsh benches/convert_hand.tcl KIT UNIT ALPHA CPB_RATIO SUPPLY PLATE_RATIO` gives the hand figures the bench is compared with in `doc/study.md`: the settling time from the kit's switch R x W and bit 10's drawn switches, and the Vcm-based switching energy of the ideal network for the bench's inputs, with each plate's parasitic capacitance given as a share of its MIM.
 
 ## Weight cross-check
 
 `check/dac_weights.py` (Python with numpy) derives the eleven weights, C_PB/C_LS and alpha from the extracted netlist by solving the capacitor network with X and B floating, adds the switches' junction and overlap capacitance at X and B from the kit's model cards, and compares the result with the `linearity` bench of the same corner (`check/README.md`). CI runs it at every corner of both kits after sign-off, and `make test` runs it on the reduced netlists in `tests/cases/numpy_check/`.
+
+`check/plate_load.py` reads the same netlist and prints each bottom plate's MIM, wiring and switch capacitance, its load ratio k and a fit of the load to the switch width on the plate. The fit gives the `switch plate` figures of the kit files, from which `alo::dac::plate_sizing` widens each bit's reference switches by 1 + 2k.
 
 ## Trim ROM
 
@@ -164,7 +166,7 @@ Bits 10 to 5 are the MSB array (32 to 1 units), bits 4 to 0 the LSB array (16 to
 | `tcl/alocap/` | the package: `kits/` (one file per kit), `writers/` (Magic, xschem, SPICE), `dac/` (unit, array, switch, guard ring, bridge DAC, sizing), `rom/` (content file, cell array, logic rows and their router, read path and the whole ROM), `calibration/` (SAR loop, HBRM, output mapping, static figures) |
 | `designs/` | the reference design script |
 | `benches/` | xschem testbenches (`linearity`, `convert`, `read`), their post scripts and shared file readers, the hand figures of the `convert` and `read` benches, the ROM round trip, the Monte Carlo summary and the HBRM study |
-| `check/` | numpy cross-check of the weights and the netlist reducer for its cases |
+| `check/` | numpy cross-check of the weights, the bottom-plate load check and the netlist reducer |
 | `signoff/` | sign-off configurations, locked limits, pending list |
 | `tests/` | tcltest files, `cases/` own inputs (among them the ROM contents `beta.hex` and `beta_ihp-sg13g2.hex`), `fixtures/` files from elsewhere, `faults/` patches |
 | `doc/` | design review table and study |

@@ -39,3 +39,14 @@ python3 check/reduce_netlist.py build/signoff/alocap_sky130A/netlists/bridge_dac
 ```
 
 The cases in `tests/cases/numpy_check/` were made this way from the tt runs of each kit, with the bench's `weights.txt` and the tail of its log as `run.txt`. `tests/numpy_check.test` copies each case into a run folder, names the log `run.log` there, and runs the check on it.
+
+## Bottom-plate load
+
+`plate_load.py` takes each bottom plate of the same extracted netlist and adds up what it carries besides its MIM: the netlist's capacitors from the plate to any net but X and B (a capacitor to X or B is counted with the MIM, because it steps X as the MIM does), and the junction and overlap of every switch whose drain or source is on the plate, from the same model cards as above. It prints, for each bit, the MIM, the wiring, the switches, the switch width on the plate and the load ratio k, and then fits the load to the width over the eleven plates, in relative terms, as a load per um of switch width and a fixed load.
+
+```
+python3 check/plate_load.py --kit ihp-sg13g2 --corner tt \
+    --netlist build/signoff/alocap_ihp-sg13g2/netlists/bridge_dac.spice
+```
+
+The two fitted figures are the `switch plate` entry of the kit file (`width_f_um` and `route_f`), which `alo::dac::plate_sizing` uses to find k for each bit before its switches are drawn. `--fit FILE` fits a table of widths in um and loads in F alone. A missing or garbled netlist or table, a missing plate, and plates that all have one width stop the script with exit status 1.

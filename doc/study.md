@@ -49,18 +49,31 @@ The per-unit widths for a 20 fF unit are listed below. They scale with the unit 
 | `vrefp` | 4.73 kohm um (-40 C) | 0.236 um |
 | `vrefn` | 1.38 kohm um (125 C) | 0.069 um |
 
-A bit's width is the per-unit width times its weight, raised to the kit minimum of 0.42 um and split into fingers of at most 4 um, each rounded up to 0.01 um. The widths below are fingers x width per finger, for both devices of a gate.
+A bit's width is the per-unit width times its weight, raised to the kit minimum of 0.42 um and split into fingers of at most 4 um, each rounded up to 0.01 um. The reference switches are then widened for the plate's own load (next section). The widths below are fingers x width per finger, for both devices of a gate.
 
 | switch | weight 1 | weight 32 |
 |---|---|---|
 | `vin_n`, `vin_p` | 1 x 1.41 um | 12 x 3.74 um |
 | `vcm_n`, `vcm_p` | 1 x 1.41 um | 12 x 3.74 um |
-| `vrefp` | 1 x 0.42 um | 2 x 3.78 um |
-| `vrefn` | 1 x 0.42 um | 1 x 2.21 um |
+| `vrefp` | 1 x 1.01 um | 4 x 3.63 um |
+| `vrefn` | 1 x 0.42 um | 2 x 2.12 um |
 | top-plate gate at X (64 units) | 8 x 3.74 um | |
 | top-plate gate at B (33.3 units, factor 0.021) | 2 x 3.60 um | |
 
-With these widths and the worst R x W, `tests/sizing.test` gives a MSB-step time constant of 0.40 ns (0.5 LSB after 3.3 ns) and a sampling time constant at X of 1.60 ns (0.5 LSB after 13.3 ns). These are estimates from the small-signal resistance. The binding figure is `convert.msb_settle_ns` at ss, 1.62 V and -40 C on the extracted DAC, which also sees the wiring, the junctions and the control edges.
+With these widths, the worst R x W and bit 10's plate load, `tests/sizing.test` gives a MSB-step time constant of 0.40 ns (0.5 LSB after 3.3 ns) and a sampling time constant at X of 1.60 ns (0.5 LSB after 13.3 ns). These are estimates from the small-signal resistance. The binding figure is `convert.msb_settle_ns` on the extracted DAC at every corner, which also sees the wiring resistance and the control edges.
+
+### Plate load
+
+Each bottom plate carries, besides its MIM, the junctions and overlap of the six switch devices on it, the wiring of their fingers and the route to the array. This load, k times the bit's MIM, swings with the plate through its reference switch, so the MSB step's time constant is tau_ref (1/2 + k) + tau_vcm / 2 (section Settling against the hand figure). `alo::dac::plate_sizing` therefore widens each bit's `vrefp` and `vrefn` by 1 + 2k, which gives the reference switch back its half of the 0.40 ns. The `vin` and `vcm` gates keep their widths. A held plate's own load also takes part of the kick that the step couples through X, so the `vcm` gates do not see the plate load as the stepped plate's reference switch does, and on the bench the step settles fastest at ss_cold, where those gates are weakest (section Settling on ihp-sg13g2).
+
+k is computed from the widths that the bit draws, with two figures of the kit's `switch plate` entry: a load per um of switch width on the plate (junction, overlap and finger wiring) and a fixed load for the route. `check/plate_load.py` fitted both to the eleven plates of the extracted DAC at tt, from the CI run of commit adb96ee. The reference switches add to the load they are sized for, so the sizing starts from k = 0 and repeats until the drawn devices stop changing, which takes two or three passes.
+
+| kit | load per um of switch width | route | k of bit 10 sized | k of bit 5 sized |
+|---|---|---|---|---|
+| sky130A | 1.37 fF | 23 fF | 0.460 | 1.634 |
+| ihp-sg13g2 | 0.96 fF | 59 fF | 1.828 | 2.798 |
+
+The fit follows the extracted plates within 15% on sky130A and 11% on ihp-sg13g2, and the small bits carry the most, because the route does not shrink with the weight. `tests/sizing.test` compares bit 10's k and `vrefp` width with a hand calculation on each kit, and checks that a k of 1.6 widens both reference switches 4.2 times against a k of 0.
 
 ### Switches on ihp-sg13g2
 
@@ -74,13 +87,13 @@ The kit has no low-Vt device, so the `vin`, `vcm` and top-plate gates are `sg13_
 
 At tt, 1.2 V and 27 C the gate reads 7.93 kohm um, so the cold corner is 23 times worse than tt, against 3.4 times on sky130A's LVT pair. `tests/switch_ron.test` checks the cold figure of each kit by settling a 1 pF load through a 10 um gate, which gave 184.6 kohm um on ihp-sg13g2.
 
-With the 60 fF unit the same sizing rule gives 27.4 um of each gate device per unit, against 1.40 um on sky130A, and 0.42 um and 0.16 um for the reference switches. The fingers are allowed up to 16 um on this kit, which keeps every NMOS within 20 um of the substrate tie (LU.b) and halves the device count against 4 um fingers.
+With the 60 fF unit the same sizing rule gives 27.4 um of each gate device per unit, against 1.40 um on sky130A, and 0.42 um and 0.16 um for the reference switches, which the plate load then widens 4.7 times on bit 10 and 6.6 times on the one-unit bits. The fingers are allowed up to 16 um on this kit, which keeps every NMOS within 20 um of the substrate tie (LU.b) and halves the device count against 4 um fingers.
 
 | switch | weight 1 | weight 32 |
 |---|---|---|
 | `vin_n`, `vin_p`, `vcm_n`, `vcm_p` | 2 x 13.70 um | 55 x 15.95 um |
-| `vrefp` | 1 x 0.48 um | 1 x 13.37 um |
-| `vrefn` | 1 x 0.48 um | 1 x 5.13 um |
+| `vrefp` | 1 x 2.76 um (0.48 um for the MIM alone) | 4 x 15.57 um (1 x 13.37 um) |
+| `vrefn` | 1 x 1.06 um (0.48 um) | 2 x 11.94 um (1 x 5.13 um) |
 | top-plate gate at X (64 units) | 37 x 15.80 um | |
 | top-plate gate at B (33.4 units, factor 0.021) | 9 x 15.61 um | |
 
