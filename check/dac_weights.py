@@ -47,7 +47,7 @@ CORNERS = {
 # the same devices within 0.6% at every corner of both kits, and at tt, ss_hot
 # and ss_cold every figure agrees with the bench within 0.4%. At ff_hot the
 # bench sees leakage that no capacitor network holds. On sky130A the plates
-# settle 0.8% short of vrefp, and the bench divides the step of X by
+# settle up to 0.9% short of vrefp, and the bench divides the step of X by
 # vrefp - vrefn, so its weights read low by that much. On ihp-sg13g2 the off
 # switches at X and B conduct within a 15 ns state, and the bench's LSB steps
 # come out 0.8% to 1.2% above the network's, with the margin 1.2% below.

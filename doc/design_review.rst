@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the plan for the bridge DAC, the trim ROM and the HBRM engine gave twelve findings, a second reading gave four more (13 to 16), a review of the 12-decision conversion gave five (17 to 21), the work on ihp-sg13g2 three (22 to 24), and the conversion bench one (25). The tables below list each finding with its severity, the fix that the design carries, and the test or run that covers it. A finding whose cover is not built yet says so, and its item stands in ``signoff/pending``.
+The design review of the plan for the bridge DAC, the trim ROM and the HBRM engine gave twelve findings, a second reading gave four more (13 to 16), a review of the 12-decision conversion gave five (17 to 21), the work on ihp-sg13g2 three (22 to 24), the conversion bench two (25 and 26), and the Monte Carlo run one (27). The tables below list each finding with its severity, the fix that the design carries, and the test or run that covers it. A finding whose cover is not built yet says so, and its item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The design review of the plan for the bridge DAC, the trim ROM and the HBRM engi
      - A standard-Vt ``vcm`` gate at mid-supply is almost off at ss, low VDD and -40 C, so the MSB step settles far too slowly there.
      - high
      - On sky130A the ``vcm``, ``vin`` and top-plate gates are LVT transmission gates, sized at ss, 1.62 V and -40 C from measured on-resistance. ihp-sg13g2 has no LVT device, so there they are ``sg13_lv`` transmission gates widened for ss, 1.08 V and -40 C (183 kohm um, 27.4 um per device and unit at 60 fF). Tables in ``doc/study.md``.
-     - ``benches/switch_ron.spice``, run for each kit by ``benches/switch_ron.tcl``, gives the resistances the sizing uses, and ``tests/switch_ron.test`` checks each kit's cold figure by a settling run. The ``convert`` bench times the MSB step on the extracted DAC at every corner (row ``settle``). sky130A meets it at every corner, with ss_cold the slowest. ihp-sg13g2 misses it at every corner, because the bottom plates carry the junctions of the widened gates (finding 25), and the row stands in ``signoff/pending`` with its figures.
+     - ``benches/switch_ron.spice``, run for each kit by ``benches/switch_ron.tcl``, gives the resistances the sizing uses, and ``tests/switch_ron.test`` checks each kit's cold figure by a settling run. The ``convert`` bench times the MSB step on the extracted DAC at every corner (row ``settle``). With each bit's reference switches sized for its plate load (finding 25), both kits meet it at every corner, in 1.34 to 2.23 ns on sky130A and 2.48 to 3.44 ns on ihp-sg13g2 (CI run of commit ee76036).
    * - 4
      - With Ca drawn at Ca_ideal (alpha 1), HBRM counts the wide code as 1, so nothing is corrected and spec:dnl fails only above about 3% C_PB/C_LS.
      - high
@@ -155,7 +155,7 @@ These cases came up in the work on the second kit, and each has a fix or an open
    * - 23
      - The gates near mid-supply, widened for ss, 1.08 V and -40 C on ihp-sg13g2, put 950 fF on X and about 200 fF on B. Their junctions leak into the floating X and B at 125 C, 144 uV in a 15 ns state at ff_hot.
      - The flips of the ``linearity`` bench took the drift into every step, which gave a DNL of 1.93 LSB and a carry step error of 1.87 LSB at ff_hot.
-     - The bench reads the drift of X and B with every plate at ``vcm`` before the first bit and after the last and removes it from each step. Every linearity row is met on ihp-sg13g2, but ``carry_step`` at ff_hot stays at 0.39 LSB and stands in ``signoff/pending`` (``doc/study.md``). The drift acts on a conversion as droop. The ``convert`` bench sees it in the MSB step's final value, which it takes at decision 2, and the acquisition error of ihp-sg13g2 at ff_hot (0.462 LSB against 0.5) is not traced yet.
+     - The bench reads the drift of X and B with every plate at ``vcm`` before the first bit and after the last and removes it from each step. Every linearity row is met on ihp-sg13g2, but ``carry_step`` at ff_hot stays at 0.42 LSB and stands in ``signoff/pending`` (``doc/study.md``). The drift acts on a conversion as droop. The ``convert`` bench sees it in the MSB step's final value, which it takes at decision 2. The acquisition error of ihp-sg13g2 at ff_hot (0.458 LSB against 0.5) comes from the off ``vin`` gates (finding 26).
    * - 24
      - The cross-kit netlists could drift apart, because each kit's cells are drawn by the same code with different rules, sizes and layers.
      - Held as a risk.
@@ -175,4 +175,24 @@ Cases found by the conversion bench
    * - 25
      - The ``vrefp`` and ``vrefn`` switches are sized for the MIM unit alone, but on ihp-sg13g2 each bottom plate also carries 1.6 to 1.7 times its MIM in wiring and in the junctions and overlap of the ``vin`` and ``vcm`` gates widened for the cold corner (27.4 um a device and unit). The stepped plate swings that load through its reference switch.
      - The MSB step settles in 5.58 ns (ff_hot) to 9.59 ns (ss_hot) on ihp-sg13g2, against 5 ns, in the CI run of commit f68cba0. The hand figure of the sizing (2.59 ns at ss_cold) misses the bench's 8.38 ns by a factor of 3.2, and the same figure with the extracted plate load (6.33 ns) comes within 32%. sky130A, whose plates carry 0.34 to 0.39 of their MIM, meets the row at every corner (2.45 to 4.05 ns).
-     - Not fixed yet: the reference switches must be sized for the unit times (1 + 2k), k being the plate's load over its MIM, about 4.2 times wider on ihp-sg13g2, and the switch cells of both kits then change. The row ``settle`` of ihp-sg13g2 stands in ``signoff/pending`` with its figures, and ``doc/study.md`` (section Conversion bench) gives the hand figures.
+     - ``alo::dac::plate_sizing`` widens each bit's reference switches by 1 + 2k, with k from the widths the bit draws and a load per um of switch width and a route load in each kit file, which ``check/plate_load.py`` fits to the extracted plates. On ihp-sg13g2 bit 10's ``vrefp`` went from 13.4 to 62.3 um and the one-unit bits' from 0.48 to 2.76 um. The MSB step settles in 2.48 to 3.44 ns on ihp-sg13g2 and 1.34 to 2.23 ns on sky130A (CI run of commit ee76036). ``tests/sizing.test`` compares bit 10's k and ``vrefp`` width with a hand calculation on each kit and checks the 1 + 2k factor, and ``tests/plate_load.test`` the fit. At ss_hot on ihp-sg13g2 the wiring resistance of the rails and routes now sets 1.5 ns of the 3.44 ns (``doc/study.md``, section Settling against the hand figure).
+   * - 26
+     - At 125 C the off ``vin`` gates, 27.4 um a device and unit on ihp-sg13g2, leak enough onto the bottom plates that a plate held at ``vcm`` moves by a third of a millivolt when the input moves while a conversion is on.
+     - A probe of the ff_hot ``convert`` run found both mid-supply samples acquired within 1 uV, and the long-sampled reference conversion, whose input moves on to 0 V during its hold, 0.224 mV (0.458 LSB) apart at decision 1. With the input held until the reference's decision the figure was 0.006 LSB.
+     - The bench is kept, so ``acquire`` (0.458 LSB at ff_hot against 0.5, CI run of commit ee76036) goes on bounding the error. The ``vin`` and ``vcm`` gates at 0.6 of their width halved it in a trial, and they wait on the sampling rule's margin (``doc/study.md``, sections Acquisition at ff_hot on ihp-sg13g2 and Settling on ihp-sg13g2).
+
+Cases found by the Monte Carlo run
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - #
+     - case
+     - result
+     - fix and cover
+   * - 27
+     - HBRM measures one segment width for every MSB segment, so a die whose bit 10 weighs too little against bits 9 to 5 keeps a short carry from M = 31 to M = 32.
+     - In ``make mc N=200`` on ihp-sg13g2 at commit ee76036, sample 65 has a carry of 30.24 codes of D (3.1 sigma below the mean), 2 missing codes and a DNL of 1.000 LSB. The other 199 dies and the 30 sign-off samples meet every row, and all 200 sky130A dies do.
+     - Not fixed: the segment-wise calibrator, still to be compared with HBRM (``signoff/pending``), corrects each segment. ``doc/study.md`` (section Monte Carlo of the linearity bench) gives the yield, about 99.7% on ihp-sg13g2.

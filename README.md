@@ -28,7 +28,7 @@ make test       # runs the test suite; the last line is "N passed, N failed"
 
 `make signoff` builds and then runs `signoff run signoff/alocap_$(KIT).toml`. `make -j4 study` runs the behavioural Monte Carlo of the calibrated converter into `build/study/` (about 9 minutes a configuration, outside CI).
 
-`make mc N=200` runs the `linearity` bench at tt on the extracted DAC with N mismatch samples (default 200, at least 2) into `build/mc/KIT/`, outside CI. The 200 samples took 28 minutes on sky130A and 54 minutes on ihp-sg13g2, each on four cores (`taskset -c 4,5,6,7`) while other runs shared the machine. It collects the figures of every sample into `values.tsv` and writes `summary.md` with the mean, sigma, worst value and yield of each figure against the rows of the sign-off configuration, under a title that names the commit checked out when the run started. When a sample fails a row, the target ends with an error after the summary is written.
+`make mc N=200` runs the `linearity` bench at tt on the extracted DAC with N mismatch samples (default 200, at least 2) into `build/mc/KIT/`, outside CI. The 200 samples took 25 minutes on sky130A and 24 minutes on ihp-sg13g2 on eight cores, partly beside other runs. It collects the figures of every sample into `values.tsv` and writes `summary.md` with the mean, sigma, worst value and yield of each figure against the rows of the sign-off configuration, under a title that names the commit checked out when the run started. When a sample fails a row, the target ends with an error after the summary is written.
 
 ## Tools
 

@@ -64,7 +64,7 @@ With these widths, the worst R x W and bit 10's plate load, `tests/sizing.test` 
 
 ### Plate load
 
-Each bottom plate carries, besides its MIM, the junctions and overlap of the six switch devices on it, the wiring of their fingers and the route to the array. This load, k times the bit's MIM, swings with the plate through its reference switch, so the MSB step's time constant is tau_ref (1/2 + k) + tau_vcm / 2 (section Settling against the hand figure). `alo::dac::plate_sizing` therefore widens each bit's `vrefp` and `vrefn` by 1 + 2k, which gives the reference switch back its half of the 0.40 ns. The `vin` and `vcm` gates keep their widths. A held plate's own load also takes part of the kick that the step couples through X, so the `vcm` gates do not see the plate load as the stepped plate's reference switch does, and on the bench the step settles fastest at ss_cold, where those gates are weakest (section Settling on ihp-sg13g2).
+Each bottom plate carries, besides its MIM, the junctions and overlap of the six switch devices on it, the wiring of their fingers and the route to the array. This load, k times the bit's MIM, swings with the plate through its reference switch, so the MSB step's time constant is tau_ref (1/2 + k) + tau_vcm / 2 (section Settling against the hand figure). `alo::dac::plate_sizing` therefore widens each bit's `vrefp` and `vrefn` by 1 + 2k, which gives the reference switch back its half of the 0.40 ns. The `vin` and `vcm` gates keep their widths. A held plate's own load also takes part of the kick that the step couples through X, so the `vcm` gates do not see the plate load as the stepped plate's reference switch does, and on the bench the step at ss_cold, where those gates are weakest, settles within 0.3 ns of tt on both kits (section Conversion bench).
 
 k is computed from the widths that the bit draws, with two figures of the kit's `switch plate` entry: a load per um of switch width on the plate (junction, overlap and finger wiring) and a fixed load for the route. `check/plate_load.py` fitted both to the eleven plates of the extracted DAC at tt, from the CI run of commit adb96ee. The reference switches add to the load they are sized for, so the sizing starts from k = 0 and repeats until the drawn devices stop changing, which takes two or three passes.
 
@@ -73,7 +73,7 @@ k is computed from the widths that the bit draws, with two figures of the kit's 
 | sky130A | 1.37 fF | 23 fF | 0.460 | 1.634 |
 | ihp-sg13g2 | 0.96 fF | 59 fF | 1.828 | 2.798 |
 
-The fit follows the extracted plates within 15% on sky130A and 11% on ihp-sg13g2, and the small bits carry the most, because the route does not shrink with the weight. `tests/sizing.test` compares bit 10's k and `vrefp` width with a hand calculation on each kit, and checks that a k of 1.6 widens both reference switches 4.2 times against a k of 0.
+The fit follows the extracted plates within 16% on sky130A and 11% on ihp-sg13g2, and the small bits carry the most, because the route does not shrink with the weight. `tests/sizing.test` compares bit 10's k and `vrefp` width with a hand calculation on each kit, and checks that a k of 1.6 widens both reference switches 4.2 times against a k of 0.
 
 ### Switches on ihp-sg13g2
 
@@ -132,29 +132,29 @@ X and B float through the flips, so any leakage onto them adds to every step. Th
 
 The bench runs at reltol 1e-4. Against 1e-5 it halved the run on ihp-sg13g2 and took 42% off on sky130A (32 s against 56 s of CPU for one tt run, on one core while CI used two others), and moved no weight by more than 0.005 LSB at any corner of either kit. The figures derived from the weights move further, because S_m is quantised and the carry prediction sums six weights: the carry step error moved by up to 0.04 LSB (ihp-sg13g2, ss_hot) and the DNL by up to 0.014 LSB.
 
-The figures below come from the CI run of commit 1bc1235 on two cores (`signoff run signoff/alocap_sky130A.toml`, 20 fF unit, alpha 1.27, `parasitics = "rc"`), the commit that brought the drift correction, the merged states and reltol 1e-4. Against the bench of commit f5537ca the DNL is unchanged at every corner, the margin moved by at most 0.0003, and frac(Q), the INL and the carry step error by at most 0.005, 0.014 and 0.015 LSB.
+The figures below come from the CI run of commit ee76036 on eight cores (`signoff run signoff/alocap_sky130A.toml`, 20 fF unit, alpha 1.27, `parasitics = "rc"`), with each bit's reference switches sized for its plate load. Against the CI run of commit adb96ee, before that change, the margin moved by at most 0.0006 and the DNL, INL and carry step error at tt, ss_hot and ss_cold by at most 0.07 LSB, while at ff_hot the DNL rose from 0.470 to 0.735 LSB, the INL from 1.073 to 1.408 LSB and the carry step error from 0.154 to 0.191 LSB. With the wider reference switches, which hold the plates nearer `vrefp` against the off gates' leakage, the ff_hot weights come 0.3 to 0.5% closer to their tt values, and the DNL there follows from the pattern that is left, which was not broken down further. The bench of commit 1bc1235, which brought the drift correction, the merged states and reltol 1e-4, gave the same DNL as that of commit f5537ca at every corner.
 
 | corner | margin | C_PB/C_LS | alpha | frac(Q) | S_m | missing codes | DNL | INL | reversals | carry step error | headroom of B |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.2477 | 3.92% | 1.306 | 0.648 | 52.000 | 0 | 0.387 LSB | 1.032 LSB | 0 | 0.087 LSB | 0.452 V |
-| ss_hot | 1.2482 | 3.39% | 1.301 | 0.636 | 52.000 | 0 | 0.387 LSB | 0.920 LSB | 0 | 0.101 LSB | 0.405 V |
-| ss_cold | 1.2486 | 3.38% | 1.301 | 0.629 | 52.000 | 0 | 0.387 LSB | 0.966 LSB | 0 | 0.066 LSB | 0.403 V |
-| ff_hot | 1.2479 | 4.57% | 1.314 | 0.643 | 52.000 | 0 | 0.470 LSB | 1.087 LSB | 0 | 0.152 LSB | 0.502 V |
+| tt | 1.2477 | 3.92% | 1.306 | 0.647 | 52.000 | 0 | 0.400 LSB | 1.046 LSB | 0 | 0.078 LSB | 0.452 V |
+| ss_hot | 1.2485 | 3.39% | 1.301 | 0.631 | 52.000 | 0 | 0.387 LSB | 0.990 LSB | 0 | 0.091 LSB | 0.405 V |
+| ss_cold | 1.2485 | 3.38% | 1.301 | 0.630 | 52.000 | 0 | 0.387 LSB | 0.976 LSB | 0 | 0.081 LSB | 0.400 V |
+| ff_hot | 1.2484 | 4.56% | 1.314 | 0.633 | 52.000 | 0 | 0.735 LSB | 1.408 LSB | 0 | 0.191 LSB | 0.499 V |
 
-Over the 30 mismatch samples at tt, no code is missing and the output never steps back. The largest DNL is 0.679 LSB (mean 0.475) and the largest INL 1.436 LSB (mean 1.064). frac(Q) runs from 0.568 to 0.698 and the die's S_m from 51.88 to 52.00. The margin has a mean of 1.2477 and a sigma of 0.0015, so the mean minus 3 sigma is 1.2432, and the carry step error stays between 0.072 and 0.088 LSB.
+Over the 30 mismatch samples at tt, no code is missing and the output never steps back. The largest DNL is 0.763 LSB (mean 0.464) and the largest INL 1.331 LSB (mean 1.078). frac(Q) runs from 0.589 to 0.698 and the die's S_m from 51.88 to 52.00. The margin has a mean of 1.2476 and a sigma of 0.0013, so the mean minus 3 sigma is 1.2435, and the carry step error stays between 0.070 and 0.089 LSB.
 
 ### The DAC on ihp-sg13g2
 
-The same bench on the extracted ihp-sg13g2 DAC (60 fF unit, alpha 1.313) gives the figures below, from the same CI run of commit 1bc1235 (`signoff run signoff/alocap_ihp-sg13g2.toml`).
+The same bench on the extracted ihp-sg13g2 DAC (60 fF unit, alpha 1.313) gives the figures below, from the same CI run of commit ee76036 (`signoff run signoff/alocap_ihp-sg13g2.toml`). Against the CI run of commit adb96ee the margin moved by at most 0.0009, the DNL by at most 0.028 LSB and the INL by at most 0.028 LSB, and the carry step error rose by 0.006 to 0.091 LSB, the most at ss_hot (0.036 to 0.127 LSB).
 
 | corner | margin | C_PB/C_LS | alpha | frac(Q) | S_m | missing codes | DNL | INL | reversals | carry step error | headroom of B |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.1580 | 14.43% | 1.332 | 0.634 | 56.000 | 0 | 0.429 LSB | 0.909 LSB | 0 | 0.102 LSB | 0.331 V |
-| ss_hot | 1.1667 | 13.43% | 1.330 | 0.429 | 55.760 | 0 | 0.429 LSB | 0.880 LSB | 0 | 0.040 LSB | 0.299 V |
-| ss_cold | 1.1676 | 13.31% | 1.330 | 0.406 | 55.750 | 0 | 0.443 LSB | 0.908 LSB | 0 | 0.070 LSB | 0.290 V |
-| ff_hot | 1.1608 | 15.77% | 1.340 | 0.567 | 56.000 | 0 | 0.582 LSB | 1.195 LSB | 0 | 0.389 LSB | 0.350 V |
+| tt | 1.1579 | 14.43% | 1.332 | 0.636 | 56.000 | 0 | 0.429 LSB | 0.909 LSB | 0 | 0.102 LSB | 0.331 V |
+| ss_hot | 1.1667 | 13.43% | 1.330 | 0.428 | 55.770 | 0 | 0.429 LSB | 0.894 LSB | 0 | 0.127 LSB | 0.293 V |
+| ss_cold | 1.1675 | 13.31% | 1.330 | 0.408 | 55.760 | 0 | 0.443 LSB | 0.908 LSB | 0 | 0.076 LSB | 0.288 V |
+| ff_hot | 1.1600 | 15.77% | 1.341 | 0.586 | 56.000 | 0 | 0.582 LSB | 1.181 LSB | 0 | 0.421 LSB | 0.353 V |
 
-Over the 30 mismatch samples at tt, no code is missing and the output never steps back. The largest DNL is 0.833 LSB (mean 0.492) and the largest INL 1.271 LSB (mean 0.904). frac(Q) runs from 0.536 to 0.705. The margin has a mean of 1.1579 and a sigma of 0.0016, so the mean minus 3 sigma is 1.1532. Every linearity row is met on this kit but the own row `carry_step` at ff_hot (section on the carry codes below).
+Over the 30 mismatch samples at tt, no code is missing and the output never steps back. The largest DNL is 0.763 LSB (mean 0.505) and the largest INL 1.452 LSB (mean 0.939). frac(Q) runs from 0.565 to 0.721. The margin has a mean of 1.1578 and a sigma of 0.0015, so the mean minus 3 sigma is 1.1534. Every linearity row is met on this kit but the own row `carry_step` at ff_hot (section on the carry codes below).
 
 The measured alpha is 1.33 to 1.34 against the drawn 1.313, because the wiring of Ca and the route of B add to Ca's share. C_PB/C_LS moves from 13.3% cold to 15.8% at ff_hot, with the junctions of the gate at B, so frac(Q) runs from 0.41 to 0.64 over the corners. At the 60 fF unit the study passes every die over the whole period of Q, so this spread costs no row.
 
@@ -182,13 +182,15 @@ At ff_hot a single step does not describe the converter. There the plates that g
 
 ### Carry codes on ihp-sg13g2
 
-On ihp-sg13g2 the carry step error is 0.102 LSB at tt, 0.040 at ss_hot and 0.070 at ss_cold, but 0.389 LSB at ff_hot, over the 0.25 LSB bound. The row stands in `signoff/pending` with that figure. Three attempts were recorded, each at ff_hot on the extracted DAC at alpha 1.313 and reltol 1e-5.
+On ihp-sg13g2 the carry step error is 0.102 LSB at tt, 0.127 at ss_hot and 0.076 at ss_cold, but 0.421 LSB at ff_hot, over the 0.25 LSB bound (CI run of commit ee76036). The row stands in `signoff/pending` with that figure. The first three attempts were recorded at ff_hot on the extracted DAC at alpha 1.313 and reltol 1e-5, and the fourth, with each bit's reference switches sized for its plate load, is the CI run.
 
 | attempt | carry step error at ff_hot |
 |---|---|
 | flips without a drift correction | 1.87 LSB |
 | drift of X and B read in the states with every plate at `vcm` and removed from each step (the bench now) | 0.390 LSB |
 | drift read separately in the last 5 ns of each MSB bit's `vrefp` state, where X sits 6 to 247 mV above `vcm` | about 0.38 LSB (computed from a probe run's drift figures) |
+| reference switches widened by 1 + 2k for each bit's plate load (the design now, reltol 1e-4) | 0.421 LSB |
+| as the fourth, with the `vin` and `vcm` gates at 0.6 of their width and the reference switches 3 times wider (a variant, `signoff sim` at ff_hot) | 0.253 LSB |
 
 The probe of the third attempt showed that the drift does depend on the level of X (88 uV a state at 0.91 V against 144 uV at `vcm`), but the MSB weights' changes cancel in the carry prediction to 4 uV, so a level-dependent correction is not worth a bench change. The remaining 0.19 mV at X (0.39 LSB) is therefore not drift. Two more probes on copies of the ff_hot netlist of the CI run of commit 0e449e9 tell how much the widened top-plate gates add:
 
@@ -198,60 +200,100 @@ The probe of the third attempt showed that the drift does depend on the level of
 | 30 of the 37 fingers of each device of the gate at X removed | 32 uV | 15.8% | 0.296 LSB |
 | 7 of the 9 fingers of each device of the gate at B removed | 143 uV | 8.8% | 0.388 LSB |
 
-The gate at X accounts for about 0.1 LSB of the error, and the gate at B, which sets 7% of C_PB/C_LS at this corner, for none of it. The rest is not explained yet. Note that the converter decides on charge at X = `vcm`, where the carry codes are taken, so at this corner the carry codes describe the converter better than the flips.
+The gate at X accounts for about 0.1 LSB of the error, and the gate at B, which sets 7% of C_PB/C_LS at this corner, for none of it. The stronger reference switches of the fourth attempt did not help (0.421 against 0.394 LSB in the CI run of commit adb96ee), while the narrower `vin` and `vcm` gates of the variant took off 0.17 LSB. Most of the rest therefore follows the width of those gates, which carry most of each plate's load and leak most at 125 C. The variant misses the bound by 0.003 LSB, and it is not the design now for the reason given in the section Settling on ihp-sg13g2. Note that the converter decides on charge at X = `vcm`, where the carry codes are taken, so at this corner the carry codes describe the converter better than the flips.
 
 ## Conversion bench
 
-The `convert` bench converts on the extracted DAC as the converter will: it samples, returns the plates to `vcm`, and takes the 12 decisions with an ideal comparator, which is the bench's control script. The transient pauses at each decision, the script reads X against `vcm` and writes the bit's reference edge into the future of its source, and the run goes on. Eight inputs spread from 0 to full scale are converted, each in 102 ns (a 20 ns sample, 6 ns a decision and 15 ns for the MSB step). A mid-supply input is sampled for 1 us first and again for 20 ns right after the full-scale conversion, for the acquisition figure. The energy of a conversion is taken from the start of its sample to the start of the next, so it holds the return of the plates and of X and B as well as the switching.
+The `convert` bench converts on the extracted DAC as the converter will: it samples, returns the plates to `vcm`, and takes the 12 decisions with an ideal comparator, which is the bench's control script. The transient pauses at each decision, the script reads X against `vcm` and writes the bit's reference edge into the future of its source, and the run goes on. Three inputs are converted (0, 6/7 and full scale), each in 102 ns (a 20 ns sample, 6 ns a decision and 15 ns for the MSB step). A mid-supply input is sampled for 1 us first and again for 20 ns right after the full-scale conversion, for the acquisition figure. The energy of a conversion is taken from the start of its sample to the start of the next, so it holds the return of the plates and of X and B as well as the switching.
 
-The figures below come from the CI run of commit f68cba0 on four cores (`signoff run` of each configuration, extracted DAC with `parasitics = "rc"`).
+The figures below come from the CI run of commit ee76036 on eight cores (`signoff run` of each configuration, extracted DAC with `parasitics = "rc"`), with each bit's reference switches sized for its plate load. The figures before that change are from the CI run of commit adb96ee, whose bench converted eight inputs spread from 0 to full scale.
 
-| kit | corner | MSB settling (to `vrefp`, to `vrefn`) | acquisition | energy a conversion (least to greatest) |
-|---|---|---|---|---|
-| sky130A | tt | 2.59 ns (2.56, 2.59) | 0.018 LSB | 1.82 pJ (1.29 to 2.73) |
-| sky130A | ss_hot | 4.05 ns (3.50, 4.05) | 0.017 LSB | 1.70 pJ (1.31 to 2.52) |
-| sky130A | ss_cold | 3.84 ns (3.84, 2.93) | 0.006 LSB | 1.62 pJ (1.11 to 2.53) |
-| sky130A | ff_hot | 2.45 ns (1.90, 2.45) | 0.001 LSB | 4.48 pJ (2.80 to 7.09) |
-| ihp-sg13g2 | tt | 6.59 ns (6.59, 5.55) | 0.016 LSB | 5.02 pJ (4.33 to 6.76) |
-| ihp-sg13g2 | ss_hot | 9.59 ns (9.59, 7.85) | 0.039 LSB | 4.18 pJ (2.69 to 5.81) |
-| ihp-sg13g2 | ss_cold | 8.38 ns (8.38, 6.62) | 0.015 LSB | 4.39 pJ (3.84 to 5.63) |
-| ihp-sg13g2 | ff_hot | 5.58 ns (5.58, 5.30) | 0.462 LSB | 6.71 pJ (5.19 to 7.81) |
+| kit | corner | MSB settling (to `vrefp`, to `vrefn`) | before | acquisition | before | energy a conversion (least to greatest) |
+|---|---|---|---|---|---|---|
+| sky130A | tt | 1.61 ns (1.61, 1.42) | 2.59 ns | 0.020 LSB | 0.018 LSB | 1.33 pJ (-0.05 to 2.71) |
+| sky130A | ss_hot | 2.23 ns (2.19, 2.23) | 4.05 ns | 0.021 LSB | 0.017 LSB | 1.26 pJ (-0.07 to 2.51) |
+| sky130A | ss_cold | 1.56 ns (1.49, 1.56) | 3.84 ns | 0.004 LSB | 0.006 LSB | 1.18 pJ (-0.11 to 2.51) |
+| sky130A | ff_hot | 1.34 ns (1.24, 1.34) | 2.45 ns | 0.000 LSB | 0.001 LSB | 4.59 pJ (1.73 to 7.60) |
+| ihp-sg13g2 | tt | 2.56 ns (2.56, 2.27) | 6.60 ns | 0.020 LSB | 0.041 LSB | 4.37 pJ (0.65 to 6.43) |
+| ihp-sg13g2 | ss_hot | 3.44 ns (3.44, 2.69) | 9.60 ns | 0.072 LSB | 0.038 LSB | 3.66 pJ (0.45 to 5.57) |
+| ihp-sg13g2 | ss_cold | 2.84 ns (2.84, 2.25) | 8.38 ns | 0.015 LSB | 0.014 LSB | 3.81 pJ (1.82 to 5.36) |
+| ihp-sg13g2 | ff_hot | 2.48 ns (2.48, 2.13) | 5.60 ns | 0.458 LSB | 0.442 LSB | 6.24 pJ (4.26 to 7.55) |
 
-On sky130A the MSB settles within 5 ns at every corner, the slowest being the step to `vrefn` at ss_hot, where the NMOS reference switch is weakest (1380 ohm um against 831 at -40 C). On ihp-sg13g2 it misses 5 ns at every corner (next section). The acquisition error is under 0.04 LSB at every corner but one, so the `vin` and top-plate gates, sized for the cold corner with a quarter of the 20 ns given to the `vin` gates, leave a wide margin there. The exception is ihp-sg13g2 at ff_hot, at 0.462 LSB against the 0.5 LSB row. Its cause is not traced yet. The two mid-supply samples differ only in what came before them (the operating point against a full-scale conversion), and at ff_hot the widened gates leak most, so a probe of X and B through the short sample at that corner is the next step. The energy at ff_hot is 2.5 times that at tt on sky130A and 1.3 times on ihp-sg13g2. At 125 C the off gates leak from `vrefp` into `vcm` and `vrefn` through every conversion, and on sky130A the `linearity` bench sees the same leakage hold the plates 1.15 to 1.68% short of `vrefp`.
+The MSB now settles within 5 ns at every corner of both kits, the slowest being the step to `vrefp` at ss_hot on ihp-sg13g2 (3.44 ns). The least energy is that of the conversion of 0 V, whose plates return charge into `vcm`, which counts against it. Over the same eight inputs as before, the energy at ss_hot on ihp-sg13g2 went from 4.16 to 4.28 pJ with the wider reference switches (the eight-input bench run on the new DAC, section Running the bench). The energy at ff_hot is 3.5 times that at tt on sky130A and 1.4 times on ihp-sg13g2. At 125 C the off gates leak from `vrefp` into `vcm` and `vrefn` through every conversion, and on sky130A the `linearity` bench sees the same leakage hold the plates 1.15 to 1.68% short of `vrefp`.
 
 ### Settling against the hand figure
 
-The sizing gives each switch of a bit the same R C per unit, so the MSB step is one pole. The stepped plate charges through its reference switch while X drives the other plates, which their `vcm` gates hold, so tau = tau_ref (1/2 + k) + tau_vcm / 2, and X is within 0.5 LSB after tau ln 1024. tau_ref and tau_vcm are the kit's R x W at the corner's temperature over the drawn width per unit, times the unit. k is the stepped plate's own capacitance over its MIM (wiring from the extraction, junction and overlap of its switches from `check/dac_weights.py`'s device models), which the plate swings through the reference switch. The sizing itself takes k = 0. `tclsh benches/convert_hand.tcl KIT UNIT ALPHA CPB_RATIO SUPPLY K` prints the figures.
+The sizing gives the switches of every bit the same R C per unit of MIM, so the MSB step is one pole. The stepped plate charges through its reference switch while X drives the other plates, which their `vcm` gates hold, so tau = tau_ref (1/2 + k) + tau_vcm / 2, and X is within 0.5 LSB after tau ln 1024. tau_ref and tau_vcm are the kit's R x W at the corner's temperature over bit 10's drawn width per unit, times the unit. k is bit 10's own load over its MIM at the corner, from `check/plate_load.py` on the same CI run's netlist. `tclsh benches/convert_hand.tcl KIT UNIT ALPHA CPB_RATIO SUPPLY K` prints the figures.
 
-| kit | corner | k (bit 10) | hand, k = 0 | hand, with k | bench |
-|---|---|---|---|---|---|
-| sky130A | ss_cold | 0.34 | 2.78 ns | 3.72 ns | 3.84 ns |
-| sky130A | ss_hot | 0.34 | 2.06 ns | 3.01 ns | 4.05 ns |
-| ihp-sg13g2 | ss_cold | 1.56 | 2.59 ns | 6.33 ns | 8.38 ns |
-| ihp-sg13g2 | ss_hot | 1.57 | 1.52 ns | 5.88 ns | 9.59 ns |
+| kit | corner | k (bit 10) | hand, k = 0 | hand, with k | bench | before: hand with k, bench |
+|---|---|---|---|---|---|---|
+| sky130A | ss_cold | 0.33 | 2.11 ns | 2.59 ns | 1.56 ns | 3.72 ns, 3.84 ns |
+| sky130A | ss_hot | 0.33 | 1.39 ns | 1.87 ns | 2.23 ns | 3.01 ns, 4.05 ns |
+| ihp-sg13g2 | ss_cold | 1.57 | 1.65 ns | 2.45 ns | 2.84 ns | 6.33 ns, 8.38 ns |
+| ihp-sg13g2 | ss_hot | 1.58 | 0.43 ns | 1.37 ns | 3.44 ns | 5.88 ns, 9.59 ns |
 
-With the plate's own load the hand figure comes within 4% of the bench at ss_cold on sky130A and 32% on ihp-sg13g2. At ss_hot the bench is slower than the hand figure by 35% on sky130A and 63% on ihp-sg13g2. The MIM is 9 to 18% larger at the high capacitor corner than the unit the hand figure takes, and at 125 C the leakage of the off gates moves X through the 15 ns of the MSB step, by about 6 uV a ns on ihp-sg13g2 at ss_hot (the `linearity` bench's drift). The wiring resistance and the gate edges are not in the hand figure either. Against the hand figure of the sizing alone (k = 0) the bench is 1.4 to 2.0 times slower on sky130A and 3.2 to 6.3 times on ihp-sg13g2, so only the figure with the plate load describes the bench.
+With the reference switches widened, the hand figure with the plate load is within 16% of the bench at ss_cold on ihp-sg13g2 and 19% at ss_hot on sky130A. At ss_cold on sky130A the bench is 40% faster than the hand figure, which gives the held plates' `vcm` gates half of the time constant at their worst R x W from 0 to VDD (28.1 kohm um, against 22.2 kohm um at `vcm`). A held plate's own load also takes part of the kick that the step couples through X, which the one-pole figure does not hold. At ss_hot on ihp-sg13g2 the bench is 2.5 times slower. The same run on a netlist extracted with capacitance only gave 1.96 ns (`signoff sim` of the `convert` bench at ss_hot, `parasitics = "c"`), so 1.5 ns of the step is the wiring resistance of the reference rails and of the plates' routes, which the 45 ohm of bit 10's `vrefp` switch at 125 C meets in series with the 4 pF of plate load and MIM that it charges. The metal is at its high resistance corner and 125 C there. That wiring is what limits the step on ihp-sg13g2 now, and wider rails, not wider switches, would take the next nanosecond off.
 
 ### Settling on ihp-sg13g2
 
-Each bottom plate of ihp-sg13g2 carries 1.6 to 1.7 times its MIM: on bit 10, 1288 fF of wiring, about 600 fF of junction and 1350 fF of overlap against 1919 fF of MIM at tt. The junction and overlap are those of the `vin` and `vcm` gates, widened to 27.4 um a device and unit for ss, 1.08 V and -40 C. The reference switches were sized for the MIM alone (0.4 ns per unit at the worst corner), so the plate load takes the hand figure at ss_cold from 2.59 ns to 6.33 ns. A probe at tt (the first conversion alone, `v(xdut.bp[10])` read every 0.5 ns) showed the plate falling to `vrefn` with a time constant of 0.78 ns, and X with it, while the `vcm` gates are fast at tt. So the row is missed at every corner, 5.58 ns at ff_hot being the nearest, and at tt too (6.59 ns), where the cold-corner `vcm` gates play no part.
+Each bottom plate of ihp-sg13g2 carries 1.7 to 2.7 times its MIM at tt (CI run of commit ee76036). On bit 10 that is 1307 fF of wiring and 1994 fF of junction and overlap against 1943 fF of MIM, and most of both come from the `vin` and `vcm` gates, widened to 27.4 um a device and unit for ss, 1.08 V and -40 C: their junctions and overlap, and the coupling between their drain and source fingers (485 fF to `vin` and as much to `vcm` on bit 10). The reference switches were sized for the MIM alone, so the step took 5.60 to 9.60 ns. They are now widened by 1 + 2k (section Plate load), 4.7 times on bit 10 and 6.6 times on the one-unit bits, and their own junctions added only 0.03 to 0.05 to each plate's k.
 
-The fix is to size `vrefp` and `vrefn` for the unit times 1 + 2k, which is about 4.2 times wider on ihp-sg13g2 (bit 10's PMOS from 13.4 um to about 56 um) and 1.7 times on sky130A. That changes the switch cells of both kits and needs a new extraction, sign-off and Monte Carlo, so it is left to a later issue. The row `settle` of ihp-sg13g2 stands in `signoff/pending` with its figures.
+| bit | weight | k sized, sky130A | k extracted before, after | k sized, ihp-sg13g2 | k extracted before, after |
+|---|---|---|---|---|---|
+| 10 | 32 | 0.460 | 0.374, 0.380 | 1.828 | 1.673, 1.699 |
+| 9 | 16 | 0.498 | 0.485, 0.491 | 1.859 | 1.800, 1.827 |
+| 8 | 8 | 0.573 | 0.612, 0.620 | 1.922 | 1.903, 1.931 |
+| 7 | 4 | 0.724 | 0.788, 0.805 | 2.047 | 2.222, 2.267 |
+| 6 | 2 | 1.024 | 1.099, 1.122 | 2.297 | 2.501, 2.550 |
+| 5 | 1 | 1.634 | 1.405, 1.433 | 2.798 | 2.675, 2.729 |
+| 4 | 16 | 0.498 | 0.393, 0.399 | 1.859 | 1.678, 1.704 |
+| 3 | 8 | 0.573 | 0.552, 0.559 | 1.922 | 1.843, 1.870 |
+| 2 | 4 | 0.724 | 0.738, 0.752 | 2.047 | 2.122, 2.164 |
+| 1 | 2 | 1.024 | 0.971, 0.989 | 2.297 | 2.193, 2.236 |
+| 0 | 1 | 1.634 | 1.342, 1.365 | 2.798 | 2.537, 2.585 |
+
+The extracted figures are at tt, before from the CI run of commit adb96ee and after from that of ee76036. The sized k is the fit's, taken over the nominal unit, which is up to 25% above a single extracted plate on sky130A and 10% off on ihp-sg13g2, but it gives the small bits the route's larger share.
+
+Two other sizings were run first on copies of the ihp-sg13g2 DAC, with the eight-input bench (`signoff sim` of each corner):
+
+| sizing | MSB settling tt, ss_hot, ss_cold, ff_hot | acquisition at ff_hot | energy at tt |
+|---|---|---|---|
+| reference switches 4.2 times wider on every bit (k = 1.6), gates as drawn | 2.65, 3.60, 3.02, 2.56 ns | 0.474 LSB | 5.10 pJ |
+| `vin` and `vcm` gates at 0.6 of their width, reference switches 3 times wider | 2.52, 3.48, 2.80, 2.43 ns | 0.240 LSB | 3.78 pJ |
+
+The narrower gates gave every figure better, because they carry most of the plate load, and at ff_hot they leak less onto the plates (section Acquisition at ff_hot on ihp-sg13g2). The `linearity` bench at ff_hot gave a carry step error of 0.253 LSB with them (section Carry codes on ihp-sg13g2). They were not kept, because they take the `vin` gate's time constant at the cold corner from 0.40 to 0.67 ns, so that its sum with the top-plate gate's 1.20 ns is 1.87 ns and the sizing rule's margin of 1.5 on the 20 ns sample falls to 1.29. Keeping the margin would need the top-plate gates 29% wider, which adds to C_PB and to the leakage into X. The measured acquisition with the narrower gates was 0.007 LSB at ss_cold, so the rule's margin is where the next change would start.
+
+### Acquisition at ff_hot on ihp-sg13g2
+
+The acquisition figure is 0.458 LSB at ff_hot against the 0.5 LSB row, and under 0.08 LSB at every other corner of both kits. A probe on a copy of the ff_hot run folder of the CI run of commit ee76036, with X, B, `bp[10]`, `bp[5]`, `bp[4]`, `bp[0]`, `vin` and `sample` saved, traced it. At the end of the 1 us sample and of the 20 ns sample, X, B and the four plates agree within 1 uV, so both inputs are acquired. The difference arises after the sample, in the long-sampled conversion that is the reference. There the input moves on to the next conversion's 0 V while the plates sit at `vcm`, and the off `vin` gates, with 0.66 V across them at 125 C, leak enough to hold the plates 0.33 mV below `vcm` through their `vcm` gates. At decision 1 that leaves X 0.224 mV (0.458 LSB) apart from the short sample, whose input stays at mid-supply. The same run with the input held until the reference's decision gave 0.006 LSB. This is a real error of the converter at 125 C, because the input moves while a conversion is on: the off `vin` gates' leakage offsets the held plates by up to half an LSB for a full-scale move. The bench is kept as it is, so the `acquire` row goes on bounding it. The `vin` and `vcm` gates at 0.6 of their width halved it (0.240 LSB, section Settling on ihp-sg13g2).
 
 ### Energy against the Vcm-based switching formula
 
-The hand figure runs the same ten inputs through the Vcm-based sequence on an ideal network: the units, Ca from the measured alpha, C_PB from the measured C_PB/C_LS and, where given, a capacitance from each plate to ground of k times its MIM. At each step the floating X and B keep their charge, and a source delivers its voltage times the charge that flows through it, so `vrefn` at 0 V delivers nothing and charge pushed back into `vcm` counts against it. The eight conversions' mean is compared with the bench at tt.
+The hand figure runs the same five inputs through the Vcm-based sequence on an ideal network: the units, Ca from the measured alpha, C_PB from the measured C_PB/C_LS and, where given, a capacitance from each plate to ground of k times its MIM. At each step the floating X and B keep their charge, and a source delivers its voltage times the charge that flows through it, so `vrefn` at 0 V delivers nothing and charge pushed back into `vcm` counts against it. The three conversions' mean is compared with the bench at tt, with k the plates' load over their MIM taken together (`check/plate_load.py`, CI run of commit ee76036).
 
 | kit | k | formula, k = 0 | formula, with k | bench at tt |
 |---|---|---|---|---|
-| sky130A (alpha 1.306, C_PB/C_LS 3.92%) | 0.39 | 0.93 pJ | 1.52 pJ | 1.82 pJ |
-| ihp-sg13g2 (alpha 1.332, C_PB/C_LS 14.4%) | 1.69 | 1.25 pJ | 4.68 pJ | 5.02 pJ |
+| sky130A (alpha 1.306, C_PB/C_LS 3.92%) | 0.52 | 0.51 pJ | 1.31 pJ | 1.33 pJ |
+| ihp-sg13g2 (alpha 1.332, C_PB/C_LS 14.4%) | 1.85 | 0.69 pJ | 4.46 pJ | 4.37 pJ |
 
-The formula over the MIM alone is a factor of 2 (sky130A) and 4 (ihp-sg13g2) below the bench, because the bottom plates' own capacitance is charged from the references on every step. With that load the formula comes within 20% on sky130A and 7% on ihp-sg13g2. The switches' gate-drain charge and their leakage are not in the formula, and the rest is not broken down further. The codes of the hand sequence are within 5 of the bench's for every input on sky130A. The stretch rows (0.5 pJ on sky130A, 0.25 pJ on ihp-sg13g2) are missed, and the bottom plates' load is where the energy goes.
+The formula over the MIM alone is a factor of 2.6 (sky130A) and 6.3 (ihp-sg13g2) below the bench, because the bottom plates' own capacitance is charged from the references on every step. With that load the formula comes within 2% of the bench on both kits. The codes of the hand sequence are within 1 of the bench's for every input on sky130A and within 37 on ihp-sg13g2. The stretch rows (0.5 pJ on sky130A, 0.25 pJ on ihp-sg13g2) are missed, and the bottom plates' load is where the energy goes.
 
 ### Running the bench
 
-A run takes about 100 s of CPU on sky130A and 170 s on ihp-sg13g2 (four `signoff sim` runs side by side on four cores while a Monte Carlo run used the other four). The extracted DAC needs KLU, and three ways of building the comparator were tried before the control script took it over:
+A run takes 54 to 56 s of ngspice on sky130A and 91 to 108 s on ihp-sg13g2 (CI run of commit ee76036 on eight cores, from the deck's start to its waveform file). The bench of eight conversions took 237 s on the new ihp-sg13g2 DAC at ss_hot, alone on one core, and gave the same MSB settling (3.461 ns) and acquisition (0.0487 LSB) as the three conversions there. In the eight-input runs of the variant with narrower gates, the slowest step up came at 5/7 to full scale and the slowest step down at 0 at every corner, and the three inputs kept reach the slowest of the eight within 0.006 ns. Of the run at ss_hot, 80 of the 114 s of analysis go to loading the 1,004 PSP transistors, for 9,340 Newton iterations over 2,867 time points (`rusage` in ngspice), and 27 s to factoring the matrix. The bench therefore misses its 90 s budget on ihp-sg13g2 at every corner, by up to 20%. The ways tried to take more off either saved nothing or moved the settling figure by more than the 0.05 ns the plan allows. Four conversions, the edges, trtol and Gear were tried at tt on the variant with narrower gates (section Settling on ihp-sg13g2), and the rest at ss_hot on the DAC as drawn:
+
+| change | time | MSB settling against the bench |
+|---|---|---|
+| four conversions instead of three | 92 s | |
+| reltol 2e-4 | 88 to 98 s | 0.017 to 0.051 ns faster |
+| reltol 3e-4 | 65 s | 0.036 ns faster, acquisition 0.038 LSB lower |
+| reltol 1e-3 | 46 s | 0.16 ns faster |
+| abstol 1e-12, or vntol 1e-6 | no change | |
+| step ceiling 20 ns | 6% fewer points, no change in time | same |
+| edges of 200 ps | 1% more points | |
+| trtol 20, or Gear integration | 23% fewer points, or more | 0.06 ns, or 0.16 ns faster |
+
+The extracted DAC needs KLU, and three ways of building the comparator were tried before the control script took it over:
 
 | comparator and sequencer | result on the extracted DAC |
 |---|---|
@@ -259,44 +301,45 @@ A run takes about 100 s of CPU on sky130A and 170 s on ihp-sg13g2 (four `signoff
 | voltage-controlled switches holding each decision on a capacitor | ran, with 9,672 time points for eleven conversions on sky130A, most of them at the switch events |
 | the control script pausing at each decision (the bench now) | about 4,500 time points for eight conversions on sky130A |
 
-A pause asked for at the decision's exact time was once passed over when the step ceiling was 20 ns, and the run went on to its end. The bench now asks for each pause half an edge early, where the plate's edge at the decision holds the step, deletes the condition once met, and counts a pause that came after its decision. The post script refuses a run with a late pause or with codes that do not rise with the input.
+A pause asked for at the decision's exact time was once passed over when the step ceiling was 20 ns, and the run went on to its end. The bench now asks for each pause half an edge early, where the plate's edge at the decision holds the step, deletes the condition once met, and counts a pause that came after its decision. The post script refuses a run with a late pause or with codes that do not rise with the input, and it takes the number of conversions from the schedule.
 
 ## Weight cross-check
 
-`check/dac_weights.py` rebuilds the weights from the extracted netlist at each corner and compares them with the `linearity` bench of the same CI run. The largest deviations in the CI run of commit f68cba0 are below. The bounds are 2% on each weight, on the margin and on alpha, and 0.002 on C_PB/C_LS.
+`check/dac_weights.py` rebuilds the weights from the extracted netlist at each corner and compares them with the `linearity` bench of the same CI run. The largest deviations in the CI run of commit ee76036 are below. The bounds are 2% on each weight, on the margin and on alpha, and 0.002 on C_PB/C_LS.
 
 | kit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| sky130A | 0.017% (weight_2) | 0.107% (weight_1) | 0.017% (weight_1) | 0.876% (weight_7) |
-| ihp-sg13g2 | 0.150% (weight_0) | 0.134% (weight_0) | 0.130% (weight_0) | 1.206% (margin) |
+| sky130A | 0.016% (weight_2) | 0.042% (weight_10) | 0.022% (weight_0) | 0.519% (weight_10) |
+| ihp-sg13g2 | 0.059% (weight_2) | 0.112% (weight_0) | 0.124% (weight_0) | 1.195% (margin) |
 
-C_PB/C_LS agrees within 0.00003 on sky130A and 0.00032 on ihp-sg13g2 at every corner.
+C_PB/C_LS agrees within 0.00009 on sky130A and 0.00034 on ihp-sg13g2 at every corner. The ff_hot deviation on sky130A fell from 0.876% (CI run of commit f68cba0) with the wider reference switches, which hold the plates nearer `vrefp`.
 
-On ihp-sg13g2 the switches on X and B add 8% of C_LS at B, which the check takes from the kit's PSP and JUNCAP2 cards for the drawn devices. At ff_hot both kits' benches read differently from the capacitor network, because leakage through the off switches acts within a 15 ns state: on sky130A the plates stop 0.8% short of `vrefp`, and on ihp-sg13g2 the bench's LSB steps come out about 1% above the network's. The check's tests show that two swapped bits, a unit at half area and one weight doubled each fail.
+On ihp-sg13g2 the switches on X and B add 8% of C_LS at B, which the check takes from the kit's PSP and JUNCAP2 cards for the drawn devices. At ff_hot both kits' benches read differently from the capacitor network, because leakage through the off switches acts within a 15 ns state: on sky130A the plates stop up to 0.5% short of `vrefp`, and on ihp-sg13g2 the bench's LSB steps come out about 1% above the network's. The check's tests show that two swapped bits, a unit at half area and one weight doubled each fail.
 
 ## Monte Carlo of the linearity bench
 
-`make mc N=200` runs the `linearity` bench at tt with 200 mismatch samples. The sky130A run started at commit 79755fc and the ihp-sg13g2 run at commit e67e81f, and the DAC generators, the bench and the rows it is judged by are the same at both commits and at the final main. The tables give each row's figure over the 200 samples, and yield is the share of samples that meet the row.
+`make mc N=200` runs the `linearity` bench at tt with 200 mismatch samples. Both runs started at commit ee76036, with each bit's reference switches sized for its plate load (the sky130A run with this study's changes uncommitted, which touch no generator or bench). The tables give each row's figure over the 200 samples, and yield is the share of samples that meet the row.
 
 | figure | row and limit | sky130A mean | sigma | worst | yield | ihp-sg13g2 mean | sigma | worst | yield |
 |---|---|---|---|---|---|---|---|---|---|
-| margin | ratio_margin, at least 1.05 | 1.2477 | 0.0015 | 1.2440 | 200/200 | 1.1578 | 0.0015 | 1.1549 | 200/200 |
-| margin, mean - 3 sigma | ratio_margin_mc, at least 1.05 | | | 1.2433 | met | | | 1.1535 | met |
-| missing_codes | missing_codes(_mc), at most 0 | 0 | 0 | 0 | 200/200 | 0 | 0 | 0 | 200/200 |
-| dnl_max | dnl(_mc), at most 0.9 LSB | 0.471 | 0.098 | 0.819 | 200/200 | 0.486 | 0.088 | 0.833 | 200/200 |
-| inl_max | inl(_mc), at most 2 LSB | 1.078 | 0.139 | 1.436 | 200/200 | 0.920 | 0.150 | 1.341 | 200/200 |
+| margin | ratio_margin, at least 1.05 | 1.2476 | 0.0014 | 1.2437 | 200/200 | 1.1579 | 0.0016 | 1.1537 | 200/200 |
+| margin, mean - 3 sigma | ratio_margin_mc, at least 1.05 | | | 1.2432 | met | | | 1.1531 | met |
+| missing_codes | missing_codes(_mc), at most 0 | 0 | 0 | 0 | 200/200 | 0.01 | 0.14 | 2 | 199/200 |
+| dnl_max | dnl(_mc), at most 0.9 LSB | 0.471 | 0.090 | 0.777 | 200/200 | 0.492 | 0.099 | 1.000 | 199/200 |
+| inl_max | inl(_mc), at most 2 LSB | 1.085 | 0.131 | 1.408 | 200/200 | 0.928 | 0.173 | 1.452 | 200/200 |
 | reversals | monotonic(_mc), at most 0 | 0 | 0 | 0 | 200/200 | 0 | 0 | 0 | 200/200 |
-| carry_step_lsb | carry_step, at most 0.25 LSB | 0.080 | 0.0044 | 0.090 | 200/200 | 0.104 | 0.0022 | 0.109 | 200/200 |
-| bridge_headroom_v | bridge_rails, at least 0 V | 0.4516 | 0.0002 | 0.4511 | 200/200 | 0.3322 | 0.0001 | 0.3319 | 200/200 |
+| carry_step_lsb | carry_step, at most 0.25 LSB | 0.078 | 0.0039 | 0.090 | 200/200 | 0.101 | 0.0019 | 0.107 | 200/200 |
+| bridge_headroom_v | bridge_rails, at least 0 V | 0.4517 | 0.0002 | 0.4513 | 200/200 | 0.3309 | 0.0001 | 0.3307 | 200/200 |
 
 | figure without a row | sky130A mean | sigma | least to greatest | ihp-sg13g2 mean | sigma | least to greatest |
 |---|---|---|---|---|---|---|
-| cpb_ratio | 0.03916 | 0.00005 | 0.03903 to 0.03932 | 0.14432 | 0.00007 | 0.14415 to 0.14449 |
-| alpha | 1.3064 | 0.0016 | 1.3024 to 1.3106 | 1.3314 | 0.0018 | 1.3274 to 1.3364 |
-| s_m | 51.992 | 0.030 | 51.859 to 52.000 | 55.945 | 0.079 | 55.641 to 56.000 |
-| frac_q | 0.647 | 0.030 | 0.567 to 0.724 | 0.638 | 0.035 | 0.536 to 0.708 |
+| cpb_ratio | 0.03916 | 0.00005 | 0.03904 to 0.03930 | 0.14430 | 0.00007 | 0.14410 to 0.14448 |
+| alpha | 1.3063 | 0.0016 | 1.3011 to 1.3100 | 1.3315 | 0.0019 | 1.3263 to 1.3366 |
+| s_m | 51.989 | 0.034 | 51.869 to 52.000 | 55.948 | 0.080 | 55.609 to 56.000 |
+| frac_q | 0.650 | 0.030 | 0.576 to 0.729 | 0.635 | 0.038 | 0.540 to 0.737 |
+| carry_lsb | 31.47 | 0.35 | 30.47 to 32.48 | 31.54 | 0.41 | 30.24 to 32.67 |
 
-Every row holds in all 200 samples on both kits. The worst DNL is 0.819 LSB on sky130A (sample 138) and 0.833 LSB on ihp-sg13g2 (sample 12), against 0.679 and 0.833 in the 30 samples that sign-off runs, so the larger run finds a worse die on sky130A but no failing one. The full tables with every weight are `build/mc/KIT/summary.md`, which the run writes and which is not committed. The sky130A run took 28 minutes and the ihp-sg13g2 run 54 minutes on four cores while other runs used the other four.
+Every row holds in all 200 samples on sky130A, with the worst DNL 0.777 LSB (sample 83). On ihp-sg13g2 one die fails two rows: sample 65 has 2 missing codes and a DNL of 1.000 LSB. Its carry from M = 31 to M = 32 is 30.24 codes of D, 3.1 sigma below the mean, because its bit 10 is 0.07% below the mean and bit 9 0.10% above, and HBRM's segment width does not correct the carry of one MSB bit against the others. The next dies by their carry (30.53 and 30.58 codes) have DNLs of 0.833 and 0.847 LSB without a missing code, so the missing codes start near 30.4 codes, 2.8 sigma below the mean, and the yield of those rows is about 99.7% on this kit. The 30 samples that sign-off runs meet every row on both kits. The wider reference switches add fingers to the netlist, and under the same seeds the samples are then other dies: sample 65 of the DAC before the change (commit adb96ee, `signoff sim` of 65 samples) had a carry of 31.55 codes and a DNL of 0.429 LSB, and the earlier run of 200 samples at commit e67e81f met every row, with a worst DNL of 0.833 LSB. The segment-wise calibrator, which corrects each MSB segment and is still to be compared with HBRM (`signoff/pending`), is where such a die would be caught. The full tables with every weight are `build/mc/KIT/summary.md`, which the run writes and which is not committed. The sky130A run took 25 minutes and the ihp-sg13g2 run 24 minutes on eight cores, each partly beside other runs.
 
 ## Trim ROM
 
