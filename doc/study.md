@@ -280,7 +280,7 @@ The formula over the MIM alone is a factor of 2.6 (sky130A) and 6.3 (ihp-sg13g2)
 
 ### Running the bench
 
-A run takes 54 to 56 s of ngspice on sky130A and 91 to 108 s on ihp-sg13g2 (CI run of commit ee76036 on eight cores, from the deck's start to its waveform file). The bench of eight conversions took 237 s on the new ihp-sg13g2 DAC at ss_hot, alone on one core, and gave the same MSB settling (3.461 ns) and acquisition (0.0487 LSB) as the three conversions there. In the eight-input runs of the variant with narrower gates, the slowest step up came at 5/7 to full scale and the slowest step down at 0 at every corner, and the three inputs kept reach the slowest of the eight within 0.006 ns. Of the run at ss_hot, 80 of the 114 s of analysis go to loading the 1,004 PSP transistors, for 9,340 Newton iterations over 2,867 time points (`rusage` in ngspice), and 27 s to factoring the matrix. The bench therefore misses its 90 s budget on ihp-sg13g2 at every corner, by up to 20%. The ways tried to take more off either saved nothing or moved the settling figure by more than the 0.05 ns the plan allows. Four conversions, the edges, trtol and Gear were tried at tt on the variant with narrower gates (section Settling on ihp-sg13g2), and the rest at ss_hot on the DAC as drawn:
+A run takes 54 to 63 s of ngspice on sky130A and 79 to 98 s on ihp-sg13g2 in the CI run of commit ce4856d on two cores (from the deck's start to its waveform file), and 91 to 108 s on ihp-sg13g2 in that of commit ee76036 on eight cores, where more runs share the machine. The bench of eight conversions took 237 s on the new ihp-sg13g2 DAC at ss_hot, alone on one core, and gave the same MSB settling (3.461 ns) and acquisition (0.0487 LSB) as the three conversions there. In the eight-input runs of the variant with narrower gates, the slowest step up came at 5/7 to full scale and the slowest step down at 0 at every corner, and the three inputs kept reach the slowest of the eight within 0.006 ns. Of the run at ss_hot, 80 of the 114 s of analysis go to loading the 1,004 PSP transistors, for 9,340 Newton iterations over 2,867 time points (`rusage` in ngspice), and 27 s to factoring the matrix. On two cores the bench meets its 90 s budget on ihp-sg13g2 at tt, ss_hot and ff_hot (79 to 81 s) and misses it at ss_cold (98 s), and on eight cores it misses it at every corner, by up to 20%. The ways tried to take more off either saved nothing or moved the settling figure by more than the 0.05 ns the plan allows. Four conversions, the edges, trtol and Gear were tried at tt on the variant with narrower gates (section Settling on ihp-sg13g2), and the rest at ss_hot on the DAC as drawn:
 
 | change | time | MSB settling against the bench |
 |---|---|---|
