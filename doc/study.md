@@ -219,7 +219,7 @@ The figures below come from the CI run of commit ee76036 on eight cores (`signof
 | ihp-sg13g2 | ss_cold | 2.84 ns (2.84, 2.25) | 8.38 ns | 0.015 LSB | 0.014 LSB | 3.81 pJ (1.82 to 5.36) |
 | ihp-sg13g2 | ff_hot | 2.48 ns (2.48, 2.13) | 5.60 ns | 0.458 LSB | 0.442 LSB | 6.24 pJ (4.26 to 7.55) |
 
-The MSB now settles within 5 ns at every corner of both kits, the slowest being the step to `vrefp` at ss_hot on ihp-sg13g2 (3.44 ns). The least energy is that of the conversion of 0 V, whose plates return charge into `vcm`, which counts against it. Over the same eight inputs as before, the energy at ss_hot on ihp-sg13g2 went from 4.16 to 4.28 pJ with the wider reference switches (the eight-input bench run on the new DAC, section Running the bench). The energy at ff_hot is 3.5 times that at tt on sky130A and 1.4 times on ihp-sg13g2. At 125 C the off gates leak from `vrefp` into `vcm` and `vrefn` through every conversion, and on sky130A the `linearity` bench sees the same leakage hold the plates 1.15 to 1.68% short of `vrefp`.
+The MSB now settles within 5 ns at every corner of both kits, the slowest being the step to `vrefp` at ss_hot on ihp-sg13g2 (3.44 ns). The extracted netlists are not the same from one CI run to the next, although the views are: the three runs of commits ee76036, ce4856d and 24d8397 gave ihp-sg13g2 netlists with 2,909, 2,916 and 2,909 capacitors, and one of the sky130A netlists also differed. Across those runs the ihp-sg13g2 figures moved by up to 0.03 ns in MSB settling, 0.047 LSB in acquisition at tt and 0.013 LSB at ff_hot (0.458 to 0.471 LSB), 0.16 pJ in energy, 0.028 LSB in DNL at ff_hot and 0.001 LSB in the carry step error, and the sky130A figures by at most 0.001. The acquisition at ff_hot therefore keeps less than 0.03 LSB of margin in some runs. The least energy is that of the conversion of 0 V, whose plates return charge into `vcm`, which counts against it. Over the same eight inputs as before, the energy at ss_hot on ihp-sg13g2 went from 4.16 to 4.28 pJ with the wider reference switches (the eight-input bench run on the new DAC, section Running the bench). The energy at ff_hot is 3.5 times that at tt on sky130A and 1.4 times on ihp-sg13g2. At 125 C the off gates leak from `vrefp` into `vcm` and `vrefn` through every conversion, and on sky130A the `linearity` bench sees the same leakage hold the plates 1.15 to 1.68% short of `vrefp`.
 
 ### Settling against the hand figure
 
