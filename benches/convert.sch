@@ -352,6 +352,8 @@ let vcm_level = v(vcm)[0]
 let pauses_late = late
 let conversions = converted
 set names = ( edge_time vrefp_level vrefn_level vcm_level pauses_late conversions )
+* foreach takes words only, so these lists name every slot and every converted
+* input by hand and must follow the share vector above
 foreach c 0 1 2 3 4
   let share_$c = share[$c]
   let rise_$c = rise[$c]

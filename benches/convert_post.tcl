@@ -78,11 +78,10 @@ proc convert::figures {folder} {
         error "the schedule's conversions = [format %g $count] is not a whole number of 2 or more"
     }
     set count [expr {int(round($count))}]
-    set timed {}
+    set converted {}
     for {set conversion 1} {$conversion <= $count} {incr conversion} {
-        lappend timed $conversion
+        lappend converted $conversion
     }
-    set spread $timed
     set short [expr {$count + 1}]
 
     # Refuse a run whose sequencer paused after a decision or whose codes fall
@@ -90,7 +89,7 @@ proc convert::figures {folder} {
         error "[format %g [entry $schedule pauses_late]] of the decisions paused after their time"
     }
     set previous -1
-    foreach conversion $timed {
+    foreach conversion $converted {
         set code [entry $schedule code_$conversion]
         if {$code <= $previous} {
             error "code [format %g $code] of conversion $conversion does not rise above [format %g $previous] of the one before"
@@ -103,7 +102,7 @@ proc convert::figures {folder} {
     set up {}
     set down {}
     set steps {}
-    foreach conversion $timed {
+    foreach conversion $converted {
         set first [entry $schedule first_$conversion]
         set second [entry $schedule second_$conversion]
         set before [value_at $times $top $first]
@@ -134,9 +133,9 @@ proc convert::figures {folder} {
     set settled [value_at $times $top [entry $schedule first_$long]]
     set acquire [expr {abs($quick - $settled) / $lsb}]
 
-    # Add up the energy each reference delivers over each spread conversion
+    # Add up the energy each reference delivers over each converted input
     set energies {}
-    foreach conversion $spread {
+    foreach conversion $converted {
         set from [entry $schedule rise_$conversion]
         set to [entry $schedule rise_[expr {$conversion + 1}]]
         set energy 0.0

@@ -34,6 +34,13 @@ proc drawn {device} {
     return [expr {[dict get $device w] * [dict get $device fingers]}]
 }
 
+# MSB-step time constant of bit 10's switches with a plate load of ratio times its MIM
+proc msb_tau {kit unit sizes ratio} {
+    set pmos [expr {[alo::dac::switch_ohm_um $kit vrefp] / [drawn [dict get $sizes vrefp]]}]
+    set gate [expr {[alo::dac::switch_ohm_um $kit mid_gate] / [drawn [dict get $sizes vcm_n]]}]
+    return [expr {($pmos * (16 + 32 * $ratio) + $gate * 16) * $unit}]
+}
+
 # Bridge arithmetic
 test ca-ideal {Ca_ideal for a 5-bit LSB array and a 20 fF unit} {
     format %.3f [expr {[alo::dac::ca_ideal $unit 5] * $femto}]
@@ -203,11 +210,8 @@ foreach {kit unit} {sky130A 20e-15 ihp-sg13g2 60e-15} {
 
     test switch-msb-settles-$kit "on $kit: the MSB step with its plate load settles to 0.5 LSB in 5 ns with the sizing margin" {
         set sizing [alo::dac::plate_sizing $kit $unit 32]
-        set sizes [dict get $sizing sizes]
         set ratio [dict get $sizing ratio]
-        set pmos [expr {[alo::dac::switch_ohm_um $kit vrefp] / [drawn [dict get $sizes vrefp]]}]
-        set gate [expr {[alo::dac::switch_ohm_um $kit mid_gate] / [drawn [dict get $sizes vcm_n]]}]
-        set tau [expr {($pmos * (16 + 32 * $ratio) + $gate * 16) * $unit}]
+        set tau [msb_tau $kit $unit [dict get $sizing sizes] $ratio]
         set settle [expr {log(4096) * $tau * 1e9}]
         puts [format "    MSB step: k %.3f, tau %.3f ns, 0.5 LSB after %.2f ns" $ratio [expr {$tau * 1e9}] $settle]
         expr {$settle * [dict get $alo::dac::timing margin] <= 5.0 + 1e-9}
@@ -215,11 +219,7 @@ foreach {kit unit} {sky130A 20e-15 ihp-sg13g2 60e-15} {
 
     test switch-msb-load-past-$kit "on $kit: the same MSB switches miss the bound with a plate load 3% above the sized one" {
         set sizing [alo::dac::plate_sizing $kit $unit 32]
-        set sizes [dict get $sizing sizes]
-        set ratio [expr {1.03 * [dict get $sizing ratio]}]
-        set pmos [expr {[alo::dac::switch_ohm_um $kit vrefp] / [drawn [dict get $sizes vrefp]]}]
-        set gate [expr {[alo::dac::switch_ohm_um $kit mid_gate] / [drawn [dict get $sizes vcm_n]]}]
-        set tau [expr {($pmos * (16 + 32 * $ratio) + $gate * 16) * $unit}]
+        set tau [msb_tau $kit $unit [dict get $sizing sizes] [expr {1.03 * [dict get $sizing ratio]}]]
         expr {log(4096) * $tau * 1e9 * [dict get $alo::dac::timing margin] <= 5.0 + 1e-9}
     } 0
 
