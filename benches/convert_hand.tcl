@@ -35,6 +35,24 @@ proc hand::settle {kit unit celsius {plate_ratio 0.0}} {
         settle_ns [expr {max($up, $down) * $steps * 1e9}]]
 }
 
+# Acquisition error of a sample after full scale, from the switches' R x W at one temperature
+# Bit 10's plate follows the input through its vin gates while X is held through the gate at
+# X, so the sample settles as one pole of their time constants in series, as the sizing rule
+# counts it. Every MSB plate moves by half the supply, and X sees 63 units of that against the
+# MSB step of 32 units from vcm to a reference, which is 512 LSB.
+proc hand::acquire {kit unit celsius} {
+    set table [alo::fact $kit switch ohm_um mid_gate]
+    if {![dict exists $table $celsius]} {
+        error "-kit: $kit has no R x W of mid_gate at $celsius C (it has [join [dict keys $table] {, }])"
+    }
+    set gate [dict get $table $celsius]
+    set vin [alo::dac::total_width [dict get [alo::dac::switch_sizes $kit $unit 32] vin_n]]
+    set top [alo::dac::total_width [dict get [alo::dac::top_switch_sizes $kit $unit 64] top_n]]
+    set tau [expr {$gate / ($vin / 32.0) * $unit + $gate / $top * 64 * $unit}]
+    set sample [expr {[dict get $alo::dac::timing sample_ns] * 1e-9}]
+    return [dict create tau_sample_ns [expr {$tau * 1e9}] acquire_lsb [expr {63.0 / 32.0 * 512 * exp(-$sample / $tau)}]]
+}
+
 # Capacitances of the ideal bridge DAC, node pairs with their values
 # Each plate may carry a parasitic capacitance to ground, as a share of its units.
 proc hand::network {unit alpha cpb_ratio {plate_ratio 0.0}} {
@@ -188,6 +206,9 @@ if {[file normalize [info script]] eq [file normalize $::argv0]} {
         set unit [alo::value -unit $unit]
         foreach celsius {-40 125} {
             dict for {name value} [hand::settle $kit $unit $celsius $plate_ratio] {
+                puts "$name at $celsius C = [format %.4g $value]"
+            }
+            dict for {name value} [hand::acquire $kit $unit $celsius] {
                 puts "$name at $celsius C = [format %.4g $value]"
             }
         }

@@ -70,7 +70,9 @@ C {code_shown.sym} 400 50 0 0 {name=control only_toplevel=true value=".param tpe
 .csparam edge=\{tedge\}
 .csparam first=\{tfirst\}
 .csparam hold=\{thold\}
-.options reltol=1e-3 klu
+* Gear integration, because the trapezoidal rule rang on the low strobe and stopped the
+* read of one ihp-sg13g2 netlist at ff_hot with a timestep too small
+.options reltol=1e-3 klu method=gear
 
 .control
 set numdgt=10

@@ -16,19 +16,48 @@ proc switch_ron::models_line {kit} {
     return ".lib $library [alo::fact $kit switch models]"
 }
 
-# Instance line of a device of one kind, 1 um wide at its minimum length
-proc switch_ron::device {kit name drain gate source bulk kind {extra {}}} {
+# Instance line of a device of one kind, 1 um wide at its minimum length or at the one given
+proc switch_ron::device {kit name drain gate source bulk kind {extra {}} {length {}}} {
     set model [alo::fact $kit devices $kind model]
-    set length [alo::fact $kit devices $kind lmin]
+    if {$length eq ""} {
+        set length [alo::fact $kit devices $kind lmin]
+    }
     set params [string map [list %W 1 %L $length] [alo::fact $kit switch device_params]]
     return [join [list $name $drain $gate $source $bulk $model $params {*}$extra]]
 }
 
-# Device kinds of each measured switch, the standard-Vt gate only where it differs from the mid-supply gate
-proc switch_ron::roles {kit} {
+# Lengths of the mid-supply gate pair: the kit's, or two given as NMOS and PMOS in um
+proc switch_ron::mid_lengths {kit {lengths {}}} {
+    if {$lengths eq ""} {
+        return [alo::dac::mid_lengths $kit]
+    }
     set mid [alo::fact $kit switch mid_gate]
+    if {[llength $lengths] != 2} {
+        error "-lengths: '$lengths' must be two lengths in um, NMOS then PMOS"
+    }
+    set result {}
+    foreach length $lengths side {nmos pmos} {
+        set least [alo::fact $kit devices [dict get $mid $side] lmin]
+        if {![string is double -strict $length] || $length < $least} {
+            error "-lengths: '$length' is not a length of at least $least um for the [dict get $mid $side]"
+        }
+        dict set result $side $length
+    }
+    return $result
+}
+
+# Device kinds of each measured switch, the standard gate only where it differs from the mid-supply gate
+proc switch_ron::roles {kit {lengths {}}} {
+    set mid [alo::fact $kit switch mid_gate]
+    set lengths [mid_lengths $kit $lengths]
     set roles [list mid_gate [list [dict get $mid nmos] [dict get $mid pmos]]]
-    if {[dict get $mid nmos] ne "nmos" || [dict get $mid pmos] ne "pmos"} {
+    set standard 1
+    foreach side {nmos pmos} {
+        if {[dict get $mid $side] ne $side || [dict get $lengths $side] != [alo::fact $kit devices $side lmin]} {
+            set standard 0
+        }
+    }
+    if {!$standard} {
         lappend roles tg {nmos pmos}
     }
     lappend roles vrefp pmos vrefn nmos
@@ -36,9 +65,10 @@ proc switch_ron::roles {kit} {
 }
 
 # Kit part of the deck: model section, supply and the four devices under test
-proc switch_ron::kit_lines {kit} {
+proc switch_ron::kit_lines {kit {lengths {}}} {
     set supply [alo::fact $kit switch vdd]
     set mid [alo::fact $kit switch mid_gate]
+    set lengths [mid_lengths $kit $lengths]
     return [list \
         "* $kit devices of the switch_ron deck" \
         [models_line $kit] \
@@ -46,10 +76,10 @@ proc switch_ron::kit_lines {kit} {
         ".param vmid=[expr {$supply / 2.0}]" \
         "" \
         "* transmission gate near mid-supply" \
-        [device $kit xn1 b1 vdd a1 0 [dict get $mid nmos]] \
-        [device $kit xp1 b1 0 a1 vdd [dict get $mid pmos]] \
+        [device $kit xn1 b1 vdd a1 0 [dict get $mid nmos] {} [dict get $lengths nmos]] \
+        [device $kit xp1 b1 0 a1 vdd [dict get $mid pmos] {} [dict get $lengths pmos]] \
         "" \
-        "* standard-Vt transmission gate" \
+        "* standard transmission gate at the least length" \
         [device $kit xn2 b2 vdd a2 0 nmos] \
         [device $kit xp2 b2 0 a2 vdd pmos] \
         "" \
@@ -58,30 +88,58 @@ proc switch_ron::kit_lines {kit} {
         [device $kit xn4 b4 vdd a4 0 nmos]]
 }
 
+# Kit part of the leakage deck: fast model section, high supply and the mid-supply gate
+# off towards either rail and on at mid-supply
+proc switch_ron::leak_lines {kit {lengths {}}} {
+    set supply [alo::fact $kit supply high]
+    set mid [alo::fact $kit switch mid_gate]
+    set lengths [mid_lengths $kit $lengths]
+    set library [file join [alo::fact $kit pdk_path] [alo::fact $kit models lib]]
+    set lines [list \
+        "* $kit devices of the switch_leak deck" \
+        ".lib $library [alo::fact $kit models fast]" \
+        ".param supply=$supply" \
+        ".param vmid=[expr {$supply / 2.0}]"]
+    foreach {comment index drain gate_n gate_p} {
+        "off, far side at 0" 1 low 0 vdd
+        "off, far side at the supply" 2 high 0 vdd
+        "on, 1 mV across" 3 b3 vdd 0
+    } {
+        lappend lines "" "* mid-supply gate $comment" \
+            [device $kit xn$index a$index $gate_n $drain 0 [dict get $mid nmos] {} [dict get $lengths nmos]] \
+            [device $kit xp$index a$index $gate_p $drain vdd [dict get $mid pmos] {} [dict get $lengths pmos]]
+    }
+    return $lines
+}
+
+# Copy a deck into its folder as NAME.spice beside its kit part NAME_kit.spice, and run it
+# The log and any named outputs of an earlier run are deleted first.
+proc switch_ron::run_deck {kit folder deck name lines {outputs {}}} {
+    file mkdir $folder
+    foreach file [list $name.log {*}$outputs] {
+        file delete [file join $folder $file]
+    }
+    file copy -force $deck [file join $folder $name.spice]
+    set handle [open [file join $folder ${name}_kit.spice] w]
+    puts $handle [join $lines \n]
+    close $handle
+    return [bench::ngspice $kit $folder $name.spice]
+}
+
 # Measure a kit's switches and return role, temperature and R x W in ohm um
-proc switch_ron::measure {kit folder {deck {}}} {
+proc switch_ron::measure {kit folder {deck {}} {lengths {}}} {
     variable repository
     variable temperatures
     if {$deck eq ""} {
         set deck [file join $repository [alo::fact $kit switch bench]]
     }
-    set roles [roles $kit]
+    set roles [roles $kit $lengths]
     if {![file isfile $deck]} {
         error "deck $deck does not exist"
     }
 
-    # Stage the deck, its kit part and no earlier output
-    file mkdir $folder
-    foreach name {switch_ron.log switch_ron_c-40 switch_ron_c125} {
-        file delete [file join $folder $name]
-    }
-    file copy -force $deck [file join $folder switch_ron.spice]
-    set handle [open [file join $folder switch_ron_kit.spice] w]
-    puts $handle [join [kit_lines $kit] \n]
-    close $handle
-
-    # Run and read every figure line
-    set output [bench::ngspice $kit $folder switch_ron.spice]
+    # Stage the deck with its kit part and no earlier sweep, run it and read every figure line
+    set output [run_deck $kit $folder $deck switch_ron [kit_lines $kit $lengths] {switch_ron_c-40 switch_ron_c125}]
     set found {}
     foreach line [split $output \n] {
         if {[regexp {^figure\s+(\S+)\s+(\S+)\s+(.*?)\s*$} $line -> role celsius value]} {
@@ -106,23 +164,63 @@ proc switch_ron::measure {kit folder {deck {}}} {
     return $figures
 }
 
+# Measure the mid-supply gate's off currents per um and its on R x W at the fast corner
+proc switch_ron::measure_leak {kit folder {deck {}} {lengths {}}} {
+    variable repository
+    if {$deck eq ""} {
+        set deck [file join $repository benches switch_leak.spice]
+    }
+    if {![file isfile $deck]} {
+        error "deck $deck does not exist"
+    }
+
+    # Run and check one positive figure of each kind
+    set output [run_deck $kit $folder $deck switch_leak [leak_lines $kit $lengths]]
+    set found {}
+    foreach line [split $output \n] {
+        if {[regexp {^figure\s+(\S+)\s+(.*?)\s*$} $line -> name value]} {
+            dict set found $name $value
+        }
+    }
+    set figures {}
+    foreach name {leak_low leak_high on_mid} {
+        if {![dict exists $found $name]} {
+            error "no $name figure in the ngspice output ([file join $folder switch_leak.log])"
+        }
+        set value [dict get $found $name]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$name figure is '$value', not a positive number ([file join $folder switch_leak.log])"
+        }
+        lappend figures $name $value
+    }
+    return $figures
+}
+
 # Run from the command line
 proc switch_ron::main {arguments} {
     variable repository
     if {[llength $arguments] < 1 || [llength $arguments] % 2 == 0} {
-        error "usage: tclsh benches/switch_ron.tcl KIT \[-out FOLDER\] \[-deck DECK\]"
+        error "usage: tclsh benches/switch_ron.tcl KIT \[-out FOLDER\] \[-deck DECK\] \[-leak_deck DECK\] \[-lengths {LN LP}\]"
     }
     set kit [lindex $arguments 0]
-    set options [alo::merge_options options {-out {} -deck {}} [lrange $arguments 1 end]]
+    set options [alo::merge_options options {-out {} -deck {} -leak_deck {} -lengths {}} [lrange $arguments 1 end]]
     alo::kit_facts $kit
+    set lengths [dict get $options -lengths]
+    set pair [mid_lengths $kit $lengths]
     set folder [dict get $options -out]
     if {$folder eq ""} {
         set folder [file join $repository build $kit switch_ron]
     }
 
-    puts stderr "switch_ron: $kit at [alo::fact $kit switch models], [alo::fact $kit switch vdd] V in $folder"
-    foreach {role celsius value} [measure $kit $folder [dict get $options -deck]] {
+    puts stderr "switch_ron: $kit at [alo::fact $kit switch models], [alo::fact $kit switch vdd] V, mid-supply gate L [dict get $pair nmos] and [dict get $pair pmos] um, in $folder"
+    foreach {role celsius value} [measure $kit $folder [dict get $options -deck] $lengths] {
         puts "$role $celsius [format %.0f $value]"
+    }
+
+    # Report the mid-supply gate at the fast corner, hot
+    puts stderr "switch_ron: $kit at [alo::fact $kit models fast], [alo::fact $kit supply high] V, 125 C"
+    foreach {name value} [measure_leak $kit $folder [dict get $options -leak_deck] $lengths] {
+        puts "fast $name [format %.4g $value]"
     }
 }
 

@@ -268,17 +268,30 @@ test input-3.10 {a count of one conversion, or one that is not whole, fails} -bo
 
 puts "convert: hand figures"
 test hand-4.1 {sky130A at -40 C with bit 10's own plate load: both switch kinds share 0.4 ns} -body {
-    set figures [hand::settle sky130A 20e-15 -40 0.460]
+    set figures [hand::settle sky130A 20e-15 -40 0.411]
     lmap name {tau_up_ns settle_ns} {format %.3f [dict get $figures $name]}
-} -result {0.401 2.776}
+} -result {0.401 2.778}
 
 test hand-4.2 {the plate's own parasitic adds to the reference switch's share} -body {
     set bare [dict get [hand::settle sky130A 20e-15 -40] tau_up_ns]
     set loaded [dict get [hand::settle sky130A 20e-15 -40 1.0] tau_up_ns]
     set pmos [dict get [alo::dac::switch_sizes sky130A 20e-15 32] vrefp]
     set vrefp [expr {4730.0 / ([alo::dac::total_width $pmos] / 32.0) * 20e-15 * 1e9}]
-    format %.4f [expr {$loaded - $bare - $vrefp}]
-} -result 0.0000
+    expr {abs($loaded - $bare - $vrefp) < 1e-6}
+} -result 1
+
+test hand-4.6 {ihp-sg13g2 at -40 C: the sample of bit 10 and X settles with 2.0 ns and leaves 0.046 LSB} -body {
+    set tau [expr {33300 / (5 * 15.96 / 32) * 60e-15 + 33300 / (7 * 15.2) * 64 * 60e-15}]
+    set figures [hand::acquire ihp-sg13g2 60e-15 -40]
+    list [format %.3f [dict get $figures tau_sample_ns]] [format %.3f [expr {$tau * 1e9}]] \
+        [format %.4f [dict get $figures acquire_lsb]] [format %.4f [expr {1008 * exp(-20e-9 / $tau)}]]
+} -result {2.003 2.003 0.0465 0.0465}
+
+test hand-4.7 {the hotter R x W of sky130A's gates leaves a far smaller acquisition error} -body {
+    set cold [dict get [hand::acquire sky130A 20e-15 -40] acquire_lsb]
+    set hot [dict get [hand::acquire sky130A 20e-15 125] acquire_lsb]
+    list [expr {$hot < $cold / 100}] [catch {hand::acquire sky130A 20e-15 27} message] $message
+} -result {1 1 {-kit: sky130A has no R x W of mid_gate at 27 C (it has -40, 125)}}
 
 test hand-4.3 {a temperature the kit has no resistance for fails} -body {
     hand::settle sky130A 20e-15 27

@@ -52,7 +52,7 @@ test code-beta "the committed content file holds 16 words" -body {
 test code-ihp "the content file of ihp-sg13g2 holds 16 words with its own S_m and trim word" -body {
     set values [alo::rom::read_code [dict get $contents ihp-sg13g2] 16 8]
     list [llength $values] {*}[lmap value [lrange $values 0 2] {format 0x%02X $value}]
-} -result {16 0x70 0x00 0xA8}
+} -result {16 0x64 0x00 0xAA}
 
 # Values that a bitline or an output bit reads over the words of a content file
 proc read_values {values bit parity} {

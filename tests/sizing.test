@@ -255,18 +255,111 @@ foreach {kit unit} {sky130A 20e-15 ihp-sg13g2 60e-15} {
         expr {$wide > 1.9 * $narrow}
     } 1
 
-    test top-switch-$kit "on $kit: the top-plate gate at X settles sampling to 0.5 LSB in the sample time" {
+    test top-switch-$kit "on $kit: the top-plate gate at X settles sampling to 0.5 LSB in the sample time with the sampling margin" {
         set sizes [alo::dac::top_switch_sizes $kit $unit 64]
         set gate [alo::dac::switch_ohm_um $kit mid_gate]
         set top [expr {$gate / [drawn [dict get $sizes top_n]] * 64 * $unit}]
         set vin [expr {$gate / [drawn [dict get [alo::dac::switch_sizes $kit $unit 1] vin_n]] * $unit}]
         set settle [expr {log(4096) * ($top + $vin) * 1e9}]
         puts [format "    sampling: tau %.3f ns, 0.5 LSB after %.2f ns" [expr {($top + $vin) * 1e9}] $settle]
-        list [expr {$settle * [dict get $alo::dac::timing margin] <= [dict get $alo::dac::timing sample_ns] + 1e-9}] \
+        list [expr {$settle * [dict get $alo::dac::timing sample_margin] <= [dict get $alo::dac::timing sample_ns] + 1e-9}] \
             [expr {[dict get $sizes top_n w] <= [alo::fact $kit switch finger_max_um]}] \
-            [dict get $sizes top_n kind] [dict get $sizes top_p kind]
-    } [list 1 1 {*}[dict values [alo::fact $kit switch mid_gate]]]
+            [dict get $sizes top_n kind] [dict get $sizes top_p kind] [dict get $sizes top_n l] [dict get $sizes top_p l]
+    } [list 1 1 [alo::fact $kit switch mid_gate nmos] [alo::fact $kit switch mid_gate pmos] \
+        [alo::fact $kit switch mid_gate ln] [alo::fact $kit switch mid_gate lp]]
 
+    test mid-lengths-$kit "on $kit: the vin and vcm gates are drawn at the kit's mid-supply lengths, the reference switches at the least" {
+        set sizes [alo::dac::switch_sizes $kit $unit 32]
+        set lengths {}
+        foreach device {vin_n vin_p vcm_n vcm_p vrefp vrefn} {
+            lappend lengths [dict get $sizes $device l]
+        }
+        set lengths
+    } [list [alo::fact $kit switch mid_gate ln] [alo::fact $kit switch mid_gate lp] \
+        [alo::fact $kit switch mid_gate ln] [alo::fact $kit switch mid_gate lp] \
+        [alo::fact $kit devices pmos lmin] [alo::fact $kit devices nmos lmin]]
+
+    test sample-past-$kit "on $kit: the drawn gates meet the sampling rule, and 1% less width on either gate misses it" {
+        set vin [dict get [alo::dac::switch_sizes $kit $unit 32] vin_n]
+        set top [dict get [alo::dac::top_switch_sizes $kit $unit 64] top_n]
+        set drawn_margin [alo::dac::check_sampling $kit $unit 32 $vin $top 64]
+        set narrow_vin $vin
+        dict set narrow_vin w [expr {0.99 * [dict get $vin w]}]
+        set narrow_top $top
+        dict set narrow_top w [expr {0.99 * [dict get $top w]}]
+        set first [catch {alo::dac::check_sampling $kit $unit 32 $narrow_vin $top 64} message_vin]
+        set second [catch {alo::dac::check_sampling $kit $unit 32 $vin $narrow_top 64} message_top]
+        puts "    drawn margin [format %.4f $drawn_margin]; $message_top"
+        list [expr {$drawn_margin >= 1.2}] $first [string match "*below 1.2" $message_vin] $second [string match "*below 1.2" $message_top]
+    } {1 1 1 1 1}
+}
+
+# Sampling rule against a hand calculation at bit 10
+# The vin gates of bit 10 and the gate at X are fingers x finger width from the sizing, and
+# each one's time constant is the kit's worst R x W over the drawn width per unit, times
+# the unit and, for the gate at X, its 64 units. The rule asks for ln(4096) of those time
+# constants, times the margin of 1.2, in the 20 ns sample.
+test sample-hand-sky130A {on sky130A: bit 10's vin gates and the gate at X settle the sample with a margin of 1.200} {
+    set tau [expr {28100 / (6 * 3.74 / 32) * 20e-15 + 28100 / (8 * 3.74) * 64 * 20e-15}]
+    set margin [expr {20e-9 / (log(4096) * $tau)}]
+    set vin [dict get [alo::dac::switch_sizes sky130A 20e-15 32] vin_n]
+    set top [dict get [alo::dac::top_switch_sizes sky130A 20e-15 64] top_n]
+    list [format %.3f [expr {$tau * 1e9}]] [format %.4f $margin] \
+        [near [alo::dac::sample_margin sky130A 20e-15 32 $vin $top 64] $margin 1e-9] \
+        [dict get $vin fingers] [dict get $vin w] [dict get $top fingers] [dict get $top w]
+} {2.004 1.2001 1 6 3.74 8 3.74}
+
+test sample-hand-ihp-sg13g2 {on ihp-sg13g2: bit 10's vin gates and the gate at X settle the sample with a margin of 1.200} {
+    set tau [expr {33300 / (5 * 15.96 / 32) * 60e-15 + 33300 / (7 * 15.2) * 64 * 60e-15}]
+    set margin [expr {20e-9 / (log(4096) * $tau)}]
+    set vin [dict get [alo::dac::switch_sizes ihp-sg13g2 60e-15 32] vin_n]
+    set top [dict get [alo::dac::top_switch_sizes ihp-sg13g2 60e-15 64] top_n]
+    list [format %.3f [expr {$tau * 1e9}]] [format %.4f $margin] \
+        [near [alo::dac::sample_margin ihp-sg13g2 60e-15 32 $vin $top 64] $margin 1e-9] \
+        [dict get $vin fingers] [dict get $vin w] [dict get $top fingers] [dict get $top w]
+} {2.003 1.2004 1 5 15.96 7 15.2}
+
+test sample-worst-temperature {the worst R x W is taken over the temperatures whichever comes first} -body {
+    set saved [alo::kit_facts sky130A]
+    set result {}
+    foreach table {{-40 30000 125 20000} {-40 20000 125 30000}} {
+        set changed $saved
+        dict set changed switch ohm_um mid_gate $table
+        dict set alo::kits sky130A $changed
+        lappend result [alo::dac::switch_ohm_um sky130A mid_gate]
+    }
+    dict set alo::kits sky130A $saved
+    set result
+} -result {30000 30000}
+
+test sample-kit-missing {a kit file without the mid-supply gate's length or resistance fails and names the key} -body {
+    set saved [alo::kit_facts ihp-sg13g2]
+    set result {}
+    foreach {path} {{switch mid_gate ln} {switch ohm_um mid_gate}} {
+        set lacking $saved
+        dict unset lacking {*}$path
+        dict set alo::kits ihp-sg13g2 $lacking
+        lappend result [catch {alo::dac::switch_sizes ihp-sg13g2 60e-15 32} message] $message
+    }
+    dict set alo::kits ihp-sg13g2 $saved
+    set result
+} -result {1 {-kit: ihp-sg13g2 has no length of the mid-supply nmos (key switch mid_gate ln in its kit file)} 1 {-kit: ihp-sg13g2 has no measured switch resistance 'mid_gate' (key switch ohm_um in its kit file)}}
+
+test sample-kit-garbled {a garbled or too short mid-supply length, or a garbled R x W, fails and names the figure} -body {
+    set saved [alo::kit_facts ihp-sg13g2]
+    set result {}
+    foreach {path value} {{switch mid_gate lp} 0.25x {switch mid_gate lp} 0.1 {switch ohm_um mid_gate} {-40 33300x 125 13400}
+                          {switch ohm_um mid_gate} {-40 33300 125}} {
+        set changed $saved
+        dict set changed {*}$path $value
+        dict set alo::kits ihp-sg13g2 $changed
+        lappend result [catch {alo::dac::switch_sizes ihp-sg13g2 60e-15 32} message] $message
+    }
+    dict set alo::kits ihp-sg13g2 $saved
+    set result
+} -result {1 {-kit: mid-supply gate length lp of ihp-sg13g2 is '0.25x', not a length of at least 0.13 um} 1 {-kit: mid-supply gate length lp of ihp-sg13g2 is '0.1', not a length of at least 0.13 um} 1 {-kit: switch resistance 'mid_gate' of ihp-sg13g2 at '-40' C is '33300x', not a positive R x W in ohm um} 1 {-kit: switch resistance 'mid_gate' of ihp-sg13g2 must be pairs of temperature and R x W, not '-40 33300 125'}}
+
+foreach {kit unit} {sky130A 20e-15 ihp-sg13g2 60e-15} {
     test top-switch-bridge-$kit "on $kit: the gate at B, with its error reduced on the way to X, is narrower than at X" {
         set ca [expr {1.3 * [alo::dac::ca_ideal $unit 5]}]
         set coupling [expr {$ca / ($ca + 64 * $unit)}]
@@ -280,25 +373,25 @@ foreach {kit unit} {sky130A 20e-15 ihp-sg13g2 60e-15} {
 # Widths are fingers x finger width from the kit's R x W at the worst temperature,
 # the plate load is the kit's fit, and the unit's step resistance is 5 ns over
 # ln(4096) time constants, the margin of 1.5 and the unit.
-test plate-hand-sky130A {on sky130A: bit 10 carries 0.460 of its MIM and its vrefp PMOS is 4 x 3.63 um} {
+test plate-hand-sky130A {on sky130A: bit 10 carries 0.411 of its MIM and its vrefp PMOS is 4 x 3.44 um} {
     set step_ohm [expr {5e-9 / (log(4096) * 1.5 * 20e-15)}]
-    set width [expr {4 * 12 * 3.74 + 4 * 3.63 + 2 * 2.12}]
-    set ratio [expr {(1.37e-15 * $width + 23e-15) / (32 * 20e-15)}]
+    set width [expr {2 * 6 * 3.74 + 2 * 12 * 3.74 + 4 * 3.44 + 2 * 2.01}]
+    set ratio [expr {(1.58e-15 * $width + 22e-15) / (32 * 20e-15)}]
     set vrefp [expr {4730 / $step_ohm * 32 * (1 + 2 * $ratio)}]
     set sizing [alo::dac::plate_sizing sky130A 20e-15 32]
     list [format %.3f $ratio] [near [dict get $sizing ratio] $ratio 1e-6] [format %.2f $vrefp] \
         [dict get $sizing sizes vrefp fingers] [dict get $sizing sizes vrefp w]
-} {0.460 1 14.51 4 3.63}
+} {0.411 1 13.76 4 3.44}
 
-test plate-hand-ihp-sg13g2 {on ihp-sg13g2: bit 10 carries 1.828 of its MIM and its vrefp PMOS is 4 x 15.57 um} {
+test plate-hand-ihp-sg13g2 {on ihp-sg13g2: bit 10 carries 0.419 of its MIM and its vrefp PMOS is 2 x 12.28 um} {
     set step_ohm [expr {5e-9 / (log(4096) * 1.5 * 60e-15)}]
-    set width [expr {4 * 55 * 15.95 + 4 * 15.57 + 2 * 11.94}]
-    set ratio [expr {(0.96e-15 * $width + 59e-15) / (32 * 60e-15)}]
+    set width [expr {2 * 5 * 15.96 + 2 * 10 * 15.96 + 2 * 12.28 + 1 * 9.42}]
+    set ratio [expr {(1.47e-15 * $width + 50e-15) / (32 * 60e-15)}]
     set vrefp [expr {2790 / $step_ohm * 32 * (1 + 2 * $ratio)}]
     set sizing [alo::dac::plate_sizing ihp-sg13g2 60e-15 32]
     list [format %.3f $ratio] [near [dict get $sizing ratio] $ratio 1e-6] [format %.2f $vrefp] \
         [dict get $sizing sizes vrefp fingers] [dict get $sizing sizes vrefp w]
-} {1.828 1 62.24 4 15.57}
+} {0.419 1 24.56 2 12.28}
 
 test plate-load-missing {a kit file without the bottom-plate load fails and names the keys} -body {
     set saved [alo::kit_facts ihp-sg13g2]

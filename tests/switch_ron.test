@@ -45,6 +45,7 @@ proc worst_channel {path} {
 # more times slower never crosses and fails the check.
 proc settle_ron {kit folder low high expected} {
     set mid [alo::fact $kit switch mid_gate]
+    set lengths [alo::dac::mid_lengths $kit]
     set tau [expr {$expected / 10.0 * 1e-12}]
     set lines [list \
         "transmission gate settling, $kit" \
@@ -52,8 +53,8 @@ proc settle_ron {kit folder low high expected} {
         ".temp -40" \
         "vdd vdd 0 [alo::fact $kit switch vdd]" \
         "vfar far 0 pwl(0 $low 1n $low 1.001n $high)" \
-        [switch_ron::device $kit xn far vdd near 0 [dict get $mid nmos] m=10] \
-        [switch_ron::device $kit xp far 0 near vdd [dict get $mid pmos] m=10] \
+        [switch_ron::device $kit xn far vdd near 0 [dict get $mid nmos] m=10 [dict get $lengths nmos]] \
+        [switch_ron::device $kit xp far 0 near vdd [dict get $mid pmos] m=10 [dict get $lengths pmos]] \
         "cload near 0 1p" \
         ".ic v(near)=$low" \
         ".control" \
@@ -74,6 +75,60 @@ proc settle_ron {kit folder low high expected} {
     return $value
 }
 
+# Discharge a capacitor at mid-supply through a 10 um mid-supply gate, off, at the fast corner and 125 C
+# The far side sits at 0, as a vin gate's does with the input at the bottom rail. The
+# capacitor is chosen for a drop of about 10 mV over 800 ns at the expected current, so
+# the off current stays that of half the supply across the gate, and the current per
+# um follows from the drop. The first 200 ns are left out, because the node first moves
+# by several mV as the devices' own charge settles from the initial condition.
+proc leak_drop {kit folder expected} {
+    set mid [alo::fact $kit switch mid_gate]
+    set lengths [alo::dac::mid_lengths $kit]
+    set supply [alo::fact $kit supply high]
+    set vmid [expr {$supply / 2.0}]
+    set library [file join [alo::fact $kit pdk_path] [alo::fact $kit models lib]]
+    set farad [format %.4g [expr {$expected * 10 * 800e-9 / 10e-3}]]
+    set lines [list \
+        "off gate discharging a capacitor, $kit" \
+        ".lib $library [alo::fact $kit models fast]" \
+        ".temp 125" \
+        ".options reltol=1e-5" \
+        "vdd vdd 0 $supply" \
+        "vfar far 0 0" \
+        [switch_ron::device $kit xn near 0 far 0 [dict get $mid nmos] m=10 [dict get $lengths nmos]] \
+        [switch_ron::device $kit xp near vdd far vdd [dict get $mid pmos] m=10 [dict get $lengths pmos]] \
+        "cload near 0 $farad" \
+        ".ic v(near)=$vmid" \
+        ".control" \
+        "tran 1n 1u uic" \
+        "meas tran start find v(near) at=200n" \
+        "meas tran finish find v(near) at=1u" \
+        "let leak_um = (start - finish) * $farad / 800n / 10" \
+        "print leak_um" \
+        ".endc" \
+        ".end"]
+    file mkdir $folder
+    set handle [open [file join $folder drop.spice] w]
+    puts $handle [join $lines \n]
+    close $handle
+    set output [bench::ngspice $kit $folder drop.spice]
+    if {![regexp -line {^leak_um\s*=\s*(\S+)} $output -> value] || ![string is double -strict $value]} {
+        error "no leak_um line in the discharge run ([file join $folder drop.log])"
+    }
+    return $value
+}
+
+# Read the runner's fast-corner figures from its output
+proc fast_figures {output} {
+    set figures {}
+    foreach line [split [string trim $output] \n] {
+        if {[regexp {^fast (\w+) (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
 set folder [test_folder switch_ron]
 set kits [lsort [lmap path [glob -directory [file join $repository tcl alocap kits] *.tcl] {file rootname [file tail $path]}]]
 
@@ -83,8 +138,12 @@ foreach kit $kits {
     test $kit-figures "$kit: the runner's figures agree with the kit file within 2%" -body {
         puts "switch_ron: measuring $kit"
         set output [exec [info nameofexecutable] $runner $kit -out $run 2>@stderr]
+        set runs($kit) $output
         set measured {}
         foreach line [split [string trim $output] \n] {
+            if {[regexp {^fast \w+ \S+$} $line]} {
+                continue
+            }
             if {![regexp {^(\w+) (-?\d+) (\d+)$} $line -> role celsius value]} {
                 error "unparsed runner line '$line'"
             }
@@ -129,6 +188,52 @@ foreach kit $kits {
         set expected [dict get [alo::fact $kit switch ohm_um mid_gate] -40]
         list [expr {abs($settled($kit) / ($expected * 2) - 1) < 0.15}] [expr {abs($settled($kit) / ($expected / 2) - 1) < 0.15}]
     } -result {0 0}
+
+    test $kit-leak "$kit: a discharge through the off gate agrees with the runner's off current within 10%, and half or twice it would not" -body {
+        set figures [fast_figures $runs($kit)]
+        if {![dict exists $figures leak_low]} {
+            error "the runner printed no fast leak_low figure"
+        }
+        set expected [dict get $figures leak_low]
+        puts "switch_ron: $kit discharging a capacitor through a 10 um off gate at 125 C"
+        set dropped [leak_drop $kit [file join $run drop] $expected]
+        puts "switch_ron: $kit off current $dropped A per um from the drop against $expected from the runner"
+        list [expr {abs($dropped / $expected - 1) < 0.10}] \
+            [expr {abs($dropped / (2 * $expected) - 1) < 0.10}] [expr {abs($dropped / ($expected / 2) - 1) < 0.10}]
+    } -result {1 0 0}
+
+    test $kit-lengths "$kit: the runner measures the mid-supply gate at other lengths, and a length below the least fails" -body {
+        set least [alo::fact $kit devices [alo::fact $kit switch mid_gate nmos] lmin]
+        set lengths [alo::dac::mid_lengths $kit]
+        set longer [list [expr {2 * [dict get $lengths nmos]}] [expr {2 * [dict get $lengths pmos]}]]
+        lassign [run_runner $kit -out [file join $run longer] -lengths $longer] code output
+        lassign [run_runner $kit -out [file join $run shorter] -lengths [list [expr {$least / 2}] [lindex $longer 1]]] short message
+        puts "switch_ron: $kit at half the least length: [last_line $message]"
+        list $code [regexp -line {^mid_gate -40 \d+$} $output] [dict exists [fast_figures $output] leak_low] \
+            $short [string match "*-lengths:*not a length of at least*" $message]
+    } -result {0 1 1 1 1}
+
+    test $kit-leak-garbled "$kit: a garbled or missing off-current figure fails the runner" -body {
+        set handle [open [file join $repository benches switch_leak.spice]]
+        set deck [read $handle]
+        close $handle
+        set figure {echo "figure leak_low $&leak_low"}
+        if {[string first $figure $deck] < 0} {
+            error "the leakage deck has no line '$figure'"
+        }
+        set results {}
+        foreach {name replacement expected} [list garbled {echo "figure leak_low 2.0e-08x"} "*leak_low figure is*" \
+                                                 missing {} "*no leak_low figure*"] {
+            set path [file join $folder leak_${name}_$kit.spice]
+            set handle [open $path w]
+            puts -nonewline $handle [string map [list $figure $replacement] $deck]
+            close $handle
+            lassign [run_runner $kit -out [file join $run leak_$name] -leak_deck $path] code output
+            puts "switch_ron: $kit with a $name off-current figure: [last_line $output]"
+            lappend results $code [string match $expected $output]
+        }
+        set results
+    } -result {1 1 1 1}
 
     test $kit-missing-deck "$kit: a deck that does not exist fails the runner" -body {
         lassign [run_runner $kit -out [file join $run missing] -deck [file join $folder no_such_deck.spice]] code output

@@ -1,7 +1,7 @@
 # DAC sizing
 
 namespace eval alo::dac {
-    variable timing {bits 11 settle_ns 5.0 sample_ns 20.0 margin 1.5 vin_share 0.25}
+    variable timing {bits 11 settle_ns 5.0 sample_ns 20.0 margin 1.5 sample_margin 1.2 vin_share 0.4}
 }
 
 # Ideal attenuation capacitor for an LSB array of i bits
@@ -88,11 +88,36 @@ proc alo::dac::switch_ohm_um {kit role} {
     if {![dict exists [alo::kit_facts $kit] switch ohm_um $role]} {
         error "-kit: $kit has no measured switch resistance '$role' (key switch ohm_um in its kit file)"
     }
+    set table [alo::fact $kit switch ohm_um $role]
+    if {[llength $table] == 0 || [llength $table] % 2} {
+        error "-kit: switch resistance '$role' of $kit must be pairs of temperature and R x W, not '$table'"
+    }
     set worst 0.0
-    foreach {celsius value} [alo::fact $kit switch ohm_um $role] {
+    foreach {celsius value} $table {
+        if {![string is double -strict $celsius] || ![string is double -strict $value] || $value <= 0} {
+            error "-kit: switch resistance '$role' of $kit at '$celsius' C is '$value', not a positive R x W in ohm um"
+        }
         set worst [expr {max($worst, $value)}]
     }
     return $worst
+}
+
+# Drawn lengths of the mid-supply gate pair, by device kind, in um
+proc alo::dac::mid_lengths {kit} {
+    set gate [alo::fact $kit switch mid_gate]
+    set lengths {}
+    foreach key {ln lp} side {nmos pmos} {
+        if {![dict exists $gate $key]} {
+            error "-kit: $kit has no length of the mid-supply [dict get $gate $side] (key switch mid_gate $key in its kit file)"
+        }
+        set length [dict get $gate $key]
+        set least [alo::fact $kit devices [dict get $gate $side] lmin]
+        if {![string is double -strict $length] || $length < $least} {
+            error "-kit: mid-supply gate length $key of $kit is '$length', not a length of at least $least um"
+        }
+        dict set lengths $side $length
+    }
+    return $lengths
 }
 
 # Time constants to settle a step to 0.5 LSB, with the share of the error that reaches X
@@ -100,8 +125,8 @@ proc alo::dac::settle_steps {bits {coupling 1.0}} {
     return [expr {log(2.0 ** ($bits + 1) * $coupling)}]
 }
 
-# Split a total width into fingers no wider than the maximum
-proc alo::dac::fingers {kit kind total} {
+# Split a total width into fingers no wider than the maximum, at the kind's least length unless one is given
+proc alo::dac::fingers {kit kind total {length {}}} {
     set finger_max_um [alo::fact $kit switch finger_max_um]
     set wmin [alo::fact $kit devices $kind wmin]
     set total [expr {max($wmin, $total)}]
@@ -110,7 +135,10 @@ proc alo::dac::fingers {kit kind total} {
     # Round each finger up so that the drawn total never falls short
     set width [expr {ceil($total / $count * 100.0 - 1e-6) / 100.0}]
     set width [expr {max($wmin, $width)}]
-    return [dict create kind $kind w $width l [alo::fact $kit devices $kind lmin] fingers $count]
+    if {$length eq ""} {
+        set length [alo::fact $kit devices $kind lmin]
+    }
+    return [dict create kind $kind w $width l $length fingers $count]
 }
 
 # Per-unit widths of the bottom-plate switches, in um
@@ -120,11 +148,12 @@ proc alo::dac::unit_widths {kit unit} {
     set margin [dict get $timing margin]
     set settle_ns [dict get $timing settle_ns]
     set sample_ns [dict get $timing sample_ns]
+    set sample_margin [dict get $timing sample_margin]
     set vin_share [dict get $timing vin_share]
 
     # Every switch in the step loop gets the same per-unit resistance, so every bit has the same time constant
     set step_ohm [expr {$settle_ns * 1e-9 / ($steps * $margin * $unit)}]
-    set sample_ohm [expr {$vin_share * $sample_ns * 1e-9 / ($steps * $margin * $unit)}]
+    set sample_ohm [expr {$vin_share * $sample_ns * 1e-9 / ($steps * $sample_margin * $unit)}]
     set gate [switch_ohm_um $kit mid_gate]
     return [dict create \
         vin [expr {$gate / $sample_ohm}] \
@@ -160,11 +189,14 @@ proc alo::dac::bit_sizes {kit unit weight ratio} {
     set reference [expr {1.0 + 2.0 * $ratio}]
     set mid_n [alo::fact $kit switch mid_gate nmos]
     set mid_p [alo::fact $kit switch mid_gate pmos]
+    set lengths [mid_lengths $kit]
+    set long_n [dict get $lengths nmos]
+    set long_p [dict get $lengths pmos]
     set sizes {}
-    foreach {device kind role scale} [list \
-        vin_n $mid_n vin 1.0 vin_p $mid_p vin 1.0 vcm_n $mid_n vcm 1.0 vcm_p $mid_p vcm 1.0 \
-        vrefp pmos vrefp $reference vrefn nmos vrefn $reference] {
-        dict set sizes $device [fingers $kit $kind [expr {[dict get $widths $role] * $weight * $scale}]]
+    foreach {device kind length role scale} [list \
+        vin_n $mid_n $long_n vin 1.0 vin_p $mid_p $long_p vin 1.0 vcm_n $mid_n $long_n vcm 1.0 vcm_p $mid_p $long_p vcm 1.0 \
+        vrefp pmos {} vrefp $reference vrefn nmos {} vrefn $reference] {
+        dict set sizes $device [fingers $kit $kind [expr {[dict get $widths $role] * $weight * $scale}] $length]
     }
     return $sizes
 }
@@ -194,7 +226,7 @@ proc alo::dac::switch_sizes {kit unit weight} {
 proc alo::dac::top_switch_sizes {kit unit units {coupling 1.0}} {
     variable timing
     set bits [dict get $timing bits]
-    set margin [dict get $timing margin]
+    set margin [dict get $timing sample_margin]
     set sample_ns [dict get $timing sample_ns]
     set vin_share [dict get $timing vin_share]
 
@@ -206,6 +238,40 @@ proc alo::dac::top_switch_sizes {kit unit units {coupling 1.0}} {
     }
     set ohm [expr {($tau - $vin_tau) / ($units * $unit)}]
     set total [expr {[switch_ohm_um $kit mid_gate] / $ohm}]
-    return [dict create top_n [fingers $kit [alo::fact $kit switch mid_gate nmos] $total] \
-        top_p [fingers $kit [alo::fact $kit switch mid_gate pmos] $total]]
+    set lengths [mid_lengths $kit]
+    set sizes {}
+    foreach device {top_n top_p} side {nmos pmos} {
+        set kind [alo::fact $kit switch mid_gate $side]
+        dict set sizes $device [fingers $kit $kind $total [dict get $lengths $side]]
+    }
+    return $sizes
+}
+
+# Sampling margin of one plate's vin gates in series with the top-plate gate of a node
+# The node of some units settles through its top-plate gate after the plate's vin gates
+# of one weight, with the share of its error that reaches X, as the sizing rule counts it.
+proc alo::dac::sample_margin {kit unit weight vin_n top_n units {coupling 1.0}} {
+    variable timing
+    set gate [switch_ohm_um $kit mid_gate]
+    foreach {name size} [list vin $vin_n top $top_n] {
+        if {![dict exists $size w] || ![dict exists $size fingers] || [total_width $size] <= 0} {
+            error "sample_margin: the $name gate '$size' has no positive drawn width"
+        }
+    }
+    set vin_tau [expr {$gate / ([total_width $vin_n] / $weight) * $unit}]
+    set top_tau [expr {$gate / [total_width $top_n] * $units * $unit}]
+    set steps [settle_steps [dict get $timing bits] $coupling]
+    return [expr {[dict get $timing sample_ns] * 1e-9 / ($steps * ($vin_tau + $top_tau))}]
+}
+
+# Fail when a plate's vin gates and a node's top-plate gate miss the sampling rule's margin
+proc alo::dac::check_sampling {kit unit weight vin_n top_n units {coupling 1.0}} {
+    variable timing
+    set margin [sample_margin $kit $unit $weight $vin_n $top_n $units $coupling]
+    set least [dict get $timing sample_margin]
+    if {$margin < $least * (1.0 - 1e-9)} {
+        error [format "the vin gates of weight %s and the top-plate gate of %s units settle the sample with a margin of %.3f, below %s" \
+            $weight $units $margin $least]
+    }
+    return $margin
 }

@@ -558,8 +558,18 @@ proc alo::dac::switch_bit_groups {kit unit weight} {
 # Groups of the top-plate cell: the gate at X with the sample inverter, then the gate at B
 proc alo::dac::switch_top_groups {kit unit msb lsb alpha} {
     set ca [expr {$alpha * [ca_ideal $unit $lsb]}]
+    set units [expr {2 ** $lsb + $ca / $unit}]
+    set coupling [expr {$ca / ($ca + 2 ** $msb * $unit)}]
     set top [top_switch_sizes $kit $unit [expr {2 ** $msb}]]
-    set bridge [top_switch_sizes $kit $unit [expr {2 ** $lsb + $ca / $unit}] [expr {$ca / ($ca + 2 ** $msb * $unit)}]]
+    set bridge [top_switch_sizes $kit $unit $units $coupling]
+
+    # Check the drawn gates against the sampling rule with every sampling bit's vin gates
+    for {set bit $lsb} {$bit < $lsb + $msb} {incr bit} {
+        set weight [bit_weight $bit $lsb]
+        set vin [dict get [switch_sizes $kit $unit $weight] vin_n]
+        check_sampling $kit $unit $weight $vin [dict get $top top_n] [expr {2 ** $msb}]
+        check_sampling $kit $unit $weight $vin [dict get $bridge top_n] $units $coupling
+    }
     set load [expr {[total_width [dict get $top top_p]] + [total_width [dict get $bridge top_p]]}]
     set inverter [inverter_sizes $kit $load]
     dict set inverter input sample

@@ -41,11 +41,12 @@ dict create \
         bench benches/switch_ron.spice models mos_ss vdd 1.08
         spiceinit libs.tech/ngspice/.spiceinit environment {PDK ihp-sg13g2}
         device_params {w=%Wu l=%Lu ng=1}
-        mid_gate {nmos nmos pmos pmos}
+        mid_gate {nmos nmos pmos pmos ln 0.25 lp 0.25}
         finger_max_um 16.0
-        plate {width_f_um 0.96 route_f 59e-15}
+        plate {width_f_um 1.47 route_f 50e-15}
         ohm_um {
-            mid_gate {-40 183000 125 17100}
+            mid_gate {-40 33300 125 13400}
+            tg {-40 183000 125 17100}
             vrefp {-40 2410 125 2790}
             vrefn {-40 851 125 1070}
         }

@@ -44,9 +44,9 @@ dict create \
         bench benches/switch_ron.spice models ss vdd 1.62
         spiceinit libs.tech/ngspice/spinit environment {}
         device_params {w=%W l=%L}
-        mid_gate {nmos nmos_lvt pmos pmos_lvt}
+        mid_gate {nmos nmos_lvt pmos pmos_lvt ln 0.15 lp 0.35}
         finger_max_um 4.0
-        plate {width_f_um 1.37 route_f 23e-15}
+        plate {width_f_um 1.58 route_f 22e-15}
         ohm_um {
             mid_gate {-40 28100 125 13600}
             tg {-40 1270000 125 22900}

@@ -10,8 +10,8 @@ Every fact that differs between the kits (layers, rules, devices, model names, s
 |---|---|---|
 | supply | 1.8 V (1.62 to 1.98 V) | 1.2 V (1.08 to 1.32 V) |
 | MIM | `sky130_fd_pr__cap_mim_m3_1`, metal3 to metal4 | `cap_cmim`, Metal5 to TopMetal1 |
-| unit and alpha of the reference design | 20 fF, 1.27 | 60 fF, 1.313 |
-| gates near mid-supply (`vin`, `vcm`, top plate) | LVT pair | `sg13_lv_nmos` and `sg13_lv_pmos`, widened for ss, 1.08 V, -40 C |
+| unit and alpha of the reference design | 20 fF, 1.27 | 60 fF, 1.328 |
+| gates near mid-supply (`vin`, `vcm`, top plate) | LVT pair, L 0.15 and 0.35 um | `sg13_lv_nmos` and `sg13_lv_pmos` at L 0.25 um, widened for ss, 1.08 V, -40 C |
 | switch fingers | at most 4 um | at most 16 um |
 | ROM cell, strobe delay stages | `nfet_01v8` 0.42/0.15 um, 0.8 um long | `sg13_lv_nmos` 0.48/0.13 um, 1.0 um long |
 
@@ -106,7 +106,7 @@ The `convert` bench (`benches/convert.sch`) runs whole conversions on the extrac
 | `acquire_lsb` | X after the 20 ns sample against X after the 1 us sample, in LSB (the mean MSB step / 512) |
 | `energy_pj` | energy drawn from `vrefp`, `vrefn` and `vcm` from one sample's start to the next, mean of the three conversions (`energy_least_pj`, `energy_greatest_pj`) |
 
-The rows `settle` and `energy` (stretch) read this bench, and the own row `acquire` bounds `acquire_lsb` at 0.5 LSB at every corner. `tclsh benches/convert_hand.tcl KIT UNIT ALPHA CPB_RATIO SUPPLY PLATE_RATIO` gives the hand figures the bench is compared with in `doc/study.md`: the settling time from the kit's switch R x W and bit 10's drawn switches, and the Vcm-based switching energy of the ideal network for the bench's inputs, with each plate's parasitic capacitance given as a share of its MIM.
+The rows `settle` and `energy` (stretch) read this bench, and the own row `acquire` bounds `acquire_lsb` at 0.5 LSB at every corner. On ihp-sg13g2 the own row `crossing_acquire_ff_low` bounds it the same way at ff and 125 C with the supply at 1.08 V, where the LSB is 18% smaller than at ff_hot. `tclsh benches/convert_hand.tcl KIT UNIT ALPHA CPB_RATIO SUPPLY PLATE_RATIO` gives the hand figures the bench is compared with in `doc/study.md`: the settling time from the kit's switch R x W and bit 10's drawn switches, the sampling time constant of bit 10 and X with the acquisition error it leaves, and the Vcm-based switching energy of the ideal network for the bench's inputs, with each plate's parasitic capacitance given as a share of its MIM.
 
 ## Weight cross-check
 
@@ -131,8 +131,8 @@ The content file is plain text with one hexadecimal word per line, word 0 first,
 
 | word | content |
 |---|---|
-| 0, 1 | default S_m of the typical extracted DAC as unsigned Q7.9, high byte first (sky130A: S_m = 52.000, word 0x6800; ihp-sg13g2: S_m = 56.000, word 0x7000) |
-| 2 | Ca trim word: the drawn alpha of the reference design as unsigned Q1.7 (sky130A: 1.27, 0xA3; ihp-sg13g2: 1.313, 0xA8) |
+| 0, 1 | default S_m of the typical extracted DAC as unsigned Q7.9, high byte first (sky130A: S_m = 52.000, word 0x6800; ihp-sg13g2: S_m = 50.000, word 0x6400) |
+| 2 | Ca trim word: the drawn alpha of the reference design as unsigned Q1.7 (sky130A: 1.27, 0xA3; ihp-sg13g2: 1.328, 0xAA) |
 | 3 to 15 | the same on both kits, a pattern in which every output bit and every bitline but two reads both values, bitline 10 reads all ones, and bitline 1 holds a single 1 (word 15) with the other seven cells programmed, which is the worst case for leakage |
 
 The `read` bench (`benches/read.sch`) reads all 16 words of the extracted ROM, one every 20 ns with `clk` high for 10 ns, and then reads word 15 again with `clk` held high for 2 us, at every corner. It writes `q`, the bitlines and the strobe to `read.dat` and the schedule to `schedule.txt`, and its post script (`tclsh benches/read_post.tcl CONTENT [FOLDER]`) prints:
