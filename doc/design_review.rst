@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the plan for the bridge DAC, the trim ROM and the HBRM engine gave twelve findings, a second reading gave four more (13 to 16), a review of the 12-decision conversion gave five (17 to 21), the work on ihp-sg13g2 three (22 to 24), the conversion bench two (25 and 26), and the Monte Carlo run one (27). The tables below list each finding with its severity, the fix that the design carries, and the test or run that covers it. A finding whose cover is not built yet says so, and its item stands in ``signoff/pending``.
+The design review of the plan for the bridge DAC, the trim ROM and the HBRM engine gave twelve findings, a second reading gave four more (13 to 16), a review of the 12-decision conversion gave five (17 to 21), the work on ihp-sg13g2 three (22 to 24), the conversion bench two (25 and 26), and the Monte Carlo run one (27). Of the review of the views, the layout check, the crossings and the CI budget (28 to 32), finding 31 is recorded below with the repair that covers it, and the others are recorded with the parts they concern, which are not built yet. The tables below list each finding with its severity, the fix that the design carries, and the test or run that covers it. A finding whose cover is not built yet says so, and its item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ The design review of the plan for the bridge DAC, the trim ROM and the HBRM engi
    * - 3
      - A standard-Vt ``vcm`` gate at mid-supply is almost off at ss, low VDD and -40 C, so the MSB step settles far too slowly there.
      - high
-     - On sky130A the ``vcm``, ``vin`` and top-plate gates are LVT transmission gates, sized at ss, 1.62 V and -40 C from measured on-resistance. ihp-sg13g2 has no LVT device, so there they are ``sg13_lv`` transmission gates widened for ss, 1.08 V and -40 C (183 kohm um, 27.4 um per device and unit at 60 fF). Tables in ``doc/study.md``.
-     - ``benches/switch_ron.spice``, run for each kit by ``benches/switch_ron.tcl``, gives the resistances the sizing uses, and ``tests/switch_ron.test`` checks each kit's cold figure by a settling run. The ``convert`` bench times the MSB step on the extracted DAC at every corner (row ``settle``). With each bit's reference switches sized for its plate load (finding 25), both kits meet it at every corner, in 1.34 to 2.23 ns on sky130A and 2.48 to 3.44 ns on ihp-sg13g2 (CI run of commit ee76036).
+     - On sky130A the ``vcm``, ``vin`` and top-plate gates are LVT transmission gates, sized at ss, 1.62 V and -40 C from measured on-resistance. ihp-sg13g2 has no LVT device, so there they are ``sg13_lv`` transmission gates widened for ss, 1.08 V and -40 C and drawn at L 0.25 um, where that corner gives 33.3 kohm um against 183 kohm um at 0.13 um (2.49 um per ``vin`` device and 4.99 um per ``vcm`` device and unit at 60 fF). Tables in ``doc/study.md``.
+     - ``benches/switch_ron.spice``, run for each kit by ``benches/switch_ron.tcl``, gives the resistances the sizing uses, and ``tests/switch_ron.test`` checks each kit's cold figure by a settling run. The ``convert`` bench times the MSB step on the extracted DAC at every corner (row ``settle``). With each bit's reference switches sized for its plate load (finding 25), both kits meet it at every corner, in 1.34 to 2.26 ns on sky130A and 1.71 to 2.80 ns on ihp-sg13g2 (CI run of commit 06e47ad).
    * - 4
      - With Ca drawn at Ca_ideal (alpha 1), HBRM counts the wide code as 1, so nothing is corrected and spec:dnl fails only above about 3% C_PB/C_LS.
      - high
@@ -101,7 +101,7 @@ A second reading of the plan raised four cases, numbered 13 to 16 as in the revi
    * - 16
      - A standard-Vt ``vin`` gate is almost off at mid-supply at ss, low VDD and -40 C, and no figure checks that the input is acquired.
      - Held for the plan. ``benches/switch_ron.spice`` gives 1.27 Mohm um for a standard-Vt transmission gate at ss, 1.62 V and -40 C, against 28.1 kohm um for the LVT pair.
-     - The ``vin`` gates are sized at ss, low VDD and -40 C for a 20 ns sample time, LVT on sky130A and widened ``sg13_lv`` gates on ihp-sg13g2 (``doc/study.md``). The ``convert`` bench samples mid-supply for 20 ns right after a full-scale conversion and compares X with a 1 us sample, and the own row ``acquire`` bounds the error at 0.5 LSB at every corner of both kits.
+     - The ``vin`` gates are sized at ss, low VDD and -40 C for a 20 ns sample time, LVT on sky130A and widened ``sg13_lv`` gates at 0.25 um on ihp-sg13g2, by a rule with a margin of 1.2 that the measured acquisition supports (0.028 LSB at ss_cold on ihp-sg13g2 at reltol 1e-5, ``doc/study.md``). The ``convert`` bench samples mid-supply for 20 ns right after a full-scale conversion and compares X with a 1 us sample, and the own row ``acquire`` bounds the error at 0.5 LSB at every corner of both kits.
 
 Cases from the review of the 12-decision conversion
 ---------------------------------------------------
@@ -117,11 +117,11 @@ Cases from the review of the 12-decision conversion
    * - 17
      - Each carry leaves two partial raw codes. HBRM counts a partial code whole from a width of about 0.4, so S_m comes out high by up to 2(1 - frac(Q)), and the plain mapping then fails the Monte Carlo rows in some samples.
      - Held. The study's sweep shows the band of frac(Q) where every sample meets every row, and the S_m bias against 2Q at each point.
-     - The clamped, centre-referenced output mapping (``alo::cal::output``), and Ca set from the sweep so that frac(Q) sits inside the band at every corner and in every sample (``doc/study.md``), on sky130A at alpha 1.27 and on ihp-sg13g2 at alpha 1.313 (frac(Q) 0.636 at tt). Rows ``missing_codes_mc``, ``dnl_mc`` and ``inl_mc`` of both configurations.
+     - The clamped, centre-referenced output mapping (``alo::cal::output``), and Ca set from the sweep so that frac(Q) sits inside the band at every corner and in every sample (``doc/study.md``), on sky130A at alpha 1.27 and on ihp-sg13g2 at alpha 1.328 (frac(Q) 0.647 at tt, CI run of commit 06e47ad; alpha 1.313 and 0.636 with the gates at 0.13 um). Rows ``missing_codes_mc``, ``dnl_mc`` and ``inl_mc`` of both configurations.
    * - 18
      - With Ca at Ca_ideal every window code is hit and S_m is about 64, so each carry gives two wide codes and ``spec:dnl`` does not catch the fault at the drawn C_PB.
      - Held. The fault gives a DNL of 0.31 LSB at tt (C_PB/C_LS 3.8%).
-     - On sky130A the fault ``ca_at_ideal`` names ``spec:ratio_margin`` only (margin 0.987), and the DNL part is listed in ``tests/misses``. On ihp-sg13g2, where the drawn C_PB/C_LS is about 14%, a second entry ``ca_at_ideal_dnl`` names ``spec:dnl`` as the plan expects above 6%, beside ``ca_at_ideal`` on ``spec:ratio_margin``. In the CI run of commit 1bc1235 the fault gave a margin of 0.896 to 0.903 and a DNL of 1.53 to 1.64 LSB there, and both entries caught it.
+     - On sky130A the fault ``ca_at_ideal`` names ``spec:ratio_margin`` only (margin 0.987), and the DNL part is listed in ``tests/misses``. On ihp-sg13g2, while the drawn C_PB/C_LS was about 14%, a second entry ``ca_at_ideal_dnl`` named ``spec:dnl`` as the plan expects above 6%, and in the CI run of commit 1bc1235 the fault gave a margin of 0.896 to 0.903 and a DNL of 1.53 to 1.64 LSB there. With the mid-supply gates at 0.25 um C_PB/C_LS is 3.4 to 4.0%, the fault gives a DNL of 0.139 to 0.167 LSB and a margin of 0.992, so ``ca_at_ideal`` on ``spec:ratio_margin`` carries it on both kits, the second entry was taken out, and its DNL part is listed in ``tests/misses`` as on sky130A.
    * - 19
      - The carry codes (M 31, L 63) and (M 32, L 0) never occur above alpha 1, and their step is mostly the LSB array's swing.
      - Held for the plan.
@@ -155,7 +155,7 @@ These cases came up in the work on the second kit, and each has a fix or an open
    * - 23
      - The gates near mid-supply, widened for ss, 1.08 V and -40 C on ihp-sg13g2, put 950 fF on X and about 200 fF on B. Their junctions leak into the floating X and B at 125 C, 144 uV in a 15 ns state at ff_hot.
      - The flips of the ``linearity`` bench took the drift into every step, which gave a DNL of 1.93 LSB and a carry step error of 1.87 LSB at ff_hot.
-     - The bench reads the drift of X and B with every plate at ``vcm`` before the first bit and after the last and removes it from each step. Every linearity row is met on ihp-sg13g2, but ``carry_step`` at ff_hot stays at 0.42 LSB and stands in ``signoff/pending`` (``doc/study.md``). The drift acts on a conversion as droop. The ``convert`` bench sees it in the MSB step's final value, which it takes at decision 2. The acquisition error of ihp-sg13g2 at ff_hot (0.458 LSB against 0.5) comes from the off ``vin`` gates (finding 26).
+     - The bench reads the drift of X and B with every plate at ``vcm`` before the first bit and after the last and removes it from each step. With the widened gates at 0.13 um every linearity row was met on ihp-sg13g2 but ``carry_step`` at ff_hot (0.42 LSB). With them drawn at 0.25 um, 5.5 times narrower, the drift of X is 32 uV a state at ff_hot and ``carry_step`` is met at every corner (0.029 to 0.075 LSB, CI run of commit 06e47ad), so its pending row was dropped (``doc/study.md``, section Carry codes on ihp-sg13g2). The drift acts on a conversion as droop. The ``convert`` bench sees it in the MSB step's final value, which it takes at decision 2. The acquisition error of ihp-sg13g2 at ff_hot comes from the off ``vin`` gates (finding 26).
    * - 24
      - The cross-kit netlists could drift apart, because each kit's cells are drawn by the same code with different rules, sizes and layers.
      - Held as a risk.
@@ -178,8 +178,8 @@ Cases found by the conversion bench
      - ``alo::dac::plate_sizing`` widens each bit's reference switches by 1 + 2k, with k from the widths the bit draws and a load per um of switch width and a route load in each kit file, which ``check/plate_load.py`` fits to the extracted plates. On ihp-sg13g2 bit 10's ``vrefp`` went from 13.4 to 62.3 um and the one-unit bits' from 0.48 to 2.76 um. The MSB step settles in 2.48 to 3.44 ns on ihp-sg13g2 and 1.34 to 2.23 ns on sky130A (CI run of commit ee76036). ``tests/sizing.test`` compares bit 10's k and ``vrefp`` width with a hand calculation on each kit and checks the 1 + 2k factor, and ``tests/plate_load.test`` the fit. At ss_hot on ihp-sg13g2 the wiring resistance of the rails and routes now sets 1.5 ns of the 3.44 ns (``doc/study.md``, section Settling against the hand figure).
    * - 26
      - At 125 C the off ``vin`` gates, 27.4 um a device and unit on ihp-sg13g2, leak enough onto the bottom plates that a plate held at ``vcm`` moves by a third of a millivolt when the input moves while a conversion is on.
-     - A probe of the ff_hot ``convert`` run found both mid-supply samples acquired within 1 uV, and the long-sampled reference conversion, whose input moves on to 0 V during its hold, 0.224 mV (0.458 LSB) apart at decision 1. With the input held until the reference's decision the figure was 0.006 LSB.
-     - The bench is kept, so ``acquire`` (0.458 LSB at ff_hot against 0.5, CI run of commit ee76036) goes on bounding the error. The ``vin`` and ``vcm`` gates at 0.6 of their width halved it in a trial, and they wait on the sampling rule's margin (``doc/study.md``, sections Acquisition at ff_hot on ihp-sg13g2 and Settling on ihp-sg13g2).
+     - A probe of the ff_hot ``convert`` run found both mid-supply samples acquired within 1 uV, and the long-sampled reference conversion, whose input moves on to 0 V during its hold, 0.224 mV (0.458 LSB) apart at decision 1. With the input held until the reference's decision the figure was 0.006 LSB. An operating point at ff_hot puts about half of the plates' 307 uV offset in the extracted ``vcm`` rail and half in their ``vcm`` gates and wiring.
+     - The mid-supply gates of ihp-sg13g2 are drawn at 0.25 um and the sampling rule gives the ``vin`` gates 0.4 of the time at a margin of 1.2, so bit 10's ``vin`` gates are 80 um a device against 877 um. The plates' offset fell to 114 uV and the acquisition at ff_hot to 0.182 LSB (0.183 LSB at reltol 1e-5 and 0.002 LSB with the input held, CI run of commit 06e47ad and its trace in ``doc/study.md``, section Acquisition at ff_hot on ihp-sg13g2). The own row ``acquire`` goes on bounding it, with ``crossing_acquire_ff_low`` at 1.08 V (finding 31).
 
 Cases found by the Monte Carlo run
 ----------------------------------
@@ -193,6 +193,22 @@ Cases found by the Monte Carlo run
      - result
      - fix and cover
    * - 27
-     - HBRM measures one segment width for every MSB segment, so a die whose bit 10 weighs too little against bits 9 to 5 keeps a short carry from M = 31 to M = 32.
-     - In ``make mc N=200`` on ihp-sg13g2 at commit ee76036, sample 65 has a carry of 30.24 codes of D (3.1 sigma below the mean), 2 missing codes and a DNL of 1.000 LSB. The other 199 dies and the 30 sign-off samples meet every row, and all 200 sky130A dies do.
-     - Not fixed: the segment-wise calibrator, still to be compared with HBRM (``signoff/pending``), corrects each segment. ``doc/study.md`` (section Monte Carlo of the linearity bench) gives the yield, about 99.7% on ihp-sg13g2.
+     - HBRM measures one segment width for every MSB segment, so a die whose bit 10 weighs too little or too much against bits 9 to 5 keeps a short or a long carry from M = 31 to M = 32.
+     - In ``make mc N=200`` on ihp-sg13g2 at commit ee76036, sample 65 has a carry of 30.24 codes of D (3.1 sigma below the mean), 2 missing codes and a DNL of 1.000 LSB. The other 199 dies and the 30 sign-off samples meet every row, and all 200 sky130A dies do. At commit 06e47ad, with the gates at 0.25 um, the carry's mean moved from 31.54 to 32.14 codes at the same spread (0.42 codes), no die has a missing code, and four dies have a long carry (33.17 to 33.27 codes) and a DNL of 0.954 to 1.121 LSB, so the dnl rows hold in 196 of 200. Sample 65 is another die under the same seed now (carry 32.49 codes, DNL 0.372 LSB).
+     - Not fixed: the segment-wise calibrator, still to be compared with HBRM (``signoff/pending``), corrects each segment. ``doc/study.md`` (section Monte Carlo of the linearity bench) gives both runs. The 30 sign-off samples meet every row on both kits.
+
+Cases from the review of the views, the layout check, the crossings and the CI budget
+-------------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - #
+     - case
+     - result
+     - fix and cover
+   * - 31
+     - ``acquire`` was 0.468 LSB at ff_hot on ihp-sg13g2, and ``vrefp`` follows the supply, so at ff, 125 C and 1.08 V the LSB is 18% smaller and the same leakage offset reads more. The crossings ran only ``linearity`` for the DAC.
+     - ``signoff sim signoff/alocap_ihp-sg13g2.toml convert --corner ff_hot --at vdd=1.08`` gave 0.529 LSB at commit c0610ae, over the 0.5 LSB of the row.
+     - Mended with finding 26: the same run gives 0.255 LSB at commit 06e47ad (0.241 LSB at reltol 1e-5), and the own row ``crossing_acquire_ff_low`` of ``signoff/alocap_ihp-sg13g2.toml`` (``corners = ["ff_hot"]``, ``at = {vdd = 1.08}``) holds it in CI. On sky130A the same crossing at 1.62 V gives 0.004 LSB, which the study records without a row.

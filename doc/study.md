@@ -2,7 +2,7 @@
 
 ## Switch sizing at the cold corner
 
-The bottom-plate switches and the top-plate gates of the bridge DAC are sized from on-resistance measured at ss and 1.62 V. `alo::dac::switch_sizes` and `alo::dac::top_switch_sizes` read the measured R x W products from the `switch` key of the kit file and scale them by the unit capacitance, so when the models change you re-run the deck below and update that key. The `vin`, `vcm` and top-plate gates are LVT transmission gates (`sky130_fd_pr__nfet_01v8_lvt` at L 0.15 um with `sky130_fd_pr__pfet_01v8_lvt` at L 0.35 um). The `vrefp` and `vrefn` switches are a standard-Vt PMOS and NMOS at L 0.15 um.
+The bottom-plate switches and the top-plate gates of the bridge DAC are sized from on-resistance measured at ss and 1.62 V. `alo::dac::switch_sizes` and `alo::dac::top_switch_sizes` read the measured R x W products from the `switch` key of the kit file and scale them by the unit capacitance, so when the models change you re-run the deck below and update that key. The `vin`, `vcm` and top-plate gates are LVT transmission gates (`sky130_fd_pr__nfet_01v8_lvt` at L 0.15 um with `sky130_fd_pr__pfet_01v8_lvt` at L 0.35 um), drawn at the lengths of the kit file's `switch mid_gate` entry. The `vrefp` and `vrefn` switches are a standard-Vt PMOS and NMOS at L 0.15 um.
 
 ### On-resistance
 
@@ -26,6 +26,8 @@ It prints the figures below and writes the whole sweep to `switch_ron_c-40` and 
 
 At the cold corner the standard-Vt gate is 45 times worse than the LVT pair near mid-supply, which is why the LVT devices are used. The cold corner binds the gates, and the `vrefp` PMOS is 3.5% worse cold than hot. The `vrefn` NMOS is bound by the hot corner. The sizing uses the worst of the two temperatures for each device, and the worst channel voltage for the gates.
 
+The same runner then takes the mid-supply gate to the fast corner (ff, 1.98 V, 125 C) with `benches/switch_leak.spice`. It holds one side of the gate at mid-supply and reads the off current per um with the far side at 0 (`leak_low`, as a `vin` gate sees it with the input at the bottom rail, or a `vcm` gate with its plate at `vrefn`) and at the supply (`leak_high`), and the on R x W at mid-supply. On sky130A the pair gives 0.62 nA per um towards 0 and 604 nA per um towards the supply, so its off current is the LVT PMOS's, and 1.84 kohm um on. `tests/switch_ron.test` checks the first figure by discharging a capacitor at mid-supply through a 10 um gate, which gave 0.630 nA per um, and the same on ihp-sg13g2 gave 20.1 nA against 20.3 nA.
+
 Note that the `vrefp` figure assumes the reference equals VDD. With `vrefp` at 1.2 V the PMOS reads 15.2 kohm um at -40 C (same deck, `switch_ron_c-40`), so the `vrefp` width must be recomputed if the reference is taken below the supply.
 
 ### Sizing rule
@@ -36,7 +38,9 @@ During a DAC step, the switching bit's bottom plate is pulled to the reference t
 
 where C is the unit and R_ref and R_vcm are the resistances of one unit's worth of switch. For the MSB step this is the 640 fF bit in series with the other 640 fF, about 320 fF, through both switches. The reference switches and the `vcm` gates are given the same per-unit resistance R_u, so every bit, the MSB step included, settles with tau = R_u C. Settling to 0.5 LSB at 11 bits takes ln(4096) = 8.3 time constants. With a margin of 1.5 on the 5 ns settle row, R_u C must stay below 0.40 ns, which is 20 kohm for a 20 fF unit.
 
-While sampling, each bottom plate follows `vin` through its gate and X is held at `vcm` by the top-plate gate, so tau = R_vin C + R_top N C for a node that carries N units. The sample time is 20 ns, and with the same 8.3 time constants and margin of 1.5, tau must stay below 1.60 ns. A quarter of that is given to the `vin` gates and the rest to the top-plate gate. This split keeps the top-plate gate small, because its junction capacitance loads X and, at B, adds to C_PB, while the junctions of the `vin` gates sit on the bottom plates and only load the input.
+While sampling, each bottom plate follows `vin` through its gate and X is held at `vcm` by the top-plate gate, so tau = R_vin C + R_top N C for a node that carries N units. The sample time is 20 ns, and with the same 8.3 time constants and a margin of 1.2, tau must stay below 2.00 ns. 0.4 of that goes to the `vin` gates and the rest to the top-plate gate. The gate at X then keeps the 1.20 ns it had under the first rule (margin 1.5, a quarter to the `vin` gates), while the `vin` gates are half as wide. They carry much of each plate's load and leak onto the plates at 125 C (section Acquisition at ff_hot on ihp-sg13g2), while the gate at X loads only X.
+
+The margin of 1.2 is the one that the measured acquisition supports. On the ihp-sg13g2 DAC of the CI run of commit 06e47ad, the `convert` run at ss_cold rerun at reltol 1e-5 gives an acquisition error of 0.028 LSB, where the rule's time constant of 2.00 ns gives 0.046 LSB (`tclsh benches/convert_hand.tcl`, `acquire_lsb` at -40 C), so the sample settles with an effective time constant of 1.90 ns, 5% faster than the rule, and the error stays 18 times below the 0.5 LSB of the `acquire` row. At the bench's reltol of 1e-4 the same run reads 0.004 LSB, because the error is then at the level of the solver's tolerance. The acquisition figure of the `convert` bench at every corner is the binding check of the rule, through the own rows `acquire` and, on ihp-sg13g2, `crossing_acquire_ff_low`. `alo::bridge_switch -bit top` checks the drawn gate at X and at B against the rule with the `vin` gates of every MSB bit, and fails when a margin falls below 1.2.
 
 An error left at B reaches X reduced by about Ca/(Ca + 64 C), which is 0.021 at alpha 1.3. Pass the units at B and that factor as the fourth argument of `top_switch_sizes`, so the gate at B is sized for ln(4096 x 0.021) = 4.5 time constants instead of 8.3.
 
@@ -44,7 +48,7 @@ The per-unit widths for a 20 fF unit are listed below. They scale with the unit 
 
 | switch | R x W used | per-unit width |
 |---|---|---|
-| `vin_n`, `vin_p` | 28.1 kohm um (-40 C) | 1.40 um each |
+| `vin_n`, `vin_p` | 28.1 kohm um (-40 C) | 0.70 um each |
 | `vcm_n`, `vcm_p` | 28.1 kohm um (-40 C) | 1.40 um each |
 | `vrefp` | 4.73 kohm um (-40 C) | 0.236 um |
 | `vrefn` | 1.38 kohm um (125 C) | 0.069 um |
@@ -53,61 +57,78 @@ A bit's width is the per-unit width times its weight, raised to the kit minimum 
 
 | switch | weight 1 | weight 32 |
 |---|---|---|
-| `vin_n`, `vin_p` | 1 x 1.41 um | 12 x 3.74 um |
+| `vin_n`, `vin_p` | 1 x 0.71 um | 6 x 3.74 um |
 | `vcm_n`, `vcm_p` | 1 x 1.41 um | 12 x 3.74 um |
-| `vrefp` | 1 x 1.01 um | 4 x 3.63 um |
-| `vrefn` | 1 x 0.42 um | 2 x 2.12 um |
+| `vrefp` | 1 x 0.97 um | 4 x 3.44 um |
+| `vrefn` | 1 x 0.42 um | 2 x 2.01 um |
 | top-plate gate at X (64 units) | 8 x 3.74 um | |
-| top-plate gate at B (33.3 units, factor 0.021) | 2 x 3.60 um | |
+| top-plate gate at B (33.3 units, factor 0.021) | 2 x 3.17 um | |
 
-With these widths, the worst R x W and bit 10's plate load, `tests/sizing.test` gives a MSB-step time constant of 0.40 ns (0.5 LSB after 3.3 ns) and a sampling time constant at X of 1.60 ns (0.5 LSB after 13.3 ns). These are estimates from the small-signal resistance. The binding figure is `convert.msb_settle_ns` on the extracted DAC at every corner, which also sees the wiring resistance and the control edges.
+With these widths, the worst R x W and bit 10's plate load, `tests/sizing.test` gives a MSB-step time constant of 0.40 ns (0.5 LSB after 3.3 ns) and a sampling time constant at X of 2.00 ns (0.5 LSB after 16.7 ns), and checks that bit 10's `vin` gates and the gate at X meet the sampling rule with a margin of 1.200 against a hand calculation on each kit, and miss it with 1% less width on either gate. These are estimates from the small-signal resistance. The binding figure is `convert.msb_settle_ns` on the extracted DAC at every corner, which also sees the wiring resistance and the control edges.
 
 ### Plate load
 
 Each bottom plate carries, besides its MIM, the junctions and overlap of the six switch devices on it, the wiring of their fingers and the route to the array. This load, k times the bit's MIM, swings with the plate through its reference switch, so the MSB step's time constant is tau_ref (1/2 + k) + tau_vcm / 2 (section Settling against the hand figure). `alo::dac::plate_sizing` therefore widens each bit's `vrefp` and `vrefn` by 1 + 2k, which gives the reference switch back its half of the 0.40 ns. The `vin` and `vcm` gates keep their widths. A held plate's own load also takes part of the kick that the step couples through X, so the `vcm` gates do not see the plate load as the stepped plate's reference switch does, and on the bench the step at ss_cold, where those gates are weakest, settles within 0.3 ns of tt on both kits (section Conversion bench).
 
-k is computed from the widths that the bit draws, with two figures of the kit's `switch plate` entry: a load per um of switch width on the plate (junction, overlap and finger wiring) and a fixed load for the route. `check/plate_load.py` fitted both to the eleven plates of the extracted DAC at tt, from the CI run of commit adb96ee. The reference switches add to the load they are sized for, so the sizing starts from k = 0 and repeats until the drawn devices stop changing, which takes two or three passes.
+k is computed from the widths that the bit draws, with two figures of the kit's `switch plate` entry: a load per um of switch width on the plate (junction, overlap and finger wiring) and a fixed load for the route. `check/plate_load.py` fitted both to the eleven plates of the extracted DAC at tt. The figures were refitted when the `vin` gates were halved and, on ihp-sg13g2, the mid-supply gates were drawn at 0.25 um: a fit to a trial extraction drawn with the old figures, a build with the new ones, and a second fit that moved neither figure by more than 0.5%. The CI run of commit 06e47ad gives the same fit (1.576 fF per um and 21.9 fF on sky130A, 1.473 fF per um and 49.9 fF on ihp-sg13g2). The reference switches add to the load they are sized for, so the sizing starts from k = 0 and repeats until the drawn devices stop changing, which takes two or three passes.
 
 | kit | load per um of switch width | route | k of bit 10 sized | k of bit 5 sized |
 |---|---|---|---|---|
-| sky130A | 1.37 fF | 23 fF | 0.460 | 1.634 |
-| ihp-sg13g2 | 0.96 fF | 59 fF | 1.828 | 2.798 |
+| sky130A | 1.58 fF | 22 fF | 0.411 | 1.545 |
+| ihp-sg13g2 | 1.47 fF | 50 fF | 0.419 | 1.250 |
 
-The fit follows the extracted plates within 16% on sky130A and 11% on ihp-sg13g2, and the small bits carry the most, because the route does not shrink with the weight. `tests/sizing.test` compares bit 10's k and `vrefp` width with a hand calculation on each kit, and checks that a k of 1.6 widens both reference switches 4.2 times against a k of 0.
+Before these changes the figures were 1.37 fF per um and 23 fF on sky130A and 0.96 fF per um and 59 fF on ihp-sg13g2, with k of bit 10 at 0.460 and 1.828. The load per um of width rose because the finger wiring is a larger share of narrower devices. The fit follows the extracted plates within 17% on sky130A and 21% on ihp-sg13g2 (bit 7 on both), and the small bits carry the most, because the route does not shrink with the weight. `tests/sizing.test` compares bit 10's k and `vrefp` width with a hand calculation on each kit, and checks that a k of 1.6 widens both reference switches 4.2 times against a k of 0.
 
 ### Switches on ihp-sg13g2
 
-The kit has no low-Vt device, so the `vin`, `vcm` and top-plate gates are `sg13_lv_nmos` and `sg13_lv_pmos` at L 0.13 um, widened to meet the same time constants at the cold corner. A boosted gate was not chosen. It needs a bootstrap capacitor and several switches for each of the 24 gates, and a gate taken to vcm + VDD (1.98 V at ff_hot) sees that voltage against a plate that sits at `vrefn` or at a low input, which is above the rating of the lv devices. The same deck gives, at `mos_ss` and 1.08 V (`tclsh benches/switch_ron.tcl ihp-sg13g2`):
+The kit has no low-Vt device, so the `vin`, `vcm` and top-plate gates are `sg13_lv_nmos` and `sg13_lv_pmos`, widened to meet the same time constants at the cold corner and drawn at L 0.25 um. A boosted gate was not chosen. It needs a bootstrap capacitor and several switches for each of the 24 gates, and a gate taken to vcm + VDD (1.98 V at ff_hot) sees that voltage against a plate that sits at `vrefn` or at a low input, which is above the rating of the lv devices. The same deck gives, at `mos_ss` and 1.08 V (`tclsh benches/switch_ron.tcl ihp-sg13g2`):
 
 | device | R x W at -40 C | R x W at 125 C |
 |---|---|---|
-| transmission gate, worst from 0 to VDD | 183 kohm um (at 0.55 V) | 17.1 kohm um |
+| transmission gate at L 0.25 um, worst from 0 to VDD | 33.3 kohm um | 13.4 kohm um |
+| transmission gate at L 0.13 um, worst from 0 to VDD | 183 kohm um (at 0.55 V) | 17.1 kohm um |
 | `vrefp` PMOS, source at 1.08 V | 2.41 kohm um | 2.79 kohm um |
 | `vrefn` NMOS, source at 0 | 851 ohm um | 1.07 kohm um |
 
-At tt, 1.2 V and 27 C the gate reads 7.93 kohm um, so the cold corner is 23 times worse than tt, against 3.4 times on sky130A's LVT pair. `tests/switch_ron.test` checks the cold figure of each kit by settling a 1 pF load through a 10 um gate, which gave 184.6 kohm um on ihp-sg13g2.
+#### Gate length
 
-With the 60 fF unit the same sizing rule gives 27.4 um of each gate device per unit, against 1.40 um on sky130A, and 0.42 um and 0.16 um for the reference switches, which the plate load then widens 4.7 times on bit 10 and 6.6 times on the one-unit bits. The fingers are allowed up to 16 um on this kit, which keeps every NMOS within 20 um of the substrate tie (LU.b) and halves the device count against 4 um fingers.
+The first DAC on this kit drew the gates at the least length, 0.13 um, where the cold corner is 23 times worse than tt (7.93 kohm um). The halo implant that sets the threshold of the shortest lv devices raises it most at the least length, so a longer gate is both stronger at the cold corner and weaker at the fast one. `tclsh benches/switch_ron.tcl ihp-sg13g2 -lengths "LN LP"` measures a pair at other lengths, at ss, 1.08 V and both temperatures, and at ff, 1.32 V and 125 C. The table gives the sweep, the off current of a pair with 1 kohm at the cold corner (both directions added, so a width of R x W over 1 kohm), and how much stronger that pair is at ff_hot than at the cold corner.
 
-| switch | weight 1 | weight 32 |
-|---|---|---|
-| `vin_n`, `vin_p`, `vcm_n`, `vcm_p` | 2 x 13.70 um | 55 x 15.95 um |
-| `vrefp` | 1 x 2.76 um (0.48 um for the MIM alone) | 4 x 15.57 um (1 x 13.37 um) |
-| `vrefn` | 1 x 1.06 um (0.48 um) | 2 x 11.94 um (1 x 5.13 um) |
-| top-plate gate at X (64 units) | 37 x 15.80 um | |
-| top-plate gate at B (33.4 units, factor 0.021) | 9 x 15.61 um | |
+| L (n, p) | R x W at -40 C | at 125 C | off per um towards 0, towards VDD | on at ff_hot | off current of 1 kohm | cold over ff_hot |
+|---|---|---|---|---|---|---|
+| 0.13, 0.13 | 183.5 kohm um | 17.1 | 4.44 nA, 9.52 nA | 2.25 kohm um | 2.56 uA | 81 |
+| 0.18, 0.18 | 59.4 | 13.6 | 10.9, 4.21 | 2.46 | 0.90 | 24 |
+| 0.20, 0.20 | 46.4 | 13.3 | 13.8, 3.56 | 2.55 | 0.80 | 18 |
+| 0.25, 0.25 | 33.3 | 13.4 | 20.3, 2.69 | 2.84 | 0.76 | 11.7 |
+| 0.30, 0.30 | 28.9 | 14.2 | 25.2, 2.24 | 3.18 | 0.79 | 9.1 |
+| 0.35, 0.35 | 27.3 | 15.2 | 28.6, 1.95 | 3.53 | 0.83 | 7.7 |
+| 0.50, 0.50 | 27.5 | 18.7 | 33.1, 1.47 | 4.64 | 0.95 | 5.9 |
+| 0.13, 0.30 | 91.8 | 22.3 | 4.44, 2.24 | 2.85 | 0.61 | 32 |
 
-The wide gate at B is what the choice costs. `benches/junction.tcl` holds the top-plate cell in conversion (both gates off, X and B at vcm) and reads the small-signal capacitance at each node:
+With the NMOS and the PMOS at one length, 0.25 um gives the least off current for the resistance the cold corner asks, a third of the least length's, with a gate 5.5 times narrower. Past 0.3 um the cold R x W stops falling and the NMOS off current goes on rising. A gate with the NMOS at 0.13 um and the PMOS at 0.30 um leaks less again, but it is 2.8 times wider than the 0.25 um pair, because the short NMOS adds little to the conduction at the cold corner. The width carries the drain junctions and the overlap onto X, B and the plates, and on the extracted DAC the carry step error followed the width more than the off current (section Carry codes on ihp-sg13g2). The kit file therefore draws the three gates at 0.25 um (`switch mid_gate ln 0.25 lp 0.25`), with the 0.13 um pair kept as `tg` for comparison. The longer gate is stronger only where the cold corner needs it: at tt it reads 8.06 kohm um against 7.93, so the cold corner is now 4.1 times worse than tt. `tests/switch_ron.test` checks the cold figure by settling a 1 pF load through a 10 um gate, which gave 34.2 kohm um, and the off current towards 0 by a discharge run.
 
-| kit | corner | at B | share of C_LS | at X |
-|---|---|---|---|---|
-| sky130A | tt | 3.7 fF | 0.58% | 15.4 fF |
-| ihp-sg13g2 | tt | 227 fF | 11.8% | 946 fF |
-| ihp-sg13g2 | ss_cold | 233 fF | 12.1% | 969 fF |
-| ihp-sg13g2 | ss_hot | 238 fF | 12.4% | 988 fF |
-| ihp-sg13g2 | ff_hot | 223 fF | 11.6% | 927 fF |
+With the 60 fF unit the sizing rule gives 4.99 um of each `vcm` device and 2.49 um of each `vin` device per unit, against 27.4 um for both before, and 0.42 um and 0.16 um for the reference switches, which the plate load widens 1.84 times on bit 10 and 3.1 times on the one-unit bits. The fingers are allowed up to 16 um on this kit, which keeps every NMOS within 20 um of the substrate tie (LU.b).
 
-On ihp-sg13g2 about 62% of it is gate-drain overlap and 38% drain junction. The generated netlist carries no drain areas, so the model takes one unshared drain per finger, and the figure is 35 fF above the 192 fF (10.0% of C_LS) that the drawn, shared drains give at tt. `tests/junction.test` compares the tt figure with a calculation from the PSP junction and overlap parameters for the same geometry (254 fF, 11% above the simulation, within the test's 30% tolerance that still rejects a factor of 2). The sky130A figure holds only the overlap, because the sky130 models take zero drain area when none is given; with the drawn areas it reads 5.2 fF. The extracted DAC, which carries the drawn areas and the wiring, has C_PB/C_LS of 14.4% at tt on ihp-sg13g2 against 3.9% on sky130A (section on the linearity bench).
+| switch | weight 1 | weight 32 | weight 32 before |
+|---|---|---|---|
+| `vin_n`, `vin_p` | 1 x 2.50 um | 5 x 15.96 um | 55 x 15.95 um |
+| `vcm_n`, `vcm_p` | 1 x 4.99 um | 10 x 15.96 um | 55 x 15.95 um |
+| `vrefp` | 1 x 1.47 um (0.48 um for the MIM alone) | 2 x 12.28 um (1 x 13.37 um) | 4 x 15.57 um |
+| `vrefn` | 1 x 0.57 um (0.48 um) | 1 x 9.42 um (1 x 5.13 um) | 2 x 11.94 um |
+| top-plate gate at X (64 units) | 7 x 15.20 um | | 37 x 15.80 um |
+| top-plate gate at B (33.4 units, factor 0.021) | 2 x 11.34 um | | 9 x 15.61 um |
+
+`benches/junction.tcl` holds the top-plate cell in conversion (both gates off, X and B at vcm) and reads the small-signal capacitance at each node. The figures before are those of the previous sizing (a sampling margin of 1.5, and on ihp-sg13g2 the gates at 0.13 um).
+
+| kit | corner | at B | share of C_LS | at X | before: at B, at X |
+|---|---|---|---|---|---|
+| sky130A | tt | 3.2 fF | 0.50% | 15.4 fF | 3.7 fF, 15.4 fF |
+| ihp-sg13g2 | tt | 36.7 fF | 1.9% | 172 fF | 227 fF, 946 fF |
+| ihp-sg13g2 | ss_cold | 37.6 fF | 2.0% | 176 fF | 233 fF, 969 fF |
+| ihp-sg13g2 | ss_hot | 38.4 fF | 2.0% | 180 fF | 238 fF, 988 fF |
+| ihp-sg13g2 | ff_hot | 36.0 fF | 1.9% | 169 fF | 223 fF, 927 fF |
+
+The generated netlist carries no drain areas, so the model takes one unshared drain per finger. `tests/junction.test` compares the tt figure at B with a calculation from the PSP junction and overlap parameters for the same geometry (40.8 fF, 10.5% above the simulation, within the test's 30% tolerance that still rejects a factor of 2). The sky130A figure holds only the overlap, because the sky130 models take zero drain area when none is given. The extracted DAC, which carries the drawn areas and the wiring, has C_PB/C_LS of 3.65% at tt on ihp-sg13g2, against 14.4% with the gates at 0.13 um, and 3.80% on sky130A (section on the linearity bench).
 
 ## Shape of Ca
 
@@ -132,39 +153,46 @@ X and B float through the flips, so any leakage onto them adds to every step. Th
 
 The bench runs at reltol 1e-4. Against 1e-5 it halved the run on ihp-sg13g2 and took 42% off on sky130A (32 s against 56 s of CPU for one tt run, on one core while CI used two others), and moved no weight by more than 0.005 LSB at any corner of either kit. The figures derived from the weights move further, because S_m is quantised and the carry prediction sums six weights: the carry step error moved by up to 0.04 LSB (ihp-sg13g2, ss_hot) and the DNL by up to 0.014 LSB.
 
-The figures below come from the CI run of commit ee76036 on eight cores (`signoff run signoff/alocap_sky130A.toml`, 20 fF unit, alpha 1.27, `parasitics = "rc"`), with each bit's reference switches sized for its plate load. Against the CI run of commit adb96ee, before that change, the margin moved by at most 0.0006 and the DNL, INL and carry step error at tt, ss_hot and ss_cold by at most 0.07 LSB, while at ff_hot the DNL rose from 0.470 to 0.735 LSB, the INL from 1.073 to 1.408 LSB and the carry step error from 0.154 to 0.191 LSB. With the wider reference switches, which hold the plates nearer `vrefp` against the off gates' leakage, the ff_hot weights come 0.3 to 0.5% closer to their tt values, and the DNL there follows from the pattern that is left, which was not broken down further. The bench of commit 1bc1235, which brought the drift correction, the merged states and reltol 1e-4, gave the same DNL as that of commit f5537ca at every corner.
+The figures below come from the CI run of commit 06e47ad on eight cores (`signoff run signoff/alocap_sky130A.toml`, 20 fF unit, alpha 1.27, `parasitics = "rc"`), with the sampling rule restated (`vin` gates half as wide, section Sizing rule). Against the CI run of commit c0610ae, before that change, the margin moved by at most 0.0014, the DNL at tt, ss_hot and ss_cold by at most 0.014 LSB and the carry step error there by at most 0.011 LSB, while at ff_hot the DNL fell from 0.735 to 0.624 LSB and the carry step error from 0.193 to 0.158 LSB. The narrower `vin` gates leak less onto the plates that sit at `vrefp` at 125 C. A trial with the LVT NMOS of the three gates at 0.35 um instead of 0.15 um (`signoff sim` of both benches on a copy) gave a carry step error of 0.108 LSB and a DNL of 0.484 LSB at ff_hot, but slowed the MSB step by 0.6 ns at ss_hot (2.84 ns) and by 0.5 ns at ff_hot, because the longer NMOS is 1.9 times more resistive at ff_hot for 25% less width at the cold corner, and the off current of the pair is the LVT PMOS's, which the NMOS length leaves as it is. The LVT pair on sky130A is only 1.3 times more resistive at its least lengths than at its best ones at the cold corner, so its lengths were kept.
 
 | corner | margin | C_PB/C_LS | alpha | frac(Q) | S_m | missing codes | DNL | INL | reversals | carry step error | headroom of B |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.2477 | 3.92% | 1.306 | 0.647 | 52.000 | 0 | 0.400 LSB | 1.046 LSB | 0 | 0.078 LSB | 0.452 V |
-| ss_hot | 1.2485 | 3.39% | 1.301 | 0.631 | 52.000 | 0 | 0.387 LSB | 0.990 LSB | 0 | 0.091 LSB | 0.405 V |
-| ss_cold | 1.2485 | 3.38% | 1.301 | 0.630 | 52.000 | 0 | 0.387 LSB | 0.976 LSB | 0 | 0.081 LSB | 0.400 V |
-| ff_hot | 1.2484 | 4.56% | 1.314 | 0.633 | 52.000 | 0 | 0.735 LSB | 1.408 LSB | 0 | 0.191 LSB | 0.499 V |
+| tt | 1.2491 | 3.80% | 1.306 | 0.619 | 52.000 | 0 | 0.387 LSB | 0.994 LSB | 0 | 0.067 LSB | 0.452 V |
+| ss_hot | 1.2498 | 3.28% | 1.301 | 0.603 | 51.891 | 0 | 0.387 LSB | 0.821 LSB | 0 | 0.087 LSB | 0.405 V |
+| ss_cold | 1.2499 | 3.27% | 1.301 | 0.603 | 51.891 | 0 | 0.387 LSB | 0.821 LSB | 0 | 0.072 LSB | 0.402 V |
+| ff_hot | 1.2491 | 4.43% | 1.314 | 0.618 | 52.000 | 0 | 0.624 LSB | 1.359 LSB | 0 | 0.158 LSB | 0.499 V |
 
-Over the 30 mismatch samples at tt, no code is missing and the output never steps back. The largest DNL is 0.763 LSB (mean 0.464) and the largest INL 1.331 LSB (mean 1.078). frac(Q) runs from 0.589 to 0.698 and the die's S_m from 51.88 to 52.00. The margin has a mean of 1.2476 and a sigma of 0.0013, so the mean minus 3 sigma is 1.2435, and the carry step error stays between 0.070 and 0.089 LSB.
+Over the 30 mismatch samples at tt, no code is missing and the output never steps back. The largest DNL is 0.791 LSB (mean 0.453) and the largest INL 1.288 LSB (mean 1.018). frac(Q) runs from 0.561 to 0.689 and the die's S_m from 51.88 to 52.00. The margin has a mean of 1.2490 and a sigma of 0.0017, so the mean minus 3 sigma is 1.2440, and the carry step error stays between 0.058 and 0.083 LSB.
 
 ### The DAC on ihp-sg13g2
 
-The same bench on the extracted ihp-sg13g2 DAC (60 fF unit, alpha 1.313) gives the figures below, from the same CI run of commit ee76036 (`signoff run signoff/alocap_ihp-sg13g2.toml`). Against the CI run of commit adb96ee the margin moved by at most 0.0009, the DNL by at most 0.028 LSB and the INL by at most 0.028 LSB, and the carry step error rose by 0.006 to 0.091 LSB, the most at ss_hot (0.036 to 0.127 LSB).
+The same bench on the extracted ihp-sg13g2 DAC (60 fF unit, alpha 1.328, mid-supply gates at 0.25 um) gives the figures below, from the same CI run of commit 06e47ad (`signoff run signoff/alocap_ihp-sg13g2.toml`). The second table gives the DAC of the CI run of commit c0610ae, with the gates at 0.13 um and alpha 1.313, for comparison.
 
 | corner | margin | C_PB/C_LS | alpha | frac(Q) | S_m | missing codes | DNL | INL | reversals | carry step error | headroom of B |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.1579 | 14.43% | 1.332 | 0.636 | 56.000 | 0 | 0.429 LSB | 0.909 LSB | 0 | 0.102 LSB | 0.331 V |
-| ss_hot | 1.1667 | 13.43% | 1.330 | 0.428 | 55.770 | 0 | 0.429 LSB | 0.894 LSB | 0 | 0.127 LSB | 0.293 V |
-| ss_cold | 1.1675 | 13.31% | 1.330 | 0.408 | 55.760 | 0 | 0.443 LSB | 0.908 LSB | 0 | 0.076 LSB | 0.288 V |
-| ff_hot | 1.1600 | 15.77% | 1.341 | 0.586 | 56.000 | 0 | 0.582 LSB | 1.181 LSB | 0 | 0.421 LSB | 0.353 V |
+| tt | 1.2983 | 3.65% | 1.358 | 0.647 | 50.000 | 0 | 0.358 LSB | 0.607 LSB | 0 | 0.029 LSB | 0.300 V |
+| ss_hot | 1.2994 | 3.37% | 1.355 | 0.626 | 49.891 | 0 | 0.358 LSB | 0.536 LSB | 0 | 0.042 LSB | 0.269 V |
+| ss_cold | 1.2995 | 3.35% | 1.355 | 0.624 | 49.891 | 0 | 0.358 LSB | 0.550 LSB | 0 | 0.029 LSB | 0.268 V |
+| ff_hot | 1.2982 | 4.02% | 1.362 | 0.650 | 50.000 | 0 | 0.358 LSB | 0.605 LSB | 0 | 0.075 LSB | 0.332 V |
 
-Over the 30 mismatch samples at tt, no code is missing and the output never steps back. The largest DNL is 0.763 LSB (mean 0.505) and the largest INL 1.452 LSB (mean 0.939). frac(Q) runs from 0.565 to 0.721. The margin has a mean of 1.1578 and a sigma of 0.0015, so the mean minus 3 sigma is 1.1534. Every linearity row is met on this kit but the own row `carry_step` at ff_hot (section on the carry codes below).
+| corner, gates at 0.13 um | margin | C_PB/C_LS | frac(Q) | S_m | DNL | INL | carry step error |
+|---|---|---|---|---|---|---|---|
+| tt | 1.1579 | 14.43% | 0.636 | 56.000 | 0.429 LSB | 0.909 LSB | 0.099 LSB |
+| ss_hot | 1.1667 | 13.43% | 0.425 | 55.760 | 0.429 LSB | 0.894 LSB | 0.120 LSB |
+| ss_cold | 1.1675 | 13.31% | 0.411 | 55.760 | 0.443 LSB | 0.894 LSB | 0.077 LSB |
+| ff_hot | 1.1600 | 15.77% | 0.563 | 56.000 | 0.596 LSB | 1.195 LSB | 0.421 LSB |
 
-The measured alpha is 1.33 to 1.34 against the drawn 1.313, because the wiring of Ca and the route of B add to Ca's share. C_PB/C_LS moves from 13.3% cold to 15.8% at ff_hot, with the junctions of the gate at B, so frac(Q) runs from 0.41 to 0.64 over the corners. At the 60 fF unit the study passes every die over the whole period of Q, so this spread costs no row.
+Over the 30 mismatch samples at tt, no code is missing and the output never steps back. The largest DNL is 0.703 LSB (mean 0.374) and the largest INL 1.113 LSB (mean 0.733). frac(Q) runs from 0.600 to 0.716. The margin has a mean of 1.2982 and a sigma of 0.0015, so the mean minus 3 sigma is 1.2937. Every row is met on this kit at every corner, the own row `carry_step` among them, with its worst figure 0.075 LSB at ff_hot against 0.25.
 
-A run of the bench takes 17 s of ngspice and 0.4 s of post script on one core at every corner (tt, ss_cold and ff_hot, each alone on one core of the 8-core machine). The transient lets its step size follow the truncation error through the quiet settling, because a 2 ns ceiling gave the same weights within 0.001 LSB as a 200 ps one and saved 30%.
+The measured alpha is 1.355 to 1.362 against the drawn 1.328, because the wiring of Ca and the route of B add to Ca's share. C_PB/C_LS moves from 3.35% cold to 4.02% at ff_hot, so frac(Q) stays between 0.624 and 0.650 over the corners, where the gates at 0.13 um spread it from 0.41 to 0.64 with their junctions at B.
 
-C_PB/C_LS is about twice the 1.5 to 2% that the plan expected. In an extraction of the LSB array alone, its top plate has 13.8 fF to `vss` (2.2% of C_LS), from the fringe of the top plates to the shield and the dummy ring and from the metal4 straps. The top-plate gate at B adds its junctions, and the metal4 route from the LSB array to that gate adds the rest. Narrowing the array's straps from 1.0 um to 0.4 um took only 1.4 fF off in a trial extraction, so the straps were left as drawn. C_PB/C_LS is highest at ff_hot, where the kit's low capacitor corner makes the MIM units about 6% smaller while the wiring stays. Ca is set from these extracted figures through frac(Q), in the section on choosing Ca below.
+A run of the bench took 17 s of ngspice and 0.4 s of post script on one core at every corner with the gates at 0.13 um (tt, ss_cold and ff_hot, each alone on one core of the 8-core machine). With the gates at 0.25 um the DAC has 233 transistors instead of 1,004, and a run takes 13 to 15 s in the CI run of commit 06e47ad on eight cores, but 67 s at ss_cold (section Running the bench below gives the same for the `convert` bench). Two runs of the same views before commit, each with its own extraction, converged the operating point of the main transient at ss_cold only by ngspice's transient fallback, which `signoff` notes, and gave the same DNL and a carry step error 0.001 LSB from the CI run's. The transient lets its step size follow the truncation error through the quiet settling, because a 2 ns ceiling gave the same weights within 0.001 LSB as a 200 ps one and saved 30%.
+
+C_PB/C_LS is about twice the 1.5 to 2% that the plan expected. In an extraction of the LSB array alone, its top plate has 13.8 fF to `vss` (2.2% of C_LS), from the fringe of the top plates to the shield and the dummy ring and from the metal4 straps. The top-plate gate at B adds its junctions (37 fF at tt, 1.9%, against 227 fF with the gates at 0.13 um), and the metal4 route from the LSB array to that gate adds the rest. Narrowing the array's straps from 1.0 um to 0.4 um took only 1.4 fF off in a trial extraction, so the straps were left as drawn. C_PB/C_LS is highest at ff_hot, where the kit's low capacitor corner makes the MIM units about 6% smaller while the wiring stays. Ca is set from these extracted figures through frac(Q), in the section on choosing Ca below.
 
 ### Coupling of the one-unit MSB bit
 
-The extracted weight of bit 5, the MSB array's one-unit bit, was 1.6% above the mean MSB unit at alpha 1.3. Its bottom-plate net had 1.32 fF of coupling to X against 0.99 fF a unit for bits 10 to 8, because its jog to the switch ran on the highest jog level, 0.5 um below the metal4 route of X, for about 45 um. The jog levels now put the smallest bit lowest, which took the coupling to 1.14 fF. In the run above, bits 5, 6 and 7 are 0.70%, 0.24% and 0.15% above the mean unit and bits 10 to 8 within 0.05%. The HBRM window straddles a carry of bit 5, so its S_m measures twice bit 5's weight rather than the segment pitch, and the excess that is left (0.18 raw codes) raises S_m by about 0.35 raw codes. A vss shield on metal3 under the route of X would take most of the rest and add a few fF at X, and it is not drawn yet.
+The extracted weight of bit 5, the MSB array's one-unit bit, was 1.6% above the mean MSB unit at alpha 1.3. Its bottom-plate net had 1.32 fF of coupling to X against 0.99 fF a unit for bits 10 to 8, because its jog to the switch ran on the highest jog level, 0.5 um below the metal4 route of X, for about 45 um. The jog levels now put the smallest bit lowest, which took the coupling to 1.14 fF. In the sky130A run above (CI run of commit 06e47ad), bits 5, 6 and 7 are 0.66%, 0.22% and 0.13% above the mean unit and bits 10 to 8 within 0.05%. On ihp-sg13g2, where the larger unit makes the jog's coupling a smaller share, bit 5 is 0.12% above the mean unit and the others within 0.05%. The HBRM window straddles a carry of bit 5, so its S_m measures twice bit 5's weight rather than the segment pitch, and the excess that is left (0.18 raw codes) raises S_m by about 0.35 raw codes. A vss shield on metal3 under the route of X would take most of the rest and add a few fF at X, and it is not drawn yet.
 
 ### Weights that describe the converter
 
@@ -182,15 +210,16 @@ At ff_hot a single step does not describe the converter. There the plates that g
 
 ### Carry codes on ihp-sg13g2
 
-On ihp-sg13g2 the carry step error is 0.102 LSB at tt, 0.127 at ss_hot and 0.076 at ss_cold, but 0.421 LSB at ff_hot, over the 0.25 LSB bound (CI run of commit ee76036). The row stands in `signoff/pending` with that figure. The first three attempts were recorded at ff_hot on the extracted DAC at alpha 1.313 and reltol 1e-5, and the fourth, with each bit's reference switches sized for its plate load, is the CI run.
+With the mid-supply gates at 0.13 um, the carry step error on ihp-sg13g2 was 0.102 LSB at tt, 0.127 at ss_hot and 0.076 at ss_cold, but 0.421 LSB at ff_hot, over the 0.25 LSB bound (CI run of commit ee76036, 0.416 LSB in that of c0610ae), and the row stood in `signoff/pending`. With the gates at 0.25 um (the fifth attempt) it is 0.029 to 0.075 LSB at every corner and 0.023 to 0.042 LSB over 200 mismatch samples, and the kit is signed off (CI run of commit 06e47ad). The first three attempts were recorded at ff_hot on the extracted DAC at alpha 1.313 and reltol 1e-5, the fourth, with each bit's reference switches sized for its plate load, is the CI run of commit ee76036, and the fifth is the design now.
 
 | attempt | carry step error at ff_hot |
 |---|---|
 | flips without a drift correction | 1.87 LSB |
 | drift of X and B read in the states with every plate at `vcm` and removed from each step (the bench now) | 0.390 LSB |
 | drift read separately in the last 5 ns of each MSB bit's `vrefp` state, where X sits 6 to 247 mV above `vcm` | about 0.38 LSB (computed from a probe run's drift figures) |
-| reference switches widened by 1 + 2k for each bit's plate load (the design now, reltol 1e-4) | 0.421 LSB |
+| reference switches widened by 1 + 2k for each bit's plate load (reltol 1e-4) | 0.421 LSB |
 | as the fourth, with the `vin` and `vcm` gates at 0.6 of their width and the reference switches 3 times wider (a variant, `signoff sim` at ff_hot) | 0.253 LSB |
+| mid-supply gates at 0.25 um, sampling rule at a margin of 1.2 with 0.4 of the time for the `vin` gates, alpha 1.328 (the design now, CI run of commit 06e47ad) | 0.075 LSB |
 
 The probe of the third attempt showed that the drift does depend on the level of X (88 uV a state at 0.91 V against 144 uV at `vcm`), but the MSB weights' changes cancel in the carry prediction to 4 uV, so a level-dependent correction is not worth a bench change. The remaining 0.19 mV at X (0.39 LSB) is therefore not drift. Two more probes on copies of the ff_hot netlist of the CI run of commit 0e449e9 tell how much the widened top-plate gates add:
 
@@ -200,59 +229,80 @@ The probe of the third attempt showed that the drift does depend on the level of
 | 30 of the 37 fingers of each device of the gate at X removed | 32 uV | 15.8% | 0.296 LSB |
 | 7 of the 9 fingers of each device of the gate at B removed | 143 uV | 8.8% | 0.388 LSB |
 
-The gate at X accounts for about 0.1 LSB of the error, and the gate at B, which sets 7% of C_PB/C_LS at this corner, for none of it. The stronger reference switches of the fourth attempt did not help (0.421 against 0.394 LSB in the CI run of commit adb96ee), while the narrower `vin` and `vcm` gates of the variant took off 0.17 LSB. Most of the rest therefore follows the width of those gates, which carry most of each plate's load and leak most at 125 C. The variant misses the bound by 0.003 LSB, and it is not the design now for the reason given in the section Settling on ihp-sg13g2. Note that the converter decides on charge at X = `vcm`, where the carry codes are taken, so at this corner the carry codes describe the converter better than the flips.
+The gate at X accounts for about 0.1 LSB of the error, and the gate at B, which sets 7% of C_PB/C_LS at this corner, for none of it. The stronger reference switches of the fourth attempt did not help (0.421 against 0.394 LSB in the CI run of commit adb96ee), while the narrower `vin` and `vcm` gates of the variant took off 0.17 LSB. Most of the rest therefore follows the width of those gates, which carry most of each plate's load and leak most at 125 C. The variant missed the bound by 0.003 LSB, and it was set aside for the reason given in the section Settling on ihp-sg13g2. Note that the converter decides on charge at X = `vcm`, where the carry codes are taken, so at this corner the carry codes describe the converter better than the flips.
+
+The fifth attempt took the width down instead of sharing it out, through the gate length (section Switches on ihp-sg13g2). Each variant below was drawn on a copy, extracted and run by `signoff sim` of the `linearity` bench at ff_hot, and the later ones also of the `convert` bench at every corner and at ff_hot with the supply at 1.08 V. The first five keep the sampling rule as it was (margin 1.5, a quarter of the time for the `vin` gates), and all the variants keep alpha 1.313. The hold offset is the mean plate offset of the MSB array, weighted by the bits' units, when the input moves from mid-supply to 0 with the plates held at `vcm` and `sample` low, from an operating point at ff_hot on the `convert` run's netlist, which shows the leakage without the transient's tolerance.
+
+| variant (L of n and p in um) | carry step error | DNL | drift of X a state | C_PB/C_LS | acquisition | at 1.08 V | hold offset |
+|---|---|---|---|---|---|---|---|
+| all gates 0.13, 0.13 (CI run of commit c0610ae) | 0.421 LSB | 0.596 LSB | 144 uV | 15.8% | 0.468 LSB | 0.529 LSB | 307 uV |
+| `vin` and top-plate gates 0.13, 0.30 | 0.280 | 0.680 | 79 | 8.7% | | | |
+| all gates 0.13, 0.30 | 0.172 | 0.526 | 79 | 8.7% | | | |
+| all gates 0.18, 0.30 | 0.122 | 0.387 | 47 | 5.8% | | | |
+| `vin` gates 0.13, 0.30, top-plate gates 0.25, 0.25 | 0.231 | 0.372 | 32 | 4.2% | | | |
+| all gates 0.25, 0.25 | 0.087 | 0.372 | 32 | 4.3% | 0.389 | 0.514 | |
+| all 0.25, 0.25, margin 1.2, 0.4 to the `vin` gates | 0.079 | 0.372 | 32 | 4.0% | 0.198 | 0.255 | 114 uV |
+| as above, half of the time to the `vin` gates | 0.079 | 0.498 | 38 | 4.2% | 0.282 | 0.202 | |
+| all 0.30, 0.30, margin 1.2, 0.4 to the `vin` gates | 0.072 | 0.372 | 28 | 3.7% | 0.210 | 0.077 | 134 uV |
+| all 0.35, 0.35, margin 1.2, 0.4 to the `vin` gates | 0.070 | 0.372 | 26 | 3.6% | 0.237 | 0.321 | 162 uV |
+| the design now: 0.25, 0.25, margin 1.2, alpha 1.328 | 0.075 | 0.358 | 32 | 4.0% | 0.182 | 0.255 | |
+
+The carry step error follows the width of the gates: the pairs with a short NMOS are two to three times wider than the 0.25 um pair for the same cold resistance and keep half or more of the error, although their off current per ohm is lower. The drift of X follows the gate at X and sets the floor of about 0.07 LSB. From 0.25 to 0.35 um the carry step error moves by less than 0.01 LSB, while the hold offset rises from 114 to 162 uV, because the longer `vcm` gates hold the plates less firmly at ff_hot (their on R x W there rises from 2.84 to 3.53 kohm um), so 0.25 um was kept. The acquisition figures of the `convert` bench scatter by up to 0.2 LSB from one variant to the next at 1.08 V, which the hold offset does not. Rerun at reltol 1e-5, the 0.30 um variant's run at 1.08 V gave 0.294 LSB against its 0.077, and 0.208 LSB with the input held until the decision, so its figure there is mostly the solver's. The design's run at 1.08 V (CI run of commit 06e47ad) gave 0.255, 0.241 and 0.001 LSB in the same three ways, so its figure is the leakage's. With alpha at 1.313 the narrower gate at B left frac(Q) at 0.91, and one of the 30 mismatch samples gave a DNL of 0.968 LSB, so alpha was reset to 1.328 (section Ca on ihp-sg13g2).
 
 ## Conversion bench
 
 The `convert` bench converts on the extracted DAC as the converter will: it samples, returns the plates to `vcm`, and takes the 12 decisions with an ideal comparator, which is the bench's control script. The transient pauses at each decision, the script reads X against `vcm` and writes the bit's reference edge into the future of its source, and the run goes on. Three inputs are converted (0, 6/7 and full scale), each in 102 ns (a 20 ns sample, 6 ns a decision and 15 ns for the MSB step). A mid-supply input is sampled for 1 us first and again for 20 ns right after the full-scale conversion, for the acquisition figure. The energy of a conversion is taken from the start of its sample to the start of the next, so it holds the return of the plates and of X and B as well as the switching.
 
-The figures below come from the CI run of commit ee76036 on eight cores (`signoff run` of each configuration, extracted DAC with `parasitics = "rc"`), with each bit's reference switches sized for its plate load. The figures before that change are from the CI run of commit adb96ee, whose bench converted eight inputs spread from 0 to full scale.
+The figures below come from the CI run of commit 06e47ad on eight cores (`signoff run` of each configuration, extracted DAC with `parasitics = "rc"`), with the sampling rule restated on both kits and the mid-supply gates of ihp-sg13g2 at 0.25 um. The figures before come from `signoff run` of each configuration at commit c0610ae on the same machine.
 
-| kit | corner | MSB settling (to `vrefp`, to `vrefn`) | before | acquisition | before | energy a conversion (least to greatest) |
-|---|---|---|---|---|---|---|
-| sky130A | tt | 1.61 ns (1.61, 1.42) | 2.59 ns | 0.020 LSB | 0.018 LSB | 1.33 pJ (-0.05 to 2.71) |
-| sky130A | ss_hot | 2.23 ns (2.19, 2.23) | 4.05 ns | 0.021 LSB | 0.017 LSB | 1.26 pJ (-0.07 to 2.51) |
-| sky130A | ss_cold | 1.56 ns (1.49, 1.56) | 3.84 ns | 0.004 LSB | 0.006 LSB | 1.18 pJ (-0.11 to 2.51) |
-| sky130A | ff_hot | 1.34 ns (1.24, 1.34) | 2.45 ns | 0.000 LSB | 0.001 LSB | 4.59 pJ (1.73 to 7.60) |
-| ihp-sg13g2 | tt | 2.56 ns (2.56, 2.27) | 6.60 ns | 0.020 LSB | 0.041 LSB | 4.37 pJ (0.65 to 6.43) |
-| ihp-sg13g2 | ss_hot | 3.44 ns (3.44, 2.69) | 9.60 ns | 0.072 LSB | 0.038 LSB | 3.66 pJ (0.45 to 5.57) |
-| ihp-sg13g2 | ss_cold | 2.84 ns (2.84, 2.25) | 8.38 ns | 0.015 LSB | 0.014 LSB | 3.81 pJ (1.82 to 5.36) |
-| ihp-sg13g2 | ff_hot | 2.48 ns (2.48, 2.13) | 5.60 ns | 0.458 LSB | 0.442 LSB | 6.24 pJ (4.26 to 7.55) |
+| kit | corner | MSB settling (to `vrefp`, to `vrefn`) | before | acquisition | before | energy a conversion (least to greatest) | before |
+|---|---|---|---|---|---|---|---|
+| sky130A | tt | 1.61 ns (1.61, 1.43) | 1.61 ns | 0.007 LSB | 0.020 LSB | 1.28 pJ (-0.08 to 2.66) | 1.33 pJ |
+| sky130A | ss_hot | 2.26 ns (2.20, 2.26) | 2.23 ns | 0.002 LSB | 0.021 LSB | 1.20 pJ (-0.09 to 2.47) | 1.26 pJ |
+| sky130A | ss_cold | 2.08 ns (2.08, 1.17) | 1.56 ns | 0.003 LSB | 0.004 LSB | 1.14 pJ (-0.14 to 2.46) | 1.18 pJ |
+| sky130A | ff_hot | 1.34 ns (1.24, 1.34) | 1.34 ns | 0.003 LSB | 0.000 LSB | 3.86 pJ (1.98 to 5.40) | 4.59 pJ |
+| ihp-sg13g2 | tt | 2.05 ns (2.05, 1.80) | 2.57 ns | 0.003 LSB | 0.095 LSB | 1.66 pJ (-0.08 to 3.46) | 4.36 pJ |
+| ihp-sg13g2 | ss_hot | 2.80 ns (2.80, 2.37) | 3.44 ns | 0.032 LSB | 0.032 LSB | 1.44 pJ (-0.12 to 3.06) | 3.64 pJ |
+| ihp-sg13g2 | ss_cold | 2.65 ns (2.65, 2.11) | 2.85 ns | 0.004 LSB | 0.015 LSB | 1.40 pJ (-0.15 to 3.02) | 3.81 pJ |
+| ihp-sg13g2 | ff_hot | 1.71 ns (1.71, 1.70) | 2.49 ns | 0.182 LSB | 0.468 LSB | 2.32 pJ (0.18 to 4.82) | 6.19 pJ |
+| ihp-sg13g2 | ff_hot at 1.08 V | 1.92 ns (1.92, 1.88) | | 0.255 LSB | 0.529 LSB | 1.57 pJ (0.17 to 3.25) | |
 
-The MSB now settles within 5 ns at every corner of both kits, the slowest being the step to `vrefp` at ss_hot on ihp-sg13g2 (3.44 ns). The extracted netlists are not the same from one CI run to the next, although the views are: the three runs of commits ee76036, ce4856d and 24d8397 gave ihp-sg13g2 netlists with 2,909, 2,916 and 2,909 capacitors, and one of the sky130A netlists also differed. Across those runs the ihp-sg13g2 figures moved by up to 0.03 ns in MSB settling, 0.047 LSB in acquisition at tt and 0.013 LSB at ff_hot (0.458 to 0.471 LSB), 0.16 pJ in energy, 0.028 LSB in DNL at ff_hot and 0.001 LSB in the carry step error, and the sky130A figures by at most 0.001. The acquisition at ff_hot therefore keeps less than 0.03 LSB of margin in some runs. The least energy is that of the conversion of 0 V, whose plates return charge into `vcm`, which counts against it. Over the same eight inputs as before, the energy at ss_hot on ihp-sg13g2 went from 4.16 to 4.28 pJ with the wider reference switches (the eight-input bench run on the new DAC, section Running the bench). The energy at ff_hot is 3.5 times that at tt on sky130A and 1.4 times on ihp-sg13g2. At 125 C the off gates leak from `vrefp` into `vcm` and `vrefn` through every conversion, and on sky130A the `linearity` bench sees the same leakage hold the plates 1.15 to 1.68% short of `vrefp`.
+The MSB settles within 5 ns at every corner of both kits, the slowest being the step to `vrefp` at ss_hot on ihp-sg13g2 (2.80 ns, against 3.44 ns before). On sky130A the step to `vrefp` at ss_cold is 0.59 ns slower (2.08 against 1.49 ns) while the step to `vrefn` is 0.39 ns faster, and every other settling figure of that kit moved by less than 0.03 ns. The `vin` gates are off through the step, so they add nothing to its drive, but their junctions were part of each held plate's own load, which takes up some of the kick that the step couples through X (section Plate load). With half that load more of the kick rests on the held plates' `vcm` gates, which are weakest at the cold corner, and the step stays 0.5 ns inside the hand figure with the plate load (section Settling against the hand figure). On ihp-sg13g2 the plates carry a third of the load they did (k of bit 10 0.35 against 1.70 at tt), so every step is faster and the energy at tt is 38% of what it was. The acquisition row (0.5 LSB) is met with 0.32 LSB to spare at ff_hot on ihp-sg13g2 and the own row `crossing_acquire_ff_low` with 0.25 LSB at 1.08 V. On sky130A the same crossing (`signoff sim signoff/alocap_sky130A.toml convert --corner ff_hot --at vdd=1.62`, on the tree of commit 06e47ad) gives 0.004 LSB and an MSB settling of 1.52 ns, so it is recorded here and not kept as a row.
+
+The extracted netlists are not the same from one CI run to the next, although the views are: the three runs of commits ee76036, ce4856d and 24d8397 gave ihp-sg13g2 netlists with 2,909, 2,916 and 2,909 capacitors, and one of the sky130A netlists also differed. Across those runs the ihp-sg13g2 figures moved by up to 0.03 ns in MSB settling, 0.047 LSB in acquisition at tt and 0.013 LSB at ff_hot, 0.16 pJ in energy, 0.028 LSB in DNL at ff_hot and 0.001 LSB in the carry step error, and the sky130A figures by at most 0.001. The least energy is that of the conversion of 0 V, whose plates return charge into `vcm`, which counts against it. The energy at ff_hot is 3.0 times that at tt on sky130A and 1.4 times on ihp-sg13g2. At 125 C the off gates leak from `vrefp` into `vcm` and `vrefn` through every conversion, and on sky130A the `linearity` bench sees the same leakage hold the plates 1.15 to 1.68% short of `vrefp` (with the `vin` gates of the first sizing).
 
 ### Settling against the hand figure
 
 The sizing gives the switches of every bit the same R C per unit of MIM, so the MSB step is one pole. The stepped plate charges through its reference switch while X drives the other plates, which their `vcm` gates hold, so tau = tau_ref (1/2 + k) + tau_vcm / 2, and X is within 0.5 LSB after tau ln 1024. tau_ref and tau_vcm are the kit's R x W at the corner's temperature over bit 10's drawn width per unit, times the unit. k is bit 10's own load over its MIM at the corner, from `check/plate_load.py` on the same CI run's netlist. `tclsh benches/convert_hand.tcl KIT UNIT ALPHA CPB_RATIO SUPPLY K` prints the figures.
 
-| kit | corner | k (bit 10) | hand, k = 0 | hand, with k | bench | before: hand with k, bench |
+| kit | corner | k (bit 10) | hand, k = 0 | hand, with k | bench | before: k, hand with k, bench |
 |---|---|---|---|---|---|---|
-| sky130A | ss_cold | 0.33 | 2.11 ns | 2.59 ns | 1.56 ns | 3.72 ns, 3.84 ns |
-| sky130A | ss_hot | 0.33 | 1.39 ns | 1.87 ns | 2.23 ns | 3.01 ns, 4.05 ns |
-| ihp-sg13g2 | ss_cold | 1.57 | 1.65 ns | 2.45 ns | 2.84 ns | 6.33 ns, 8.38 ns |
-| ihp-sg13g2 | ss_hot | 1.58 | 0.43 ns | 1.37 ns | 3.44 ns | 5.88 ns, 9.59 ns |
+| sky130A | ss_cold | 0.30 | 2.15 ns | 2.60 ns | 2.08 ns | 0.33, 2.59 ns, 1.56 ns |
+| sky130A | ss_hot | 0.30 | 1.43 ns | 1.89 ns | 2.26 ns | 0.33, 1.87 ns, 2.23 ns |
+| ihp-sg13g2 | ss_cold | 0.32 | 2.04 ns | 2.46 ns | 2.65 ns | 1.57, 2.45 ns, 2.84 ns |
+| ihp-sg13g2 | ss_hot | 0.32 | 1.32 ns | 1.80 ns | 2.80 ns | 1.58, 1.37 ns, 3.44 ns |
 
-With the reference switches widened, the hand figure with the plate load is within 16% of the bench at ss_cold on ihp-sg13g2 and 19% at ss_hot on sky130A. At ss_cold on sky130A the bench is 40% faster than the hand figure, which gives the held plates' `vcm` gates half of the time constant at their worst R x W from 0 to VDD (28.1 kohm um, against 22.2 kohm um at `vcm`). A held plate's own load also takes part of the kick that the step couples through X, which the one-pole figure does not hold. At ss_hot on ihp-sg13g2 the bench is 2.5 times slower. The same run on a netlist extracted with capacitance only gave 1.96 ns (`signoff sim` of the `convert` bench at ss_hot, `parasitics = "c"`), so 1.5 ns of the step is the wiring resistance of the reference rails and of the plates' routes, which the 45 ohm of bit 10's `vrefp` switch at 125 C meets in series with the 4 pF of plate load and MIM that it charges. The metal is at its high resistance corner and 125 C there. That wiring is what limits the step on ihp-sg13g2 now, and wider rails, not wider switches, would take the next nanosecond off.
+The figures now are from the CI run of commit 06e47ad and those before from that of ee76036. The hand figure with the plate load is within 8% of the bench at ss_cold on ihp-sg13g2 and 16% at ss_hot on sky130A. At ss_cold on sky130A the bench is 20% faster than the hand figure, which gives the held plates' `vcm` gates half of the time constant at their worst R x W from 0 to VDD (28.1 kohm um, against 22.2 kohm um at `vcm`). A held plate's own load also takes part of the kick that the step couples through X, which the one-pole figure does not hold, and with the narrower `vin` gates there is less of it (40% faster before). At ss_hot on ihp-sg13g2 the bench is 1.6 times slower. Before the gates were drawn at 0.25 um, the same run on a netlist extracted with capacitance only gave 1.96 ns against 3.44 ns (`signoff sim` of the `convert` bench at ss_hot, `parasitics = "c"`), so 1.5 ns of the step was the wiring resistance of the reference rails and of the plates' routes, which the 45 ohm of bit 10's `vrefp` switch at 125 C met in series with the 4 pF of plate load and MIM that it charged. The plate now carries a third of that load, and the wiring's share was not measured again. The metal is at its high resistance corner and 125 C there.
 
 ### Settling on ihp-sg13g2
 
-Each bottom plate of ihp-sg13g2 carries 1.7 to 2.7 times its MIM at tt (CI run of commit ee76036). On bit 10 that is 1307 fF of wiring and 1994 fF of junction and overlap against 1943 fF of MIM, and most of both come from the `vin` and `vcm` gates, widened to 27.4 um a device and unit for ss, 1.08 V and -40 C: their junctions and overlap, and the coupling between their drain and source fingers (485 fF to `vin` and as much to `vcm` on bit 10). The reference switches were sized for the MIM alone, so the step took 5.60 to 9.60 ns. They are now widened by 1 + 2k (section Plate load), 4.7 times on bit 10 and 6.6 times on the one-unit bits, and their own junctions added only 0.03 to 0.05 to each plate's k.
+With the gates at 0.13 um each bottom plate of ihp-sg13g2 carried 1.7 to 2.7 times its MIM at tt (CI run of commit ee76036). On bit 10 that was 1307 fF of wiring and 1994 fF of junction and overlap against 1943 fF of MIM, and most of both came from the `vin` and `vcm` gates, widened to 27.4 um a device and unit for ss, 1.08 V and -40 C: their junctions and overlap, and the coupling between their drain and source fingers (485 fF to `vin` and as much to `vcm` on bit 10). With the reference switches sized for the MIM alone the step took 5.60 to 9.60 ns, and they were widened by 1 + 2k (section Plate load), then 4.7 times on bit 10. With the gates at 0.25 um and the `vin` gates halved, bit 10 carries 384 fF of wiring and 288 fF of junction and overlap (CI run of commit 06e47ad), and its reference switches are 1.84 times the width for the MIM alone.
 
-| bit | weight | k sized, sky130A | k extracted before, after | k sized, ihp-sg13g2 | k extracted before, after |
+| bit | weight | k sized, sky130A | k extracted before, now | k sized, ihp-sg13g2 | k extracted before, now |
 |---|---|---|---|---|---|
-| 10 | 32 | 0.460 | 0.374, 0.380 | 1.828 | 1.673, 1.699 |
-| 9 | 16 | 0.498 | 0.485, 0.491 | 1.859 | 1.800, 1.827 |
-| 8 | 8 | 0.573 | 0.612, 0.620 | 1.922 | 1.903, 1.931 |
-| 7 | 4 | 0.724 | 0.788, 0.805 | 2.047 | 2.222, 2.267 |
-| 6 | 2 | 1.024 | 1.099, 1.122 | 2.297 | 2.501, 2.550 |
-| 5 | 1 | 1.634 | 1.405, 1.433 | 2.798 | 2.675, 2.729 |
-| 4 | 16 | 0.498 | 0.393, 0.399 | 1.859 | 1.678, 1.704 |
-| 3 | 8 | 0.573 | 0.552, 0.559 | 1.922 | 1.843, 1.870 |
-| 2 | 4 | 0.724 | 0.738, 0.752 | 2.047 | 2.122, 2.164 |
-| 1 | 2 | 1.024 | 0.971, 0.989 | 2.297 | 2.193, 2.236 |
-| 0 | 1 | 1.634 | 1.342, 1.365 | 2.798 | 2.537, 2.585 |
+| 10 | 32 | 0.411 | 0.380, 0.343 | 0.419 | 1.699, 0.346 |
+| 9 | 16 | 0.447 | 0.491, 0.459 | 0.445 | 1.827, 0.492 |
+| 8 | 8 | 0.519 | 0.620, 0.572 | 0.499 | 1.931, 0.569 |
+| 7 | 4 | 0.664 | 0.805, 0.761 | 0.606 | 2.267, 0.757 |
+| 6 | 2 | 0.954 | 1.122, 1.033 | 0.821 | 2.550, 0.966 |
+| 5 | 1 | 1.545 | 1.433, 1.325 | 1.250 | 2.729, 1.089 |
+| 4 | 16 | 0.447 | 0.399, 0.367 | 0.445 | 1.704, 0.374 |
+| 3 | 8 | 0.519 | 0.559, 0.515 | 0.499 | 1.870, 0.536 |
+| 2 | 4 | 0.664 | 0.752, 0.723 | 0.606 | 2.164, 0.729 |
+| 1 | 2 | 0.954 | 0.989, 0.925 | 0.821 | 2.236, 0.806 |
+| 0 | 1 | 1.545 | 1.365, 1.290 | 1.250 | 2.585, 1.110 |
 
-The extracted figures are at tt, before from the CI run of commit adb96ee and after from that of ee76036. The sized k is the fit's, taken over the nominal unit, which is up to 25% above a single extracted plate on sky130A and 10% off on ihp-sg13g2, but it gives the small bits the route's larger share.
+The extracted figures are at tt, before from the CI run of commit ee76036 and now from that of 06e47ad. The sized k is the fit's, taken over the nominal unit.
 
 Two other sizings were run first on copies of the ihp-sg13g2 DAC, with the eight-input bench (`signoff sim` of each corner):
 
@@ -261,26 +311,38 @@ Two other sizings were run first on copies of the ihp-sg13g2 DAC, with the eight
 | reference switches 4.2 times wider on every bit (k = 1.6), gates as drawn | 2.65, 3.60, 3.02, 2.56 ns | 0.474 LSB | 5.10 pJ |
 | `vin` and `vcm` gates at 0.6 of their width, reference switches 3 times wider | 2.52, 3.48, 2.80, 2.43 ns | 0.240 LSB | 3.78 pJ |
 
-The narrower gates gave every figure better, because they carry most of the plate load, and at ff_hot they leak less onto the plates (section Acquisition at ff_hot on ihp-sg13g2). The `linearity` bench at ff_hot gave a carry step error of 0.253 LSB with them (section Carry codes on ihp-sg13g2). They were not kept, because they take the `vin` gate's time constant at the cold corner from 0.40 to 0.67 ns, so that its sum with the top-plate gate's 1.20 ns is 1.87 ns and the sizing rule's margin of 1.5 on the 20 ns sample falls to 1.29. Keeping the margin would need the top-plate gates 29% wider, which adds to C_PB and to the leakage into X. The measured acquisition with the narrower gates was 0.007 LSB at ss_cold, so the rule's margin is where the next change would start.
+The narrower gates gave every figure better, because they carry most of the plate load, and at ff_hot they leak less onto the plates (section Acquisition at ff_hot on ihp-sg13g2). The `linearity` bench at ff_hot gave a carry step error of 0.253 LSB with them (section Carry codes on ihp-sg13g2). They were not kept then, because they take the `vin` gate's time constant at the cold corner from 0.40 to 0.67 ns, so that its sum with the top-plate gate's 1.20 ns is 1.87 ns and the first sizing rule's margin of 1.5 on the 20 ns sample falls to 1.29. The measured acquisition with the narrower gates was 0.007 LSB at ss_cold, and the rule was restated at a margin of 1.2 with 0.4 of the time for the `vin` gates (section Sizing rule), which halves the `vin` gates and leaves the gate at X as it was. The `vcm` gates keep their share of the step.
 
 ### Acquisition at ff_hot on ihp-sg13g2
 
-The acquisition figure is 0.458 LSB at ff_hot against the 0.5 LSB row, and under 0.08 LSB at every other corner of both kits. A probe on a copy of the ff_hot run folder of the CI run of commit ee76036, with X, B, `bp[10]`, `bp[5]`, `bp[4]`, `bp[0]`, `vin` and `sample` saved, traced it. At the end of the 1 us sample and of the 20 ns sample, X, B and the four plates agree within 1 uV, so both inputs are acquired. The difference arises after the sample, in the long-sampled conversion that is the reference. There the input moves on to the next conversion's 0 V while the plates sit at `vcm`, and the off `vin` gates, with 0.66 V across them at 125 C, leak enough to hold the plates 0.33 mV below `vcm` through their `vcm` gates. At decision 1 that leaves X 0.224 mV (0.458 LSB) apart from the short sample, whose input stays at mid-supply. The same run with the input held until the reference's decision gave 0.006 LSB. This is a real error of the converter at 125 C, because the input moves while a conversion is on: the off `vin` gates' leakage offsets the held plates by up to half an LSB for a full-scale move. The bench is kept as it is, so the `acquire` row goes on bounding it. The `vin` and `vcm` gates at 0.6 of their width halved it (0.240 LSB, section Settling on ihp-sg13g2).
+With the mid-supply gates at 0.13 um, the acquisition figure was 0.458 LSB at ff_hot against the 0.5 LSB row, and under 0.08 LSB at every other corner of both kits. A probe on a copy of the ff_hot run folder of the CI run of commit ee76036, with X, B, `bp[10]`, `bp[5]`, `bp[4]`, `bp[0]`, `vin` and `sample` saved, traced it. At the end of the 1 us sample and of the 20 ns sample, X, B and the four plates agree within 1 uV, so both inputs are acquired. The difference arises after the sample, in the long-sampled conversion that is the reference. There the input moves on to the next conversion's 0 V while the plates sit at `vcm`, and the off `vin` gates, with 0.66 V across them at 125 C, leak enough to hold the plates 0.33 mV below `vcm` through their `vcm` gates. At decision 1 that leaves X 0.224 mV (0.458 LSB) apart from the short sample, whose input stays at mid-supply. The same run with the input held until the reference's decision gave 0.006 LSB. This is a real error of the converter at 125 C, because the input moves while a conversion is on: the off `vin` gates' leakage offsets the held plates by up to half an LSB for a full-scale move. The bench is kept as it is, so the `acquire` row goes on bounding it.
+
+An operating point of the extracted netlist at ff_hot with the plates held at `vcm`, `sample` low and the input at 0 shows where the offset sits (`op` on a copy of the run folder, against the same with the input at mid-supply). The input then draws 17.7 uA, and the plates sit 131 to 398 uV below `vcm` (307 uV weighted by the bits' units), while the `vcm` rail inside the cell already sits 130 to 200 uV below the source. So about half of the offset is the drop of the extracted `vcm` rail and the rest that of the plates' own `vcm` gates and wiring. Both follow the off current of the `vin` gates, which on this kit is the NMOS's towards 0 (20.3 nA per um at 0.25 um against 4.4 at 0.13 um, section Switches on ihp-sg13g2), times their width.
+
+With the gates at 0.25 um and the `vin` gates halved by the restated sampling rule, the `vin` gates of bit 10 are 80 um of each device against 877 um, and their off current onto the plates is about a third of what it was. The same operating point gives a weighted offset of 114 uV, and the acquisition is 0.182 LSB at ff_hot and 0.255 LSB at 1.08 V (CI run of commit 06e47ad). The trace was repeated on copies of that run's folders at ff_hot and ss_cold, at the bench's reltol of 1e-4 and at 1e-5, and with the input held at mid-supply until the reference's first decision:
+
+| corner | as the bench runs | reltol 1e-5 | input held, reltol 1e-4 and 1e-5 |
+|---|---|---|---|
+| ff_hot | 0.183 LSB | 0.183 LSB | 0.002 LSB, 0.001 LSB |
+| ff_hot, 1.08 V | 0.255 LSB | 0.241 LSB | 0.001 LSB |
+| ss_cold | 0.0002 LSB | 0.029 LSB | 0.002 LSB, 0.028 LSB |
+
+At ff_hot the error is the leakage alone and does not move with the tolerance. At the low supply the LSB is 18% smaller while the off current is lower, and the error there is 40% larger than at 1.32 V. At ss_cold the error is the sample's settling, which the bench's tolerance hides (section Sizing rule), and the tighter runs put it at 0.028 LSB with or without the input move. The own row `crossing_acquire_ff_low` now runs the `convert` bench at ff_hot with `vdd = 1.08`, because the same crossing gave 0.529 LSB in a run of commit c0610ae.
 
 ### Energy against the Vcm-based switching formula
 
-The hand figure runs the same five inputs through the Vcm-based sequence on an ideal network: the units, Ca from the measured alpha, C_PB from the measured C_PB/C_LS and, where given, a capacitance from each plate to ground of k times its MIM. At each step the floating X and B keep their charge, and a source delivers its voltage times the charge that flows through it, so `vrefn` at 0 V delivers nothing and charge pushed back into `vcm` counts against it. The three conversions' mean is compared with the bench at tt, with k the plates' load over their MIM taken together (`check/plate_load.py`, CI run of commit ee76036).
+The hand figure runs the same five inputs through the Vcm-based sequence on an ideal network: the units, Ca from the measured alpha, C_PB from the measured C_PB/C_LS and, where given, a capacitance from each plate to ground of k times its MIM. At each step the floating X and B keep their charge, and a source delivers its voltage times the charge that flows through it, so `vrefn` at 0 V delivers nothing and charge pushed back into `vcm` counts against it. The three conversions' mean is compared with the bench at tt, with k the plates' load over their MIM taken together (`check/plate_load.py`, CI run of commit 06e47ad). The figures before are from the CI run of commit ee76036.
 
-| kit | k | formula, k = 0 | formula, with k | bench at tt |
-|---|---|---|---|---|
-| sky130A (alpha 1.306, C_PB/C_LS 3.92%) | 0.52 | 0.51 pJ | 1.31 pJ | 1.33 pJ |
-| ihp-sg13g2 (alpha 1.332, C_PB/C_LS 14.4%) | 1.85 | 0.69 pJ | 4.46 pJ | 4.37 pJ |
+| kit | k | formula, k = 0 | formula, with k | bench at tt | before: k, with k, bench |
+|---|---|---|---|---|---|
+| sky130A (alpha 1.306, C_PB/C_LS 3.80%) | 0.48 | 0.51 pJ | 1.25 pJ | 1.28 pJ | 0.52, 1.31 pJ, 1.33 pJ |
+| ihp-sg13g2 (alpha 1.358, C_PB/C_LS 3.65%) | 0.48 | 0.68 pJ | 1.66 pJ | 1.66 pJ | 1.85, 4.46 pJ, 4.37 pJ |
 
-The formula over the MIM alone is a factor of 2.6 (sky130A) and 6.3 (ihp-sg13g2) below the bench, because the bottom plates' own capacitance is charged from the references on every step. With that load the formula comes within 2% of the bench on both kits. The codes of the hand sequence are within 1 of the bench's for every input on sky130A and within 37 on ihp-sg13g2. The stretch rows (0.5 pJ on sky130A, 0.25 pJ on ihp-sg13g2) are missed, and the bottom plates' load is where the energy goes.
+The formula over the MIM alone is a factor of 2.5 (sky130A) and 2.4 (ihp-sg13g2) below the bench, because the bottom plates' own capacitance is charged from the references on every step, where the factor was 6.3 on ihp-sg13g2 with the gates at 0.13 um. With that load the formula comes within 3% of the bench on both kits. The codes of the hand sequence are within 1 of the bench's for every input on sky130A and within 10 on ihp-sg13g2. The stretch rows (0.5 pJ on sky130A, 0.25 pJ on ihp-sg13g2) are missed, and the bottom plates' load is where the energy goes.
 
 ### Running the bench
 
-A run takes 54 to 63 s of ngspice on sky130A and 79 to 98 s on ihp-sg13g2 in the CI run of commit ce4856d on two cores (from the deck's start to its waveform file), and 91 to 108 s on ihp-sg13g2 in that of commit ee76036 on eight cores, where more runs share the machine. The bench of eight conversions took 237 s on the new ihp-sg13g2 DAC at ss_hot, alone on one core, and gave the same MSB settling (3.461 ns) and acquisition (0.0487 LSB) as the three conversions there. In the eight-input runs of the variant with narrower gates, the slowest step up came at 5/7 to full scale and the slowest step down at 0 at every corner, and the three inputs kept reach the slowest of the eight within 0.006 ns. Of the run at ss_hot, 80 of the 114 s of analysis go to loading the 1,004 PSP transistors, for 9,340 Newton iterations over 2,867 time points (`rusage` in ngspice), and 27 s to factoring the matrix. On two cores the bench meets its 90 s budget on ihp-sg13g2 at tt, ss_hot and ff_hot (79 to 81 s) and misses it at ss_cold (98 s), and on eight cores it misses it at every corner, by up to 20%. The ways tried to take more off either saved nothing or moved the settling figure by more than the 0.05 ns the plan allows. Four conversions, the edges, trtol and Gear were tried at tt on the variant with narrower gates (section Settling on ihp-sg13g2), and the rest at ss_hot on the DAC as drawn:
+A run takes 54 to 63 s of ngspice on sky130A and 79 to 98 s on ihp-sg13g2 in the CI run of commit ce4856d on two cores (from the deck's start to its waveform file), and 91 to 108 s on ihp-sg13g2 in that of commit ee76036 on eight cores, where more runs share the machine. The bench of eight conversions took 237 s on the new ihp-sg13g2 DAC at ss_hot, alone on one core, and gave the same MSB settling (3.461 ns) and acquisition (0.0487 LSB) as the three conversions there. In the eight-input runs of the variant with narrower gates, the slowest step up came at 5/7 to full scale and the slowest step down at 0 at every corner, and the three inputs kept reach the slowest of the eight within 0.006 ns. Of the run at ss_hot, 80 of the 114 s of analysis go to loading the 1,004 PSP transistors, for 9,340 Newton iterations over 2,867 time points (`rusage` in ngspice), and 27 s to factoring the matrix. On two cores the bench met its 90 s budget on ihp-sg13g2 at tt, ss_hot and ff_hot (79 to 81 s) and missed it at ss_cold (98 s), and on eight cores it missed it at every corner, by up to 20%. With the gates at 0.25 um the DAC holds 233 PSP transistors, and in the CI run of commit 06e47ad on eight cores a run takes 21 to 23 s on ihp-sg13g2 at tt, ss_hot, ff_hot and ff_hot at 1.08 V, against 36 to 46 s on sky130A. The run at ss_cold took 320 s, with 5,753 time points against about 2,400 at the other corners: through the 1 us sample the step stayed near 0.3 ns while the reference currents wandered by 0.1 pA about zero, at the bench's abstol of 1e-15 A. Two earlier runs of the same views at ss_cold, each on its own extraction, took 42 s and 2,374 to 2,436 points, so the slow run follows the extraction, and it is the one run of the bench over its budget. The ways tried to take more off either saved nothing or moved the settling figure by more than the 0.05 ns the plan allows. Four conversions, the edges, trtol and Gear were tried at tt on the variant with narrower gates (section Settling on ihp-sg13g2), and the rest at ss_hot on the DAC as drawn:
 
 | change | time | MSB settling against the bench |
 |---|---|---|
@@ -305,20 +367,22 @@ A pause asked for at the decision's exact time was once passed over when the ste
 
 ## Weight cross-check
 
-`check/dac_weights.py` rebuilds the weights from the extracted netlist at each corner and compares them with the `linearity` bench of the same CI run. The largest deviations in the CI run of commit ee76036 are below. The bounds are 2% on each weight, on the margin and on alpha, and 0.002 on C_PB/C_LS.
+`check/dac_weights.py` rebuilds the weights from the extracted netlist at each corner and compares them with the `linearity` bench of the same CI run. The largest deviations in the CI run of commit 06e47ad are below, with those of the CI run of commit ee76036 (gates at 0.13 um on ihp-sg13g2, the first sampling rule on both kits) in the second line of each kit. The bounds are 2% on each weight, on the margin and on alpha, and 0.002 on C_PB/C_LS.
 
 | kit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| sky130A | 0.016% (weight_2) | 0.042% (weight_10) | 0.022% (weight_0) | 0.519% (weight_10) |
-| ihp-sg13g2 | 0.059% (weight_2) | 0.112% (weight_0) | 0.124% (weight_0) | 1.195% (margin) |
+| sky130A | 0.042% (weight_1) | 0.045% (weight_3) | 0.019% (weight_1) | 0.427% (weight_10) |
+| sky130A, before | 0.016% (weight_2) | 0.042% (weight_10) | 0.022% (weight_0) | 0.519% (weight_10) |
+| ihp-sg13g2 | 0.076% (weight_0) | 0.052% (weight_1) | 0.080% (weight_0) | 0.121% (weight_0) |
+| ihp-sg13g2, before | 0.059% (weight_2) | 0.112% (weight_0) | 0.124% (weight_0) | 1.195% (margin) |
 
-C_PB/C_LS agrees within 0.00009 on sky130A and 0.00034 on ihp-sg13g2 at every corner. The ff_hot deviation on sky130A fell from 0.876% (CI run of commit f68cba0) with the wider reference switches, which hold the plates nearer `vrefp`.
+C_PB/C_LS agrees within 0.00004 on both kits at every corner. The ff_hot deviation on sky130A fell from 0.876% (CI run of commit f68cba0) with the wider reference switches, which hold the plates nearer `vrefp`, and to 0.427% with the narrower `vin` gates, which leak less against them.
 
-On ihp-sg13g2 the switches on X and B add 8% of C_LS at B, which the check takes from the kit's PSP and JUNCAP2 cards for the drawn devices. At ff_hot both kits' benches read differently from the capacitor network, because leakage through the off switches acts within a 15 ns state: on sky130A the plates stop up to 0.5% short of `vrefp`, and on ihp-sg13g2 the bench's LSB steps come out about 1% above the network's. The check's tests show that two swapped bits, a unit at half area and one weight doubled each fail.
+On ihp-sg13g2 the switches on X and B added 8% of C_LS at B with the gates at 0.13 um, and add 1.3% with them at 0.25 um (25.1 fF of switches and 73.1 fF of wiring on 2001 fF of MIM at tt), which the check takes from the kit's PSP and JUNCAP2 cards for the drawn devices. At ff_hot both kits' benches read differently from the capacitor network, because leakage through the off switches acts within a 15 ns state: on sky130A the plates stop short of `vrefp`, and on ihp-sg13g2 the bench's LSB steps came out about 1% above the network's with the wide gates, a difference that fell to 0.12% with the narrow ones. The check's tests show that two swapped bits, a unit at half area and one weight doubled each fail.
 
 ## Monte Carlo of the linearity bench
 
-`make mc N=200` runs the `linearity` bench at tt with 200 mismatch samples. Both runs started at commit ee76036, with each bit's reference switches sized for its plate load (the sky130A run with this study's changes uncommitted, which touch no generator or bench). The tables give each row's figure over the 200 samples, and yield is the share of samples that meet the row.
+`make mc N=200` runs the `linearity` bench at tt with 200 mismatch samples. Both runs started at commit ee76036, with each bit's reference switches sized for its plate load (the sky130A run with this study's changes uncommitted, which touch no generator or bench). The tables give each row's figure over the 200 samples, and yield is the share of samples that meet the row. The ihp-sg13g2 DAC of the design now, with its mid-supply gates at 0.25 um, has its own run in the subsection after these tables.
 
 | figure | row and limit | sky130A mean | sigma | worst | yield | ihp-sg13g2 mean | sigma | worst | yield |
 |---|---|---|---|---|---|---|---|---|---|
@@ -340,6 +404,33 @@ On ihp-sg13g2 the switches on X and B add 8% of C_LS at B, which the check takes
 | carry_lsb | 31.47 | 0.35 | 30.47 to 32.48 | 31.54 | 0.41 | 30.24 to 32.67 |
 
 Every row holds in all 200 samples on sky130A, with the worst DNL 0.777 LSB (sample 83). On ihp-sg13g2 one die fails two rows: sample 65 has 2 missing codes and a DNL of 1.000 LSB. Its carry from M = 31 to M = 32 is 30.24 codes of D, 3.1 sigma below the mean, because its bit 10 is 0.07% below the mean and bit 9 0.10% above, and HBRM's segment width does not correct the carry of one MSB bit against the others. The next dies by their carry (30.53 and 30.58 codes) have DNLs of 0.833 and 0.847 LSB without a missing code, so the missing codes start near 30.4 codes, 2.8 sigma below the mean, and the yield of those rows is about 99.7% on this kit. The 30 samples that sign-off runs meet every row on both kits. The wider reference switches add fingers to the netlist, and under the same seeds the samples are then other dies: sample 65 of the DAC before the change (commit adb96ee, `signoff sim` of 65 samples) had a carry of 31.55 codes and a DNL of 0.429 LSB, and the earlier run of 200 samples at commit e67e81f met every row, with a worst DNL of 0.833 LSB. The segment-wise calibrator, which corrects each MSB segment and is still to be compared with HBRM (`signoff/pending`), is where such a die would be caught. The full tables with every weight are `build/mc/KIT/summary.md`, which the run writes and which is not committed. The sky130A run took 25 minutes and the ihp-sg13g2 run 24 minutes on eight cores, each partly beside other runs.
+
+### ihp-sg13g2 with the mid-supply gates at 0.25 um
+
+`make mc N=200 KIT=ihp-sg13g2` was run again at commit 06e47ad, the design with the gates at 0.25 um, the restated sampling rule and alpha 1.328. It took 6.5 minutes on eight cores with nothing else running, against 24 minutes for the DAC with the gates at 0.13 um, and the summary in `build/mc/ihp-sg13g2/summary.md` names that commit.
+
+| figure | row and limit | mean | sigma | worst | yield | before: mean, worst, yield |
+|---|---|---|---|---|---|---|
+| margin | ratio_margin, at least 1.05 | 1.2983 | 0.0014 | 1.2942 | 200/200 | 1.1579, 1.1537, 200/200 |
+| margin, mean - 3 sigma | ratio_margin_mc, at least 1.05 | | | 1.2940 | met | 1.1531, met |
+| missing_codes | missing_codes(_mc), at most 0 | 0 | 0 | 0 | 200/200 | 0.01, 2, 199/200 |
+| dnl_max | dnl(_mc), at most 0.9 LSB | 0.402 | 0.130 | 1.121 | 196/200 | 0.492, 1.000, 199/200 |
+| inl_max | inl(_mc), at most 2 LSB | 0.758 | 0.137 | 1.162 | 200/200 | 0.928, 1.452, 200/200 |
+| reversals | monotonic(_mc), at most 0 | 0 | 0 | 0 | 200/200 | 0, 0, 200/200 |
+| carry_step_lsb | carry_step, at most 0.25 LSB | 0.032 | 0.0044 | 0.042 | 200/200 | 0.101, 0.107, 200/200 |
+| bridge_headroom_v | bridge_rails, at least 0 V | 0.2998 | 0.0001 | 0.2995 | 200/200 | 0.3309, 0.3307, 200/200 |
+
+| figure without a row | mean | sigma | least to greatest |
+|---|---|---|---|
+| cpb_ratio | 0.03653 | 0.00005 | 0.03639 to 0.03668 |
+| alpha | 1.3577 | 0.0015 | 1.3536 to 1.3614 |
+| s_m | 49.974 | 0.054 | 49.721 to 50.000 |
+| frac_q | 0.647 | 0.027 | 0.583 to 0.725 |
+| carry_lsb | 32.14 | 0.42 | 31.20 to 33.27 |
+
+No die has a missing code now, and the carry step error holds in every die with 0.21 LSB to spare. Four dies exceed the DNL row: samples 50 (1.121 LSB), 99 (1.093), 175 (0.982) and 46 (0.954). Each has a long carry from M = 31 to M = 32, 33.17 to 33.27 codes of D, 2.5 to 2.7 sigma above the mean, so the code at that carry is 1.0 to 1.1 codes too wide. The next dies by their carry (33.04 and 33.02 codes) have DNLs of 0.856 and 0.786 LSB. Before, the failing die had a short carry (30.24 codes, 3.1 sigma below a mean of 31.54), and the dies with DNLs near 0.85 LSB sat at 30.5 codes. The carry's spread is the same (0.42 against 0.41 codes), because it is set by the MIM mismatch of bits 10 to 5, but its mean moved from 31.54 to 32.14 codes. With the mean weights of the 200 dies, 32 (w10 - w9 - w8 - w7 - w6 - w5) / w5 is 32.08 codes, so the shift lies in the extracted weights of bits 10 to 5, which the new switch cells and routes changed, and not in HBRM. The long side of the carry reaches the DNL row sooner (about 33.1 codes) than the short side reaches a missing code (about 30.4 codes). The dnl rows over 200 dies therefore fall from 199/200 to 196/200, while the missing-code rows rise to 200/200. The 30 samples that sign-off runs meet every row. HBRM's one segment width does not correct the carry of one MSB bit against the others, and the segment-wise calibrator, still to be compared (`signoff/pending`), is where such a die would be caught.
+
+Sample 65, which had 2 missing codes and a DNL of 1.000 LSB at commit ee76036, is another die under the same seed now, because the netlist holds other devices: it has a carry of 32.49 codes, no missing code, a DNL of 0.372 LSB and an INL of 0.911 LSB.
 
 ## Trim ROM
 
@@ -372,20 +463,20 @@ The first ROM drawn on ihp-sg13g2 passed LVS and failed DRC on the rules below, 
 
 ### Figures per corner
 
-The figures below come from the CI run of commit 643894a on two cores (`signoff run signoff/alocap_KIT.toml`, ROM extracted with capacitance only). The sky130A figures are the same as in the CI run of commit eb6f3dd, before the bench's step ceiling was raised.
+The figures below come from the CI run of commit 06e47ad on eight cores (`signoff run signoff/alocap_KIT.toml`, ROM extracted with capacitance only), with the bench on Gear integration (section Wire resistance) and, on ihp-sg13g2, the content file with the new S_m and trim words. The bracketed figures are those of the CI run of commit 643894a, with the trapezoidal rule and the earlier content.
 
 | corner | errors | access | lowest bitline of a 1 | strobe opens | strobe closes |
 |---|---|---|---|---|---|
-| sky130A tt | 0 | 3.458 ns | 99.99% | 3.115 ns | 4.383 ns |
-| sky130A ss_hot | 0 | 5.026 ns | 99.76% | 4.480 ns | 6.331 ns |
-| sky130A ss_cold | 0 | 5.237 ns | 99.85% | 4.699 ns | 6.449 ns |
-| sky130A ff_hot | 0 | 2.809 ns | 99.70% | 2.562 ns | 3.632 ns |
-| ihp-sg13g2 tt | 0 | 3.521 ns | 99.99% | 3.246 ns | 4.475 ns |
-| ihp-sg13g2 ss_hot | 0 | 5.691 ns | 99.59% | 5.162 ns | 7.264 ns |
-| ihp-sg13g2 ss_cold | 0 | 4.422 ns | 99.99% | 3.918 ns | 5.130 ns |
-| ihp-sg13g2 ff_hot | 0 | 3.344 ns | 99.90% | 3.084 ns | 4.519 ns |
+| sky130A tt | 0 | 3.391 ns (3.458) | 99.86% (99.99) | 3.099 ns | 4.327 ns |
+| sky130A ss_hot | 0 | 4.884 ns (5.026) | 99.79% (99.76) | 4.460 ns | 6.267 ns |
+| sky130A ss_cold | 0 | 5.141 ns (5.237) | 99.90% (99.85) | 4.632 ns | 6.378 ns |
+| sky130A ff_hot | 0 | 2.740 ns (2.809) | 99.63% (99.70) | 2.529 ns | 3.606 ns |
+| ihp-sg13g2 tt | 0 | 3.480 ns (3.521) | 99.85% (99.99) | 3.230 ns | 4.432 ns |
+| ihp-sg13g2 ss_hot | 0 | 5.584 ns (5.691) | 99.63% (99.59) | 5.151 ns | 7.149 ns |
+| ihp-sg13g2 ss_cold | 0 | 4.349 ns (4.422) | 99.89% (99.99) | 3.912 ns | 5.088 ns |
+| ihp-sg13g2 ff_hot | 0 | 3.309 ns (3.344) | 99.84% (99.90) | 3.124 ns | 4.489 ns |
 
-Over the 30 mismatch samples at tt, no bit was read wrong on either kit. On sky130A the access time ran from 3.401 to 3.565 ns (mean 3.492 ns, sigma 0.037 ns) and the lowest bitline of a 1 from 99.97 to 100.00%. On ihp-sg13g2 the access time ran from 3.489 to 3.595 ns (mean 3.554 ns, sigma 0.027 ns) and the lowest bitline of a 1 from 99.97 to 100.00%. The access time is the strobe's opening plus the latch and the output inverter, because at sky130A ss_cold the last bitline that discharges crosses half the supply 1.55 ns after the rising `clk`, three times earlier than the strobe opens. The strobe closes 2.7 ns or more before the end of the window at every corner of both kits. The read of word 15 with `clk` held high for 2 us at the end of each run changed no bit of `q` at any corner.
+Over the 30 mismatch samples at tt, no bit was read wrong on either kit. On sky130A the access time ran from 3.339 to 3.445 ns (mean 3.399 ns, sigma 0.024 ns) and the lowest bitline of a 1 from 99.86 to 99.90%. On ihp-sg13g2 the access time ran from 3.450 to 3.534 ns (mean 3.495 ns, sigma 0.017 ns) and the lowest bitline of a 1 from 99.84 to 99.89%. The access time is the strobe's opening plus the latch and the output inverter, because at sky130A ss_cold the last bitline that discharges crosses half the supply 1.55 ns after the rising `clk`, three times earlier than the strobe opens. The strobe closes 2.8 ns or more before the end of the window at every corner of both kits. The read of word 15 with `clk` held high for 2 us at the end of each run changed no bit of `q` at any corner. The hand figures and the bitline droop below were taken with the trapezoidal bench and the earlier content, and were not run again.
 
 On ihp-sg13g2 the slowest corner is ss_hot, not ss_cold, and the strobe opens 1.2 ns later there. The 1.0 um delay stages lose more drive to the mobility at 125 C than to the threshold voltage at -40 C: the effective current of their NMOS is 22 uA at ss_hot against 36 uA at ss_cold, and the hand figure of the strobe's opening is 5.09 ns against 4.12 ns (`benches/read_hand.tcl`).
 
@@ -420,9 +511,11 @@ The ROM is extracted with capacitance only. On sky130A, with wire resistance (ab
 
 The first `read` run on ihp-sg13g2 took 22.5 s of one core at ss_hot (ngspice alone), against the 20 s budget. Loading the 390 PSP transistors took 19 of its 21.5 s of analysis (`rusage` of ngspice), for 8,861 Newton iterations over 1,837 time points, about 500 of them in the 2 us hold under the 4 ns step ceiling. With a ceiling of 20 ns the run takes 16.0 s and 7,673 iterations, and every figure of the post script stayed the same at every corner of both kits, so the bench now uses it. A looser voltage tolerance (1e-5 V, 1e-10 A) saved 3% of the iterations and moved the lowest bitline by 0.01%, and Gear integration took longer.
 
+The bench now runs with Gear integration all the same. With the new content file of ihp-sg13g2, the read of the ROM with one programming via removed (the fault `rom_via_removed`) stopped at ff_hot 232.6 ns into the run with a timestep too small at the strobe, twice, with KLU and without. Its strobe rings by up to 20 mV while low under the trapezoidal rule, where Gear's damping holds it, and the same deck ran through at reltol 1e-4 or with Gear. On the unfaulted ROM at ihp-sg13g2 ff_hot, Gear took a run from 15 s to 19 s of one core and moved the access time from 3.343 to 3.309 ns and the lowest bitline of a 1 from 99.91 to 99.84%, where reltol 1e-4 took 28 s and gave 3.277 ns and 99.91%. In the CI run of commit 06e47ad a read run takes 10 to 13 s on sky130A and 19 to 21 s on ihp-sg13g2, post script included, at the edge of the 20 s budget there.
+
 ### Area
 
-The ROM takes 2163 um2 on sky130A and 2243 um2 on ihp-sg13g2 against the 1200 um2 of the stretch row. On sky130A the read path is 51.1 by 32.6 um and the array 13.2 by 7.7 um above it, with the wordline jogs between them, and on ihp-sg13g2 52.7 by 33.3 um and 13.2 by 7.7 um. The read path is four rows of logic (timing and address buffers, row decoder, and four slices a row), and most of each row's height is its routing channel, which holds up to a dozen metal1 tracks because the bitlines fan out from the array's 0.69 um column pitch to slices about 12 um wide. The DAC and the ROM together take 13331 um2 on sky130A and 49947 um2 on ihp-sg13g2 (`dac_rom_area_um2`, recorded without a bound). The space beside the array on the top row is empty.
+The ROM takes 2163 um2 on sky130A and 2243 um2 on ihp-sg13g2 against the 1200 um2 of the stretch row. On sky130A the read path is 51.1 by 32.6 um and the array 13.2 by 7.7 um above it, with the wordline jogs between them, and on ihp-sg13g2 52.7 by 33.3 um and 13.2 by 7.7 um. The read path is four rows of logic (timing and address buffers, row decoder, and four slices a row), and most of each row's height is its routing channel, which holds up to a dozen metal1 tracks because the bitlines fan out from the array's 0.69 um column pitch to slices about 12 um wide. The DAC and the ROM together take 12570 um2 on sky130A and 27318 um2 on ihp-sg13g2 (`dac_rom_area_um2`, recorded without a bound, CI run of commit 06e47ad), where the ihp-sg13g2 DAC alone went from 48112 to 25075 um2 with the gates at 0.25 um and the sky130A DAC from 11340 to 10406 um2 with the narrower `vin` gates (c0610ae against 06e47ad). The space beside the array on the top row is empty.
 
 ## HBRM calibration
 
@@ -569,5 +662,5 @@ With the 60 fF unit, frac(Q) should be set near 0.625 at the typical corner, the
 
 ### Ca on ihp-sg13g2
 
-The first extraction of the 60 fF DAC, drawn at alpha 1.3, gave a margin of 1.1472 at tt with C_PB/C_LS of 14.4%, so Q = 32 / 1.1472 = 27.89 and frac(Q) 0.89. Q follows 32 divided by the margin, and the margin follows the drawn alpha, so alpha 1.3 x 1.1584 / 1.1472 = 1.313 moves Q to 27.63, frac(Q) 0.63. The DAC drawn at alpha 1.313 (Ca 81.3 fF, 4.13 x 12.91 um) measures frac(Q) 0.634 at tt, 0.429 at ss_hot, 0.406 at ss_cold and 0.567 at ff_hot, and 0.536 to 0.705 over the 30 samples (section on the linearity bench). `designs/reference.tcl` holds the 60 fF unit and alpha 1.313 for ihp-sg13g2.
+The first extraction of the 60 fF DAC, drawn at alpha 1.3, gave a margin of 1.1472 at tt with C_PB/C_LS of 14.4%, so Q = 32 / 1.1472 = 27.89 and frac(Q) 0.89. Q follows 32 divided by the margin, and the margin follows the drawn alpha, so alpha 1.3 x 1.1584 / 1.1472 = 1.313 moves Q to 27.63, frac(Q) 0.63. The DAC drawn at alpha 1.313 (Ca 81.3 fF, 4.13 x 12.91 um) measures frac(Q) 0.634 at tt, 0.429 at ss_hot, 0.406 at ss_cold and 0.567 at ff_hot, and 0.536 to 0.705 over the 30 samples (section on the linearity bench). With the mid-supply gates at 0.25 um, the gate at B shrank from 227 fF to 37 fF and C_PB/C_LS fell from 14.4% to 3.65%, so at alpha 1.313 the margin rose to 1.2846 and Q fell to 24.91, frac(Q) 0.91 (a trial DAC, `signoff sim` of the `linearity` bench), where one of the 30 mismatch samples gave a DNL of 0.968 LSB. By the same rule, alpha 1.313 x 1.2995 / 1.2846 = 1.328 moves Q to 24.63, and the DAC drawn at alpha 1.328 measures frac(Q) 0.647 at tt, 0.626 at ss_hot, 0.624 at ss_cold and 0.650 at ff_hot, and 0.600 to 0.716 over the 30 samples (CI run of commit 06e47ad). The default S_m of the trim ROM is that run's 50.000 at tt (word 0x6400), and its trim word is 1.328 in Q1.7 (0xAA). `designs/reference.tcl` holds the 60 fF unit and alpha 1.328 for ihp-sg13g2.
 
