@@ -179,7 +179,7 @@ Cases found by the conversion bench
    * - 26
      - At 125 C the off ``vin`` gates, 27.4 um a device and unit on ihp-sg13g2, leak enough onto the bottom plates that a plate held at ``vcm`` moves by a third of a millivolt when the input moves while a conversion is on.
      - A probe of the ff_hot ``convert`` run found both mid-supply samples acquired within 1 uV, and the long-sampled reference conversion, whose input moves on to 0 V during its hold, 0.224 mV (0.458 LSB) apart at decision 1. With the input held until the reference's decision the figure was 0.006 LSB. An operating point at ff_hot puts about half of the plates' 307 uV offset in the extracted ``vcm`` rail and half in their ``vcm`` gates and wiring.
-     - The mid-supply gates of ihp-sg13g2 are drawn at 0.25 um and the sampling rule gives the ``vin`` gates 0.4 of the time at a margin of 1.2, so bit 10's ``vin`` gates are 80 um a device against 877 um. The plates' offset fell to 114 uV and the acquisition at ff_hot to 0.182 LSB (0.183 LSB at reltol 1e-5 and 0.002 LSB with the input held, CI run of commit 06e47ad and its trace in ``doc/study.md``, section Acquisition at ff_hot on ihp-sg13g2). The own row ``acquire`` goes on bounding it, with ``crossing_acquire_ff_low`` at 1.08 V (finding 31).
+     - The mid-supply gates of ihp-sg13g2 are drawn at 0.25 um and the sampling rule gives the ``vin`` gates 0.4 of the time at a margin of 1.2, so bit 10's ``vin`` gates are 80 um a device against 877 um. The plates' offset fell to 128 uV and the acquisition at ff_hot to 0.182 LSB (0.183 LSB at reltol 1e-5 and 0.002 LSB with the input held, CI run of commit 06e47ad and its trace in ``doc/study.md``, section Acquisition at ff_hot on ihp-sg13g2). The own row ``acquire`` goes on bounding it, with ``crossing_acquire_ff_low`` at 1.08 V (finding 31).
 
 Cases found by the Monte Carlo run
 ----------------------------------

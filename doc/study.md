@@ -245,7 +245,7 @@ The fifth attempt took the width down instead of sharing it out, through the gat
 | as above, half of the time to the `vin` gates | 0.079 | 0.498 | 38 | 4.2% | 0.282 | 0.202 | |
 | all 0.30, 0.30, margin 1.2, 0.4 to the `vin` gates | 0.072 | 0.372 | 28 | 3.7% | 0.210 | 0.077 | 134 uV |
 | all 0.35, 0.35, margin 1.2, 0.4 to the `vin` gates | 0.070 | 0.372 | 26 | 3.6% | 0.237 | 0.321 | 162 uV |
-| the design now: 0.25, 0.25, margin 1.2, alpha 1.328 | 0.075 | 0.358 | 32 | 4.0% | 0.182 | 0.255 | |
+| the design now: 0.25, 0.25, margin 1.2, alpha 1.328 | 0.075 | 0.358 | 32 | 4.0% | 0.182 | 0.255 | 128 uV |
 
 The carry step error follows the width of the gates: the pairs with a short NMOS are two to three times wider than the 0.25 um pair for the same cold resistance and keep half or more of the error, although their off current per ohm is lower. The drift of X follows the gate at X and sets the floor of about 0.07 LSB. From 0.25 to 0.35 um the carry step error moves by less than 0.01 LSB, while the hold offset rises from 114 to 162 uV, because the longer `vcm` gates hold the plates less firmly at ff_hot (their on R x W there rises from 2.84 to 3.53 kohm um), so 0.25 um was kept. The acquisition figures of the `convert` bench scatter by up to 0.2 LSB from one variant to the next at 1.08 V, which the hold offset does not. Rerun at reltol 1e-5, the 0.30 um variant's run at 1.08 V gave 0.294 LSB against its 0.077, and 0.208 LSB with the input held until the decision, so its figure there is mostly the solver's. The design's run at 1.08 V (CI run of commit 06e47ad) gave 0.255, 0.241 and 0.001 LSB in the same three ways, so its figure is the leakage's. With alpha at 1.313 the narrower gate at B left frac(Q) at 0.91, and one of the 30 mismatch samples gave a DNL of 0.968 LSB, so alpha was reset to 1.328 (section Ca on ihp-sg13g2).
 
@@ -319,7 +319,7 @@ With the mid-supply gates at 0.13 um, the acquisition figure was 0.458 LSB at ff
 
 An operating point of the extracted netlist at ff_hot with the plates held at `vcm`, `sample` low and the input at 0 shows where the offset sits (`op` on a copy of the run folder, against the same with the input at mid-supply). The input then draws 17.7 uA, and the plates sit 131 to 398 uV below `vcm` (307 uV weighted by the bits' units), while the `vcm` rail inside the cell already sits 130 to 200 uV below the source. So about half of the offset is the drop of the extracted `vcm` rail and the rest that of the plates' own `vcm` gates and wiring. Both follow the off current of the `vin` gates, which on this kit is the NMOS's towards 0 (20.3 nA per um at 0.25 um against 4.4 at 0.13 um, section Switches on ihp-sg13g2), times their width.
 
-With the gates at 0.25 um and the `vin` gates halved by the restated sampling rule, the `vin` gates of bit 10 are 80 um of each device against 877 um, and their off current onto the plates is about a third of what it was. The same operating point gives a weighted offset of 114 uV, and the acquisition is 0.182 LSB at ff_hot and 0.255 LSB at 1.08 V (CI run of commit 06e47ad). The trace was repeated on copies of that run's folders at ff_hot and ss_cold, at the bench's reltol of 1e-4 and at 1e-5, and with the input held at mid-supply until the reference's first decision:
+With the gates at 0.25 um and the `vin` gates halved by the restated sampling rule, the `vin` gates of bit 10 are 80 um of each device against 877 um, and their off current onto the plates, 4.6 times higher per um, is about 0.4 times what it was. The same operating point on the ff_hot netlist of the CI run of commit 06e47ad gives a weighted offset of 128 uV (114 uV on the trial DAC at alpha 1.313), and the acquisition is 0.182 LSB at ff_hot and 0.255 LSB at 1.08 V (CI run of commit 06e47ad). The trace was repeated on copies of that run's folders at ff_hot and ss_cold, at the bench's reltol of 1e-4 and at 1e-5, and with the input held at mid-supply until the reference's first decision:
 
 | corner | as the bench runs | reltol 1e-5 | input held, reltol 1e-4 and 1e-5 |
 |---|---|---|---|
