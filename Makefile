@@ -14,12 +14,15 @@ all: $(BUILD)/spice/bridge_dac.spice $(BENCHES:%=$(BUILD)/benches/%.spice)
 $(BUILD)/spice/bridge_dac.spice: designs/reference.tcl $(wildcard tcl/alocap/*.tcl tcl/alocap/*/*.tcl) $(wildcard tests/cases/*.hex)
 	tclsh designs/reference.tcl $(KIT)
 
-$(BUILD)/benches/%.spice: benches/%.sch $(BUILD)/spice/bridge_dac.spice
+$(BUILD)/benches/%.spice: benches/%.sch benches/deck_params.tcl $(BUILD)/spice/bridge_dac.spice
 	mkdir -p $(BUILD)/benches $(HOME)/.xschem
 	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/$(BUILD)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 		-o $(BUILD)/benches --netlist_filename $*.raw.spice benches/$*.sch
 	# Drop the copies of the cell's subcircuits, because sign-off supplies the cell
-	awk '/^\.subckt /{skip=1} !skip{print} /^\.ends/{skip=0}' $(BUILD)/benches/$*.raw.spice > $@
+	# Give the deck the kit's parameters
+	awk '/^\.subckt /{skip=1} !skip{print} /^\.ends/{skip=0}' $(BUILD)/benches/$*.raw.spice | \
+		tclsh benches/deck_params.tcl $(KIT) $* > $@.new
+	mv $@.new $@
 	grep -q '^xdut ' $@
 
 test: all

@@ -20,7 +20,7 @@ C {lab_pin.sym} 60 10 0 1 {name=l12 lab=q[3]}
 C {lab_pin.sym} 60 30 0 1 {name=l13 lab=q[2]}
 C {lab_pin.sym} 60 50 0 1 {name=l14 lab=q[1]}
 C {lab_pin.sym} 60 70 0 1 {name=l15 lab=q[0]}
-C {vsource.sym} 400 -400 0 0 {name=Vdd value=\{vdd\} savecurrent=false}
+C {vsource.sym} 400 -400 0 0 {name=Vdd value="PWL(0 0 \{tramp\} \{vdd\})" savecurrent=false}
 C {lab_pin.sym} 400 -430 1 0 {name=l16 lab=vdd}
 C {gnd.sym} 400 -370 0 0 {name=g1 lab=0}
 C {vsource.sym} 600 -400 0 0 {name=Vclk value="PWL(0 0 1n 0)" savecurrent=false}
@@ -62,75 +62,119 @@ C {gnd.sym} 1120 -120 0 0 {name=g13 lab=0}
 C {capa.sym} 1240 -150 0 0 {name=Cq0 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1240 -180 1 0 {name=l29 lab=q[0]}
 C {gnd.sym} 1240 -120 0 0 {name=g14 lab=0}
-C {code_shown.sym} 400 50 0 0 {name=control only_toplevel=true value=".param tperiod=20n thigh=10n twindow=10n tedge=100p tfirst=10n thold=2u
+C {code_shown.sym} 400 50 0 0 {name=control only_toplevel=true value=".param tramp=10n tfirst=30n tperiod=20n thigh=10n twindow=10n tedge=100p thold=500n
 .csparam supply=\{vdd\}
+.csparam ramp=\{tramp\}
 .csparam period=\{tperiod\}
 .csparam high=\{thigh\}
 .csparam window=\{twindow\}
 .csparam edge=\{tedge\}
 .csparam first=\{tfirst\}
 .csparam hold=\{thold\}
-* Gear integration, because the trapezoidal rule rang on the low strobe and stopped the
-* read of one ihp-sg13g2 netlist at ff_hot with a timestep too small
-.options reltol=1e-3 klu method=gear
+.csparam least_high=\{tleast_high\}
+.csparam least_low=\{tleast_low\}
+.csparam least_period=\{tleast_period\}
+.csparam setup=\{tsetup\}
+.csparam address_hold=\{taddress_hold\}
+.options reltol=1e-3 klu
 
 .control
 set numdgt=10
 
-* Read words 0 to 15 in turn, then word 15 again with clk held high for
-* the hold time, because its bit 0 is the single 1 of a bitline whose
-* other cells are all programmed (the worst leakage)
-let reads = 17
-let word = vector(17)
-let rise = vector(17)
+* Read words 0 to 15 in turn, the last with clk held high for the hold time
+let reads = 16
+let word = vector(16)
+let rise = vector(16)
+let width = vector(16)
+let change = vector(16)
 let k = 0
 while k < reads
   let word[k] = k
-  if k = 16
-    let word[k] = 15
+  let width[k] = $&high
+  let k = k + 1
+end
+let width[15] = $&hold
+
+* Read word 3 with the least high time, word 6 after the least low time and
+* the least period, and word 7 the least period after word 6
+let width[3] = $&least_high
+let width[5] = $&least_period - $&least_low
+let width[6] = $&least_period / 2
+let rise[0] = $&first
+let k = 1
+while k < reads
+  let rise[k] = rise[k - 1] + $&period
+  if k = 6
+    let rise[k] = rise[k - 1] + $&least_period
   end
-  let rise[k] = $&first + k * $&period
+  if k = 7
+    let rise[k] = rise[k - 1] + $&least_period
+  end
   let k = k + 1
 end
 
-* Give clk its edges, 50% on the schedule
-set clk_wave = ( 0 0 )
+* Move the address as clk falls, within the hold after one read and the setup
+* before the next, so that the two share their time steps, but to word 8 at the
+* least hold after word 7's rising clk and to word 12 at the least setup before
+* its rising clk
+let k = 1
+while k < reads
+  let change[k] = rise[k - 1] + width[k - 1]
+  if change[k] < rise[k - 1] + $&address_hold
+    let change[k] = rise[k - 1] + $&address_hold
+  end
+  if change[k] > rise[k] - $&setup
+    let change[k] = rise[k] - $&setup
+  end
+  let k = k + 1
+end
+let change[8] = rise[7] + $&address_hold
+let change[12] = rise[12] - $&setup
+
+* Give clk its edges, 50% on the schedule, high from the supply ramp until
+* the low phase before the first read
+let fall = rise[0] - $&period + $&high
+let t1 = fall - $&edge / 2
+let t2 = t1 + $&edge
+set clk_wave = ( 0 0 $&ramp $&supply $&t1 $&supply $&t2 0 )
 let k = 0
 while k < reads
   let t1 = rise[k] - $&edge / 2
   let t2 = t1 + $&edge
-  let width = $&high
-  if k = reads - 1
-    let width = $&hold
-  end
-  let t3 = t1 + width
+  let t3 = t1 + width[k]
   let t4 = t3 + $&edge
   set clk_wave = ( $clk_wave $&t1 0 $&t2 $&supply $&t3 $&supply $&t4 0 )
   let k = k + 1
 end
 alter @vclk[pwl] = [ $clk_wave ]
 
-* Change the address in the middle of each low phase
+* Give each address bit its level of each word, rising with the supply
 foreach bit 0 1 2 3
-  let first_level = word[0] - 2 * floor(word[0] / 2)
-  if $bit > 0
-    let first_level = floor(word[0] / 2^$bit) - 2 * floor(word[0] / 2^($bit + 1))
-  end
-  let level = first_level * $&supply
-  set wave = ( 0 $&level )
+  let level = (floor(word[0] / 2^$bit) - 2 * floor(word[0] / 2^($bit + 1))) * $&supply
+  set wave = ( 0 0 $&ramp $&level )
   let k = 1
   while k < reads
-    let t1 = rise[k] - ($&period - $&high) / 2
+    let t1 = change[k] - $&edge / 2
     let t2 = t1 + $&edge
-    let before = floor(word[k - 1] / 2^$bit) - 2 * floor(word[k - 1] / 2^($bit + 1))
-    let after = floor(word[k] / 2^$bit) - 2 * floor(word[k] / 2^($bit + 1))
-    let from = before * $&supply
-    let to = after * $&supply
+    let from = (floor(word[k - 1] / 2^$bit) - 2 * floor(word[k - 1] / 2^($bit + 1))) * $&supply
+    let to = (floor(word[k] / 2^$bit) - 2 * floor(word[k] / 2^($bit + 1))) * $&supply
     set wave = ( $wave $&t1 $&from $&t2 $&to )
     let k = k + 1
   end
   alter @va\{$bit\}[pwl] = [ $wave ]
 end
+
+* Ramp the supply in five straight pieces, because a longer step through the
+* ramp stopped one ihp-sg13g2 run at ss_cold with a timestep too small
+set vdd_wave = ( 0 0 )
+let piece = 1
+while piece <= 5
+  let t_piece = $&ramp * piece / 5
+  let v_piece = $&supply * piece / 5
+  set vdd_wave = ( $vdd_wave $&t_piece $&v_piece )
+  let piece = piece + 1
+end
+alter @vdd[pwl] = [ $vdd_wave ]
 
 * Run with a step ceiling, so that the long hold is not passed over in a few steps
 let stop = rise[reads - 1] + $&hold + $&period

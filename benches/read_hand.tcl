@@ -18,29 +18,41 @@ namespace eval read_hand {
     variable droop_to 200.0
 }
 
-# Stages from the rising clk to q: node, driver current name and share of that current
-# The NAND stacks pass their series current, and the latch's node l is driven by the
-# sense inverter through a transmission gate, taken as half the inverter's current.
-proc read_hand::strobe_stages {} {
+# Stages from the rising clk to the open strobe: node, driver current name and share of that current
+# The NAND stacks pass their series current, and the skewed delay stages switch through
+# their long device alone.
+proc read_hand::clock_stages {} {
     return {
         xread_clk_b      n_logic   1.0
-        xread_clk_buf    p_logic   2.0
-        xread_delay1     n_delay   1.0
-        xread_delay2     p_delay   1.0
-        xread_delay3     n_delay   1.0
-        xread_clk_d1     p_delay   1.0
-        xread_strobe_b   n_logic   1.0
-        strobe           p_logic   2.0
+        xread_clk_buf    p_logic   1.0
+        xread_set_b      n_logic   0.5
+        xread_run        p_logic   1.0
+        xread_run_b      n_logic   1.0
+        xread_run_d      p_logic   2.0
     }
+}
+
+proc read_hand::strobe_stages {} {
+    return [list {*}[clock_stages] \
+        xread_delay1     n_delay   1.0 \
+        xread_open_d     p_delay   1.0 \
+        xread_strobe_n   n_logic   1.0 \
+        strobe           p_logic   4.0]
 }
 
 # Stages from the rising clk to a settled sense inverter output on the slow column
 proc read_hand::data_stages {row bit} {
-    return [list \
-        xread_clk_b n_logic 1.0 \
-        xread_clk_buf p_logic 2.0 \
+    return [list {*}[clock_stages] \
         xread_decode${row}_b n_logic 0.25 \
         wl\[$row\] p_logic 1.0]
+}
+
+# Stages that must switch while set_b is low, so that the run latch holds: the least clk high time
+proc read_hand::set_stages {} {
+    return {
+        xread_run        p_logic   1.0
+        xread_run_fb     n_logic   0.5
+    }
 }
 
 # Flat copy of an extracted netlist's subcircuit, its ports left as nodes
@@ -103,15 +115,21 @@ proc read_hand::deck {kit corner netlist nodes droop} {
     }
 
     # Hold the keeper of the slow column off with its gate at vdd, so that the droop is leakage alone
-    # The droop is taken from 100 ns on, after the kick that the rising precharge gate,
-    # wordline and strobe couple into the bitline has decayed.
+    # The read's own precharge would restore the bitline once the strobe closes, so the
+    # precharge gate is forced low until 15 ns and high after it. The droop is taken from
+    # 100 ns on, after the kick that the read couples into the bitline has decayed.
     if {$droop} {
-        lappend lines "vkeeper xread_latch${bit}_s vdd 0" "" ".control" "set num_threads=1" "tran 100p ${droop_to}n" \
+        lappend lines "vkeeper xread_latch${bit}_s vdd 0" "vprecharge xread_pre_b 0 pwl(0 0 15n 0 15.1n $supply)" "" ".control" "set num_threads=1" "tran 100p ${droop_to}n" \
             "meas tran bitline_start find v(\"bl\[[set read_hand::column]\]\") at=${droop_from}n" \
             "meas tran bitline_end find v(\"bl\[[set read_hand::column]\]\") at=${droop_to}n" \
             "print bitline_start" "print bitline_end" ".endc" ".end"
         return $lines
     }
+
+    # Start the slow column's output latch from a stable state, because at ss_cold the
+    # operating point otherwise settled on its balance point, where the probe reads its
+    # gain and not its capacitance
+    lappend lines ".nodeset v(q\[$bit\])=0 v(xread_latch${bit}_l)=$supply"
 
     # Probe every node with an AC current that is switched on one node at a time
     set index 0
@@ -205,6 +223,7 @@ proc read_hand::path {stages capacitance currents supply} {
 proc read_hand::figures {supply currents capacitance row bit column window} {
     variable q_load
     set strobe [path [strobe_stages] $capacitance $currents $supply]
+    set least_high [path [set_stages] $capacitance $currents $supply]
     set latch [expr {[stage [dict get $capacitance xread_latch${bit}_l] $supply [expr {0.5 * [effective $currents n_logic]}]] \
         + [stage [expr {[dict get $capacitance q\[$bit\]] + $q_load}] $supply [effective $currents p_logic]]}]
     set bitline [stage [dict get $capacitance bl\[$column\]] $supply [effective $currents cell_on]]
@@ -215,7 +234,7 @@ proc read_hand::figures {supply currents capacitance row bit column window} {
     # The off precharge device has almost no voltage across it while the bitline is near vdd.
     set leak [expr {7 * [dict get $currents cell_off]}]
     set droop [expr {$leak * $window / [dict get $capacitance bl\[$column\]]}]
-    return [dict create strobe_ns [expr {$strobe * 1e9}] latch_ns [expr {$latch * 1e9}] \
+    return [dict create strobe_ns [expr {$strobe * 1e9}] least_high_ns [expr {$least_high * 1e9}] latch_ns [expr {$latch * 1e9}] \
         access_ns [expr {(max($strobe, $data) + $latch) * 1e9}] data_ns [expr {$data * 1e9}] \
         bitline_ns [expr {$bitline * 1e9}] leak_na [expr {$leak * 1e9}] \
         droop_mv [expr {$droop * 1e3}] bl_one_pct [expr {100.0 * (1.0 - $droop / $supply)}]]
@@ -239,6 +258,7 @@ proc read_hand::main {arguments} {
     set nodes [lsort -unique [concat \
         [lmap {node current share} [strobe_stages] {set node}] \
         [lmap {node current share} [data_stages $row $bit] {set node}] \
+        [lmap {node current share} [set_stages] {set node}] \
         [list bl\[$column\] xread_latch${bit}_s xread_latch${bit}_l q\[$bit\]]]]
     file mkdir $folder
     foreach {name droop} {read_hand 0 read_droop 1} {

@@ -7,8 +7,8 @@ namespace eval read {
     namespace import ::waves::*
 }
 
-# Times at which a wave crosses a level, between two times
-proc read::crossings {times values level from to} {
+# Times at which a wave crosses a level between two times, either way or only falling
+proc read::crossings {times values level from to {sense any}} {
     set found {}
     set first [expr {[index_at $times $from] + 1}]
     set last [index_at $times $to]
@@ -21,7 +21,7 @@ proc read::crossings {times values level from to} {
             set value [value_at $times $values $to]
             set now $to
         }
-        if {($previous - $level) * ($value - $level) < 0 || ($value == $level && $previous != $level)} {
+        if {($sense ne "fall" || $value < $previous) && (($previous - $level) * ($value - $level) < 0 || ($value == $level && $previous != $level))} {
             lappend found [expr {$previous_time + ($now - $previous_time) * ($level - $previous) / double($value - $previous)}]
         }
         set previous $value
@@ -31,6 +31,16 @@ proc read::crossings {times values level from to} {
         }
     }
     return $found
+}
+
+# Lowest value of a wave between two times
+proc read::lowest {times values from to} {
+    set low [expr {min([value_at $times $values $from], [value_at $times $values $to])}]
+    set first [expr {[index_at $times $from] + 1}]
+    for {set index $first} {$index < [llength $times] && [lindex $times $index] < $to} {incr index} {
+        set low [expr {min($low, [lindex $values $index])}]
+    }
+    return $low
 }
 
 # Figures of one run folder against the content the ROM was built from
@@ -73,6 +83,8 @@ proc read::figures {folder content} {
     set bitline {}
     set opens {}
     set closes {}
+    set halves {}
+    set ratios {}
     for {set k 0} {$k < $reads} {incr k} {
         set rise [entry $schedule rise_$k]
         set word [expr {int([entry $schedule word_$k])}]
@@ -80,19 +92,23 @@ proc read::figures {folder content} {
             error "read $k asks for word $word, beyond the [llength $values] words of $content"
         }
         set expected [lindex $values $word]
-        set end [expr {$rise + $window}]
         set next [expr {$k + 1 < $reads ? [entry $schedule rise_[expr {$k + 1}]] - $edge : $stop}]
-        if {$end >= $next || $next > $stop} {
-            error "read $k has no room between its window's end and the next read"
+        if {$next <= $rise || $next > $stop} {
+            error "read $k has no room before the next read"
         }
+
+        # Judge a read that the next one follows within the window just before the next rising clk
+        set end [expr {min($rise + $window, $next)}]
 
         # Time the sense strobe's pulse from the rising clk
         set edges [crossings $times [dict get $waves xdut.strobe] $level $rise $next]
         if {[llength $edges] < 2} {
             error "the sense strobe gives no whole pulse in read $k"
         }
-        lappend opens [expr {[lindex $edges 0] - $rise}]
-        lappend closes [expr {[lindex $edges 1] - $rise}]
+        lassign $edges open close
+        lappend opens [expr {$open - $rise}]
+        lappend closes [expr {$close - $rise}]
+        set slowest_half {}
         for {set bit 0} {$bit < $bits} {incr bit} {
             set wave [dict get $waves "\"q\[$bit\]\""]
             set want [expr {($expected >> $bit) & 1}]
@@ -119,12 +135,24 @@ proc read::figures {folder content} {
                 }
             }
 
-            # Measure the bitline of every bit that reads 1
+            # Measure the bitline of every bit that reads 1 while the latch is open, and
+            # time the fall of every bitline that reads 0 to half the supply
+            set column [expr {2 * $bit + ($word % 2)}]
+            set line [dict get $waves "\"xdut.bl\[$column\]\""]
             if {$want} {
-                set column [expr {2 * $bit + ($word % 2)}]
-                set volts [value_at $times [dict get $waves "\"xdut.bl\[$column\]\""] $end]
+                set volts [lowest $times $line $open $close]
                 lappend bitline [list [expr {100.0 * $volts / $supply}] $word $column]
+            } else {
+                set falls [crossings $times $line $level $rise $end fall]
+                set half [expr {[llength $falls] ? [lindex $falls 0] - $rise : $end - $rise}]
+                lappend halves [list $half $word $column]
+                if {$slowest_half eq "" || $half > $slowest_half} {
+                    set slowest_half $half
+                }
             }
+        }
+        if {$slowest_half ne ""} {
+            lappend ratios [list [expr {($open - $rise) / $slowest_half}] $word]
         }
     }
     if {![llength $access]} {
@@ -133,7 +161,12 @@ proc read::figures {folder content} {
     if {![llength $bitline]} {
         error "no read has a bit of 1, so no bitline can be measured"
     }
+    if {![llength $halves]} {
+        error "no read has a bit of 0, so no bitline fall can be timed"
+    }
     lassign [lindex [lsort -real -decreasing -index 0 $access] 0] slowest access_word access_bit
+    lassign [lindex [lsort -real -decreasing -index 0 $halves] 0] slowest_half half_word half_column
+    lassign [lindex [lsort -real -increasing -index 0 $ratios] 0] least_ratio ratio_word
     lassign [lindex [lsort -real -increasing -index 0 $bitline] 0] lowest bitline_word bitline_column
     return [dict create \
         errors [expr {$errors_window + $errors_late + $errors_moved}] \
@@ -142,7 +175,9 @@ proc read::figures {folder content} {
         access_word $access_word access_bit $access_bit \
         strobe_open_ns [expr {[tcl::mathfunc::min {*}$opens] * 1e9}] \
         strobe_close_ns [expr {[tcl::mathfunc::max {*}$closes] * 1e9}] \
-        bl_one_word $bitline_word bl_one_column $bitline_column]
+        bl_one_word $bitline_word bl_one_column $bitline_column \
+        bl_half_ns [expr {$slowest_half * 1e9}] bl_half_word $half_word bl_half_column $half_column \
+        strobe_ratio $least_ratio strobe_ratio_word $ratio_word]
 }
 
 # Words as q holds them at the end of each word's first read window
@@ -164,6 +199,9 @@ proc read::words {folder} {
             continue
         }
         set end [expr {[entry $schedule rise_$k] + $window}]
+        if {$k + 1 < int([entry $schedule read_count])} {
+            set end [expr {min($end, [entry $schedule rise_[expr {$k + 1}]] - [entry $schedule edge_time])}]
+        }
         set value 0
         for {set bit 0} {$bit < $bits} {incr bit} {
             if {[value_at $times [dict get $waves "\"q\[$bit\]\""] $end] > $supply / 2.0} {
@@ -190,6 +228,7 @@ if {[file normalize [info script]] eq [file normalize $::argv0]} {
         errors %d access_ns %.3f bl_one_pct %.2f strobe_open_ns %.3f strobe_close_ns %.3f
         errors_window %d errors_late %d errors_moved %d
         access_word %d access_bit %d bl_one_word %d bl_one_column %d
+        bl_half_ns %.3f bl_half_word %d bl_half_column %d strobe_ratio %.3f strobe_ratio_word %d
     } {
         puts "$name = [format $format [dict get $figures $name]]"
     }

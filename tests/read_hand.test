@@ -11,6 +11,7 @@ proc currents {} {
 proc capacitance {{extra {}}} {
     set nodes [concat [lmap {node current share} [read_hand::strobe_stages] {set node}] \
         [lmap {node current share} [read_hand::data_stages 7 0] {set node}] \
+        [lmap {node current share} [read_hand::set_stages] {set node}] \
         {bl[1] xread_latch0_s xread_latch0_l q[0]}]
     set result {}
     foreach node $nodes {
@@ -37,10 +38,15 @@ test effective-1.4 "a device without its low point fails" -body {
     catch {read_hand::effective {n_logic 200e-6} n_logic}
 } -result 1
 
-# Strobe path: 10 fF x 0.9 V over 150, 2 x 75, 40, 20, 40, 20, 150 and 2 x 75 uA, 1.59 ns
-test path-1.5 "the strobe path adds its eight stages with their shares" -body {
+# Strobe path: 10 fF x 0.9 V over 150, 75, 75, 75, 150, 150, 40, 20, 150 and 300 uA, 1.305 ns
+test path-1.5 "the strobe path adds its ten stages with their shares" -body {
     format %.4f [dict get [read_hand::figures 1.8 [currents] [capacitance] 7 0 1 10e-9] strobe_ns]
-} -result 1.5900
+} -result 1.3050
+
+# Run latch: 10 fF x 0.9 V over 75 uA and over half of 150 uA, 0.24 ns
+test high-1.10 "the least clk high time is the run latch's rise and its feedback's fall" -body {
+    format %.4f [dict get [read_hand::figures 1.8 [currents] [capacitance] 7 0 1 10e-9] least_high_ns]
+} -result 0.2400
 
 test worst-1.6 "the strobe sets the access when it is slower than the data" -body {
     set figures [read_hand::figures 1.8 [currents] [capacitance] 7 0 1 10e-9]

@@ -25,15 +25,24 @@ proc sample {points times} {
 }
 
 # Write a run folder from a compact description of its reads
-# Reads are listed by word, one every 20 ns from 10 ns, and the last holds clk high
-# for 100 ns. Times are in ns after a read's rising clk: -access {read bit time} moves
-# a changing bit from 2 ns, -flips {read bit time} toggles a q bit, -bitlines {read
-# column fraction} sets a level at the window's end and -strobe {read {open close}}
-# replaces the 1 ns to 6 ns pulse (empty for none). -drop leaves columns out.
+# Reads are listed by word, one every 20 ns from 10 ns with clk high for 10 ns (at most
+# half the period), and the last holds clk high for 100 ns. Times are in ns after a
+# read's rising clk, and each option lists its reads:
+#   -periods {read time}                  time from the read before
+#   -highs {read width}                   clk high time
+#   -access {read bit time}               moves a changing q bit from 2 ns
+#   -flips {read bit time}                toggles a q bit
+#   -wrong {read hex}                     settles q to this value instead of the word
+#   -bitlines {read column fraction}      sets the level a bitline falls to
+#   -falls {read column time}             moves a bitline's fall from 2 ns
+#   -dips {read column fraction from to}  holds a bitline at a level between two times
+#   -strobe {read {open close}}           replaces the 1 ns to 6 ns pulse (empty for none)
+# The option -drop leaves columns out of the waveform file.
 proc synthetic {name args} {
     global folder
     set options [dict merge {
-        -reads {0 15} -access {} -flips {} -bitlines {} -strobe {} -drop {}
+        -reads {0 15} -periods {} -highs {} -access {} -flips {} -wrong {}
+        -bitlines {} -falls {} -dips {} -strobe {} -drop {}
         -content {01 03 07 0F 1F 3F 7F FF FE FC F8 F0 E0 C0 80 00}
     } $args]
     set run [file join $folder $name]
@@ -63,8 +72,10 @@ proc synthetic {name args} {
         window_time $window hold_time $hold read_count $count word_count 16 bit_count 8] {
         puts $handle [format "%s = %.10e" $entry $value]
     }
+    set rise [expr {10 * $ns - $period}]
     for {set k 0} {$k < $count} {incr k} {
-        set rise [expr {10 * $ns + $k * $period}]
+        set gap [expr {[dict exists [dict get $options -periods] $k] ? [dict get $options -periods $k] * $ns : $period}]
+        set rise [expr {$rise + $gap}]
         lappend rises $rise
         puts $handle [format "rise_%d = %.10e" $k $rise]
         puts $handle [format "word_%d = %.10e" $k [lindex $reads $k]]
@@ -83,7 +94,11 @@ proc synthetic {name args} {
     for {set k 0} {$k < $count} {incr k} {
         set rise [lindex $rises $k]
         set word [lindex $reads $k]
-        set width [expr {$k == $count - 1 ? $hold : $high}]
+        set following [expr {$k == $count - 1 ? $stop : [lindex $rises $k+1]}]
+        set width [expr {$k == $count - 1 ? $hold : min($high, ($following - $rise) / 2)}]
+        if {[dict exists [dict get $options -highs] $k]} {
+            set width [expr {[dict get $options -highs $k] * $ns}]
+        }
         lappend clk [list [expr {$rise - $edge / 2}] 0] [list [expr {$rise + $edge / 2}] $supply] \
             [list [expr {$rise + $width - $edge / 2}] $supply] [list [expr {$rise + $width + $edge / 2}] 0]
         set pulse {1 6}
@@ -95,19 +110,42 @@ proc synthetic {name args} {
             lappend strobe [list [expr {$rise + $open * $ns - $edge / 2}] 0] [list [expr {$rise + $open * $ns + $edge / 2}] $supply] \
                 [list [expr {$rise + $close * $ns - $edge / 2}] $supply] [list [expr {$rise + $close * $ns + $edge / 2}] 0]
         }
+
+        # Fall through half the supply at the fall time, and return before the next read
+        set back [expr {min($rise + $window + $ns, $following - $edge)}]
         for {set column 0} {$column < 16} {incr column} {
             set level 0.95
             if {$column % 2 == $word % 2 && !(([lindex $values $word] >> ($column / 2)) & 1)} {
                 set level 0.05
             }
+            set fall 2
             foreach {read place fraction} [dict get $options -bitlines] {
                 if {$read == $k && $place == $column} {
                     set level $fraction
                 }
             }
+            foreach {read place at} [dict get $options -falls] {
+                if {$read == $k && $place == $column} {
+                    set fall $at
+                }
+            }
             set volts [expr {$level * $supply}]
-            dict lappend bitlines $column [list $rise $supply] [list [expr {$rise + 2 * $ns}] $volts] \
-                [list [expr {$rise + $window + $ns}] $volts] [list [expr {$rise + $window + 3 * $ns}] $supply]
+            set start [expr {$rise + $fall * $ns}]
+            set points [list [list [expr {$start - $edge / 2}] $supply] [list [expr {$start + $edge / 2}] $volts] \
+                [list [expr {$back - $edge}] $volts] [list $back $supply]]
+            if {$volts < $supply / 2} {
+                lappend points [list $start [expr {$supply / 2}]]
+            }
+            foreach {read place fraction from to} [dict get $options -dips] {
+                if {$read == $k && $place == $column} {
+                    set base [expr {$to < $fall ? $supply : $volts}]
+                    set from [expr {$rise + $from * $ns}]
+                    set to [expr {$rise + $to * $ns}]
+                    set dip [expr {$fraction * $supply}]
+                    lappend points [list [expr {$from - $edge}] $base] [list $from $dip] [list $to $dip] [list [expr {$to + $edge}] $base]
+                }
+            }
+            dict lappend bitlines $column {*}$points
         }
     }
     lappend clk [list $stop 0]
@@ -120,14 +158,17 @@ proc synthetic {name args} {
         set events {}
         for {set k 0} {$k < $count} {incr k} {
             set rise [lindex $rises $k]
-            set word [lindex $reads $k]
+            set target [lindex $values [lindex $reads $k]]
+            if {[dict exists [dict get $options -wrong] $k]} {
+                set target [expr {"0x[dict get $options -wrong $k]" + 0}]
+            }
             set time 2
             foreach {read place at} [dict get $options -access] {
                 if {$read == $k && $place == $bit} {
                     set time $at
                 }
             }
-            lappend events [list [expr {$rise + $time * $ns}] set [expr {([lindex $values $word] >> $bit) & 1}]]
+            lappend events [list [expr {$rise + $time * $ns}] set [expr {($target >> $bit) & 1}]]
             foreach {read place at} [dict get $options -flips] {
                 if {$read == $k && $place == $bit} {
                     lappend events [list [expr {$rise + $at * $ns}] toggle 0]
@@ -206,6 +247,19 @@ proc run {run {content ""}} {
     return [list $code [lindex [split $output \n] 0]]
 }
 
+# Replace one entry of a run folder's schedule
+proc reschedule {run name value} {
+    set path [file join $run schedule.txt]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -line "^$name = .*\$" $text [format "%s = %.10e" $name $value] text
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $run
+}
+
 puts "read_post: writing synthetic runs into $folder"
 puts "read_post: access against the window"
 test access-1.1 {a bit that arrives 10.05 ns after the rising clk misses the window} -body {
@@ -219,13 +273,29 @@ test access-1.2 {a bit that arrives 9.95 ns after the rising clk passes} -body {
 } -result {9.95 0}
 
 puts "read_post: bitline of a 1"
-test bitline-2.1 {a bitline of a 1 at 69.9% of the supply is reported as such} -body {
+test bitline-2.1 {a bitline of a 1 at 69.9% of the supply while the latch is open is reported as such} -body {
     format %.2f [dict get [figures [synthetic low -bitlines {0 0 0.699}]] bl_one_pct]
 } -result 69.90
 
-test bitline-2.2 {a bitline of a 1 at 70.1% of the supply is reported as such} -body {
+test bitline-2.2 {a bitline of a 1 at 70.1% of the supply while the latch is open is reported as such} -body {
     format %.2f [dict get [figures [synthetic high -bitlines {0 0 0.701}]] bl_one_pct]
 } -result 70.10
+
+test bitline-2.3 {a dip of a 1 to 69.9% inside the latch-open interval counts} -body {
+    format %.2f [dict get [figures [synthetic dip_inside -dips {0 0 0.699 3 4}]] bl_one_pct]
+} -result 69.90
+
+test bitline-2.4 {a dip of a 1 to 50% that has recovered just before the strobe opens does not count} -body {
+    format %.2f [dict get [figures [synthetic dip_before -dips {0 0 0.50 0.5 0.89}]] bl_one_pct]
+} -result 95.00
+
+test bitline-2.5 {a dip of a 1 to 50% that starts just after the strobe closes does not count} -body {
+    format %.2f [dict get [figures [synthetic dip_after -dips {0 0 0.50 6.11 7}]] bl_one_pct]
+} -result 95.00
+
+test bitline-2.6 {a dip of a 1 that ends at 69.9% as the strobe opens counts} -body {
+    format %.2f [dict get [figures [synthetic dip_edge -dips {0 0 0.699 0.5 1}]] bl_one_pct]
+} -result 69.90
 
 puts "read_post: worst read and worst column"
 test worst-3.1 {the slower read wins when it comes second} -body {
@@ -311,6 +381,18 @@ test input-4.11 {the post script exits with an error on a folder without wavefor
     run $run
 } -match glob -result {1 {read_post: no readable waveform file at *}}
 
+test input-4.12 {a schedule whose rise_1 is not after rise_0 fails} -body {
+    figures [reschedule [synthetic same_rise -reads {0 1 15}] rise_1 10e-9]
+} -returnCodes error -result {read 0 has no room before the next read}
+
+test input-4.13 {a schedule that runs past the waveforms fails} -body {
+    figures [reschedule [synthetic past_end] rise_1 1e-6]
+} -returnCodes error -result {read 0 has no room before the next read}
+
+test input-4.14 {a run whose reads hold no 0 bit fails on the bitline fall} -body {
+    figures [synthetic all_ones -content [lrepeat 16 FF]]
+} -returnCodes error -result {no read has a bit of 0, so no bitline fall can be timed}
+
 puts "read_post: q moving outside the window"
 test move-5.1 {a q that dips through half the supply while clk is low counts} -body {
     set figures [figures [synthetic dip -flips {0 3 14 0 3 15}]]
@@ -325,11 +407,95 @@ test move-5.2 {a q that changes while the last read holds clk high counts} -body
 puts "read_post: clean run"
 test clean-6.1 {every word read right, fast and with high bitlines gives no error} -body {
     set figures [figures [synthetic clean -reads {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 15}]]
-    pick $figures errors %d access_ns %.3f bl_one_pct %.2f strobe_open_ns %.3f strobe_close_ns %.3f
-} -result {0 2.000 95.00 1.000 6.000}
+    pick $figures errors %d access_ns %.3f bl_one_pct %.2f strobe_open_ns %.3f strobe_close_ns %.3f \
+        bl_half_ns %.3f strobe_ratio %.3f
+} -result {0 2.000 95.00 1.000 6.000 2.000 0.500}
 
 test clean-6.2 {the post script prints the clean run's figures} -body {
     run [file join $folder clean]
 } -result {0 {errors = 0}}
+
+# Every 0 bit falls at 2 ns in the clean run, so the word and column of a tie are not checked
+test clean-6.3 {the post script prints the bitline fall and strobe figures of the clean run} -body {
+    set run [file join $folder clean]
+    set output [exec tclsh $script [file join $run content.hex] $run]
+    lsearch -all -inline -regexp [split $output \n] {^(bl_half|strobe_ratio)}
+} -match glob -result {{bl_half_ns = 2.000} {bl_half_word = [0-9]*} {bl_half_column = [0-9]*} {strobe_ratio = 0.500} {strobe_ratio_word = [0-9]*}}
+
+puts "read_post: reads close together"
+test close-7.1 {a bit that settles just before the next rising clk 8 ns later passes} -body {
+    set figures [figures [synthetic close_early -reads {0 1 15} -periods {1 8} -access {0 0 7.89}]]
+    pick $figures errors %d access_ns %.3f
+} -result {0 7.890}
+
+test close-7.2 {a bit that settles just after the next rising clk 8 ns later counts} -body {
+    set figures [figures [synthetic close_late -reads {0 1 15} -periods {1 8} -access {0 0 7.91}]]
+    pick $figures errors %d errors_window %d errors_late %d errors_moved %d
+} -result {2 1 1 0}
+
+puts "read_post: reads of the wrong value"
+test wrong-8.1 {a short clk pulse that reads 0xFF for word 3 counts its four 0 bits} -body {
+    set figures [figures [synthetic short_pulse -reads {3 15} -highs {0 1} -wrong {0 FF}]]
+    pick $figures errors %d errors_window %d errors_late %d errors_moved %d
+} -result {8 4 4 0}
+
+test wrong-8.2 {an address change that reads word 8 for word 7 counts bit 0} -body {
+    set figures [figures [synthetic address_change -reads {7 15} -wrong {0 FE}]]
+    pick $figures errors %d errors_window %d errors_late %d errors_moved %d
+} -result {2 1 1 0}
+
+test wrong-8.3 {the short pulse read, then the address change read} -body {
+    set figures [figures [synthetic pulse_first -reads {3 7 15} -highs {0 1} -wrong {0 FF 1 FE}]]
+    pick $figures errors %d errors_window %d errors_late %d errors_moved %d
+} -result {10 5 5 0}
+
+test wrong-8.4 {the address change read, then the short pulse read} -body {
+    set figures [figures [synthetic change_first -reads {7 3 15} -highs {1 1} -wrong {0 FE 1 FF}]]
+    pick $figures errors %d errors_window %d errors_late %d errors_moved %d
+} -result {10 5 5 0}
+
+puts "read_post: bitline fall of a 0"
+test half-9.1 {the slower fall wins when it comes second} -body {
+    set figures [figures [synthetic fall_second -reads {8 6 7} -falls {0 0 2.5 1 14 3.5}]]
+    pick $figures bl_half_ns %.3f bl_half_word %d bl_half_column %d
+} -result {3.500 6 14}
+
+test half-9.2 {the slower fall wins when it comes first} -body {
+    set figures [figures [synthetic fall_first -reads {8 6 7} -falls {0 0 3.5 1 14 2.5}]]
+    pick $figures bl_half_ns %.3f bl_half_word %d bl_half_column %d
+} -result {3.500 8 0}
+
+test half-9.3 {a bitline of a 0 that never falls gives the whole window} -body {
+    set figures [figures [synthetic no_fall -reads {8 7} -bitlines {0 0 1.0}]]
+    pick $figures bl_half_ns %.3f bl_half_word %d bl_half_column %d
+} -result {10.000 8 0}
+
+test half-9.4 {a bitline of a 0 that never falls before a read 8 ns later gives the time to that read} -body {
+    set figures [figures [synthetic no_fall_close -reads {8 7} -periods {1 8} -bitlines {0 0 1.0}]]
+    pick $figures bl_half_ns %.3f bl_half_word %d bl_half_column %d
+} -result {7.900 8 0}
+
+# Hold the bitline low until 1 ns after the rising clk, as a late precharge would
+# Its rise through half the supply is not a fall and must not be timed.
+test half-9.5 {a bitline of a 0 still low at the rising clk is timed at its fall} -body {
+    set figures [figures [synthetic late_precharge -reads {8 7} -dips {0 0 0.05 -1 1}]]
+    pick $figures bl_half_ns %.3f bl_half_word %d bl_half_column %d
+} -result {2.000 8 0}
+
+puts "read_post: strobe against the bitline fall"
+test ratio-10.1 {a strobe open at 3 ns against a slowest fall of 1.5 ns gives 2} -body {
+    set figures [figures [synthetic ratio_hand -reads {9 7} -strobe {0 {3 6}} -falls {0 1 1.0 0 3 1.5}]]
+    pick $figures strobe_ratio %.3f strobe_ratio_word %d
+} -result {2.000 9}
+
+test ratio-10.2 {the least ratio wins when it comes second} -body {
+    set figures [figures [synthetic ratio_second -reads {8 6 7} -strobe {0 {3 6} 1 {3 6}} -falls {0 0 1.5 1 14 2.5}]]
+    pick $figures strobe_ratio %.3f strobe_ratio_word %d
+} -result {1.200 6}
+
+test ratio-10.3 {the least ratio wins when it comes first} -body {
+    set figures [figures [synthetic ratio_first -reads {6 8 7} -strobe {0 {3 6} 1 {3 6}} -falls {0 14 2.5 1 0 1.5}]]
+    pick $figures strobe_ratio %.3f strobe_ratio_word %d
+} -result {1.200 6}
 
 cleanupTests

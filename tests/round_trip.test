@@ -10,7 +10,7 @@ proc read_run {name words} {
     set run [file join $folder $name]
     file mkdir $run
     set handle [open [file join $run schedule.txt] w]
-    puts $handle "supply_level = 1.8\nwindow_time = 1e-08\nbit_count = 8\nread_count = [llength $words]"
+    puts $handle "supply_level = 1.8\nedge_time = 1e-10\nwindow_time = 1e-08\nbit_count = 8\nread_count = [llength $words]"
     set k 0
     foreach word $words {
         puts $handle "rise_$k = [expr {10e-9 + $k * 20e-9}]\nword_$k = $k"
@@ -77,6 +77,23 @@ test input-1.7 "the script exits non-zero when the words differ" -body {
     list [catch {exec tclsh [file join $repository benches rom_round_trip.tcl] $content $run $linearity} output] \
         [string match "*the S_m words differ*" $output]
 } -result {1 1}
+
+# Two reads 8 ns apart: word 0 holds q from 2 ns to 10 ns, past the next rising clk
+test close-1.8 "a read that the next one follows within the window is taken just before the next rising clk" -body {
+    set run [file join $folder close]
+    file mkdir $run
+    set handle [open [file join $run schedule.txt] w]
+    puts $handle "supply_level = 1.8\nedge_time = 1e-10\nwindow_time = 1e-08\nbit_count = 8\nread_count = 2"
+    puts $handle "rise_0 = 1e-08\nword_0 = 0\nrise_1 = 1.8e-08\nword_1 = 1"
+    close $handle
+    set handle [open [file join $run read.dat] w]
+    puts $handle "time [join [lmap bit {7 6 5 4 3 2 1 0} {string cat "\"q\[$bit\]\""}]]"
+    foreach {time word} {1e-08 0 1.2e-08 104 1.99e-08 104 2.01e-08 0 4e-08 0} {
+        puts $handle "$time [join [lmap bit {7 6 5 4 3 2 1 0} {expr {($word >> $bit) & 1 ? 1.8 : 0.0}}]]"
+    }
+    close $handle
+    read::words $run
+} -result {0 104 1 0}
 
 file delete -force $folder
 cleanupTests

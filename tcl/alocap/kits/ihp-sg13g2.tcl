@@ -59,7 +59,8 @@ dict create \
         sigma_pct_um 1.0
     } \
     rom {
-        cell_w 0.48 logic_wn 0.64 logic_wp 0.96 delay_l 1.0 delay_stages {4 3} keeper_l 2.0
+        cell_w 0.48 logic_wn 0.64 logic_wp 0.96 delay_l 1.0 delay_stages {2 5} keeper_l 2.0
+        timing {high 0.5 low 1.0 period 8.0 setup 0.3 hold 0.4}
     } \
     rules {
         grid 5

@@ -63,7 +63,8 @@ dict create \
         other_models {lib libs.tech/ngspice sigma_pct_um 2.8 edge_um -0.025}
     } \
     rom {
-        cell_w 0.42 logic_wn 0.64 logic_wp 0.96 delay_l 0.8 delay_stages {4 3} keeper_l 2.0
+        cell_w 0.42 logic_wn 0.64 logic_wp 0.96 delay_l 0.8 delay_stages {2 5} keeper_l 2.0
+        timing {high 0.5 low 1.0 period 8.0 setup 0.3 hold 0.4}
     } \
     rules {
         grid 5

@@ -6,10 +6,10 @@ namespace eval alo::rom {}
 proc alo::rom::logic_sizes {kit} {
     return [dict create wn [alo::fact $kit rom logic_wn] wp [alo::fact $kit rom logic_wp] \
         delay_l [alo::fact $kit rom delay_l] delay_stages [alo::fact $kit rom delay_stages] \
-        keeper_l [alo::fact $kit rom keeper_l]]
+        keeper_l [alo::fact $kit rom keeper_l] lmin [alo::fact $kit devices nmos lmin]]
 }
 
-# Rows of the read path, bottom first: timing and address buffers, row decoder, sense slices
+# Rows of the read path, bottom first: read timing, address latches, row decoder, sense slices
 proc alo::rom::read_rows {kit shape} {
     set sizes [logic_sizes $kit]
     dict with sizes {}
@@ -17,35 +17,62 @@ proc alo::rom::read_rows {kit shape} {
     set wide_p [expr {2 * $wp}]
     set address [dict get $shape address]
 
-    # Buffer the clock and address, and time the sense strobe from the clock
-    # The strobe opens once the first delay has passed and closes after the second, and
-    # the precharge gate stays off until the strobe has closed (pre_b = clk or strobe).
-    set control [list [inv clk_inv clk clk_b $wn $wp] [inv clk_buf clk_b clk_buf $wn $wp 2]]
+    # Start a read on the rising clk: a short low pulse on set_b sets the run latch
+    # The pulse lasts two skewed delay stages and an inverter, so a clk held high starts
+    # one read only, and the stages return quickly once clk falls.
+    set timing [list [inv clk_inv clk clk_b $wn $wp] [inv clk_buf clk_b clk_buf $wn $wp] \
+        [skewed edge1 clk_buf edge1 $wn $wp $delay_l $lmin] [skewed edge2 edge1 edge2 $wn $wp $lmin $delay_l] \
+        [inv edge3 edge2 clk_late_b $wn $wp] \
+        [nand set_nand {clk_buf clk_late_b} set_b $wn $wp] \
+        [nand run_nand {set_b run_fb} run $wn $wp] [nand done_nand {run done_b} run_fb $wn $wp] \
+        [inv run_inv run run_b $wn $wp] [inv run_buf run_b run_d $wn $wp 2]]
+
+    # Time the strobe from the buffered run through skewed stages, which all return within a few gate delays of run falling
+    # The strobe opens after the first delay and closes after the second, and its close
+    # resets the run latch, so run, the wordline and the strobe end together.
     lassign $delay_stages open_stages close_stages
-    set input clk_buf
-    set stage 0
-    for {set index 1} {$index <= $open_stages + $close_stages} {incr index} {
-        set output [expr {$index == $open_stages ? "clk_d1" : $index == $open_stages + $close_stages ? "clk_d2b" : "delay$index"}]
-        lappend control [inv delay$index $input $output $wn $wp 1 $delay_l]
-        set input $output
-    }
     if {($open_stages % 2) || !($close_stages % 2)} {
         error "internal: the strobe needs an even first delay and an odd second delay"
     }
-    lappend control [nand strobe_nand {clk_d1 clk_d2b} strobe_b $wide_n $wide_p] \
-        [inv strobe_inv strobe_b strobe $wn $wp 2] \
-        [nand precharge_nand {clk_b strobe_b} pre_b $wide_n $wide_p] \
-        [inv select_inv a\[0\] a0_b $wn $wp 2] [inv select_buf a0_b a0 $wn $wp 2]
-    for {set bit 1} {$bit <= $address} {incr bit} {
-        lappend control [inv address_inv$bit a\[$bit\] a${bit}_b $wn $wp]
+    set input run_d
+    for {set index 1} {$index <= $open_stages + $close_stages} {incr index} {
+        set output [expr {$index == $open_stages ? "open_d" : $index == $open_stages + $close_stages ? "done_b" : "delay$index"}]
+        if {$index % 2} {
+            lappend timing [skewed delay$index $input $output $wn $wp $delay_l $lmin]
+        } else {
+            lappend timing [skewed delay$index $input $output $wn $wp $lmin $delay_l]
+        }
+        set input $output
     }
 
-    # Decode each row from clk and the row address
+    # Open the output latches between the two delays, precharge once run and the strobe are low,
+    # and hold the address latches closed from the rising clk until run has ended
+    lappend timing [nand strobe_nand {open_d done_b} strobe_n $wide_n $wide_p] \
+        [inv strobe_inv strobe_n strobe $wn $wp 4] [inv strobe_buf strobe strobe_b $wn $wp 4] \
+        [nand precharge_nand {run_b strobe_b} pre_b $wide_n $wide_p] \
+        [nand hold_nand {clk_b run_b} closed $wide_n $wide_p] [inv hold_inv closed open $wn $wp 2]
+
+    # Latch each address bit; bit 0 drives the column mux, the others the decoder
+    # A long input inverter delays the address past the latch's close, so the address
+    # may change right after the rising clk.
+    set latches {}
+    for {set bit 0} {$bit <= $address} {incr bit} {
+        set out [expr {$bit ? "a$bit" : "a0_l"}]
+        lappend latches [inv address_inv$bit a\[$bit\] a${bit}_n $wn $wp] \
+            [address_latch address$bit a${bit}_n $out open closed $wn $wp]
+        if {$bit} {
+            lappend latches [inv address_b$bit a$bit a${bit}_b $wn $wp]
+        } else {
+            lappend latches [inv select_inv a0_l a0_b $wn $wp 2] [inv select_buf a0_b a0 $wn $wp 2]
+        }
+    }
+
+    # Decode each row from run and the latched row address
     set decoder {}
     for {set row 0} {$row < [dict get $shape rows]} {incr row} {
-        set inputs [list clk_buf]
+        set inputs [list run_d]
         for {set bit $address} {$bit >= 1} {incr bit -1} {
-            lappend inputs [expr {($row >> ($bit - 1)) & 1 ? "a\[$bit\]" : "a${bit}_b"}]
+            lappend inputs [expr {($row >> ($bit - 1)) & 1 ? "a$bit" : "a${bit}_b"}]
         }
         lappend decoder [nand decode$row $inputs decode${row}_b $wn $wp] [inv drive$row decode${row}_b wl\[$row\] $wn $wp]
     }
@@ -59,7 +86,7 @@ proc alo::rom::read_rows {kit shape} {
         lappend slices [premux mux$bit bl\[$even\] bl\[$odd\] sense$bit pre_b a0_b a0 $wn $wp] \
             [sense_latch latch$bit sense$bit q\[$bit\] strobe strobe_b $wn $wp $keeper_l]
     }
-    set rows [list $control $decoder [lrange $slices 0 [expr {2 * $per_row - 1}]]]
+    set rows [list $timing $latches $decoder [lrange $slices 0 [expr {2 * $per_row - 1}]]]
     if {$bits > $per_row} {
         lappend rows [lrange $slices [expr {2 * $per_row}] end]
     }

@@ -93,21 +93,39 @@ proc alo::rom::premux {name bl0 bl1 sense pre_b sel0 sel1 wn wp} {
     return [unit $name $columns $wn $wp]
 }
 
+# Inverter with a long device on the edge it delays and a short one on the edge that resets it
+# A delay stage whose output falls when its input rises draws its NMOS long, and the next
+# stage its PMOS, so a chain of them passes a rising input slowly and its return quickly.
+proc alo::rom::skewed {name in out wn wp ln lp} {
+    set columns [list [node vss -] [gate $in - $ln] [node $out $out] [gate - $in $lp] [node - vdd]]
+    return [unit $name $columns $wn $wp]
+}
+
+# Columns of a transparent latch from node in to out, open while enable is high
+# A transmission gate passes in to node l, out = not l, and a clocked inverter closes
+# the loop from out back to l while enable is low.
+proc alo::rom::latch_columns {name in out enable enable_b} {
+    set l ${name}_l
+    set fb ${name}_fb
+    return [list \
+        [node $in $in] [gate $enable $enable_b] [node $l $l] \
+        [gate $enable_b -] [node $fb $fb] [gate $out $enable] [node vss $l] \
+        [gate $l -] [node $out $out] [gate - $l] [node - vdd] [gate - $out] [node - $fb]]
+}
+
+# Address latch of one bit, from the buffered input to the latched output
+proc alo::rom::address_latch {name in out enable enable_b wn wp} {
+    return [unit $name [latch_columns $name $in $out $enable $enable_b] $wn $wp]
+}
+
 # Sense inverter with its keeper, and output latch of one output bit
 # The keeper holds the sense node, and through the mux the selected bitline, at vdd while
 # it reads 1, against coupling from the bitlines beside it and against leakage. It is long,
-# so a cell overpowers it. The latch is transparent while strobe is high: a transmission
-# gate passes the inverted bitline to node l, q = not l, and the feedback inverter closes
-# the loop through a second transmission gate while strobe is low.
+# so a cell overpowers it. The latch passes the inverted bitline while strobe is high.
 proc alo::rom::sense_latch {name sense q strobe strobe_b wn wp keeper_l} {
     set s ${name}_s
-    set l ${name}_l
-    set fb ${name}_fb
-    set columns [list \
-        [node - $sense] [gate - $s $keeper_l] \
-        [node vss vdd] [gate $sense $sense] [node $s $s] [gate $strobe $strobe_b] [node $l $l] \
-        [gate $strobe_b -] [node $fb $fb] [gate $q $strobe] [node vss $l] \
-        [gate $l -] [node $q $q] [gate - $l] [node - vdd] [gate - $q] [node - $fb]]
+    set columns [list [node - $sense] [gate - $s $keeper_l] [node vss vdd] [gate $sense $sense] \
+        {*}[latch_columns $name $s $q $strobe $strobe_b]]
     return [unit $name $columns $wn $wp]
 }
 
@@ -371,12 +389,13 @@ proc alo::rom::row_heights {geometry levels wn wp} {
 }
 
 # Rows of a block in the frame of the block: base y and whether the row is mirrored
+# The top row is always mirrored, so that the block's top rail is vss.
 proc alo::rom::stack_rows {heights} {
     set y 0
     set frames {}
     set index 0
     foreach height $heights {
-        lappend frames [dict create base $y height $height flip [expr {$index % 2}]]
+        lappend frames [dict create base $y height $height flip [expr {([llength $heights] - $index) % 2}]]
         set y [expr {$y + $height}]
         incr index
     }

@@ -53,7 +53,7 @@ alo::kit sky130A
 | `alo::guard_ring` | `-type ptap -around CELL -width 0.41u -space 1u` | a tap ring around a generated cell's bounding box |
 | `alo::bridge_dac` | `-msb 6 -lsb 5 -unit 20f -alpha 1.3` | the whole DAC |
 | `alo::rom_array` | `-words 16 -bits 8 -code FILE -mux 2` | the via-programmed NMOS cell array (`rom_array`) |
-| `alo::rom_read` | `-words 16 -bits 8 -mux 2 -sense inv -precharge p` | precharge, column mux, sense inverters, output latches, strobe timing and row decoder (`rom_read`) |
+| `alo::rom_read` | `-words 16 -bits 8 -mux 2 -sense inv -precharge p` | precharge, column mux, sense inverters, output latches, read timing, address latches and row decoder (`rom_read`) |
 | `alo::rom` | `-words 16 -bits 8 -code FILE -mux 2 -sense inv -precharge p` | the whole ROM: the array above its read path (`rom`, with `rom_array` and `rom_read`) |
 
 Every command also takes `-kit` (default: the current kit) and `-name`, and returns the cell name. The files go to `build/KIT/mag/CELL.mag`, `build/KIT/xschem/CELL.sch` and `.sym`, and `build/KIT/spice/CELL.spice`. Values take SPICE suffixes (`20f`). A bad option, a kit that is not installed, `-alpha` below 1, a size the kit can't draw, or a missing or garbled content file ends with an error that names the option, and the files of a previous run are left as they were, because every command writes to a staging folder and renames the files only when the whole cell is done. Inside Magic, a command also ends with an error when Magic has another technology loaded than the kit's, and the message gives the `magic -rcfile` line that loads the kit's technology.
@@ -120,12 +120,27 @@ The trim ROM stores 16 words of 8 bits in an array of 8 rows by 16 columns, one 
 
 | port | direction | function |
 |---|---|---|
-| `clk` | in | low precharges the bitlines, high reads the selected row |
-| `a[3:0]` | in | address, stable from before the rising `clk` until its falling edge |
+| `clk` | in | the rising edge starts a read, which runs to its end whatever `clk` does next |
+| `a[3:0]` | in | address, latched on the rising `clk`, stable from the setup before it until the hold after it |
 | `q[7:0]` | out | data, valid one access time after the rising `clk` and held until the next read's strobe |
 | `vdd`, `vss` | inout | supplies |
 
-Each output bit has a PMOS precharge on both of its bitlines, a 2:1 mux of transmission gates, an inverter that senses the selected bitline and an output latch. A long PMOS keeper holds the sensed bitline at `vdd` while it reads 1, against coupling from the bitlines beside it and against leakage, and a cell overpowers it. The latch is transparent while an internal sense strobe is high. The strobe is timed from `clk` by a chain of long-channel inverters: it opens once the bitlines have developed (four stages after the rising `clk`) and closes three stages later, whatever `clk` does, so `q` is held when `clk` stays high. Precharge starts only when `clk` is low and the strobe has closed (the precharge gate is `clk` or strobe), so the latch never sees a bitline that is being precharged. The row decoder gates each wordline with `clk`. The read path's logic is drawn in rows of complementary gates, each row routed on metal1 tracks between its NMOS and PMOS, with metal2 between rows, and the array sits above it.
+Each output bit has a PMOS precharge on both of its bitlines, a 2:1 mux of transmission gates, an inverter that senses the selected bitline and an output latch. A long PMOS keeper holds the sensed bitline at `vdd` while it reads 1, against coupling from the bitlines beside it and against leakage, and a cell overpowers it. The latch is transparent while an internal sense strobe is high.
+
+A read is timed from the rising `clk` alone. The edge gives a short pulse (two skewed delay stages and an inverter long) that sets a run latch, and `run` then raises the wordline of the latched row and starts a chain of skewed stages. The strobe opens two stages after `run` rises, once the bitlines have developed, and closes five stages later. Its close resets the run latch, so the wordline falls and the bitlines precharge. Each skewed stage is slow on the edge that `run` starts and fast on the edge that ends it, so the whole chain returns within a few gate delays and the next read can follow closely. Precharge is on only while `run` and the strobe are both low, so the latch never sees a bitline that is being precharged. The four address bits pass through transparent latches that are open while `clk` and `run` are both low and close on the rising `clk`, so the address may change once the hold has passed, while the read is still going on. The read path's logic is drawn in rows of complementary gates, each row routed on metal1 tracks between its NMOS and PMOS, with metal2 between rows, and the array sits above it.
+
+The timing below is stated for both kits at every signed-off corner. Each figure has a margin over the limit that the `read` bench found at the worst corner of either kit (`doc/study.md`, section Read timing), and the bench reads with these figures at every corner.
+
+| figure | sky130A | ihp-sg13g2 |
+|---|---|---|
+| least `clk` high time | 0.5 ns | 0.5 ns |
+| least `clk` low time | 1.0 ns | 1.0 ns |
+| least period, rising `clk` to rising `clk` | 8.0 ns | 8.0 ns |
+| address setup before the rising `clk` | 0.3 ns | 0.3 ns |
+| address hold after the rising `clk` | 0.4 ns | 0.4 ns |
+| access time, worst corner | 3.7 ns (ss_cold) | 3.5 ns (ss_hot) |
+
+Note that `q` is undefined from power-up until the first read. A rising edge that comes sooner than the least period after the one before can be lost, and `q` then keeps the previous word. The figures live in the kit files (`rom timing`), and `make` writes them into the `read` deck.
 
 The content file is plain text with one hexadecimal word per line, word 0 first, 16 lines. Blank lines and lines that begin with `#` are ignored. Any other line that is not a hexadecimal number that fits in `-bits`, or a count other than `-words`, ends the command with an error. Each kit has its own content, `tests/cases/beta.hex` for sky130A and `tests/cases/beta_ihp-sg13g2.hex` for ihp-sg13g2:
 
@@ -135,16 +150,18 @@ The content file is plain text with one hexadecimal word per line, word 0 first,
 | 2 | Ca trim word: the drawn alpha of the reference design as unsigned Q1.7 (sky130A: 1.27, 0xA3; ihp-sg13g2: 1.328, 0xAA) |
 | 3 to 15 | the same on both kits, a pattern in which every output bit and every bitline but two reads both values, bitline 10 reads all ones, and bitline 1 holds a single 1 (word 15) with the other seven cells programmed, which is the worst case for leakage |
 
-The `read` bench (`benches/read.sch`) reads all 16 words of the extracted ROM, one every 20 ns with `clk` high for 10 ns, and then reads word 15 again with `clk` held high for 2 us, at every corner. It writes `q`, the bitlines and the strobe to `read.dat` and the schedule to `schedule.txt`, and its post script (`tclsh benches/read_post.tcl CONTENT [FOLDER]`) prints:
+The `read` bench (`benches/read.sch`) ramps the supply from 0 in 10 ns with `clk` high, and then reads words 0 to 15 of the extracted ROM in turn, one every 20 ns with `clk` high for 10 ns, at every corner. Some reads take the stated timing: word 0 is the first read after the supply ramp, word 3 has the least high time, word 6 follows word 5 by the least period after the least low time, word 7 follows word 6 by the least period, the address moves to word 8 at the least hold after word 7's rising `clk`, word 12's address arrives at the least setup before its rising `clk`, and word 15 is read with `clk` held high for 500 ns. The bench writes `q`, the bitlines and the strobe to `read.dat` and the schedule to `schedule.txt`, and its post script (`tclsh benches/read_post.tcl CONTENT [FOLDER]`) prints:
 
 | figure | meaning |
 |---|---|
-| `errors` | bits of `q` that differ from the content at the end of the 10 ns window or just before the next rising `clk`, plus bits that cross half the supply between the two (while `clk` is low, or while it is held high) |
+| `errors` | bits of `q` that differ from the content at the end of the 10 ns window and just before the next rising `clk` (both taken at the latter when the next read comes sooner), plus bits that cross half the supply between the two |
 | `access_ns` | 50% of the rising `clk` to 50% of the last `q` bit that changes, worst read |
-| `bl_one_pct` | lowest bitline of a bit that reads 1 at the end of the window, in % of the supply |
+| `bl_one_pct` | lowest bitline of a bit that reads 1 while the output latch is open, in % of the supply |
 | `strobe_open_ns`, `strobe_close_ns` | earliest rise and latest fall of the sense strobe after the rising `clk` |
+| `bl_half_ns` | slowest fall of a bitline that reads 0 to half the supply after the rising `clk` |
+| `strobe_ratio` | least ratio, over the reads, of the strobe's opening to the slowest bitline fall of the same read |
 
-The rows `rom_pattern` (at every corner and over 30 mismatch samples), `rom_access` and `rom_bitline` read this bench, and the own row `rom_strobe` holds the strobe's fall inside the 10 ns window. `tclsh benches/read_hand.tcl KIT CORNER NETLIST FOLDER` gives the hand figures the bench is compared with in `doc/study.md`: each stage's delay as its node capacitance from the extracted netlist times half the supply over its driver's effective current from the kit's models, and the droop of the worst bitline from the leakage of its programmed cells beside a run with its keeper held off. `tclsh benches/rom_round_trip.tcl CONTENT READ_RUN LINEARITY_RUN` reads the S_m word back from words 0 and 1 of a read run, checks that `alo::cal::output` maps every raw code alike with it and with the stored word, and that it is the word of the linearity run. CI runs it on the tt runs of both kits.
+The rows `rom_pattern` (at every corner and over 30 mismatch samples), `rom_access` and `rom_bitline` read this bench, and the own row `rom_strobe` holds the strobe's fall inside the 10 ns window. `tclsh benches/read_hand.tcl KIT CORNER NETLIST FOLDER` gives the hand figures the bench is compared with in `doc/study.md`: each stage's delay as its node capacitance from the extracted netlist times half the supply over its driver's effective current from the kit's models, and the least `clk` high time from the run latch's two stages, and the droop of the worst bitline from the leakage of its programmed cells beside a run with its keeper and precharge held off. `tclsh benches/rom_round_trip.tcl CONTENT READ_RUN LINEARITY_RUN` reads the S_m word back from words 0 and 1 of a read run, checks that `alo::cal::output` maps every raw code alike with it and with the stored word, and that it is the word of the linearity run. CI runs it on the tt runs of both kits.
 
 ## Bridge DAC ports
 
@@ -165,7 +182,7 @@ Bits 10 to 5 are the MSB array (32 to 1 units), bits 4 to 0 the LSB array (16 to
 |---|---|
 | `tcl/alocap/` | the package: `kits/` (one file per kit), `writers/` (Magic, xschem, SPICE), `dac/` (unit, array, switch, guard ring, bridge DAC, sizing), `rom/` (content file, cell array, logic rows and their router, read path and the whole ROM), `calibration/` (SAR loop, HBRM, output mapping, static figures) |
 | `designs/` | the reference design script |
-| `benches/` | xschem testbenches (`linearity`, `convert`, `read`), their post scripts and shared file readers, the hand figures of the `convert` and `read` benches, the ROM round trip, the Monte Carlo summary and the HBRM study |
+| `benches/` | xschem testbenches (`linearity`, `convert`, `read`), their post scripts and shared file readers, the kit parameters of a deck (`deck_params.tcl`), the hand figures of the `convert` and `read` benches, the ROM round trip, the Monte Carlo summary and the HBRM study |
 | `check/` | numpy cross-check of the weights, the bottom-plate load check and the netlist reducer |
 | `signoff/` | sign-off configurations, locked limits, pending list |
 | `tests/` | tcltest files, `cases/` own inputs (among them the ROM contents `beta.hex` and `beta_ihp-sg13g2.hex`), `fixtures/` files from elsewhere, `faults/` patches |
