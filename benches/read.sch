@@ -62,7 +62,7 @@ C {gnd.sym} 1120 -120 0 0 {name=g13 lab=0}
 C {capa.sym} 1240 -150 0 0 {name=Cq0 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1240 -180 1 0 {name=l29 lab=q[0]}
 C {gnd.sym} 1240 -120 0 0 {name=g14 lab=0}
-C {code_shown.sym} 400 50 0 0 {name=control only_toplevel=true value=".param tramp=10n tfirst=30n tperiod=20n thigh=10n twindow=10n tedge=100p thold=500n
+C {code_shown.sym} 400 50 0 0 {name=control only_toplevel=true value=".param tramp=10n tfirst=30n tperiod=20n thigh=10n twindow=10n tedge=100p thold=2u
 .csparam supply=\{vdd\}
 .csparam ramp=\{tramp\}
 .csparam period=\{tperiod\}

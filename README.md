@@ -150,7 +150,7 @@ The content file is plain text with one hexadecimal word per line, word 0 first,
 | 2 | Ca trim word: the drawn alpha of the reference design as unsigned Q1.7 (sky130A: 1.27, 0xA3; ihp-sg13g2: 1.328, 0xAA) |
 | 3 to 15 | the same on both kits, a pattern in which every output bit and every bitline but two reads both values, bitline 10 reads all ones, and bitline 1 holds a single 1 (word 15) with the other seven cells programmed, which is the worst case for leakage |
 
-The `read` bench (`benches/read.sch`) ramps the supply from 0 in 10 ns with `clk` high, and then reads words 0 to 15 of the extracted ROM in turn, one every 20 ns with `clk` high for 10 ns, at every corner. Some reads take the stated timing: word 0 is the first read after the supply ramp, word 3 has the least high time, word 6 follows word 5 by the least period after the least low time, word 7 follows word 6 by the least period, the address moves to word 8 at the least hold after word 7's rising `clk`, word 12's address arrives at the least setup before its rising `clk`, and word 15 is read with `clk` held high for 500 ns. The bench writes `q`, the bitlines and the strobe to `read.dat` and the schedule to `schedule.txt`, and its post script (`tclsh benches/read_post.tcl CONTENT [FOLDER]`) prints:
+The `read` bench (`benches/read.sch`) ramps the supply from 0 in 10 ns with `clk` high, and then reads words 0 to 15 of the extracted ROM in turn, one every 20 ns with `clk` high for 10 ns, at every corner. Some reads take the stated timing: word 0 is the first read after the supply ramp, word 3 has the least high time, word 6 follows word 5 by the least period after the least low time, word 7 follows word 6 by the least period, the address moves to word 8 at the least hold after word 7's rising `clk`, word 12's address arrives at the least setup before its rising `clk`, and word 15 is read with `clk` held high for 2 us. The bench writes `q`, the bitlines and the strobe to `read.dat` and the schedule to `schedule.txt`, and its post script (`tclsh benches/read_post.tcl CONTENT [FOLDER]`) prints:
 
 | figure | meaning |
 |---|---|
