@@ -76,7 +76,9 @@ C {code_shown.sym} 400 50 0 0 {name=control only_toplevel=true value=".param tra
 .csparam least_period=\{tleast_period\}
 .csparam setup=\{tsetup\}
 .csparam address_hold=\{taddress_hold\}
-.options reltol=1e-3 klu
+* Trapezoidal integration with some damping, because the plain rule rang and
+* stopped one ihp-sg13g2 mismatch sample with a timestep too small
+.options reltol=1e-3 klu xmu=0.4
 
 .control
 set numdgt=10
@@ -164,13 +166,13 @@ foreach bit 0 1 2 3
   alter @va\{$bit\}[pwl] = [ $wave ]
 end
 
-* Ramp the supply in five straight pieces, because a longer step through the
-* ramp stopped one ihp-sg13g2 run at ss_cold with a timestep too small
+* Ramp the supply in ten straight pieces, because a longer step through the
+* ramp stopped ihp-sg13g2 runs with a timestep too small
 set vdd_wave = ( 0 0 )
 let piece = 1
-while piece <= 5
-  let t_piece = $&ramp * piece / 5
-  let v_piece = $&supply * piece / 5
+while piece <= 10
+  let t_piece = $&ramp * piece / 10
+  let v_piece = $&supply * piece / 10
   set vdd_wave = ( $vdd_wave $&t_piece $&v_piece )
   let piece = piece + 1
 end

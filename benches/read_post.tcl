@@ -81,6 +81,7 @@ proc read::figures {folder content} {
     set errors_moved 0
     set access {}
     set bitline {}
+    set open_lows {}
     set opens {}
     set closes {}
     set halves {}
@@ -135,13 +136,13 @@ proc read::figures {folder content} {
                 }
             }
 
-            # Measure the bitline of every bit that reads 1 while the latch is open, and
-            # time the fall of every bitline that reads 0 to half the supply
+            # Measure the bitline of every bit that reads 1 at the window's end and while the
+            # latch is open, and time the fall of every bitline that reads 0 to half the supply
             set column [expr {2 * $bit + ($word % 2)}]
             set line [dict get $waves "\"xdut.bl\[$column\]\""]
             if {$want} {
-                set volts [lowest $times $line $open $close]
-                lappend bitline [list [expr {100.0 * $volts / $supply}] $word $column]
+                lappend bitline [list [expr {100.0 * [value_at $times $line $end] / $supply}] $word $column]
+                lappend open_lows [list [expr {100.0 * [lowest $times $line $open $close] / $supply}] $word $column]
             } else {
                 set falls [crossings $times $line $level $rise $end fall]
                 set half [expr {[llength $falls] ? [lindex $falls 0] - $rise : $end - $rise}]
@@ -168,6 +169,7 @@ proc read::figures {folder content} {
     lassign [lindex [lsort -real -decreasing -index 0 $halves] 0] slowest_half half_word half_column
     lassign [lindex [lsort -real -increasing -index 0 $ratios] 0] least_ratio ratio_word
     lassign [lindex [lsort -real -increasing -index 0 $bitline] 0] lowest bitline_word bitline_column
+    lassign [lindex [lsort -real -increasing -index 0 $open_lows] 0] lowest_open open_word open_column
     return [dict create \
         errors [expr {$errors_window + $errors_late + $errors_moved}] \
         access_ns [expr {$slowest * 1e9}] bl_one_pct $lowest \
@@ -176,6 +178,7 @@ proc read::figures {folder content} {
         strobe_open_ns [expr {[tcl::mathfunc::min {*}$opens] * 1e9}] \
         strobe_close_ns [expr {[tcl::mathfunc::max {*}$closes] * 1e9}] \
         bl_one_word $bitline_word bl_one_column $bitline_column \
+        bl_open_pct $lowest_open bl_open_word $open_word bl_open_column $open_column \
         bl_half_ns [expr {$slowest_half * 1e9}] bl_half_word $half_word bl_half_column $half_column \
         strobe_ratio $least_ratio strobe_ratio_word $ratio_word]
 }
@@ -228,6 +231,7 @@ if {[file normalize [info script]] eq [file normalize $::argv0]} {
         errors %d access_ns %.3f bl_one_pct %.2f strobe_open_ns %.3f strobe_close_ns %.3f
         errors_window %d errors_late %d errors_moved %d
         access_word %d access_bit %d bl_one_word %d bl_one_column %d
+        bl_open_pct %.2f bl_open_word %d bl_open_column %d
         bl_half_ns %.3f bl_half_word %d bl_half_column %d strobe_ratio %.3f strobe_ratio_word %d
     } {
         puts "$name = [format $format [dict get $figures $name]]"

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the plan for the bridge DAC, the trim ROM and the HBRM engine gave twelve findings, a second reading gave four more (13 to 16), a review of the 12-decision conversion gave five (17 to 21), the work on ihp-sg13g2 three (22 to 24), the conversion bench two (25 and 26), and the Monte Carlo run one (27). Of the review of the views, the layout check, the crossings and the CI budget (28 to 32), finding 31 is recorded below with the repair that covers it, and the others are recorded with the parts they concern, which are not built yet. The tables below list each finding with its severity, the fix that the design carries, and the test or run that covers it. A finding whose cover is not built yet says so, and its item stands in ``signoff/pending``.
+The design review of the plan for the bridge DAC, the trim ROM and the HBRM engine gave twelve findings, a second reading gave four more (13 to 16), a review of the 12-decision conversion gave five (17 to 21), the work on ihp-sg13g2 three (22 to 24), the conversion bench two (25 and 26), the Monte Carlo run one (27), and the probe of the trim ROM three (33 to 35). Of the review of the views, the layout check, the crossings and the CI budget (28 to 32), finding 31 is recorded below with the repair that covers it, and the others are recorded with the parts they concern, which are not built yet. The tables below list each finding with its severity, the fix that the design carries, and the test or run that covers it. A finding whose cover is not built yet says so, and its item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -97,7 +97,7 @@ A second reading of the plan raised four cases, numbered 13 to 16 as in the revi
    * - 15
      - A ROM output latch that stays open while ``clk`` is held high lets a leaking bitline of a read 1 turn ``q`` to 0.
      - The latch closes on its self-timed strobe.
-     - The latch must close on a self-timed strobe inside the 10 ns window whatever ``clk`` does, and the ``read`` bench must hold ``clk`` high for microseconds at ff_hot and count any change of ``q``. On both kits the strobe closes three delay stages after it opens (row ``rom_strobe``), and the ``read`` bench ends with word 15 read again with ``clk`` held high for 2 us at every corner, ff_hot among them, counting any change of ``q`` as an error (row ``rom_pattern``). Bitline 1, the single 1 among seven programmed cells, is read there.
+     - The latch must close on a self-timed strobe inside the 10 ns window whatever ``clk`` does, and the ``read`` bench must hold ``clk`` high for microseconds at ff_hot and count any change of ``q``. On both kits the strobe closes five skewed delay stages after it opens and ends the read (row ``rom_strobe``), and the ``read`` bench reads word 15 with ``clk`` held high for 2 us at every corner, ff_hot among them, counting any change of ``q`` as an error (row ``rom_pattern``). Bitline 1, the single 1 among seven programmed cells, is read there. Since the repair of findings 33 and 34 the wordline is off and the bitlines precharge once the strobe has closed, so a held ``clk`` no longer leaves the bitline to its leakage.
    * - 16
      - A standard-Vt ``vin`` gate is almost off at mid-supply at ss, low VDD and -40 C, and no figure checks that the input is acquired.
      - Held for the plan. ``benches/switch_ron.spice`` gives 1.27 Mohm um for a standard-Vt transmission gate at ss, 1.62 V and -40 C, against 28.1 kohm um for the LVT pair.
@@ -212,3 +212,29 @@ Cases from the review of the views, the layout check, the crossings and the CI b
      - ``acquire`` was 0.468 LSB at ff_hot on ihp-sg13g2, and ``vrefp`` follows the supply, so at ff, 125 C and 1.08 V the LSB is 18% smaller and the same leakage offset reads more. The crossings ran only ``linearity`` for the DAC.
      - ``signoff sim signoff/alocap_ihp-sg13g2.toml convert --corner ff_hot --at vdd=1.08`` gave 0.529 LSB at commit c0610ae, over the 0.5 LSB of the row.
      - Mended with finding 26: the same run gives 0.255 LSB at commit 06e47ad (0.241 LSB at reltol 1e-5), and the own row ``crossing_acquire_ff_low`` of ``signoff/alocap_ihp-sg13g2.toml`` (``corners = ["ff_hot"]``, ``at = {vdd = 1.08}``) holds it in CI. On sky130A the same crossing at 1.62 V gives 0.004 LSB, which the study records without a row.
+
+Cases from the probe of the trim ROM
+------------------------------------
+
+A probe on the extracted ROM of the CI run of c0610ae (nine sky130A corners and four on ihp-sg13g2) found that the read depended on the ``clk`` waveform and the address timing in ways that the ``read`` bench never exercised. The repair is in commits e78867f and 9ce0fdd, and its figures come from the CI run of 9ce0fdd and the runs named in ``doc/study.md`` (section Trim ROM).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - #
+     - case
+     - result
+     - fix and cover
+   * - 33
+     - The strobe was made from delayed copies of ``clk``, and precharge started when ``clk`` and the strobe were both low. A short high time let precharge restore the bitlines before the latch opened, and a short low time swallowed the strobe.
+     - Least high and low times of 3.5 and 2.0 ns at sky130A ss_cold and 4.0 and 2.5 ns at ihp-sg13g2 ss_hot. A 6 ns clock at 50% duty read every word as 0xFF at both slow corners. Severity high.
+     - The read is timed from the rising edge alone: a short pulse sets a run latch, ``run`` runs the wordline and a chain of skewed delay stages, and the strobe's close resets the latch and starts precharge. The least high time is 0.5 ns, the least low time 1.0 ns and the least period 8 ns on both kits (README, section Trim ROM). The ``read`` bench reads word 3 with ``clk`` high for the least high time, word 6 after the least low time and the least period, and word 7 the least period after word 6 at 50% duty, at every corner and over the 30 mismatch samples, and counts a wrong bit in ``errors`` (row ``rom_pattern``). Runs of the same bench with each figure shortened bracket the limits the figures cover (``doc/study.md``, section Read timing).
+   * - 34
+     - The decoder gated ``clk`` with the address pins directly, so an address change 0.3 to 4 ns after the rising ``clk`` read the old word or the wired AND of two rows (0x58 for 0x5A).
+     - A state machine that moves the address on the same edge as the read reads a wrong trim word with no sign of it. Severity high.
+     - Four transparent latches hold ``a[3:0]``. They are open while ``clk`` and ``run`` are both low and close on the rising ``clk``, with a setup of 0.3 ns and a hold of 0.4 ns on both kits. The ``read`` bench moves the address to word 8 at the hold after word 7's rising ``clk`` (all four bits change) and brings word 12's address at the setup before its rising ``clk``, at every corner and over the 30 mismatch samples (row ``rom_pattern``).
+   * - 35
+     - The strobe opened 3.2 to 5.6 times the bitline's half-swing time after the rising ``clk``, so the delay chain set the access time.
+     - Access 2.74 to 5.14 ns on sky130A and 3.31 to 5.58 ns on ihp-sg13g2 (CI run of 06e47ad). Severity low.
+     - The strobe opens two skewed stages after ``run``, 1.27 to 1.74 times the slowest bitline's half-swing time over the corners of both kits, and the post script prints that ratio (``strobe_ratio``) with the half-swing time (``bl_half_ns``) at every corner. Access is now 1.85 to 3.69 ns on sky130A and 1.74 to 3.48 ns on ihp-sg13g2 (``doc/study.md``, section Figures per corner).

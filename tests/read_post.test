@@ -273,28 +273,39 @@ test access-1.2 {a bit that arrives 9.95 ns after the rising clk passes} -body {
 } -result {9.95 0}
 
 puts "read_post: bitline of a 1"
-test bitline-2.1 {a bitline of a 1 at 69.9% of the supply while the latch is open is reported as such} -body {
+test bitline-2.1 {a bitline of a 1 at 69.9% of the supply at the window's end is reported as such} -body {
     format %.2f [dict get [figures [synthetic low -bitlines {0 0 0.699}]] bl_one_pct]
 } -result 69.90
 
-test bitline-2.2 {a bitline of a 1 at 70.1% of the supply while the latch is open is reported as such} -body {
+test bitline-2.2 {a bitline of a 1 at 70.1% of the supply at the window's end is reported as such} -body {
     format %.2f [dict get [figures [synthetic high -bitlines {0 0 0.701}]] bl_one_pct]
 } -result 70.10
 
+test bitline-2.7 {a dip of a 1 to 50% while the latch is open leaves the figure at the window's end alone} -body {
+    set figures [figures [synthetic dip_window -dips {0 0 0.50 3 4}]]
+    pick $figures bl_one_pct %.2f bl_open_pct %.2f
+} -result {95.00 50.00}
+
+test bitline-2.8 {the lower bitline while the latch is open wins in both orders of two reads} -body {
+    set first [figures [synthetic open_first -reads {0 1 15} -dips {0 0 0.60 3 4 1 3 0.80 3 4}]]
+    set second [figures [synthetic open_second -reads {0 1 15} -dips {0 0 0.80 3 4 1 3 0.60 3 4}]]
+    list [pick $first bl_open_pct %.2f bl_open_word %d bl_open_column %d] [pick $second bl_open_pct %.2f bl_open_word %d bl_open_column %d]
+} -result {{60.00 0 0} {60.00 1 3}}
+
 test bitline-2.3 {a dip of a 1 to 69.9% inside the latch-open interval counts} -body {
-    format %.2f [dict get [figures [synthetic dip_inside -dips {0 0 0.699 3 4}]] bl_one_pct]
+    format %.2f [dict get [figures [synthetic dip_inside -dips {0 0 0.699 3 4}]] bl_open_pct]
 } -result 69.90
 
 test bitline-2.4 {a dip of a 1 to 50% that has recovered just before the strobe opens does not count} -body {
-    format %.2f [dict get [figures [synthetic dip_before -dips {0 0 0.50 0.5 0.89}]] bl_one_pct]
+    format %.2f [dict get [figures [synthetic dip_before -dips {0 0 0.50 0.5 0.89}]] bl_open_pct]
 } -result 95.00
 
 test bitline-2.5 {a dip of a 1 to 50% that starts just after the strobe closes does not count} -body {
-    format %.2f [dict get [figures [synthetic dip_after -dips {0 0 0.50 6.11 7}]] bl_one_pct]
+    format %.2f [dict get [figures [synthetic dip_after -dips {0 0 0.50 6.11 7}]] bl_open_pct]
 } -result 95.00
 
 test bitline-2.6 {a dip of a 1 that ends at 69.9% as the strobe opens counts} -body {
-    format %.2f [dict get [figures [synthetic dip_edge -dips {0 0 0.699 0.5 1}]] bl_one_pct]
+    format %.2f [dict get [figures [synthetic dip_edge -dips {0 0 0.699 0.5 1}]] bl_open_pct]
 } -result 69.90
 
 puts "read_post: worst read and worst column"

@@ -156,12 +156,13 @@ The `read` bench (`benches/read.sch`) ramps the supply from 0 in 10 ns with `clk
 |---|---|
 | `errors` | bits of `q` that differ from the content at the end of the 10 ns window and just before the next rising `clk` (both taken at the latter when the next read comes sooner), plus bits that cross half the supply between the two |
 | `access_ns` | 50% of the rising `clk` to 50% of the last `q` bit that changes, worst read |
-| `bl_one_pct` | lowest bitline of a bit that reads 1 while the output latch is open, in % of the supply |
+| `bl_one_pct` | lowest bitline of a bit that reads 1 at the end of the window (or just before the next rising `clk`, when the next read comes sooner), in % of the supply |
+| `bl_open_pct` | lowest bitline of a bit that reads 1 while the output latch is open, in % of the supply |
 | `strobe_open_ns`, `strobe_close_ns` | earliest rise and latest fall of the sense strobe after the rising `clk` |
 | `bl_half_ns` | slowest fall of a bitline that reads 0 to half the supply after the rising `clk` |
 | `strobe_ratio` | least ratio, over the reads, of the strobe's opening to the slowest bitline fall of the same read |
 
-The rows `rom_pattern` (at every corner and over 30 mismatch samples), `rom_access` and `rom_bitline` read this bench, and the own row `rom_strobe` holds the strobe's fall inside the 10 ns window. `tclsh benches/read_hand.tcl KIT CORNER NETLIST FOLDER` gives the hand figures the bench is compared with in `doc/study.md`: each stage's delay as its node capacitance from the extracted netlist times half the supply over its driver's effective current from the kit's models, and the least `clk` high time from the run latch's two stages, and the droop of the worst bitline from the leakage of its programmed cells beside a run with its keeper and precharge held off. `tclsh benches/rom_round_trip.tcl CONTENT READ_RUN LINEARITY_RUN` reads the S_m word back from words 0 and 1 of a read run, checks that `alo::cal::output` maps every raw code alike with it and with the stored word, and that it is the word of the linearity run. CI runs it on the tt runs of both kits.
+The rows `rom_pattern` (at every corner and over 30 mismatch samples), `rom_access` and `rom_bitline` read this bench. The own row `rom_bitline_open` holds `bl_open_pct` at 70% or more at every corner, because the bitline of a 1 is precharged again by the end of the window, and the own row `rom_strobe` holds the strobe's fall inside the 10 ns window. `tclsh benches/read_hand.tcl KIT CORNER NETLIST FOLDER` gives the hand figures the bench is compared with in `doc/study.md`: each stage's delay as its node capacitance from the extracted netlist times half the supply over its driver's effective current from the kit's models, and the least `clk` high time from the run latch's two stages, and the droop of the worst bitline from the leakage of its programmed cells beside a run with its keeper and precharge held off. `tclsh benches/rom_round_trip.tcl CONTENT READ_RUN LINEARITY_RUN` reads the S_m word back from words 0 and 1 of a read run, checks that `alo::cal::output` maps every raw code alike with it and with the stored word, and that it is the word of the linearity run. CI runs it on the tt runs of both kits.
 
 ## Bridge DAC ports
 

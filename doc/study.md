@@ -434,20 +434,78 @@ Sample 65, which had 2 missing codes and a DNL of 1.000 LSB at commit ee76036, i
 
 ## Trim ROM
 
-The trim ROM reads a row of via-programmed NMOS cells onto precharged bitlines and latches the selected column of each pair. Its read path is timed from `clk` alone. While `clk` is low the bitlines, and through the mux the sense nodes, are precharged, and the wordlines are off. On the rising `clk` one wordline rises, and every bitline whose cell has its via discharges. A chain of long-channel inverters opens the output latches four stages after the rising `clk` and closes them three stages later, whatever `clk` does. Precharge starts only once `clk` is low and the strobe has closed. A PMOS keeper of 2 um length holds each sense node at `vdd` while it reads 1. The same generators draw the ROM on both kits, and only the sizes below come from the kit files.
+The trim ROM reads a row of via-programmed NMOS cells onto precharged bitlines and latches the selected column of each pair. A read is timed from the rising `clk` alone. The edge gives a short low pulse on `set_b`, two skewed stages and an inverter long, which sets a run latch of two NAND gates. `run` raises the wordline of the latched row and starts a chain of seven skewed stages. The strobe opens after the second stage and closes after the seventh, and its close resets the run latch, so the wordline falls and precharge starts. Precharge is on only while `run` and the strobe are both low. Four transparent address latches are open while `clk` and `run` are both low, so they close on the rising `clk` and open again once the read is over and `clk` is low. A PMOS keeper of 2 um length holds each sense node at `vdd` while it reads 1. The same generators draw the ROM on both kits, and only the sizes below and the stated timing come from the kit files.
 
 | device | sky130A | ihp-sg13g2 |
 |---|---|---|
 | cell | `nfet_01v8`, 0.42/0.15 um | `sg13_lv_nmos`, 0.48/0.13 um |
 | logic NMOS, PMOS | 0.64/0.15 um, 0.96/0.15 um | 0.64/0.13 um, 0.96/0.13 um |
-| delay stages | 0.64/0.8 um and 0.96/0.8 um | 0.64/1.0 um and 0.96/1.0 um |
+| long device of a skewed stage | 0.64/0.8 um (NMOS) or 0.96/0.8 um (PMOS) | 0.64/1.0 um or 0.96/1.0 um |
 | keeper | 0.96/2.0 um | 0.96/2.0 um |
 
-The NAND gates that drive the strobe and precharge buses are twice as wide as the other logic on both kits.
+A skewed stage draws only the device that switches on the edge `run` starts long, and the other at the least length, so the chain passes the rising `run` slowly and returns within about one gate delay a stage once `run` falls. The NAND gates that drive the strobe, precharge and address-latch buses are twice as wide as the other logic, and the strobe and its complement are each driven by four fingers.
+
+### Read timing
+
+The read path before this design made its strobe from delayed copies of `clk` and started precharge when `clk` and the strobe were both low, and its row decoder gated `clk` with the address pins. A probe on the extracted ROM of the CI run of c0610ae found the least `clk` high and low times at 3.5 and 2.0 ns at sky130A ss_cold and 4.0 and 2.5 ns at ihp-sg13g2 ss_hot, a 6 ns clock at 50% duty reading every word as 0xFF at both slow corners, and an address change 0.3 to 4 ns after the rising `clk` reading the old word or the wired AND of two rows (design review, findings 33 and 34).
+
+The first drawing of the present design set the run latch with a pulse three minimum inverters long and timed the strobe from `run` itself. At sky130A ss_cold that pulse lasted 0.3 ns, `run` carried the first delay stage's 0.8 um gate, and the latch never set, so the strobe stayed low. The pulse now runs through two skewed stages, and the chain starts from the buffered `run_d`. At ihp-sg13g2 ss_cold a strobe driven by two fingers reached 0.8 V of 1.08 V before a three-stage close ended it, and no word was latched. The strobe now has four fingers for each polarity and closes five stages after it opens. A first address input inverter of 0.8 um length delayed the address past the latch's close, for a hold below zero, but it raised the setup at sky130A ss_cold to between 0.8 and 1.2 ns, so the input inverter is of the least length.
+
+The stated figures hold on both kits at every signed-off corner. Each was found by runs of the `read` bench on the extracted ROM with that one figure changed in the deck and the others at their stated values (`signoff sim signoff/alocap_KIT.toml read --corner C --samples 0` on the working tree that became commit e78867f, each deck then rerun with the `.param` line changed). The table gives the shortest figure that read every word and the next shorter one tried that did not, at the worst corner of either kit.
+
+| figure | stated | reads right at, worst corner | fails at |
+|---|---|---|---|
+| least `clk` high time | 0.5 ns | 0.35 ns (ss_hot and ss_cold, both kits) | 0.25 ns |
+| least `clk` low time | 1.0 ns | 0.7 ns (sky130A ss_cold) | 0.6 ns |
+| least period | 8.0 ns | 6.5 ns (ss_hot and ss_cold, both kits) | 6.0 ns |
+| address setup | 0.3 ns | 0.15 ns (every corner) | 0.1 ns (sky130A ss_cold) |
+| address hold | 0.4 ns | 0.25 ns (ss_hot and ss_cold, both kits) | 0.15 ns |
+
+At tt the same runs read right at 0.25 ns high, 0.35 to 0.6 ns low, 5 ns period (4 ns on ihp-sg13g2), 0.1 ns setup and 0.15 ns hold. The least low time is set by the address latches more than by the pulse. They open only when `clk` falls, so after a long high time the next address has the low time to pass them. The least period is the read's own run, about 5.7 ns at the slow corners, and the precharge behind it. An address setup near zero failed in a few runs at one value and passed at the next lower one (sky130A ss_cold at 0 and 0.1 ns), where the late address met the decoder as `run_d` rose, so only values from 0.15 ns up are counted as passing.
+
+### Figures per corner
+
+The figures below come from the CI run of commit 9ce0fdd on eight cores (`signoff run signoff/alocap_KIT.toml`, ROM extracted with capacitance only). The bracketed figures are those of the CI run of commit 06e47ad, with the read path before this design. The lowest bitline of a 1 was then taken at the end of the 10 ns window, and it is now the lowest while the output latch is open, where the bitline still carries the dip that its discharging neighbours couple into it, so the two columns are not alike. The strobe ratio is the least, over the reads, of the strobe's opening over the slowest half-supply fall of a bitline that reads 0 in the same read, both from the rising `clk`.
+
+| corner | errors | access | lowest bitline of a 1 | strobe opens | strobe closes | slowest bitline fall | strobe ratio |
+|---|---|---|---|---|---|---|---|
+| sky130A tt | 0 | 2.365 ns (3.391) | 88.13% (99.86) | 1.872 ns (3.099) | 3.788 ns (4.327) | 1.359 ns | 1.413 |
+| sky130A ss_hot | 0 | 3.463 ns (4.884) | 88.35% (99.79) | 2.720 ns (4.460) | 5.585 ns (6.267) | 2.078 ns | 1.333 |
+| sky130A ss_cold | 0 | 3.692 ns (5.141) | 89.35% (99.90) | 2.942 ns (4.632) | 5.704 ns (6.378) | 2.090 ns | 1.433 |
+| sky130A ff_hot | 0 | 1.847 ns (2.740) | 88.06% (99.63) | 1.501 ns (2.529) | 3.116 ns (3.606) | 1.044 ns | 1.452 |
+| ihp-sg13g2 tt | 0 | 2.146 ns (3.480) | 85.32% (99.85) | 1.690 ns (3.230) | 3.449 ns (4.432) | 1.168 ns | 1.473 |
+| ihp-sg13g2 ss_hot | 0 | 3.483 ns (5.584) | 85.77% (99.63) | 2.704 ns (5.151) | 5.698 ns (7.149) | 1.918 ns | 1.452 |
+| ihp-sg13g2 ss_cold | 0 | 3.136 ns (4.349) | 87.43% (99.89) | 2.355 ns (3.912) | 4.301 ns (5.088) | 1.906 ns | 1.273 |
+| ihp-sg13g2 ff_hot | 0 | 1.744 ns (3.309) | 85.00% (99.84) | 1.418 ns (3.124) | 3.370 ns (4.489) | 0.834 ns | 1.736 |
+
+The access time fell by 28 to 47% at every corner, because the strobe now opens 1.27 to 1.74 times the slowest bitline's fall after the rising `clk` where it opened 3.2 to 5.6 times after it. The slowest fall is that of bitline 1, the column whose other seven cells are programmed and load it with their drains, and at sky130A ss_cold it is 2.09 ns from the rising `clk`, of which the edge pulse, the run latch, its buffers and the decoder take about 1.7 ns. The earlier study's 1.55 ns for the last bitline at ss_cold was read in a run where that column did not discharge last. The ratio is lowest at ihp-sg13g2 ss_cold, where the skewed stages are quickest against the cells, and every word still reads right there with the latch open for 1.9 ns after it. A strobe that opens earlier than the bitline's fall shows the sense node's old value on `q` for the difference and then the right one, so `access_ns` grows but `errors` stays at zero while the strobe closes after the fall. The ratio's margin is kept rather than cut further, because mismatch and the other extractions move the bitline and the chain by different amounts.
+
+Over the 30 mismatch samples at tt, no bit was read wrong on either kit (`signoff sim signoff/alocap_KIT.toml read --corner tt --samples 30` on the working tree of commit e78867f). On sky130A the access time ran from 2.331 to 2.416 ns (mean 2.379 ns, sigma 0.024 ns), the strobe ratio from 1.344 to 1.412 and the lowest bitline of a 1 from 87.91 to 88.75%. On ihp-sg13g2 the access time ran from 2.117 to 2.188 ns (mean 2.149 ns, sigma 0.017 ns), the strobe ratio from 1.438 to 1.485 and the lowest bitline of a 1 from 85.12 to 85.93%.
+
+The read of word 15 with `clk` held high for 2 us changed no bit of `q` at any corner. With one programming via removed (`tests/faults/rom_via_removed.patch`), `errors` was 2 at every corner of both kits in `signoff sim ... read` runs on a patched copy of the working tree of commit e78867f, word 0 reading a 1 on bit 0 in the window and before the next read.
+
+### Access time against the hand figure
+
+`benches/read_hand.tcl` takes each node's capacitance from the extracted netlist (the imaginary part of the node's admittance at 100 MHz, with the ROM in a read of word 15) and each driver's current from the kit's models at the corner. Each stage takes C times half the supply over the driver's effective current, the mean of its current at full gate and half drain and at half gate and full drain, after "The effective drive current in CMOS inverters" (Na and others, IEDM 2002). The stages are summed along the strobe path (clock buffers, the `set_b` NAND, the run latch, its two buffers, two skewed stages through their long devices, the strobe NAND and its four-finger inverter) and the data path (the same up to `run_d`, decoder NAND4, wordline driver, bitline, sense inverter). The latch adds the transmission gate and the output inverter with the bench's 10 fF load. The hand figures come from the netlists that the runs of the table above extracted, and the bench figures from the same runs.
+
+| kit, corner | bitline (C, half swing) | data path | strobe opens, hand / bench | access, hand / bench |
+|---|---|---|---|---|
+| sky130A tt | 29.4 fF, 0.29 ns | 1.70 ns | 2.15 ns / 1.87 ns | 2.53 ns / 2.37 ns (1.07) |
+| sky130A ss_cold | 29.4 fF, 0.43 ns | 2.73 ns | 3.50 ns / 2.94 ns | 4.12 ns / 3.69 ns (1.12) |
+| sky130A ff_hot | 29.9 fF, 0.22 ns | 1.27 ns | 1.60 ns / 1.50 ns | 1.87 ns / 1.85 ns (1.01) |
+| ihp-sg13g2 tt | 36.6 fF, 0.26 ns | 1.32 ns | 1.50 ns / 1.69 ns | 1.77 ns / 2.15 ns (0.82) |
+| ihp-sg13g2 ss_hot | 36.8 fF, 0.44 ns | 2.16 ns | 2.43 ns / 2.70 ns | 2.88 ns / 3.48 ns (0.83) |
+| ihp-sg13g2 ff_hot | 37.5 fF, 0.20 ns | 0.94 ns | 1.22 ns / 1.42 ns | 1.41 ns / 1.74 ns (0.81) |
+
+The hand figure is within 19% of the bench at every corner of both kits, and like the bench it puts the strobe on the access path, with the data path 0.2 to 0.8 ns ahead of it. At sky130A ss_cold the first hand run gave a latch stage of 4.7 ns, because the operating point of the probe deck had settled on the output latch's balance point, where the probe reads its gain (q[0] read 130 fF against 12 fF at tt). The deck now starts that latch from a stable state with a `.nodeset`.
+
+### Least high time against the hand figure
+
+The run latch holds once `run` has risen and its feedback NAND has pulled `run_fb` low, so `set_b` must stay low for those two stages, and a `clk` high time shorter than the edge pulse shortens `set_b` by as much. The hand figure of the least high time is the sum of the two stages (`hand_least_high_ns` of `benches/read_hand.tcl`): 0.20 ns at sky130A tt, 0.33 ns at ss_cold and 0.15 ns at ff_hot, 0.14 ns at ihp-sg13g2 tt and 0.23 ns at ss_hot. The bench read every word at 0.25 ns and not at 0.15 ns at tt on both kits, and at 0.35 ns and not at 0.25 ns at sky130A ss_cold and ihp-sg13g2 ss_hot. The hand figures lie inside those brackets or at most 0.03 ns below them, so they would catch a factor of 2.
 
 ### Keeper
 
-The first version had no keeper. In a read at tt on the extracted ROM on sky130A, a bitline that reads 1 fell from 1.80 V to 1.42 V (79% of the supply) within a nanosecond of the rising `clk`, as its neighbours discharged, and stayed there, while the wordline's rise had first lifted it by up to 0.18 V. The coupling comes from the neighbouring bitlines in the array and from the metal1 tracks that fan the bitlines out to their slices, which run side by side in the read rows. The keeper restores the selected bitline within the window, and the lowest bitline of a 1 rose to 99.5% or more at every corner of both kits.
+The first version had no keeper. In a read at tt on the extracted ROM on sky130A, a bitline that reads 1 fell from 1.80 V to 1.42 V (79% of the supply) within a nanosecond of the rising `clk`, as its neighbours discharged, and stayed there, while the wordline's rise had first lifted it by up to 0.18 V. The coupling comes from the neighbouring bitlines in the array and from the metal1 tracks that fan the bitlines out to their slices, which run side by side in the read rows. The keeper restores the selected bitline within the window, and with the read path before the present one the lowest bitline of a 1 at the end of the window rose to 99.5% or more at every corner of both kits. The present read measures it while the output latch is open, within 2 to 6 ns of the rising `clk`, where the dip is still being taken back, and it reads 85.0 to 89.4%.
 
 ### Rules of ihp-sg13g2
 
@@ -461,61 +519,31 @@ The first ROM drawn on ihp-sg13g2 passed LVS and failed DRC on the rules below, 
 | pSD enclosure of a PFET gate and space to an NFET gate 0.30 um (pSD.i, pSD.j) | `gate_tap`, 330 nm | each logic row keeps its gates 0.33 um from the tap strips |
 | Metal1 enclosure of Via1 0.01 um (V1.c) | `mcon_li_enclosure` | the li of the array's tap columns is as wide as its vias |
 
-### Figures per corner
-
-The figures below come from the CI run of commit 06e47ad on eight cores (`signoff run signoff/alocap_KIT.toml`, ROM extracted with capacitance only), with the bench on Gear integration (section Wire resistance) and, on ihp-sg13g2, the content file with the new S_m and trim words. The bracketed figures are those of the CI run of commit 643894a, with the trapezoidal rule and the earlier content.
-
-| corner | errors | access | lowest bitline of a 1 | strobe opens | strobe closes |
-|---|---|---|---|---|---|
-| sky130A tt | 0 | 3.391 ns (3.458) | 99.86% (99.99) | 3.099 ns | 4.327 ns |
-| sky130A ss_hot | 0 | 4.884 ns (5.026) | 99.79% (99.76) | 4.460 ns | 6.267 ns |
-| sky130A ss_cold | 0 | 5.141 ns (5.237) | 99.90% (99.85) | 4.632 ns | 6.378 ns |
-| sky130A ff_hot | 0 | 2.740 ns (2.809) | 99.63% (99.70) | 2.529 ns | 3.606 ns |
-| ihp-sg13g2 tt | 0 | 3.480 ns (3.521) | 99.85% (99.99) | 3.230 ns | 4.432 ns |
-| ihp-sg13g2 ss_hot | 0 | 5.584 ns (5.691) | 99.63% (99.59) | 5.151 ns | 7.149 ns |
-| ihp-sg13g2 ss_cold | 0 | 4.349 ns (4.422) | 99.89% (99.99) | 3.912 ns | 5.088 ns |
-| ihp-sg13g2 ff_hot | 0 | 3.309 ns (3.344) | 99.84% (99.90) | 3.124 ns | 4.489 ns |
-
-Over the 30 mismatch samples at tt, no bit was read wrong on either kit. On sky130A the access time ran from 3.339 to 3.445 ns (mean 3.399 ns, sigma 0.024 ns) and the lowest bitline of a 1 from 99.86 to 99.90%. On ihp-sg13g2 the access time ran from 3.450 to 3.534 ns (mean 3.495 ns, sigma 0.017 ns) and the lowest bitline of a 1 from 99.84 to 99.89%. The access time is the strobe's opening plus the latch and the output inverter, because at sky130A ss_cold the last bitline that discharges crosses half the supply 1.55 ns after the rising `clk`, three times earlier than the strobe opens. The strobe closes 2.8 ns or more before the end of the window at every corner of both kits. The read of word 15 with `clk` held high for 2 us at the end of each run changed no bit of `q` at any corner. The hand figures and the bitline droop below were taken with the trapezoidal bench and the earlier content, and were not run again.
-
-On ihp-sg13g2 the slowest corner is ss_hot, not ss_cold, and the strobe opens 1.2 ns later there. The 1.0 um delay stages lose more drive to the mobility at 125 C than to the threshold voltage at -40 C: the effective current of their NMOS is 22 uA at ss_hot against 36 uA at ss_cold, and the hand figure of the strobe's opening is 5.09 ns against 4.12 ns (`benches/read_hand.tcl`).
-
-### Access time against the hand figure
-
-`benches/read_hand.tcl` takes each node's capacitance from the extracted netlist (the imaginary part of the node's admittance at 100 MHz, with the ROM in a read of word 15) and each driver's current from the kit's models at the corner. Each stage takes C times half the supply over the driver's effective current, the mean of its current at full gate and half drain and at half gate and full drain, after "The effective drive current in CMOS inverters" (Na and others, IEDM 2002). The stages are summed along the strobe path (clock buffers, the four delay stages, the strobe NAND and inverter) and the data path (clock buffers, decoder NAND4, wordline driver, bitline, sense inverter). The latch adds the transmission gate and the output inverter with the bench's 10 fF load. The hand figures come from the extracted netlists of the same CI run.
-
-| kit, corner | bitline (C, half swing) | data path | strobe opens, hand / bench | access, hand / bench |
-|---|---|---|---|---|
-| sky130A ss_cold | 29.5 fF, 0.43 ns | 2.03 ns | 6.01 ns / 4.70 ns | 6.61 ns / 5.24 ns (1.26) |
-| sky130A ff_hot | 30.0 fF, 0.22 ns | 0.93 ns | 2.81 ns / 2.56 ns | 3.07 ns / 2.81 ns (1.09) |
-| ihp-sg13g2 ss_hot | 36.8 fF, 0.44 ns | 1.61 ns | 5.09 ns / 5.16 ns | 5.54 ns / 5.69 ns (0.97) |
-| ihp-sg13g2 ff_hot | 37.5 fF, 0.20 ns | 0.70 ns | 2.85 ns / 3.08 ns | 3.04 ns / 3.34 ns (0.91) |
-
-The hand figure is within 26% of the bench at both ends of the corners on both kits, and like the bench it puts the strobe, not the bitline, on the access path. The first hand figure used the current at full gate alone and came out at 0.63 to 0.64 of the bench on sky130A and 0.53 to 0.55 on ihp-sg13g2. It steps each stage's input, while the long delay stages drive each other with slow edges, and at 1.08 V the threshold voltage is a larger share of the supply, so that figure fell furthest short on ihp-sg13g2.
-
 ### Bitline against the leakage
 
-The worst column for leakage is bitline 1, which reads the single 1 of word 15 with the seven other cells programmed. While the bitline is near `vdd`, its off precharge PMOS has almost no voltage across it, so the seven cells' off current alone lowers it. A second run of the same read with the keeper's gate held at `vdd` and `clk` held high measures the droop from 100 ns to 200 ns, once the kick that the rising precharge gate, wordline and strobe couple into the bitline has decayed, and scales it to the 10 ns window.
+The worst column for leakage is bitline 1, which reads the single 1 of word 15 with the seven other cells programmed. Once the strobe has closed, the wordline is off and precharge is on, so the bitline of a 1 is left to leakage only while `run` is high, at most 5.7 ns. The second run of `benches/read_hand.tcl` holds the keeper's gate at `vdd` and forces the precharge gate high from 15 ns on, and measures the droop from 100 ns to 200 ns.
 
-| kit, corner | seven cells' leakage | bitline C | droop in 10 ns, hand / keeper held off | lowest bitline of a 1 in the bench |
-|---|---|---|---|---|
-| ihp-sg13g2 ff_hot | 22.2 nA | 37.5 fF | 5.91 mV / 6.97 mV (0.85) | 99.90% |
-| ihp-sg13g2 ss_hot | 0.45 nA | 36.8 fF | 0.12 mV / 0.39 mV | 99.59% |
-| sky130A ff_hot | 0.53 nA | 30.0 fF | 0.18 mV / 0.84 mV | 99.70% |
+| kit, corner | seven cells' leakage | bitline C | droop in 10 ns, hand / keeper and precharge held off |
+|---|---|---|---|
+| ihp-sg13g2 ff_hot | 22.2 nA | 37.5 fF | 5.92 mV / 7.04 mV (0.84) |
+| ihp-sg13g2 ss_hot | 0.45 nA | 36.8 fF | 0.12 mV / 0.77 mV |
+| sky130A ff_hot | 0.53 nA | 29.9 fF | 0.18 mV / 3.02 mV |
 
-On ihp-sg13g2 at ff_hot a cell leaks 3.2 nA (0.48/0.13 um, 1.32 V, 125 C), and the hand droop is within 15% of the run with the keeper held off. Without the keeper, that bitline would lose 0.7 V in the 2 us hold. The bench's lowest bitline of a 1 is set by coupling from discharging neighbours, which the keeper takes back (bitline 2 in word 14 at ff_hot). Where the leakage is below 1 nA (ss_hot, and every corner of sky130A), the run with the keeper held off still drifts from the kick, and the two figures are 3 to 5 times apart, all below 1 mV. An earlier hand figure on sky130A subtracted the off current of the precharge PMOS at its full drain voltage (0.20 uA), which does not flow while the bitline is near `vdd`.
+On ihp-sg13g2 at ff_hot, where a cell leaks 3.2 nA, the hand droop is within 16% of the run. Where the leakage is below 1 nA, the held-off bitline is still 1 to 7% above `vdd` at 100 ns from the kick that the read couples into it, and its decay, not the leakage, sets the simulated figure. The bench's lowest bitline of a 1 while the latch is open (85.0 to 89.4%) is set by the coupling from discharging neighbours, which the keeper takes back within the read.
 
 ### Wire resistance
 
-The ROM is extracted with capacitance only. On sky130A, with wire resistance (about 5,700 resistors) one read run took more than ten minutes, against the 20 s budget, where it now takes 9 to 10 s (CI run of commit eb6f3dd on two cores, post script included). A run of the same bench with the hold shortened to 10 ns, once with each extraction at ss_cold, gave an access of 5.57 ns with wire resistance and 5.24 ns without, 6.4% apart, and a lowest bitline of 99.76% and 99.85%. On ihp-sg13g2 the extraction with wire resistance holds 1,813 resistors, and a whole `read` run at ss_hot gave an access of 5.723 ns with it and 5.691 ns without (0.6% apart) and a lowest bitline of 99.47% and 99.59%, in 90 s and 28 s (`signoff sim ... read --corner ss_hot`, one core each, extraction included). The access row keeps more than 4 ns of margin on both kits, so the capacitance-only figures are used.
+The ROM is extracted with capacitance only. A run of the `read` bench on the ROM extracted with wire resistance, once at the slowest corner of each kit (a copy of the working tree of commit e78867f with `parasitics = "rc"` for the ROM), gave an access of 4.029 ns against 3.692 ns at sky130A ss_cold (9.1% apart) and 3.573 ns against 3.483 ns at ihp-sg13g2 ss_hot (2.6% apart), with every word read right. The access row keeps more than 6 ns of margin on both kits, so the capacitance-only figures are used. The sky130A figure moved more than with the read path before (6.4%), because the run latch, its buffers and the address-latch buses run across the two bottom rows on metal1.
 
-The first `read` run on ihp-sg13g2 took 22.5 s of one core at ss_hot (ngspice alone), against the 20 s budget. Loading the 390 PSP transistors took 19 of its 21.5 s of analysis (`rusage` of ngspice), for 8,861 Newton iterations over 1,837 time points, about 500 of them in the 2 us hold under the 4 ns step ceiling. With a ceiling of 20 ns the run takes 16.0 s and 7,673 iterations, and every figure of the post script stayed the same at every corner of both kits, so the bench now uses it. A looser voltage tolerance (1e-5 V, 1e-10 A) saved 3% of the iterations and moved the lowest bitline by 0.01%, and Gear integration took longer.
+### Running the bench
 
-The bench now runs with Gear integration all the same. With the new content file of ihp-sg13g2, the read of the ROM with one programming via removed (the fault `rom_via_removed`) stopped at ff_hot 232.6 ns into the run with a timestep too small at the strobe, twice, with KLU and without. Its strobe rings by up to 20 mV while low under the trapezoidal rule, where Gear's damping holds it, and the same deck ran through at reltol 1e-4 or with Gear. On the unfaulted ROM at ihp-sg13g2 ff_hot, Gear took a run from 15 s to 19 s of one core and moved the access time from 3.343 to 3.309 ns and the lowest bitline of a 1 from 99.91 to 99.84%, where reltol 1e-4 took 28 s and gave 3.277 ns and 99.91%. In the CI run of commit 06e47ad a read run takes 10 to 13 s on sky130A and 19 to 21 s on ihp-sg13g2, post script included, at the edge of the 20 s budget there.
+The bench runs on the trapezoidal rule. It ran on Gear's rule before, because the old strobe rang while low under the trapezoidal rule and stopped one faulted read at ff_hot on ihp-sg13g2. With the new read path, both kits read at every corner under the trapezoidal rule, and so did the ROM with a via removed, while Gear's rule took 1,920 time points for a run at ihp-sg13g2 ss_hot where the trapezoidal rule took 1,369. The supply ramp is drawn in five straight pieces. With a single ramp, ihp-sg13g2 at ss_cold stopped with a timestep too small near 0.44 V, where every latch in the read path leaves its balance point at once, under every rule and tolerance tried (trapezoidal, Gear of order 2, `gmin`, `rshunt`, `abstol`, `vntol`, without KLU), and ran through once the breakpoints kept the step short. The address moves as `clk` falls, where the two share their time steps, which took a run from 1,303 to 1,174 time points.
+
+A `read` run at ihp-sg13g2 ss_hot, the slowest, takes 1,249 time points and 5.4 Newton iterations a point, 98% of its time in loading the PSP devices. The same deck took 18.2 s of one core at one time and 22 to 29 s at others on this machine, with nothing else running, so its time on the CI run is given in the closing note of the change rather than here. On sky130A a run at ss_cold took 11.9 s.
 
 ### Area
 
-The ROM takes 2163 um2 on sky130A and 2243 um2 on ihp-sg13g2 against the 1200 um2 of the stretch row. On sky130A the read path is 51.1 by 32.6 um and the array 13.2 by 7.7 um above it, with the wordline jogs between them, and on ihp-sg13g2 52.7 by 33.3 um and 13.2 by 7.7 um. The read path is four rows of logic (timing and address buffers, row decoder, and four slices a row), and most of each row's height is its routing channel, which holds up to a dozen metal1 tracks because the bitlines fan out from the array's 0.69 um column pitch to slices about 12 um wide. The DAC and the ROM together take 12570 um2 on sky130A and 27318 um2 on ihp-sg13g2 (`dac_rom_area_um2`, recorded without a bound, CI run of commit 06e47ad), where the ihp-sg13g2 DAC alone went from 48112 to 25075 um2 with the gates at 0.25 um and the sky130A DAC from 11340 to 10406 um2 with the narrower `vin` gates (c0610ae against 06e47ad). The space beside the array on the top row is empty.
+The ROM takes 2497 um2 on sky130A and 2573 um2 on ihp-sg13g2 (2163 and 2243 um2 before), against the 1200 um2 of the stretch row. The read path is now five rows of logic (read timing, address latches, row decoder, and four slices a row), 51.1 um wide on sky130A and 52.7 um on ihp-sg13g2, and the array sits above it. The read path's rows are mirrored so that its top row is always a `vss` rail, on which the array's `vss` strap lands. Most of each row's height is its routing channel, which holds up to a dozen metal1 tracks because the bitlines fan out from the array's 0.69 um column pitch to slices about 12 um wide. The space beside the array on the top row is empty.
 
 ## HBRM calibration
 
