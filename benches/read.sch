@@ -180,7 +180,7 @@ alter @vdd[pwl] = [ $vdd_wave ]
 
 * Run with a step ceiling, so that the long hold is not passed over in a few steps
 let stop = rise[reads - 1] + $&hold + $&period
-tran 50p $&stop 0 20n
+tran 50p $&stop 0 100n
 
 * Keep clk, q and the bitlines for the post script
 set wr_singlescale

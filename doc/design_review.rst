@@ -216,7 +216,7 @@ Cases from the review of the views, the layout check, the crossings and the CI b
 Cases from the probe of the trim ROM
 ------------------------------------
 
-A probe on the extracted ROM of the CI run of c0610ae (nine sky130A corners and four on ihp-sg13g2) found that the read depended on the ``clk`` waveform and the address timing in ways that the ``read`` bench never exercised. The repair is in commits e78867f and 9ce0fdd, and its figures come from the CI run of 9ce0fdd and the runs named in ``doc/study.md`` (section Trim ROM).
+A probe on the extracted ROM of the CI run of c0610ae (nine sky130A corners and four on ihp-sg13g2) found that the read depended on the ``clk`` waveform and the address timing in ways that the ``read`` bench never exercised. The repair is in commits e78867f, 9ce0fdd and 9c2348b, and its figures come from the CI run of 9c2348b and the runs named in ``doc/study.md`` (section Trim ROM).
 
 .. list-table::
    :header-rows: 1
@@ -237,4 +237,4 @@ A probe on the extracted ROM of the CI run of c0610ae (nine sky130A corners and 
    * - 35
      - The strobe opened 3.2 to 5.6 times the bitline's half-swing time after the rising ``clk``, so the delay chain set the access time.
      - Access 2.74 to 5.14 ns on sky130A and 3.31 to 5.58 ns on ihp-sg13g2 (CI run of 06e47ad). Severity low.
-     - The strobe opens two skewed stages after ``run``, 1.27 to 1.74 times the slowest bitline's half-swing time over the corners of both kits, and the post script prints that ratio (``strobe_ratio``) with the half-swing time (``bl_half_ns``) at every corner. Access is now 1.85 to 3.69 ns on sky130A and 1.74 to 3.48 ns on ihp-sg13g2 (``doc/study.md``, section Figures per corner).
+     - The strobe opens two skewed stages after ``run``, 1.27 to 1.75 times the slowest bitline's half-swing time over the corners of both kits, and the post script prints that ratio (``strobe_ratio``) with the half-swing time (``bl_half_ns``) at every corner. Access is now 1.80 to 3.60 ns on sky130A and 1.70 to 3.40 ns on ihp-sg13g2 (``doc/study.md``, section Figures per corner).

@@ -138,7 +138,7 @@ The timing below is stated for both kits at every signed-off corner. Each figure
 | least period, rising `clk` to rising `clk` | 8.0 ns | 8.0 ns |
 | address setup before the rising `clk` | 0.3 ns | 0.3 ns |
 | address hold after the rising `clk` | 0.4 ns | 0.4 ns |
-| access time, worst corner | 3.7 ns (ss_cold) | 3.5 ns (ss_hot) |
+| access time, worst corner | 3.6 ns (ss_cold) | 3.4 ns (ss_hot) |
 
 Note that `q` is undefined from power-up until the first read. A rising edge that comes sooner than the least period after the one before can be lost, and `q` then keeps the previous word. The figures live in the kit files (`rom timing`), and `make` writes them into the `read` deck.
 

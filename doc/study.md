@@ -465,39 +465,39 @@ At tt the same runs read right at 0.25 ns high, 0.35 to 0.6 ns low, 5 ns period 
 
 ### Figures per corner
 
-The figures below come from the CI run of commit 9ce0fdd on eight cores (`signoff run signoff/alocap_KIT.toml`, ROM extracted with capacitance only). The bracketed figures are those of the CI run of commit 06e47ad, with the read path before this design. The lowest bitline of a 1 was then taken at the end of the 10 ns window, and it is now the lowest while the output latch is open, where the bitline still carries the dip that its discharging neighbours couple into it, so the two columns are not alike. The strobe ratio is the least, over the reads, of the strobe's opening over the slowest half-supply fall of a bitline that reads 0 in the same read, both from the rising `clk`.
+The figures below come from the CI run of commit 9c2348b on eight cores (`signoff run signoff/alocap_KIT.toml`, ROM extracted with capacitance only). The bracketed figures are those of the CI run of commit 06e47ad, with the read path before this design. The bitline of a 1 at the window's end (`bl_one_pct`, row `rom_bitline`) is now a precharged bitline, because the read is over by then, and the bitline of a 1 while the output latch is open (`bl_open_pct`, own row `rom_bitline_open`) is the one that matters. It still carries the dip that its discharging neighbours couple into it. The strobe ratio is the least, over the reads, of the strobe's opening over the slowest half-supply fall of a bitline that reads 0 in the same read, both from the rising `clk`.
 
-| corner | errors | access | lowest bitline of a 1 | strobe opens | strobe closes | slowest bitline fall | strobe ratio |
+| corner | errors | access | bitline of a 1, window's end / latch open | strobe opens | strobe closes | slowest bitline fall | strobe ratio |
 |---|---|---|---|---|---|---|---|
-| sky130A tt | 0 | 2.365 ns (3.391) | 88.13% (99.86) | 1.872 ns (3.099) | 3.788 ns (4.327) | 1.359 ns | 1.413 |
-| sky130A ss_hot | 0 | 3.463 ns (4.884) | 88.35% (99.79) | 2.720 ns (4.460) | 5.585 ns (6.267) | 2.078 ns | 1.333 |
-| sky130A ss_cold | 0 | 3.692 ns (5.141) | 89.35% (99.90) | 2.942 ns (4.632) | 5.704 ns (6.378) | 2.090 ns | 1.433 |
-| sky130A ff_hot | 0 | 1.847 ns (2.740) | 88.06% (99.63) | 1.501 ns (2.529) | 3.116 ns (3.606) | 1.044 ns | 1.452 |
-| ihp-sg13g2 tt | 0 | 2.146 ns (3.480) | 85.32% (99.85) | 1.690 ns (3.230) | 3.449 ns (4.432) | 1.168 ns | 1.473 |
-| ihp-sg13g2 ss_hot | 0 | 3.483 ns (5.584) | 85.77% (99.63) | 2.704 ns (5.151) | 5.698 ns (7.149) | 1.918 ns | 1.452 |
-| ihp-sg13g2 ss_cold | 0 | 3.136 ns (4.349) | 87.43% (99.89) | 2.355 ns (3.912) | 4.301 ns (5.088) | 1.906 ns | 1.273 |
-| ihp-sg13g2 ff_hot | 0 | 1.744 ns (3.309) | 85.00% (99.84) | 1.418 ns (3.124) | 3.370 ns (4.489) | 0.834 ns | 1.736 |
+| sky130A tt | 0 | 2.288 ns (3.391) | 100.00% (99.86) / 88.56% | 1.829 ns (3.099) | 3.640 ns (4.327) | 1.294 ns | 1.415 |
+| sky130A ss_hot | 0 | 3.329 ns (4.884) | 99.99% (99.79) / 88.89% | 2.665 ns (4.460) | 5.406 ns (6.267) | 2.020 ns | 1.336 |
+| sky130A ss_cold | 0 | 3.603 ns (5.141) | 99.99% (99.90) / 89.33% | 2.911 ns (4.632) | 5.530 ns (6.378) | 2.002 ns | 1.463 |
+| sky130A ff_hot | 0 | 1.801 ns (2.740) | 99.88% (99.63) / 88.30% | 1.462 ns (2.529) | 3.046 ns (3.606) | 1.013 ns | 1.460 |
+| ihp-sg13g2 tt | 0 | 2.083 ns (3.480) | 99.51% (99.85) / 86.12% | 1.648 ns (3.230) | 3.329 ns (4.432) | 1.115 ns | 1.500 |
+| ihp-sg13g2 ss_hot | 0 | 3.398 ns (5.584) | 99.99% (99.63) / 86.95% | 2.678 ns (5.151) | 5.536 ns (7.149) | 1.817 ns | 1.489 |
+| ihp-sg13g2 ss_cold | 0 | 3.091 ns (4.349) | 100.00% (99.89) / 87.08% | 2.308 ns (3.912) | 4.185 ns (5.088) | 1.862 ns | 1.265 |
+| ihp-sg13g2 ff_hot | 0 | 1.702 ns (3.309) | 100.00% (99.84) / 85.10% | 1.395 ns (3.124) | 3.329 ns (4.489) | 0.809 ns | 1.753 |
 
-The access time fell by 28 to 47% at every corner, because the strobe now opens 1.27 to 1.74 times the slowest bitline's fall after the rising `clk` where it opened 3.2 to 5.6 times after it. The slowest fall is that of bitline 1, the column whose other seven cells are programmed and load it with their drains, and at sky130A ss_cold it is 2.09 ns from the rising `clk`, of which the edge pulse, the run latch, its buffers and the decoder take about 1.7 ns. The earlier study's 1.55 ns for the last bitline at ss_cold was read in a run where that column did not discharge last. The ratio is lowest at ihp-sg13g2 ss_cold, where the skewed stages are quickest against the cells, and every word still reads right there with the latch open for 1.9 ns after it. A strobe that opens earlier than the bitline's fall shows the sense node's old value on `q` for the difference and then the right one, so `access_ns` grows but `errors` stays at zero while the strobe closes after the fall. The ratio's margin is kept rather than cut further, because mismatch and the other extractions move the bitline and the chain by different amounts.
+The access time fell by 30 to 49% at every corner, because the strobe now opens 1.27 to 1.75 times the slowest bitline's fall after the rising `clk` where it opened 3.2 to 5.6 times after it. The slowest fall is that of bitline 1, the column whose other seven cells are programmed and load it with their drains, and at sky130A ss_cold it is 2.00 ns from the rising `clk`, of which the edge pulse, the run latch, its buffers and the decoder take about 1.6 ns. The earlier study's 1.55 ns for the last bitline at ss_cold was read in a run where that column did not discharge last. The ratio is lowest at ihp-sg13g2 ss_cold, where the skewed stages are quickest against the cells, and every word still reads right there with the latch open for 1.9 ns. A strobe that opens before a bitline has fallen shows the sense node's old value on `q` for the difference and then the right one, so `access_ns` grows but `errors` stays at zero while the strobe closes after the fall. The margin is kept rather than cut further, because mismatch and the other extractions move the bitline and the chain by different amounts.
 
-Over the 30 mismatch samples at tt, no bit was read wrong on either kit (`signoff sim signoff/alocap_KIT.toml read --corner tt --samples 30` on the working tree of commit e78867f). On sky130A the access time ran from 2.331 to 2.416 ns (mean 2.379 ns, sigma 0.024 ns), the strobe ratio from 1.344 to 1.412 and the lowest bitline of a 1 from 87.91 to 88.75%. On ihp-sg13g2 the access time ran from 2.117 to 2.188 ns (mean 2.149 ns, sigma 0.017 ns), the strobe ratio from 1.438 to 1.485 and the lowest bitline of a 1 from 85.12 to 85.93%.
+Over the 30 mismatch samples at tt of the same CI run, no bit was read wrong on either kit. On sky130A the access time ran from 2.255 to 2.334 ns (mean 2.294 ns, sigma 0.021 ns), the strobe ratio from 1.346 to 1.432 and the bitline of a 1 while the latch is open from 88.23 to 88.92%. On ihp-sg13g2 the access time ran from 2.066 to 2.119 ns (mean 2.091 ns, sigma 0.014 ns), the strobe ratio from 1.451 to 1.520 and the bitline of a 1 while the latch is open from 85.71 to 86.35%.
 
-The read of word 15 with `clk` held high for 2 us changed no bit of `q` at any corner. With one programming via removed (`tests/faults/rom_via_removed.patch`), `errors` was 2 at every corner of both kits in `signoff sim ... read` runs on a patched copy of the working tree of commit e78867f, word 0 reading a 1 on bit 0 in the window and before the next read.
+The read of word 15 with `clk` held high for 2 us changed no bit of `q` at any corner. With one programming via removed (`tests/faults/rom_via_removed.patch`), `errors` was 2 at every corner of both kits in `signoff sim ... read` runs on a patched copy of the working tree of commit e78867f (word 0 reads a 1 on bit 0), and the fault `rom_via_removed` of the CI run failed `spec:rom_pattern` on both kits.
 
 ### Access time against the hand figure
 
-`benches/read_hand.tcl` takes each node's capacitance from the extracted netlist (the imaginary part of the node's admittance at 100 MHz, with the ROM in a read of word 15) and each driver's current from the kit's models at the corner. Each stage takes C times half the supply over the driver's effective current, the mean of its current at full gate and half drain and at half gate and full drain, after "The effective drive current in CMOS inverters" (Na and others, IEDM 2002). The stages are summed along the strobe path (clock buffers, the `set_b` NAND, the run latch, its two buffers, two skewed stages through their long devices, the strobe NAND and its four-finger inverter) and the data path (the same up to `run_d`, decoder NAND4, wordline driver, bitline, sense inverter). The latch adds the transmission gate and the output inverter with the bench's 10 fF load. The hand figures come from the netlists that the runs of the table above extracted, and the bench figures from the same runs.
+`benches/read_hand.tcl` takes each node's capacitance from the extracted netlist (the imaginary part of the node's admittance at 100 MHz, with the ROM in a read of word 15) and each driver's current from the kit's models at the corner. Each stage takes C times half the supply over the driver's effective current, the mean of its current at full gate and half drain and at half gate and full drain, after "The effective drive current in CMOS inverters" (Na and others, IEDM 2002). The stages are summed along the strobe path (clock buffers, the `set_b` NAND, the run latch, its two buffers, two skewed stages through their long devices, the strobe NAND and its four-finger inverter) and the data path (the same up to `run_d`, decoder NAND4, wordline driver, bitline, sense inverter). The latch adds the transmission gate and the output inverter with the bench's 10 fF load. The hand figures come from the netlists extracted at commit e78867f, which the read path has kept since, and the bench figures from the CI run of the table above.
 
 | kit, corner | bitline (C, half swing) | data path | strobe opens, hand / bench | access, hand / bench |
 |---|---|---|---|---|
-| sky130A tt | 29.4 fF, 0.29 ns | 1.70 ns | 2.15 ns / 1.87 ns | 2.53 ns / 2.37 ns (1.07) |
-| sky130A ss_cold | 29.4 fF, 0.43 ns | 2.73 ns | 3.50 ns / 2.94 ns | 4.12 ns / 3.69 ns (1.12) |
-| sky130A ff_hot | 29.9 fF, 0.22 ns | 1.27 ns | 1.60 ns / 1.50 ns | 1.87 ns / 1.85 ns (1.01) |
-| ihp-sg13g2 tt | 36.6 fF, 0.26 ns | 1.32 ns | 1.50 ns / 1.69 ns | 1.77 ns / 2.15 ns (0.82) |
-| ihp-sg13g2 ss_hot | 36.8 fF, 0.44 ns | 2.16 ns | 2.43 ns / 2.70 ns | 2.88 ns / 3.48 ns (0.83) |
-| ihp-sg13g2 ff_hot | 37.5 fF, 0.20 ns | 0.94 ns | 1.22 ns / 1.42 ns | 1.41 ns / 1.74 ns (0.81) |
+| sky130A tt | 29.4 fF, 0.29 ns | 1.70 ns | 2.15 ns / 1.83 ns | 2.53 ns / 2.29 ns (1.11) |
+| sky130A ss_cold | 29.4 fF, 0.43 ns | 2.73 ns | 3.50 ns / 2.91 ns | 4.12 ns / 3.60 ns (1.14) |
+| sky130A ff_hot | 29.9 fF, 0.22 ns | 1.27 ns | 1.60 ns / 1.46 ns | 1.87 ns / 1.80 ns (1.04) |
+| ihp-sg13g2 tt | 36.6 fF, 0.26 ns | 1.32 ns | 1.50 ns / 1.65 ns | 1.77 ns / 2.08 ns (0.85) |
+| ihp-sg13g2 ss_hot | 36.8 fF, 0.44 ns | 2.16 ns | 2.43 ns / 2.68 ns | 2.88 ns / 3.40 ns (0.85) |
+| ihp-sg13g2 ff_hot | 37.5 fF, 0.20 ns | 0.94 ns | 1.22 ns / 1.40 ns | 1.41 ns / 1.70 ns (0.83) |
 
-The hand figure is within 19% of the bench at every corner of both kits, and like the bench it puts the strobe on the access path, with the data path 0.2 to 0.8 ns ahead of it. At sky130A ss_cold the first hand run gave a latch stage of 4.7 ns, because the operating point of the probe deck had settled on the output latch's balance point, where the probe reads its gain (q[0] read 130 fF against 12 fF at tt). The deck now starts that latch from a stable state with a `.nodeset`.
+The hand figure is within 17% of the bench at every corner of both kits, and like the bench it puts the strobe on the access path, with the data path 0.2 to 0.8 ns ahead of it. At sky130A ss_cold the first hand run gave a latch stage of 4.7 ns, because the operating point of the probe deck had settled on the output latch's balance point, where the probe reads its gain (q[0] read 130 fF against 12 fF at tt). The deck now starts that latch from a stable state with a `.nodeset`.
 
 ### Least high time against the hand figure
 
@@ -537,13 +537,15 @@ The ROM is extracted with capacitance only. A run of the `read` bench on the ROM
 
 ### Running the bench
 
-The bench runs on the trapezoidal rule. It ran on Gear's rule before, because the old strobe rang while low under the trapezoidal rule and stopped one faulted read at ff_hot on ihp-sg13g2. With the new read path, both kits read at every corner under the trapezoidal rule, and so did the ROM with a via removed, while Gear's rule took 1,920 time points for a run at ihp-sg13g2 ss_hot where the trapezoidal rule took 1,369. The supply ramp is drawn in five straight pieces. With a single ramp, ihp-sg13g2 at ss_cold stopped with a timestep too small near 0.44 V, where every latch in the read path leaves its balance point at once, under every rule and tolerance tried (trapezoidal, Gear of order 2, `gmin`, `rshunt`, `abstol`, `vntol`, without KLU), and ran through once the breakpoints kept the step short. The address moves as `clk` falls, where the two share their time steps, which took a run from 1,303 to 1,174 time points.
+The bench runs on the trapezoidal rule with some damping (`xmu=0.4`). It ran on Gear's rule before, because the old strobe rang while low under the plain trapezoidal rule and stopped one faulted read at ff_hot on ihp-sg13g2, and Gear's rule took 1,920 time points for a run of the present read path at ihp-sg13g2 ss_hot where the trapezoidal rule took 1,369. Under the plain trapezoidal rule, mismatch sample 7 of ihp-sg13g2 at tt stopped with a timestep too small at 90.2 ns, in the read of word 3 at the least high time (CI run of commit 9ce0fdd). The same deck ran through with `xmu` at 0.45 or 0.4 and under Gear's rule, and gave an access of 2.098, 2.068 and 2.094 ns. With `xmu=0.4` the figures of the corner runs moved by up to 3.3% against the plain rule (sky130A tt access 2.365 to 2.288 ns).
 
-A `read` run at ihp-sg13g2 ss_hot, the slowest, takes 1,249 time points and 5.4 Newton iterations a point, 98% of its time in loading the PSP devices. The same deck took 18.2 s of one core at one time and 22 to 29 s at others on this machine, with nothing else running, so its time on the CI run is given in the closing note of the change rather than here. On sky130A a run at ss_cold took 11.9 s.
+The supply ramp is drawn in ten straight pieces of 1 ns. With a single ramp, ihp-sg13g2 at ss_cold stopped with a timestep too small near 0.44 V, where every latch in the read path leaves its balance point at once, under every rule and tolerance tried (trapezoidal, Gear of order 2, `gmin`, `rshunt`, `abstol`, `vntol`, without KLU), and ran through once breakpoints kept the step short. Five pieces of 2 ns still stopped mismatch sample 30 of ihp-sg13g2 at tt at 9.3 ns, where ten or twenty pieces ran through. The address moves as `clk` falls, where the two share their time steps, which took a run from 1,303 to 1,174 time points.
+
+A `read` run at ihp-sg13g2 ss_hot, the slowest, takes 1,194 time points, about 6.5 Newton iterations each, and 90% of its time goes into loading the PSP devices. The step ceiling is 100 ns, which leaves the 2 us hold at the end to a few steps and took 78 points off a run. Run alone on this machine, that deck took 19.3 to 20.4 s of one core, and the post script 0.1 s. The machine's speed moved by up to half during the work (one earlier deck took 17.2 s and 27.4 s at different times, with nothing else running), so these figures are at the 20 s budget, as the read path before was (19 to 21 s in the CI run of commit 06e47ad). A run on sky130A at ss_cold took 11.9 s.
 
 ### Area
 
-The ROM takes 2497 um2 on sky130A and 2573 um2 on ihp-sg13g2 (2163 and 2243 um2 before), against the 1200 um2 of the stretch row. The read path is now five rows of logic (read timing, address latches, row decoder, and four slices a row), 51.1 um wide on sky130A and 52.7 um on ihp-sg13g2, and the array sits above it. The read path's rows are mirrored so that its top row is always a `vss` rail, on which the array's `vss` strap lands. Most of each row's height is its routing channel, which holds up to a dozen metal1 tracks because the bitlines fan out from the array's 0.69 um column pitch to slices about 12 um wide. The space beside the array on the top row is empty.
+The ROM takes 2521 um2 on sky130A and 2599 um2 on ihp-sg13g2 (2163 and 2243 um2 before, CI runs of commits 9c2348b and 06e47ad), against the 1200 um2 of the stretch row. The read path is now five rows of logic (read timing, address latches, row decoder, and four slices a row), 51.1 by 39.5 um on sky130A and 52.7 by 39.9 um on ihp-sg13g2, and the array sits above it. Its rows are mirrored so that the top row always ends in a `vss` rail, on which the array's `vss` strap lands. Most of each row's height is its routing channel, which holds up to a dozen metal1 tracks because the bitlines fan out from the array's 0.69 um column pitch to slices about 12 um wide. The DAC and the ROM together take 12927 um2 on sky130A and 27674 um2 on ihp-sg13g2 (`dac_rom_area_um2`, recorded without a bound). The space beside the array on the top row is empty.
 
 ## HBRM calibration
 
