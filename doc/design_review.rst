@@ -36,7 +36,7 @@ The design review of the plan for the bridge DAC, the trim ROM and the HBRM engi
      - The plan's runs would take about 150 minutes on a 2-core machine.
      - high
      - One ``linearity`` bench of short transients serves weights, margin and C_PB; per-bench budgets are set.
-     - CI time on 2 cores, measured with ``taskset -c 0,1 bash .ci/run`` and recorded with every issue. With the mid-supply gates of ihp-sg13g2 at 0.25 um (233 transistors in its DAC instead of 1,004) and its own row ``crossing_acquire_ff_low``, the CI run of commit 00d9fb2 took 34.7 minutes on 2 cores (tests 107 s, sky130A 14.1 minutes, ihp-sg13g2 18.8 minutes), of which the ihp-sg13g2 ``convert`` run at ss_cold took 595 s against 24 to 25 s at its other corners (``doc/study.md``, section Running the bench), and that of commit 06e47ad took 14.7 minutes on 8 cores. With each bit's reference switches sized for its plate load and the ``convert`` bench cut to three conversions, the CI run of commit ce4856d took 52.3 minutes on 2 cores (tests 65 s, sky130A 19 minutes, ihp-sg13g2 33 minutes). With the trim ROM on both kits (on ihp-sg13g2 its ``read`` bench 34 times, about 16 s a run, and the removed-via fault), the CI run of commit 643894a took 55.5 minutes on 2 cores (tests 78 s, sky130A 21 minutes, ihp-sg13g2 35 minutes). With the trim ROM signed off on sky130A (its ``read`` bench 34 times, about 10 s a run, and the removed-via fault), the CI run of commit eb6f3dd took 48.9 minutes on 2 cores (tests 59 s, sky130A 20 minutes, ihp-sg13g2 29 minutes). With the ``convert`` bench and the numpy check added, the CI run of commit 83d706a took 48.8 minutes on 2 cores (tests 69 s, sky130A 18 minutes, ihp-sg13g2 29 minutes), close to the 50-minute budget. With both kits signed off whole and before the ``convert`` bench, the CI run of commit 1bc1235 took 38.0 minutes on 2 cores (tests 41 s, sky130A 13 minutes, ihp-sg13g2 24 minutes), and that of commit 0e449e9, which changed only a comment, 14.5 minutes on 8 cores. The ``linearity`` bench runs at reltol 1e-4 and with each bit's return merged into the next bit's step, which halved a run on ihp-sg13g2 (``doc/study.md``). Before the second kit, the CI run of commit 6c058e8 took 8.0 minutes on 2 cores.
+     - CI time on 2 cores, measured with ``taskset -c 0,1 bash .ci/run`` and recorded with every issue. With the ROM's new read path, whose ``read`` bench reads through a supply ramp and at the stated timing, the CI run of commit 517b2bc took 32.3 minutes on 2 cores (tests 108 s, sky130A 15.6 minutes, ihp-sg13g2 14.9 minutes), and that of commit 9c2348b 12.6 minutes on 8 cores. A ``read`` run on ihp-sg13g2 took 17.2 to 26.1 s there (median 19.9 s, 14 of 34 runs over the 20 s budget, run folder written to post script done) and on sky130A 9.2 to 17.2 s, so the ihp-sg13g2 budget is not met in every run. With the mid-supply gates of ihp-sg13g2 at 0.25 um (233 transistors in its DAC instead of 1,004) and its own row ``crossing_acquire_ff_low``, the CI run of commit 00d9fb2 took 34.7 minutes on 2 cores (tests 107 s, sky130A 14.1 minutes, ihp-sg13g2 18.8 minutes), of which the ihp-sg13g2 ``convert`` run at ss_cold took 595 s against 24 to 25 s at its other corners (``doc/study.md``, section Running the bench), and that of commit 06e47ad took 14.7 minutes on 8 cores. With each bit's reference switches sized for its plate load and the ``convert`` bench cut to three conversions, the CI run of commit ce4856d took 52.3 minutes on 2 cores (tests 65 s, sky130A 19 minutes, ihp-sg13g2 33 minutes). With the trim ROM on both kits (on ihp-sg13g2 its ``read`` bench 34 times, about 16 s a run, and the removed-via fault), the CI run of commit 643894a took 55.5 minutes on 2 cores (tests 78 s, sky130A 21 minutes, ihp-sg13g2 35 minutes). With the trim ROM signed off on sky130A (its ``read`` bench 34 times, about 10 s a run, and the removed-via fault), the CI run of commit eb6f3dd took 48.9 minutes on 2 cores (tests 59 s, sky130A 20 minutes, ihp-sg13g2 29 minutes). With the ``convert`` bench and the numpy check added, the CI run of commit 83d706a took 48.8 minutes on 2 cores (tests 69 s, sky130A 18 minutes, ihp-sg13g2 29 minutes), close to the 50-minute budget. With both kits signed off whole and before the ``convert`` bench, the CI run of commit 1bc1235 took 38.0 minutes on 2 cores (tests 41 s, sky130A 13 minutes, ihp-sg13g2 24 minutes), and that of commit 0e449e9, which changed only a comment, 14.5 minutes on 8 cores. The ``linearity`` bench runs at reltol 1e-4 and with each bit's return merged into the next bit's step, which halved a run on ihp-sg13g2 (``doc/study.md``). Before the second kit, the CI run of commit 6c058e8 took 8.0 minutes on 2 cores.
    * - 6
      - The HBRM window falls outside the 16 codes of the 4-bit example.
      - medium

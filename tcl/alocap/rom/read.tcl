@@ -53,8 +53,6 @@ proc alo::rom::read_rows {kit shape} {
         [nand hold_nand {clk_b run_b} closed $wide_n $wide_p] [inv hold_inv closed open $wn $wp 2]
 
     # Latch each address bit; bit 0 drives the column mux, the others the decoder
-    # A long input inverter delays the address past the latch's close, so the address
-    # may change right after the rising clk.
     set latches {}
     for {set bit 0} {$bit <= $address} {incr bit} {
         set out [expr {$bit ? "a$bit" : "a0_l"}]

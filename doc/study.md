@@ -541,7 +541,7 @@ The bench runs on the trapezoidal rule with some damping (`xmu=0.4`). It ran on 
 
 The supply ramp is drawn in ten straight pieces of 1 ns. With a single ramp, ihp-sg13g2 at ss_cold stopped with a timestep too small near 0.44 V, where every latch in the read path leaves its balance point at once, under every rule and tolerance tried (trapezoidal, Gear of order 2, `gmin`, `rshunt`, `abstol`, `vntol`, without KLU), and ran through once breakpoints kept the step short. Five pieces of 2 ns still stopped mismatch sample 30 of ihp-sg13g2 at tt at 9.3 ns, where ten or twenty pieces ran through. The address moves as `clk` falls, where the two share their time steps, which took a run from 1,303 to 1,174 time points.
 
-A `read` run at ihp-sg13g2 ss_hot, the slowest, takes 1,194 time points, about 6.5 Newton iterations each, and 90% of its time goes into loading the PSP devices. The step ceiling is 100 ns, which leaves the 2 us hold at the end to a few steps and took 78 points off a run. Run alone on this machine, that deck took 19.3 to 20.4 s of one core, and the post script 0.1 s. The machine's speed moved by up to half during the work (one earlier deck took 17.2 s and 27.4 s at different times, with nothing else running), so these figures are at the 20 s budget, as the read path before was (19 to 21 s in the CI run of commit 06e47ad). A run on sky130A at ss_cold took 11.9 s.
+A `read` run at ihp-sg13g2 ss_hot, the slowest, takes 1,194 time points, about 6.5 Newton iterations each, and 90% of its time goes into loading the PSP devices. The step ceiling is 100 ns, which leaves the 2 us hold at the end to a few steps and took 78 points off a run. Run alone on this machine, that deck took 19.3 to 20.4 s of one core, and the post script 0.1 s. The machine's speed moved by up to half during the work (one earlier deck took 17.2 s and 27.4 s at different times, with nothing else running), so these figures are at the 20 s budget, as the read path before was (19 to 21 s in the CI run of commit 06e47ad). A run on sky130A at ss_cold took 11.9 s. In the CI run of commit 517b2bc on 2 cores, from the run folder's deck to the post script's figures, a `read` run took 17.2 to 26.1 s on ihp-sg13g2 (median 19.9 s, 14 of 34 runs over 20 s) and 9.2 to 17.2 s on sky130A, so the budget is not met in every run on ihp-sg13g2.
 
 ### Area
 
