@@ -31,25 +31,30 @@ test: all
 signoff: all
 	signoff run signoff/alocap_$(KIT).toml
 
-# Monte Carlo of the linearity bench at tt on the extracted DAC (make mc N=200), outside CI
-# The summary names the commit as it was when the run started. signoff sim exits non-zero
-# when a sample fails a row, so the summary is written first and the target then ends with
-# that status.
+# Monte Carlo of the linearity bench at tt on the extracted DAC (make mc N=200 SEED=7), outside CI
+# SEED picks another draw of the samples (signoff sim --seed), 0 being the
+# draw that sign-off runs. The summary names the seed and the commit as it was
+# when the run started. signoff sim exits non-zero when a sample fails a row,
+# so the summary is written first and the target then ends with that status.
 N ?= 200
-MC := build/mc/$(KIT)
-MC_SIM = signoff sim signoff/alocap_$(KIT).toml linearity --corner tt --samples $(N) --out $(MC)
+SEED ?= 0
+MC := build/mc/$(KIT)/seed$(SEED)
+MC_SIM = signoff sim signoff/alocap_$(KIT).toml linearity --corner tt --samples $(N) --seed $(SEED) --out $(MC)
 
 ifneq ($(filter mc,$(MAKECMDGOALS)),)
 ifeq ($(shell printf '%s' '$(N)' | grep -Ex '[2-9]|[1-9][0-9]+'),)
 $(error make mc: N must be a whole number of 2 or more (signoff sim and the sigma need two samples), not '$(N)')
+endif
+ifeq ($(shell printf '%s' '$(SEED)' | grep -Ex '0|[1-9][0-9]{0,4}'),)
+$(error make mc: SEED must be a whole number from 0 to 99999 (signoff sim takes the seed modulo 100000), not '$(SEED)')
 endif
 endif
 
 mc: all
 	made=$$(tclsh benches/mc_summary.tcl commit) || exit 1; \
 	status=0; $(MC_SIM) || status=$$?; \
-	tclsh benches/mc_summary.tcl collect -runs $(MC)/spec/linearity -samples $(N) -out $(MC)/values.tsv && \
-	tclsh benches/mc_summary.tcl report -values $(MC)/values.tsv -config signoff/alocap_$(KIT).toml -samples $(N) \
+	tclsh benches/mc_summary.tcl collect -runs $(MC)/spec/linearity -samples $(N) -seed $(SEED) -out $(MC)/values.tsv && \
+	tclsh benches/mc_summary.tcl report -values $(MC)/values.tsv -config signoff/alocap_$(KIT).toml -samples $(N) -seed $(SEED) \
 		-kit $(KIT) -command '$(MC_SIM)' -commit "$$made" -out $(MC)/summary.md || exit 1; \
 	[ $$status -eq 0 ] || echo "make mc: signoff sim exited with $$status, because a sample failed a row or a run failed (see above)"; \
 	exit $$status

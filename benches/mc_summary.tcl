@@ -20,6 +20,21 @@ proc mc::value {text} {
     return [scan $text %g]
 }
 
+# Check a seed given on the command line
+# signoff sim draws sample K of seed S with the seed S x 10000 + K and takes S
+# modulo 100000, so the seeds 0 to 99999 are the distinct draws.
+proc mc::seed_value {text} {
+    if {![regexp {^(?:0|[1-9][0-9]{0,4})$} $text]} {
+        error "-seed: '$text' must be a whole number from 0 to 99999, as signoff sim --seed draws them"
+    }
+    return $text
+}
+
+# Seed of the run of sample K of a draw, as signoff sim names its folder
+proc mc::sample_seed {seed index} {
+    return [expr {$seed * 10000 + $index}]
+}
+
 # Check a sample count given on the command line
 proc mc::sample_count {text} {
     if {![regexp {^[1-9][0-9]*$} $text] || $text < 2} {
@@ -86,26 +101,28 @@ proc mc::read_log {path kind} {
 }
 
 # Collect the figures of every sample folder of a corner
-proc mc::collect {runs samples corner} {
+# Sample K of seed S is the folder CORNER_sample_(S x 10000 + K), and the
+# values are numbered by K.
+proc mc::collect {runs samples corner {seed 0}} {
     if {![file isdirectory $runs]} {
         error "no run folder $runs"
     }
+    set first [sample_seed $seed 1]
+    set last [sample_seed $seed $samples]
 
-    # Find the sample folders and check their numbers
+    # Find the sample folders and check their numbers against the seed and the count
     set found {}
     foreach folder [glob -nocomplain -directory $runs -types d ${corner}_sample_*] {
-        if {![regexp "^${corner}_sample_(\[1-9\]\[0-9\]*)\$" [file tail $folder] -> index]} {
+        if {![regexp "^${corner}_sample_(\[1-9\]\[0-9\]*)\$" [file tail $folder] -> number]} {
             error "$folder is not a sample folder (${corner}_sample_K, K from 1)"
         }
-        dict set found $index $folder
+        if {$number < $first || $number > $last} {
+            error "sample folder [file tail $folder] is not one of the $samples samples of seed $seed (${corner}_sample_$first to ${corner}_sample_$last)"
+        }
+        dict set found [expr {$number - $first + 1}] $folder
     }
     if {[dict size $found] != $samples} {
-        error "found [dict size $found] sample folders ${corner}_sample_K in $runs, expected $samples"
-    }
-    foreach index [dict keys $found] {
-        if {$index > $samples} {
-            error "sample folder [file tail [dict get $found $index]] is past the $samples samples asked for"
-        }
+        error "found [dict size $found] sample folders ${corner}_sample_$first to ${corner}_sample_$last in $runs, expected $samples"
     }
 
     # Read both logs of each sample
@@ -509,11 +526,13 @@ proc mc::commit {} {
 }
 
 # Write the Markdown summary
-proc mc::markdown {lines kit count command commit} {
+proc mc::markdown {lines kit count seed command commit} {
     variable bench
     set columns {figure Figure row Row limit Limit mean Mean sigma Sigma least Least greatest Greatest
         worst Worst statistic Statistic yield Yield status Status}
-    set text "# $kit $bench Monte Carlo, N = $count, $commit, `$command`\n\n"
+    set draws "seed $seed (samples [sample_seed $seed 1] to [sample_seed $seed $count])"
+    set text "# $kit $bench Monte Carlo, N = $count, $draws, $commit, `$command`\n\n"
+    append text "Sample K of the values file is the run that signoff sim numbers [sample_seed $seed 0] + K. "
     append text "Sigma is the sample standard deviation (N - 1 in the denominator). "
     append text "A sample meets a row when its value is inside the limit or exactly at it. "
     append text "Worst is the least value for a lower limit and the greatest for an upper one, "
@@ -542,23 +561,25 @@ proc mc::main {arguments} {
     set step [lindex $arguments 0]
     switch -- $step {
         collect {
-            set options [options collect [lrange $arguments 1 end] {-runs {} -samples {} -corner tt -out {}}]
+            set options [options collect [lrange $arguments 1 end] {-runs {} -samples {} -seed 0 -corner tt -out {}}]
             set samples [sample_count [dict get $options -samples]]
+            set seed [seed_value [dict get $options -seed]]
             if {![regexp {^\w+$} [dict get $options -corner]]} {
                 error "-corner: '[dict get $options -corner]' is not a corner name"
             }
-            set data [collect [dict get $options -runs] $samples [dict get $options -corner]]
+            set data [collect [dict get $options -runs] $samples [dict get $options -corner] $seed]
             write_values [dict get $options -out] $data
-            puts "mc_summary: $samples samples of [dict get $options -runs], [llength [dict get $data order]] figures each, in [dict get $options -out]"
+            puts "mc_summary: $samples samples of seed $seed in [dict get $options -runs], [llength [dict get $data order]] figures each, in [dict get $options -out]"
         }
         report {
-            set options [options report [lrange $arguments 1 end] {-values {} -config {} -samples {} -kit {} -command {} -out {} -commit now}]
+            set options [options report [lrange $arguments 1 end] {-values {} -config {} -samples {} -seed 0 -kit {} -command {} -out {} -commit now}]
             set samples [sample_count [dict get $options -samples]]
+            set seed [seed_value [dict get $options -seed]]
             set data [read_values [dict get $options -values] $samples]
             set rows [read_rows [dict get $options -config]]
             set lines [table_lines $data $rows]
             set made [expr {[dict get $options -commit] eq "now" ? [commit] : [dict get $options -commit]}]
-            set text [markdown $lines [dict get $options -kit] $samples [dict get $options -command] $made]
+            set text [markdown $lines [dict get $options -kit] $samples $seed [dict get $options -command] $made]
             write_file [dict get $options -out] $text
             puts -nonewline $text
             puts "mc_summary: [llength $rows] rows and [llength $lines] table lines in [dict get $options -out]"

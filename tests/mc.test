@@ -152,11 +152,45 @@ test collect-2.5 {a sample count other than N fails, in both directions} -body {
         catch {mc::collect $runs/good $samples tt} message
         set message
     }
-} -result "{found 2 sample folders tt_sample_K in $runs/good, expected 3} {found 2 sample folders tt_sample_K in $runs/good, expected 1}"
+} -result "{found 2 sample folders tt_sample_1 to tt_sample_3 in $runs/good, expected 3} {sample folder tt_sample_2 is not one of the 1 samples of seed 0 (tt_sample_1 to tt_sample_1)}"
 
 test collect-2.6 {a missing run folder fails} -body {
     mc::collect $runs/nofolder 2 tt
 } -returnCodes error -result "no run folder $runs/nofolder"
+
+puts "mc: seeds"
+test seed-1.1 {the folders of seed 7 (tt_sample_70001 and _70002) give the same values as those of seed 0 with the same logs} -body {
+    mc::write_values [file join $folder seed7.tsv] [mc::collect $runs/seed7 2 tt 7]
+    set handle [open [file join $folder seed7.tsv]]
+    set written [read $handle]
+    close $handle
+    set handle [open $cases/good.tsv]
+    set expected [read $handle]
+    close $handle
+    expr {$written eq $expected}
+} -result 1
+
+test seed-2.1 {the folders of seed 0 fail as samples of seed 7, and those of seed 7 as samples of seed 0} -body {
+    lmap {name seed} {good 7 seed7 0} {
+        catch {mc::collect $runs/$name 2 tt $seed} message
+        set message
+    }
+} -result {{sample folder tt_sample_1 is not one of the 2 samples of seed 7 (tt_sample_70001 to tt_sample_70002)} {sample folder tt_sample_70001 is not one of the 2 samples of seed 0 (tt_sample_1 to tt_sample_2)}}
+
+test seed-2.2 {a folder of the seed past the count fails (tt_sample_70003 of 2 samples)} -body {
+    mc::collect $runs/past_count 2 tt 7
+} -returnCodes error -result {sample folder tt_sample_70003 is not one of the 2 samples of seed 7 (tt_sample_70001 to tt_sample_70002)}
+
+test seed-2.3 {a garbled, negative or too large seed fails} -body {
+    lmap seed {7x "" -1 07 100000} {
+        catch {mc::seed_value $seed} message
+        set message
+    }
+} -result {{-seed: '7x' must be a whole number from 0 to 99999, as signoff sim --seed draws them} {-seed: '' must be a whole number from 0 to 99999, as signoff sim --seed draws them} {-seed: '-1' must be a whole number from 0 to 99999, as signoff sim --seed draws them} {-seed: '07' must be a whole number from 0 to 99999, as signoff sim --seed draws them} {-seed: '100000' must be a whole number from 0 to 99999, as signoff sim --seed draws them}}
+
+test seed-2.4 {the largest seed, 99999, is taken} -body {
+    mc::seed_value 99999
+} -result 99999
 
 puts "mc: both steps from the command line"
 test script-1.1 {collect and report write the values file and a summary that names kit, N, command and commit} -body {
@@ -168,7 +202,7 @@ test script-1.1 {collect and report write the values file and a summary that nam
     set title [gets $handle]
     close $handle
     list [lindex $collected 0] [lindex $reported 0] \
-        [regexp {^# sky130A linearity Monte Carlo, N = 2, commit [0-9a-f]+( with uncommitted changes)?, `signoff sim X`$} $title]
+        [regexp {^# sky130A linearity Monte Carlo, N = 2, seed 0 \(samples 1 to 2\), commit [0-9a-f]+( with uncommitted changes)?, `signoff sim X`$} $title]
 } -result {0 0 1}
 
 test script-1.2 {a failing step exits with an error and its message} -body {
@@ -188,11 +222,22 @@ test script-1.4 {the commit given at the start of a run is the one the summary n
     set title [gets $handle]
     close $handle
     set title
-} -result {# sky130A linearity Monte Carlo, N = 2, commit 0123abc, `X`}
+} -result {# sky130A linearity Monte Carlo, N = 2, seed 0 (samples 1 to 2), commit 0123abc, `X`}
 
 test script-1.5 {the commit step names the checked-out commit and takes no options} -body {
     list [regexp {^commit [0-9a-f]+( with uncommitted changes)?$} [exec tclsh $script commit]] [run commit -now 1]
 } -result {1 {1 {mc_summary: commit takes no options}}}
+
+test script-1.6 {a run of seed 7 is collected and reported with its seed in the title, and a garbled seed exits with an error} -body {
+    set values [file join $folder seed7_values.tsv]
+    set summary [file join $folder seed7.md]
+    set collected [run collect -runs $runs/seed7 -samples 2 -seed 7 -out $values]
+    run report -values $values -config $cases/config.toml -samples 2 -seed 7 -kit ihp-sg13g2 -command X -commit "commit 0123abc" -out $summary
+    set handle [open $summary]
+    set title [gets $handle]
+    close $handle
+    list [lindex $collected 0] $title [run report -values $values -config $cases/config.toml -samples 2 -seed 7.5 -kit ihp-sg13g2 -command X -out $summary]
+} -result {0 {# ihp-sg13g2 linearity Monte Carlo, N = 2, seed 7 (samples 70001 to 70002), commit 0123abc, `X`} {1 {mc_summary: -seed: '7.5' must be a whole number from 0 to 99999, as signoff sim --seed draws them}}}
 
 file delete -force $folder
 cleanupTests

@@ -28,7 +28,7 @@ make test       # runs the test suite; the last line is "N passed, N failed"
 
 `make signoff` builds and then runs `signoff run signoff/alocap_$(KIT).toml`. `make -j4 study` runs the behavioural Monte Carlo of the calibrated converter into `build/study/` (about 9 minutes a configuration, outside CI).
 
-`make mc N=200` runs the `linearity` bench at tt on the extracted DAC with N mismatch samples (default 200, at least 2) into `build/mc/KIT/`, outside CI. The 200 samples took 25 minutes on sky130A and 24 minutes on ihp-sg13g2 on eight cores, partly beside other runs. It collects the figures of every sample into `values.tsv` and writes `summary.md` with the mean, sigma, worst value and yield of each figure against the rows of the sign-off configuration, under a title that names the commit checked out when the run started. When a sample fails a row, the target ends with an error after the summary is written.
+`make mc N=200 SEED=S` runs the `linearity` bench at tt on the extracted DAC with N mismatch samples (default 200, at least 2) of the draw S (default 0, the draw that sign-off runs; `signoff sim --seed S`, 0 to 99999) into `build/mc/KIT/seedS/`, outside CI. The 200 samples of seed 0 at commit 06e47ad took 6.5 minutes on ihp-sg13g2 on eight cores with nothing else running, and those of commit ee76036 took 25 minutes on sky130A, partly beside other runs. It collects the figures of every sample into `values.tsv` and writes `summary.md` with the mean, sigma, worst value and yield of each figure against the rows of the sign-off configuration, under a title that names the seed, the samples' run numbers and the commit checked out when the run started. When a sample fails a row, the target ends with an error after the summary is written.
 
 ## Tools
 
