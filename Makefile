@@ -4,7 +4,7 @@ KIT ?= sky130A
 BUILD := build/$(KIT)
 XSCHEMRC := $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
 
-.PHONY: all test signoff study mc clean
+.PHONY: all test signoff study mc fracq clean
 
 BENCHES := linearity convert read
 
@@ -58,6 +58,26 @@ mc: all
 		-kit $(KIT) -command '$(MC_SIM)' -commit "$$made" -out $(MC)/summary.md || exit 1; \
 	[ $$status -eq 0 ] || echo "make mc: signoff sim exited with $$status, because a sample failed a row or a run failed (see above)"; \
 	exit $$status
+
+# Sweep of frac(Q) on the dies of make mc (make -j8 fracq KIT=ihp-sg13g2), outside CI
+# Each point scales every die of the draws SEEDS as a change of Ca would and
+# runs the behavioural loop and HBRM on it. DRAWN is the alpha that the draws'
+# DAC was drawn at, by default the reference design's.
+SEEDS ?= 0 7
+DRAWN ?= $(shell sed -n 's/^ *$(KIT) *{unit [^ ]* alpha \([0-9.]*\) .*/\1/p' designs/reference.tcl)
+FRACQ_POINTS := 0.05 0.10 0.15 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95
+FRACQ := build/fracq/$(KIT)
+FRACQ_RUNS = $(SEEDS:%=build/mc/$(KIT)/seed%/spec/linearity)
+
+fracq: $(FRACQ)/table.md
+
+$(FRACQ)/table.md: $(FRACQ_POINTS:%=$(FRACQ)/point_%.tsv)
+	tclsh benches/fracq_sweep.tcl report -points '$^' -title "$(KIT), seeds $(SEEDS) of make mc, drawn alpha $(DRAWN)" -out $@
+
+$(FRACQ)/point_%.tsv: benches/fracq_sweep.tcl $(wildcard tcl/alocap/calibration/*.tcl)
+	@[ -n "$(DRAWN)" ] || { echo "make fracq: no alpha of $(KIT) in designs/reference.tcl, give DRAWN="; exit 1; }
+	tclsh benches/fracq_sweep.tcl point -runs '$(FRACQ_RUNS)' -nominal build/mc/$(KIT)/seed$(firstword $(SEEDS))/spec/linearity/tt \
+		-frac $* -drawn $(DRAWN) -out $@
 
 # Behavioural Monte Carlo of HBRM, one folder a configuration (make -j4 study)
 # A folder is named [KIT_]MODELS_UNIT, and a name without a kit runs on sky130A.

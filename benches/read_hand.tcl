@@ -8,8 +8,11 @@ namespace eval read_hand {
     variable frequency 1e8
     variable q_load 10e-15
 
-    # Word read for the figures: word 15 puts the single 1 of bitline 1 on row 7
+    # Word read for the figures: word 15 puts the single 1 of its kit's bitline on row 7
+    # The content files give that 1 to bitline 1 (bit 0) on sky130A and to bitline 5
+    # (bit 2) on ihp-sg13g2, whose S_m word sets bit 0 of word 1.
     variable word 15
+    variable single_one {sky130A 1 ihp-sg13g2 5}
     variable column 1
     variable bit 0
 
@@ -251,6 +254,12 @@ proc read_hand::main {arguments} {
         error "usage: tclsh benches/read_hand.tcl KIT CORNER EXTRACTED_ROM_NETLIST FOLDER"
     }
     lassign $arguments kit corner netlist folder
+    variable single_one
+    if {![dict exists $single_one $kit]} {
+        error "kit '$kit' has no bitline with a single 1 named (named for: [join [dict keys $single_one] {, }])"
+    }
+    set column [dict get $single_one $kit]
+    set bit [expr {$column / 2}]
     if {![dict exists $junction::corners $corner]} {
         error "corner '$corner' is not one of [join [dict keys $junction::corners] {, }]"
     }

@@ -10,7 +10,7 @@ alo::kit $kit
 # Unit and Ca of each kit, from the HBRM study in doc/study.md, and the ROM content
 set choices {
     sky130A    {unit 20f alpha 1.27 content tests/cases/beta.hex}
-    ihp-sg13g2 {unit 60f alpha 1.328 content tests/cases/beta_ihp-sg13g2.hex}
+    ihp-sg13g2 {unit 60f alpha 1.339 content tests/cases/beta_ihp-sg13g2.hex}
 }
 if {![dict exists $choices $kit]} {
     error "reference: no unit and Ca chosen for kit '$kit' (chosen for: [join [dict keys $choices] {, }])"

@@ -52,7 +52,7 @@ test code-beta "the committed content file holds 16 words" -body {
 test code-ihp "the content file of ihp-sg13g2 holds 16 words with its own S_m and trim word" -body {
     set values [alo::rom::read_code [dict get $contents ihp-sg13g2] 16 8]
     list [llength $values] {*}[lmap value [lrange $values 0 2] {format 0x%02X $value}]
-} -result {16 0x64 0x00 0xAA}
+} -result {16 0x63 0x43 0xAB}
 
 # Values that a bitline or an output bit reads over the words of a content file
 proc read_values {values bit parity} {
@@ -65,8 +65,11 @@ proc read_values {values bit parity} {
     return $seen
 }
 
+# The bitline with a single 1, as the hand figures of the read take it
+source [file join $repository benches read_hand.tcl]
 dict for {kit path} $contents {
-    test pattern-$kit "every bit and bitline of the $kit content reads both values but bitlines 10 and 1" -body {
+    set single [dict get $read_hand::single_one $kit]
+    test pattern-$kit "every bit and bitline of the $kit content reads both values but bitline 10 and bitline $single" -body {
         set values [alo::rom::read_code $path 16 8]
         set found {}
         for {set bit 0} {$bit < 8} {incr bit} {
@@ -78,7 +81,7 @@ dict for {kit path} $contents {
                 set seen [read_values $values $bit $parity]
                 if {$column == 10} {
                     set good [expr {[lsort -unique $seen] eq {1}}]
-                } elseif {$column == 1} {
+                } elseif {$column == $single} {
                     set good [expr {$seen eq {0 0 0 0 0 0 0 1}}]
                 } else {
                     set good [expr {[lsort -unique $seen] eq {0 1}}]

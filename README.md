@@ -10,7 +10,7 @@ Every fact that differs between the kits (layers, rules, devices, model names, s
 |---|---|---|
 | supply | 1.8 V (1.62 to 1.98 V) | 1.2 V (1.08 to 1.32 V) |
 | MIM | `sky130_fd_pr__cap_mim_m3_1`, metal3 to metal4 | `cap_cmim`, Metal5 to TopMetal1 |
-| unit and alpha of the reference design | 20 fF, 1.27 | 60 fF, 1.328 |
+| unit and alpha of the reference design | 20 fF, 1.27 | 60 fF, 1.339 |
 | gates near mid-supply (`vin`, `vcm`, top plate) | LVT pair, L 0.15 and 0.35 um | `sg13_lv_nmos` and `sg13_lv_pmos` at L 0.25 um, widened for ss, 1.08 V, -40 C |
 | switch fingers | at most 4 um | at most 16 um |
 | ROM cell, strobe delay stages | `nfet_01v8` 0.42/0.15 um, 0.8 um long | `sg13_lv_nmos` 0.48/0.13 um, 1.0 um long |
@@ -146,9 +146,9 @@ The content file is plain text with one hexadecimal word per line, word 0 first,
 
 | word | content |
 |---|---|
-| 0, 1 | default S_m of the typical extracted DAC as unsigned Q7.9, high byte first (sky130A: S_m = 52.000, word 0x6800; ihp-sg13g2: S_m = 50.000, word 0x6400) |
-| 2 | Ca trim word: the drawn alpha of the reference design as unsigned Q1.7 (sky130A: 1.27, 0xA3; ihp-sg13g2: 1.328, 0xAA) |
-| 3 to 15 | the same on both kits, a pattern in which every output bit and every bitline but two reads both values, bitline 10 reads all ones, and bitline 1 holds a single 1 (word 15) with the other seven cells programmed, which is the worst case for leakage |
+| 0, 1 | default S_m of the typical extracted DAC as unsigned Q7.9, high byte first (sky130A: S_m = 52.000, word 0x6800; ihp-sg13g2: S_m = 49.631, word 0x6343) |
+| 2 | Ca trim word: the drawn alpha of the reference design as unsigned Q1.7 (sky130A: 1.27, 0xA3; ihp-sg13g2: 1.339, 0xAB) |
+| 3 to 15 | a pattern in which every output bit and every bitline but two reads both values, bitline 10 reads all ones, and one bitline holds a single 1 (word 15) with the other seven cells programmed, which is the worst case for leakage: bitline 1 on sky130A, and bitline 5 on ihp-sg13g2, whose word 1 sets bit 0 (words 5, 9, 11 and 15 differ from sky130A's by bit 2) |
 
 The `read` bench (`benches/read.sch`) ramps the supply from 0 in 10 ns with `clk` high, and then reads words 0 to 15 of the extracted ROM in turn, one every 20 ns with `clk` high for 10 ns, at every corner. Some reads take the stated timing: word 0 is the first read after the supply ramp, word 3 has the least high time, word 6 follows word 5 by the least period after the least low time, word 7 follows word 6 by the least period, the address moves to word 8 at the least hold after word 7's rising `clk`, word 12's address arrives at the least setup before its rising `clk`, and word 15 is read with `clk` held high for 2 us. The bench writes `q`, the bitlines and the strobe to `read.dat` and the schedule to `schedule.txt`, and its post script (`tclsh benches/read_post.tcl CONTENT [FOLDER]`) prints:
 
