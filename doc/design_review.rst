@@ -51,7 +51,7 @@ The design review of the plan for the bridge DAC, the trim ROM and the HBRM engi
      - beta stored as Q2.14 turns an integer step sum into 25.9999, which moves every segment down one code.
      - medium
      - The ROM stores S_m as Q7.9, and the binding figures use each die's own S_m rounded to Q7.9.
-     - ``tests/hbrm.test`` (``q79-1.*``, ``integer-1.*``) checks the rounding and that an integer S_m stays exact. The ``linearity`` post script maps the ramp with the rounded word. The ROM stores the tt run's word in words 0 and 1, 0x6800 on sky130A (``tests/cases/beta.hex``) and 0x7000 on ihp-sg13g2 (``tests/cases/beta_ihp-sg13g2.hex``). On each kit CI reads it back with ``benches/rom_round_trip.tcl`` from the ``read`` bench at tt, checks that ``alo::cal::output`` maps all 4096 raw codes alike with the word read and the word stored, and that it is the word of the same CI run's ``linearity`` bench at tt. ``tests/round_trip.test`` covers the script.
+     - ``tests/hbrm.test`` (``q79-1.*``, ``integer-1.*``) checks the rounding and that an integer S_m stays exact. The ``linearity`` post script maps the ramp with the rounded word. The ROM stores the tt run's word in words 0 and 1, 0x6800 on sky130A (``tests/cases/beta.hex``) and 0x6343 on ihp-sg13g2 (``tests/cases/beta_ihp-sg13g2.hex``). On each kit CI reads it back with ``benches/rom_round_trip.tcl`` from the ``read`` bench at tt, checks that ``alo::cal::output`` maps all 4096 raw codes alike with the word read and the word stored, and that it is the word of the same CI run's ``linearity`` bench at tt. ``tests/round_trip.test`` covers the script.
    * - 9
      - The DAC had no input path, so every input converted to one code.
      - medium
@@ -117,7 +117,7 @@ Cases from the review of the 12-decision conversion
    * - 17
      - Each carry leaves two partial raw codes. HBRM counts a partial code whole from a width of about 0.4, so S_m comes out high by up to 2(1 - frac(Q)), and the plain mapping then fails the Monte Carlo rows in some samples.
      - Held. The study's sweep shows the band of frac(Q) where every sample meets every row, and the S_m bias against 2Q at each point.
-     - The clamped, centre-referenced output mapping (``alo::cal::output``), and Ca set from the sweep so that frac(Q) sits inside the band at every corner and in every sample (``doc/study.md``), on sky130A at alpha 1.27 and on ihp-sg13g2 at alpha 1.328 (frac(Q) 0.647 at tt, CI run of commit 06e47ad; alpha 1.313 and 0.636 with the gates at 0.13 um). Rows ``missing_codes_mc``, ``dnl_mc`` and ``inl_mc`` of both configurations.
+     - The clamped, centre-referenced output mapping (``alo::cal::output``), and Ca set from the sweep so that frac(Q) sits inside the band at every corner and in every sample (``doc/study.md``), on sky130A at alpha 1.27 and on ihp-sg13g2 at alpha 1.339 (frac(Q) 0.460 at tt, ``signoff sim`` of the ``linearity`` bench on the DAC of commit e03c42b, chosen by the carry's window on 400 extracted dies; before that alpha 1.328 and 0.647, CI run of commit 06e47ad, and alpha 1.313 and 0.636 with the gates at 0.13 um). Rows ``missing_codes_mc``, ``dnl_mc`` and ``inl_mc`` of both configurations.
    * - 18
      - With Ca at Ca_ideal every window code is hit and S_m is about 64, so each carry gives two wide codes and ``spec:dnl`` does not catch the fault at the drawn C_PB.
      - Held. The fault gives a DNL of 0.31 LSB at tt (C_PB/C_LS 3.8%).
@@ -195,7 +195,7 @@ Cases found by the Monte Carlo run
    * - 27
      - HBRM measures one segment width for every MSB segment, so a die whose bit 10 weighs too little or too much against bits 9 to 5 keeps a short or a long carry from M = 31 to M = 32.
      - In ``make mc N=200`` on ihp-sg13g2 at commit ee76036, sample 65 has a carry of 30.24 codes of D (3.1 sigma below the mean), 2 missing codes and a DNL of 1.000 LSB. The other 199 dies and the 30 sign-off samples meet every row, and all 200 sky130A dies do. At commit 06e47ad, with the gates at 0.25 um, the carry's mean moved from 31.54 to 32.14 codes at the same spread (0.42 codes), no die has a missing code, and four dies have a long carry (33.17 to 33.27 codes) and a DNL of 0.954 to 1.121 LSB, so the dnl rows hold in 196 of 200. Sample 65 is another die under the same seed now (carry 32.49 codes, DNL 0.372 LSB).
-     - Not fixed: the segment-wise calibrator, still to be compared with HBRM (``signoff/pending``), corrects each segment. ``doc/study.md`` (section Monte Carlo of the linearity bench) gives both runs. The 30 sign-off samples meet every row on both kits.
+     - Ca of ihp-sg13g2 set on the extracted dies: a sweep of frac(Q) on the measured weights of two draws of 200 dies (``make fracq``, ``benches/fracq_sweep.tcl``) puts the window of the dnl rows at 30.35 to 33.29 codes at frac(Q) 0.45, against 30.11 to 33.05 at the former 0.65, and the DAC is drawn at alpha 1.339 (frac(Q) 0.460 at tt, ROM words 0x6343 and 0xAB). Both draws of 200 dies (seeds 0 and 7, ``make mc N=200 SEED=S`` at commit e03c42b) meet every row on both kits, where ihp-sg13g2 held the dnl rows in 196 and 199 of 200. Still open: on ihp-sg13g2 the long edge lies 2.99 sigma from the carry's mean, because the window's middle sits below the mean wherever HBRM's S_m keeps clear of 49, and on sky130A the carry at ff_hot is 0.54 codes shorter than at tt, which leaves its short edges 2.09 sigma (DNL) and 2.63 sigma (missing code) away at that corner. The segment-wise calibrator, still to be compared with HBRM (``signoff/pending``), corrects each segment. ``doc/study.md`` (sections Monte Carlo of the linearity bench and The carry's window and frac(Q)) gives the runs. The 30 sign-off samples meet every row on both kits.
 
 Cases from the review of the views, the layout check, the crossings and the CI budget
 -------------------------------------------------------------------------------------

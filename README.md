@@ -15,7 +15,7 @@ Every fact that differs between the kits (layers, rules, devices, model names, s
 | switch fingers | at most 4 um | at most 16 um |
 | ROM cell, strobe delay stages | `nfet_01v8` 0.42/0.15 um, 0.8 um long | `sg13_lv_nmos` 0.48/0.13 um, 1.0 um long |
 
-The unit of each kit comes from the HBRM study in `doc/study.md`, and alpha puts frac(Q) near the middle of its band on the extracted DAC at the typical corner.
+The unit of each kit comes from the HBRM study in `doc/study.md`. Alpha sets frac(Q) on the extracted DAC at the typical corner: 0.62 on sky130A, and 0.46 on ihp-sg13g2, where a sweep of frac(Q) on 400 extracted dies (`make fracq`) placed the window of carries that meet the DNL row about the carry's spread.
 
 ## Set-up
 
@@ -29,6 +29,8 @@ make test       # runs the test suite; the last line is "N passed, N failed"
 `make signoff` builds and then runs `signoff run signoff/alocap_$(KIT).toml`. `make -j4 study` runs the behavioural Monte Carlo of the calibrated converter into `build/study/` (about 9 minutes a configuration, outside CI).
 
 `make mc N=200 SEED=S` runs the `linearity` bench at tt on the extracted DAC with N mismatch samples (default 200, at least 2) of the draw S (default 0, the draw that sign-off runs; `signoff sim --seed S`, 0 to 99999) into `build/mc/KIT/seedS/`, outside CI. The 200 samples of seed 0 at commit 06e47ad took 6.5 minutes on ihp-sg13g2 on eight cores with nothing else running, and those of commit ee76036 took 25 minutes on sky130A, partly beside other runs. It collects the figures of every sample into `values.tsv` and writes `summary.md` with the mean, sigma, worst value and yield of each figure against the rows of the sign-off configuration, under a title that names the seed, the samples' run numbers and the commit checked out when the run started. When a sample fails a row, the target ends with an error after the summary is written.
+
+`make -j8 fracq KIT=ihp-sg13g2` sweeps frac(Q) from 0.05 to 0.95 on the dies of `make mc` of the seeds in `SEEDS` (default `0 7`), outside CI (`benches/fracq_sweep.tcl`). For each point it scales every die's LSB array as a change of Ca would scale it, runs the die through the 12-decision loop, its own HBRM and the clamped mapping as the `linearity` post script does, and finds on the mean die the carry from M = 31 to M = 32 (in codes of D) at which each linearity row is first missed on the short and the long side. It writes one file a point into `build/fracq/KIT/` and `table.md` with each row's yield over the dies, the edges, their margins from the dies' mean carry in sigma, the drawn alpha of the point (from `DRAWN`, by default the reference design's, which must be the alpha the draws were made at) and the yield that a Gaussian carry would give. `tclsh benches/fracq_sweep.tcl predict -nominal FOLDER -drawn A -alpha B` gives the figures of a `linearity` run folder's die with Ca scaled from alpha A to B, and `corners -runs 'FOLDER ...' -sigma S` the edges of each folder's die at its own Q.
 
 ## Tools
 
@@ -70,7 +72,7 @@ alo::rom -kit sky130A -code tests/cases/beta.hex
 alo::rom -kit ihp-sg13g2 -code tests/cases/beta_ihp-sg13g2.hex
 ```
 
-The reference design is built by `designs/reference.tcl`, which is the only place where its values are written. Its unit and alpha per kit come from the study in `doc/study.md`, which puts frac(Q) near 0.63 on the extracted DAC at the typical corner of each kit.
+The reference design is built by `designs/reference.tcl`, which is the only place where its values are written. Its unit and alpha per kit come from the study in `doc/study.md`, which puts frac(Q) at 0.62 on sky130A and at 0.46 on ihp-sg13g2 on the extracted DAC at the typical corner.
 
 ## Calibration
 
@@ -183,7 +185,7 @@ Bits 10 to 5 are the MSB array (32 to 1 units), bits 4 to 0 the LSB array (16 to
 |---|---|
 | `tcl/alocap/` | the package: `kits/` (one file per kit), `writers/` (Magic, xschem, SPICE), `dac/` (unit, array, switch, guard ring, bridge DAC, sizing), `rom/` (content file, cell array, logic rows and their router, read path and the whole ROM), `calibration/` (SAR loop, HBRM, output mapping, static figures) |
 | `designs/` | the reference design script |
-| `benches/` | xschem testbenches (`linearity`, `convert`, `read`), their post scripts and shared file readers, the kit parameters of a deck (`deck_params.tcl`), the hand figures of the `convert` and `read` benches, the ROM round trip, the Monte Carlo summary and the HBRM study |
+| `benches/` | xschem testbenches (`linearity`, `convert`, `read`), their post scripts and shared file readers, the kit parameters of a deck (`deck_params.tcl`), the hand figures of the `convert` and `read` benches, the ROM round trip, the Monte Carlo summary, the sweep of frac(Q) on measured dies and the HBRM study |
 | `check/` | numpy cross-check of the weights, the bottom-plate load check and the netlist reducer |
 | `signoff/` | sign-off configurations, locked limits, pending list |
 | `tests/` | tcltest files, `cases/` own inputs (among them the ROM contents `beta.hex` and `beta_ihp-sg13g2.hex`), `fixtures/` files from elsewhere, `faults/` patches |

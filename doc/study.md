@@ -403,7 +403,7 @@ On ihp-sg13g2 the switches on X and B added 8% of C_LS at B with the gates at 0.
 | frac_q | 0.650 | 0.030 | 0.576 to 0.729 | 0.635 | 0.038 | 0.540 to 0.737 |
 | carry_lsb | 31.47 | 0.35 | 30.47 to 32.48 | 31.54 | 0.41 | 30.24 to 32.67 |
 
-Every row holds in all 200 samples on sky130A, with the worst DNL 0.777 LSB (sample 83). On ihp-sg13g2 one die fails two rows: sample 65 has 2 missing codes and a DNL of 1.000 LSB. Its carry from M = 31 to M = 32 is 30.24 codes of D, 3.1 sigma below the mean, because its bit 10 is 0.07% below the mean and bit 9 0.10% above, and HBRM's segment width does not correct the carry of one MSB bit against the others. The next dies by their carry (30.53 and 30.58 codes) have DNLs of 0.833 and 0.847 LSB without a missing code, so the missing codes start near 30.4 codes, 2.8 sigma below the mean, and the yield of those rows is about 99.7% on this kit. The 30 samples that sign-off runs meet every row on both kits. The wider reference switches add fingers to the netlist, and under the same seeds the samples are then other dies: sample 65 of the DAC before the change (commit adb96ee, `signoff sim` of 65 samples) had a carry of 31.55 codes and a DNL of 0.429 LSB, and the earlier run of 200 samples at commit e67e81f met every row, with a worst DNL of 0.833 LSB. The segment-wise calibrator, which corrects each MSB segment and is still to be compared with HBRM (`signoff/pending`), is where such a die would be caught. The full tables with every weight are `build/mc/KIT/summary.md`, which the run writes and which is not committed. The sky130A run took 25 minutes and the ihp-sg13g2 run 24 minutes on eight cores, each partly beside other runs.
+Every row holds in all 200 samples on sky130A, with the worst DNL 0.777 LSB (sample 83). On ihp-sg13g2 one die fails two rows: sample 65 has 2 missing codes and a DNL of 1.000 LSB. Its carry from M = 31 to M = 32 is 30.24 codes of D, 3.1 sigma below the mean, because its bit 10 is 0.07% below the mean and bit 9 0.10% above, and HBRM's segment width does not correct the carry of one MSB bit against the others. The next dies by their carry (30.53 and 30.58 codes) have DNLs of 0.833 and 0.847 LSB without a missing code, so the missing codes start near 30.4 codes, 2.8 sigma below the mean, and the yield of those rows is about 99.7% on this kit. The 30 samples that sign-off runs meet every row on both kits. The wider reference switches add fingers to the netlist, and under the same seeds the samples are then other dies: sample 65 of the DAC before the change (commit adb96ee, `signoff sim` of 65 samples) had a carry of 31.55 codes and a DNL of 0.429 LSB, and the earlier run of 200 samples at commit e67e81f met every row, with a worst DNL of 0.833 LSB. The segment-wise calibrator, which corrects each MSB segment and is still to be compared with HBRM (`signoff/pending`), is where such a die would be caught. The full tables with every weight are the `summary.md` that each run writes (now `build/mc/KIT/seedS/summary.md`), which is not committed. The sky130A run took 25 minutes and the ihp-sg13g2 run 24 minutes on eight cores, each partly beside other runs.
 
 ### ihp-sg13g2 with the mid-supply gates at 0.25 um
 
@@ -431,6 +431,128 @@ Every row holds in all 200 samples on sky130A, with the worst DNL 0.777 LSB (sam
 No die has a missing code now, and the carry step error holds in every die with 0.21 LSB to spare. Four dies exceed the DNL row: samples 50 (1.121 LSB), 99 (1.093), 175 (0.982) and 46 (0.954). Each has a long carry from M = 31 to M = 32, 33.17 to 33.27 codes of D, 2.5 to 2.7 sigma above the mean, so the code at that carry is 1.0 to 1.1 codes too wide. The next dies by their carry (33.04 and 33.02 codes) have DNLs of 0.856 and 0.786 LSB. Before, the failing die had a short carry (30.24 codes, 3.1 sigma below a mean of 31.54), and the dies with DNLs near 0.85 LSB sat at 30.5 codes. The carry's spread is the same (0.42 against 0.41 codes), because it is set by the MIM mismatch of bits 10 to 5, but its mean moved from 31.54 to 32.14 codes. With the mean weights of the 200 dies, 32 (w10 - w9 - w8 - w7 - w6 - w5) / w5 is 32.08 codes, so the shift lies in the extracted weights of bits 10 to 5, which the new switch cells and routes changed, and not in HBRM. The long side of the carry reaches the DNL row sooner (about 33.1 codes) than the short side reaches a missing code (about 30.4 codes). The dnl rows over 200 dies therefore fall from 199/200 to 196/200, while the missing-code rows rise to 200/200. The 30 samples that sign-off runs meet every row. HBRM's one segment width does not correct the carry of one MSB bit against the others, and the segment-wise calibrator, still to be compared (`signoff/pending`), is where such a die would be caught.
 
 Sample 65, which had 2 missing codes and a DNL of 1.000 LSB at commit ee76036, is another die under the same seed now, because the netlist holds other devices: it has a carry of 32.49 codes, no missing code, a DNL of 0.372 LSB and an INL of 0.911 LSB.
+
+### The carry's window and frac(Q)
+
+HBRM measures one segment width for every MSB segment, so the carry from M = 31 to M = 32, which sets bit 10 against bits 9 to 5, keeps the mismatch of those bits (finding 27 of the design review). A die meets the DNL row while that carry lies inside a window of carries, in codes of D. A long carry widens the code at the carry, and a short one narrows it to a missing code. The window's place depends on frac(Q) and on the die's S_m, so Ca sets it. The carry's mean and sigma are set by the MSB array and do not move with Ca.
+
+`make mc N=200 KIT=ihp-sg13g2` drew the project's seed 0 and `make mc N=200 KIT=ihp-sg13g2 SEED=7` a second draw, both at commit 3941a69 with the DAC drawn at alpha 1.328 (it is the DAC of commit 06e47ad, and seed 0 gave the same figures as that commit's run above, die for die). Seed 7 was chosen as the second draw. The two draws took 7.9 and 6.5 minutes on eight cores, partly beside trial runs of the sweep below.
+
+`make -j6 fracq KIT=ihp-sg13g2` then ran the 400 dies of both draws through `benches/fracq_sweep.tcl` at 19 points of frac(Q). At each point, each die's LSB array is scaled as a change of Ca would scale it (Q - 1 = (C_LS + C_PB) / Ca, divided by the same ratio of Ca on every die), and the die goes through the 12-decision loop, its own HBRM (the seed of its run, as the `linearity` post script takes it) and the clamped mapping. The window's edges are found on the mean die of the 400 by setting its bit 10 so that the carry takes a given value and bisecting on it. The margin of an edge is its distance from the dies' mean carry, 32.102 codes, in the dies' sigma of 0.419 codes (the carry that the weights predict, 2 (w10 - w9 - w8 - w7 - w6 - w5) in codes of D, which the bench's measured `carry_lsb` follows within the `carry_step` error). The drawn alpha of each point is the drawn 1.328 moved by the change of the measured alpha (1.3577 at tt), because the wiring beside Ca does not scale with it. No point has a reversal, and the INL edges lie 7.1 to 8.3 sigma out at every point, so the table leaves them out.
+
+| frac(Q) | alpha drawn | mean S_m | dies with S_m under 49 | DNL yield | worst DNL | DNL edges (codes) | margins short, long (sigma) | Gaussian estimate of the DNL yield | missing-code edge | its margin (sigma) |
+|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| 0.05 | 1.3632 | 48.221 | 400 | 398/400 | 1.010 LSB | 30.844, 33.153 | 3.00, 2.51 | 0.9926 | 30.651 | 3.46 |
+| 0.10 | 1.3601 | 48.360 | 399 | 396/400 | 1.065 LSB | 30.781, 33.091 | 3.15, 2.36 | 0.9900 | 30.588 | 3.61 |
+| 0.15 | 1.3571 | 48.521 | 388 | 396/400 | 1.149 LSB | 30.719, 33.028 | 3.30, 2.21 | 0.9860 | 30.526 | 3.76 |
+| 0.20 | 1.3542 | 48.706 | 344 | 395/400 | 1.205 LSB | 30.657, 32.966 | 3.45, 2.06 | 0.9801 | 30.464 | 3.91 |
+| 0.25 | 1.3512 | 48.938 | 237 | 392/400 | 1.233 LSB | 30.595, 32.904 | 3.60, 1.91 | 0.9721 | 30.402 | 4.06 |
+| 0.30 | 1.3482 | 49.175 | 120 | 396/400 | 1.065 LSB | 30.533, 33.477 | 3.74, 3.28 | 0.9994 | 30.341 | 4.20 |
+| 0.35 | 1.3453 | 49.402 | 44 | 398/400 | 1.121 LSB | 30.472, 33.414 | 3.89, 3.13 | 0.9991 | 30.279 | 4.35 |
+| 0.40 | 1.3423 | 49.602 | 3 | 399/400 | 1.205 LSB | 30.411, 33.353 | 4.03, 2.98 | 0.9986 | 30.218 | 4.49 |
+| 0.45 | 1.3394 | 49.751 | 0 | 400/400 | 0.870 LSB | 30.350, 33.292 | 4.18, 2.84 | 0.9977 | 30.158 | 4.64 |
+| 0.50 | 1.3365 | 49.851 | 0 | 398/400 | 0.926 LSB | 30.289, 33.231 | 4.32, 2.69 | 0.9965 | 30.097 | 4.78 |
+| 0.55 | 1.3336 | 49.913 | 0 | 398/400 | 1.010 LSB | 30.229, 33.171 | 4.47, 2.55 | 0.9946 | 30.037 | 4.93 |
+| 0.60 | 1.3307 | 49.949 | 0 | 396/400 | 1.065 LSB | 30.169, 33.110 | 4.61, 2.41 | 0.9919 | 29.976 | 5.07 |
+| 0.65 | 1.3278 | 49.976 | 0 | 395/400 | 1.121 LSB | 30.109, 33.045 | 4.75, 2.25 | 0.9878 | 29.917 | 5.21 |
+| 0.70 | 1.3250 | 49.987 | 0 | 393/400 | 1.191 LSB | 30.049, 32.981 | 4.90, 2.10 | 0.9820 | 29.857 | 5.36 |
+| 0.75 | 1.3221 | 49.993 | 0 | 388/400 | 1.247 LSB | 29.990, 32.916 | 5.04, 1.94 | 0.9740 | 29.798 | 5.50 |
+| 0.80 | 1.3193 | 49.995 | 0 | 384/400 | 1.302 LSB | 29.931, 32.852 | 5.18, 1.79 | 0.9633 | 29.739 | 5.64 |
+| 0.85 | 1.3164 | 49.996 | 0 | 376/400 | 1.386 LSB | 29.872, 32.788 | 5.32, 1.64 | 0.9492 | 29.680 | 5.78 |
+| 0.90 | 1.3136 | 50.002 | 0 | 373/400 | 1.442 LSB | 29.813, 32.728 | 5.46, 1.49 | 0.9323 | 29.621 | 5.92 |
+| 0.95 | 1.3108 | 50.034 | 0 | 368/400 | 1.470 LSB | 29.755, 32.669 | 5.60, 1.35 | 0.9120 | 29.563 | 6.06 |
+
+The window is 2.31 codes wide where the mean S_m is under 49 (frac(Q) up to 0.25) and 2.94 codes wide above it, and within each branch both edges fall by 1.2 codes for each unit of frac(Q). S_m counts the partial codes at both ends of the segment, and while it stays under 49 the clamp of the output mapping (within S_m/2 raw codes of the segment's centre) leaves out the outermost raw code at each end, so the clamped code at the carry takes that raw code's width as well and reaches the DNL limit 0.6 codes of D sooner (one raw code is 32/S_m = 0.65 codes of D). The window is highest just above the branch, at frac(Q) 0.30 in the sweep, with margins of 3.74 and 3.28 sigma, but there S_m scatters by 0.3 raw codes from die to die (HBRM's own noise on the partial codes), and the dies whose S_m falls under 49 take the lower branch: 120 of the 400 dies at frac(Q) 0.30 and 44 at 0.35, and each of the seven dies that fail at 0.30 to 0.40 has an S_m under 49. The long edge's margin falls below 3 sigma from frac(Q) 0.40 up. frac(Q) alone therefore cannot put both edges 3 sigma from the carry's mean: the 2.94-code window holds 7.0 sigma, but its middle lies 0.2 to 0.6 codes below the carry's mean wherever S_m keeps clear of 49. The best point is frac(Q) 0.45, the lowest point at which no die's S_m falls under 49 (mean 49.75, 3.8 sigma of its die-to-die spread above 49). There all 400 dies meet every row, the long edge is 2.84 sigma out and the short edges 4.18 (DNL) and 4.64 sigma (missing code), and a Gaussian carry would give 99.77% for the DNL row against 98.78% at the former frac(Q) of 0.65.
+
+The counted yields follow the estimate from the mean die where S_m keeps clear of 49: the 395 of 400 dies at frac(Q) 0.65 are the 196 and 199 of the two draws, die for die the dies that the `linearity` post script failed, and a Gaussian carry predicts 4.9 failing dies of 400 there. The long edge there, 33.045 codes, lies between the longest carry of a passing die (33.005 codes, sample 178 of seed 0) and the shortest of a failing one (33.140 codes, sample 70036), both as the weights predict them.
+
+### Ca on ihp-sg13g2 from the sweep
+
+Drawn alpha 1.3394 gives frac(Q) 0.45 by the sweep's rule, and the DAC is now drawn at alpha 1.339. `tclsh benches/fracq_sweep.tcl predict` on the tt die of seed 0's run, with Ca scaled from alpha 1.328 to 1.339, and `signoff sim signoff/alocap_ihp-sg13g2.toml linearity --samples 0` on the DAC drawn at 1.339 (before commit e03c42b, the same DAC as that commit) compare as below.
+
+| tt | margin | frac(Q) | S_m | DNL | INL | carry |
+|---|---:|---:|---:|---:|---:|---:|
+| sweep's rule on the DAC at 1.328 | 1.3084 | 0.4568 | 49.630859 | 0.3581 LSB | 0.6167 LSB | 32.077 codes |
+| DAC drawn at 1.339 | 1.3083 | 0.4599 | 49.630859 | 0.3581 LSB | 0.6167 LSB | 32.077 codes |
+
+The carry is the one the weights predict, which Ca does not move (the bench's `carry_lsb` is 32.105 codes). frac(Q) comes out 0.003 higher than the rule gives, because the drawn Ca is snapped to the grid, and S_m, DNL and INL are the same to the last digit.
+
+At the corners the same run gives the windows below (`tclsh benches/fracq_sweep.tcl corners` on its folders, each corner's die at its own Q, margins in the tt sigma of 0.419 codes from that die's carry). ss_hot and ss_cold sit 0.02 lower in frac(Q) and so 0.03 codes higher in their long edge, and ff_hot has a carry 0.27 codes shorter.
+
+| corner | frac(Q) | carry (codes) | DNL edges | margins short, long (sigma) | missing-code edge | its margin (sigma) |
+|---|---:|---:|---:|---:|---:|---:|
+| tt | 0.460 | 32.077 | 30.336, 33.277 | 4.16, 2.87 | 30.143 | 4.61 |
+| ss_hot | 0.439 | 32.041 | 30.358, 33.300 | 4.02, 3.00 | 30.165 | 4.48 |
+| ss_cold | 0.437 | 32.077 | 30.362, 33.304 | 4.09, 2.93 | 30.170 | 4.55 |
+| ff_hot | 0.463 | 31.811 | 30.326, 33.268 | 3.54, 3.48 | 30.134 | 4.00 |
+
+Every corner meets every row with the nominal die (DNL 0.358 LSB, INL 0.617 to 0.700 LSB, carry step error 0.025 to 0.074 LSB), and its S_m is 49.61 to 49.75, clear of 49.
+
+### Both draws after the change
+
+`make mc N=200 KIT=ihp-sg13g2` and the same with `SEED=7` were run again at commit e03c42b, the DAC drawn at alpha 1.339 (13.5 and 10.8 minutes on eight cores, partly beside the sky130A runs below). The Ca device is another size, so under the same seeds the samples are other dies than before. The table gives each draw's figures before (commit 3941a69, alpha 1.328) and after. The carry is the bench's `carry_lsb`.
+
+| figure and row | seed 0 before | seed 7 before | seed 0 after | seed 7 after |
+|---|---|---|---|---|
+| margin, ratio_margin (at least 1.05): mean, worst | 1.2984, 1.2942 | 1.2985, 1.2932 | 1.3084, 1.3042 | 1.3081, 1.3034 |
+| missing codes, missing_codes (at most 0): yield | 200/200 | 200/200 | 200/200 | 200/200 |
+| DNL, dnl (at most 0.9 LSB): mean, worst, yield | 0.402, 1.121, 196/200 | 0.396, 1.010, 199/200 | 0.372, 0.717, 200/200 | 0.371, 0.609, 200/200 |
+| INL, inl (at most 2 LSB): mean, worst, yield | 0.758, 1.162, 200/200 | 0.761, 1.091, 200/200 | 0.775, 1.204, 200/200 | 0.791, 1.145, 200/200 |
+| reversals, monotonic (at most 0): yield | 200/200 | 200/200 | 200/200 | 200/200 |
+| carry step error, carry_step (at most 0.25 LSB): mean, worst | 0.033, 0.042 | 0.033, 0.042 | 0.033, 0.042 | 0.033, 0.041 |
+| headroom of B, bridge_rails (at least 0 V): worst | 0.2995 V | 0.2996 V | 0.2996 V | 0.2995 V |
+| S_m: mean, least | 49.974, 49.721 | 49.975, 49.609 | 49.761, 48.961 | 49.763, 49.061 |
+| frac(Q): mean, sigma | 0.647, 0.027 | 0.643, 0.034 | 0.457, 0.029 | 0.464, 0.031 |
+| carry (codes of D): mean, sigma | 32.139, 0.419 | 32.131, 0.419 | 32.070, 0.393 | 32.175, 0.395 |
+
+Every die of both draws now meets every row, where the dnl rows held in 196 and 199 of 200 before. One die has an S_m under 49 (sample 127 of seed 0, 48.961), and its carry keeps it inside the lower branch's window. A point of the sweep at the new dies' own Q (`tclsh benches/fracq_sweep.tcl point` with `-frac 0.4599` on both draws after, Ca ratio 1) gives the estimate from mean and sigma beside the counted yield, with the carry that the weights predict (mean 32.090, sigma 0.397 over the 400 dies):
+
+| row | edges (codes) | margins short, long (sigma) | estimated yield | counted yield |
+|---|---|---|---|---|
+| missing_codes, missing_codes_mc | 30.142, none | 4.90, none | 100.00% | 400/400 |
+| dnl, dnl_mc | 30.335, 33.277 | 4.42, 2.99 | 99.86% | 400/400 |
+| inl, inl_mc | 28.967, 35.097 | 7.86, 7.57 | 100.00% | 400/400 |
+| monotonic, monotonic_mc | none, none | | 100.00% | 400/400 |
+
+Before the change the same estimate for the dnl rows was 98.78% (frac(Q) 0.65, margins 4.75 and 2.25 sigma) against the 395 of 400 counted. The rows that do not follow the carry are far from their limits in both draws: the margin's mean less 3 sigma is 1.3037 and 1.3031 against 1.05, and the carry step error's mean plus 3 sigma is at most 0.046 LSB against 0.25. The long edge lies 2.99 sigma from the new dies' mean carry (2.87 sigma from the tt die's carry in the sigma of the dies before), short of 3 sigma for the reason given above, and frac(Q) 0.46 is kept as the best point.
+
+### sky130A at the design as it is
+
+`make mc N=200` and `make mc N=200 SEED=7` on sky130A at commit 3941a69 (alpha 1.27, the design unchanged by this study) took 17.9 and 19.7 minutes on eight cores, beside the ihp-sg13g2 runs. Both draws meet every row in every die.
+
+| figure and row | seed 0 | seed 7 |
+|---|---|---|
+| margin, ratio_margin (at least 1.05): mean, worst | 1.2491, 1.2452 | 1.2492, 1.2452 |
+| missing codes, missing_codes: yield | 200/200 | 200/200 |
+| DNL, dnl (at most 0.9 LSB): mean, worst, yield | 0.438, 0.791, 200/200 | 0.445, 0.721, 200/200 |
+| INL, inl (at most 2 LSB): mean, worst, yield | 1.030, 1.317, 200/200 | 1.038, 1.443, 200/200 |
+| reversals, monotonic: yield | 200/200 | 200/200 |
+| carry step error, carry_step (at most 0.25 LSB): mean, worst | 0.069, 0.083 | 0.067, 0.084 |
+| S_m: mean, least | 51.991, 51.850 | 51.990, 51.760 |
+| frac(Q): mean, sigma | 0.619, 0.029 | 0.616, 0.032 |
+| carry (codes of D): mean, sigma | 31.555, 0.350 | 31.568, 0.365 |
+
+`make -j6 fracq` on sky130A swept the same 19 points on these 400 dies, and a point at their own Q (`-frac 0.6187`) gives the windows below, with the carry that the weights predict (mean 31.494, sigma 0.357). Both edges lie more than 3 sigma from the mean at tt, so Ca stays as it is.
+
+| row | edges (codes) | margins short, long (sigma) | estimated yield | counted yield |
+|---|---|---|---|---|
+| missing_codes, missing_codes_mc | 30.021, none | 4.12, none | 100.00% | 400/400 |
+| dnl, dnl_mc | 30.213, 33.097 | 3.59, 4.49 | 99.98% | 400/400 |
+| inl, inl_mc | 28.991, 34.685 | 7.01, 8.93 | 100.00% | 400/400 |
+| monotonic, monotonic_mc | none, none | | 100.00% | 400/400 |
+
+The sky130A window has the same shape as that of ihp-sg13g2: 2.88 codes wide at its frac(Q) of 0.62, with both edges falling by 1.2 codes for each unit of frac(Q). Every die meets every row from frac(Q) 0.50 to 0.75. Below 0.50 the short edge comes within 3 sigma of the carry (2.87 sigma at 0.40), and from 0.25 down the dies whose S_m falls under 51 take the narrower branch, with missing codes in 2 to 4 dies. From 0.80 up, the dies whose S_m rises past 52.0 get missing codes (2 to 20 of 400), and the dnl rows hold in 397 down to 328 of 400 dies, which the mean die, at an S_m of 52.0, does not show. sky130A's carry lies 0.61 codes below that of ihp-sg13g2, nearer the middle of its window, which is why its frac(Q) of 0.62 serves.
+
+The corners of the sky130A run of the same commit (`signoff sim signoff/alocap_sky130A.toml linearity --samples 0`, margins in the tt sigma of 0.357 codes) give:
+
+| corner | frac(Q) | carry (codes) | DNL edges | margins short, long (sigma) | missing-code edge | its margin (sigma) |
+|---|---:|---:|---:|---:|---:|---:|
+| tt | 0.619 | 31.487 | 30.213, 33.097 | 3.57, 4.51 | 30.020 | 4.11 |
+| ss_hot | 0.603 | 31.518 | 30.232, 33.116 | 3.60, 4.47 | 30.039 | 4.14 |
+| ss_cold | 0.603 | 31.553 | 30.231, 33.115 | 3.70, 4.38 | 30.039 | 4.24 |
+| ff_hot | 0.619 | 30.943 | 30.196, 33.080 | 2.09, 5.99 | 30.004 | 2.63 |
+
+At ff_hot the carry of sky130A is 0.54 codes shorter than at tt, because the plates that go to `vrefp` settle short of it there (section Weights that describe the converter), so its short edges lie only 2.09 sigma (DNL) and 2.63 sigma (missing code) from it. If the mismatch spread at ff_hot is that of tt, 1.8% of dies would miss the DNL row at that corner. Raising frac(Q) lowers both edges by 1.2 codes for each unit, so even frac(Q) 0.75, the last point before S_m leaves its branch, would lower the short edge by only 0.15 codes, to 2.5 sigma, while the mismatch samples run at tt alone. The shortfall is the ff_hot leakage of the `vin` and `vcm` gates, not Ca, and it is left as an open finding (design review, finding 27); no mismatch run is made at ff_hot.
 
 ## Trim ROM
 
@@ -692,5 +814,5 @@ With the 60 fF unit, frac(Q) should be set near 0.625 at the typical corner, the
 
 ### Ca on ihp-sg13g2
 
-The first extraction of the 60 fF DAC, drawn at alpha 1.3, gave a margin of 1.1472 at tt with C_PB/C_LS of 14.4%, so Q = 32 / 1.1472 = 27.89 and frac(Q) 0.89. Q follows 32 divided by the margin, and the margin follows the drawn alpha, so alpha 1.3 x 1.1584 / 1.1472 = 1.313 moves Q to 27.63, frac(Q) 0.63. The DAC drawn at alpha 1.313 (Ca 81.3 fF, 4.13 x 12.91 um) measures frac(Q) 0.634 at tt, 0.429 at ss_hot, 0.406 at ss_cold and 0.567 at ff_hot, and 0.536 to 0.705 over the 30 samples (section on the linearity bench). With the mid-supply gates at 0.25 um, the gate at B shrank from 227 fF to 37 fF and C_PB/C_LS fell from 14.4% to 3.65%, so at alpha 1.313 the margin rose to 1.2846 and Q fell to 24.91, frac(Q) 0.91 (a trial DAC, `signoff sim` of the `linearity` bench), where one of the 30 mismatch samples gave a DNL of 0.968 LSB. By the same rule, alpha 1.313 x 1.2995 / 1.2846 = 1.328 moves Q to 24.63, and the DAC drawn at alpha 1.328 measures frac(Q) 0.647 at tt, 0.626 at ss_hot, 0.624 at ss_cold and 0.650 at ff_hot, and 0.600 to 0.716 over the 30 samples (CI run of commit 06e47ad). The default S_m of the trim ROM is that run's 50.000 at tt (word 0x6400), and its trim word is 1.328 in Q1.7 (0xAA). `designs/reference.tcl` holds the 60 fF unit and alpha 1.328 for ihp-sg13g2.
+The first extraction of the 60 fF DAC, drawn at alpha 1.3, gave a margin of 1.1472 at tt with C_PB/C_LS of 14.4%, so Q = 32 / 1.1472 = 27.89 and frac(Q) 0.89. Q follows 32 divided by the margin, and the margin follows the drawn alpha, so alpha 1.3 x 1.1584 / 1.1472 = 1.313 moves Q to 27.63, frac(Q) 0.63. The DAC drawn at alpha 1.313 (Ca 81.3 fF, 4.13 x 12.91 um) measures frac(Q) 0.634 at tt, 0.429 at ss_hot, 0.406 at ss_cold and 0.567 at ff_hot, and 0.536 to 0.705 over the 30 samples (section on the linearity bench). With the mid-supply gates at 0.25 um, the gate at B shrank from 227 fF to 37 fF and C_PB/C_LS fell from 14.4% to 3.65%, so at alpha 1.313 the margin rose to 1.2846 and Q fell to 24.91, frac(Q) 0.91 (a trial DAC, `signoff sim` of the `linearity` bench), where one of the 30 mismatch samples gave a DNL of 0.968 LSB. By the same rule, alpha 1.313 x 1.2995 / 1.2846 = 1.328 moves Q to 24.63, and the DAC drawn at alpha 1.328 measures frac(Q) 0.647 at tt, 0.626 at ss_hot, 0.624 at ss_cold and 0.650 at ff_hot, and 0.600 to 0.716 over the 30 samples (CI run of commit 06e47ad). The default S_m of the trim ROM is that run's 50.000 at tt (word 0x6400), and its trim word is 1.328 in Q1.7 (0xAA). `designs/reference.tcl` held the 60 fF unit and alpha 1.328 for ihp-sg13g2 until the sweep of frac(Q) on 400 extracted dies (section The carry's window and frac(Q)) set alpha 1.339, frac(Q) 0.460 at tt, where the default S_m is 49.630859 (word 0x6343) and the trim word 0xAB.
 
