@@ -43,19 +43,13 @@ proc fracq::dies {runs corner} {
     return $dies
 }
 
-# Read one figure of a bench log, printed as "name = number"
-proc fracq::figure {path name} {
-    if {![file readable $path]} {
-        error "no readable log $path"
+# Measured alpha of a run folder, from its bench log
+proc fracq::nominal_alpha {folder} {
+    set figures [mc::read_log [file join $folder run.log] bench]
+    if {![dict exists $figures alpha]} {
+        error "[file join $folder run.log] prints no alpha"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set found [regexp -all -inline -line "^$name = (\\S+)\$" $text]
-    if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
-        error "$path holds no single figure '$name = number'"
-    }
-    return [lindex $found 1]
+    return [dict get $figures alpha]
 }
 
 # The nominal die of a run folder: its weights, Q and measured alpha
@@ -64,7 +58,7 @@ proc fracq::nominal {folder} {
     set measured [alo::cal::read_weights [file join $folder weights.txt]]
     set weights [dict get $measured weights]
     return [dict merge $measured [dict create name [file tail $folder] seed 1 \
-        q [alo::cal::unit_ratio $weights $lsb_bits] alpha [figure [file join $folder run.log] alpha]]]
+        q [alo::cal::unit_ratio $weights $lsb_bits] alpha [nominal_alpha $folder]]]
 }
 
 # Ratio of the new Ca to the drawn one that takes the nominal Q to q
@@ -110,9 +104,7 @@ proc fracq::alpha_ratio {drawn measured alpha} {
 # Mid-scale carry that the weights predict, 2 (w_MSB - the other MSB weights), in codes of D
 proc fracq::carry {weights} {
     variable lsb_bits
-    set msb [alo::cal::msb_weights $weights $lsb_bits]
-    set others [tcl::mathop::+ 0.0 {*}[lrange $msb 1 end]]
-    return [expr {2.0 * ([lindex $msb 0] - $others) / [alo::cal::code_width $weights $lsb_bits]}]
+    return [dict get [alo::cal::carry_step $weights 0.0 0.0 $lsb_bits] predicted]
 }
 
 # The weights with the MSB weight set so that the carry is c codes of D

@@ -149,11 +149,15 @@ test point-2.1 {a frac(Q) of 1 and a garbled one fail} -body {
 test point-2.2 {a run folder without a sample folder, and a nominal folder without its log, fail} -body {
     list [run point -runs $runs/two/tt -nominal $runs/two/tt -frac 0.4 -drawn 1.328 -out [file join $folder x.tsv]] \
         [run point -runs $runs/two -nominal $runs/two/tt_sample_3 -frac 0.4 -drawn 1.328 -out [file join $folder x.tsv]]
-} -result [list [list 1 "fracq_sweep: no sample folder tt_sample_N in $runs/two/tt"] [list 1 "fracq_sweep: no readable log $runs/two/tt_sample_3/run.log"]]
+} -result [list [list 1 "fracq_sweep: no sample folder tt_sample_N in $runs/two/tt"] [list 1 "fracq_sweep: no run.log in $runs/two/tt_sample_3"]]
 
 test point-2.3 {a garbled weights file fails with its line} -body {
     run point -runs $runs/garbled -nominal $runs/two/tt -frac 0.4 -drawn 1.328 -out [file join $folder x.tsv]
 } -result [list 1 "fracq_sweep: weights: line 3 of $runs/garbled/tt_sample_1/weights.txt is not 'name = number': 'weight_8 = 1.15x-01'"]
+
+test point-2.4 {a nominal folder whose log prints no alpha fails} -body {
+    run predict -nominal $runs/no_alpha -drawn 1.328 -alpha 1.339
+} -result [list 1 "fracq_sweep: $runs/no_alpha/run.log prints no alpha"]
 
 test read-2.1 {a point file that is missing, garbled, short of a die or short of an edge fails} -body {
     lmap name {nofile garbled short_die no_edge} {
