@@ -462,7 +462,7 @@ HBRM measures one segment width for every MSB segment, so the carry from M = 31 
 | 0.90 | 1.3136 | 50.002 | 0 | 373/400 | 1.442 LSB | 29.813, 32.728 | 5.46, 1.49 | 0.9323 | 29.621 | 5.92 |
 | 0.95 | 1.3108 | 50.034 | 0 | 368/400 | 1.470 LSB | 29.755, 32.669 | 5.60, 1.35 | 0.9120 | 29.563 | 6.06 |
 
-The window is 2.31 codes wide where the mean S_m is under 49 (frac(Q) up to 0.25) and 2.94 codes wide above it, and within each branch both edges fall by 1.2 codes for each unit of frac(Q). S_m counts the partial codes at both ends of the segment, and while it stays under 49 the clamp of the output mapping (within S_m/2 raw codes of the segment's centre) leaves out the outermost raw code at each end, so the clamped code at the carry takes that raw code's width as well and reaches the DNL limit 0.6 codes of D sooner (one raw code is 32/S_m = 0.65 codes of D). The window is highest just above the branch, at frac(Q) 0.30 in the sweep, with margins of 3.74 and 3.28 sigma, but there S_m scatters by 0.3 raw codes from die to die (HBRM's own noise on the partial codes), and the dies whose S_m falls under 49 take the lower branch: 120 of the 400 dies at frac(Q) 0.30 and 44 at 0.35, and each of the seven dies that fail at 0.30 to 0.40 has an S_m under 49. The long edge's margin falls below 3 sigma from frac(Q) 0.40 up. frac(Q) alone therefore cannot put both edges 3 sigma from the carry's mean: the 2.94-code window holds 7.0 sigma, but its middle lies 0.2 to 0.6 codes below the carry's mean wherever S_m keeps clear of 49. The best point is frac(Q) 0.45, the lowest point at which no die's S_m falls under 49 (mean 49.75, 3.8 sigma of its die-to-die spread above 49). There all 400 dies meet every row, the long edge is 2.84 sigma out and the short edges 4.18 (DNL) and 4.64 sigma (missing code), and a Gaussian carry would give 99.77% for the DNL row against 98.78% at the former frac(Q) of 0.65.
+The window is 2.31 codes wide where the mean S_m is under 49 (frac(Q) up to 0.25) and 2.94 codes wide above it, and within each branch both edges fall by 1.2 codes for each unit of frac(Q). S_m counts the partial codes at both ends of the segment, and while it stays under 49 the clamp of the output mapping (within S_m/2 raw codes of the segment's centre) leaves out the outermost raw code at each end, so the clamped code at the carry takes that raw code's width as well and reaches the DNL limit 0.6 codes of D sooner (one raw code is 32/S_m = 0.65 codes of D). The window is highest just above the branch, at frac(Q) 0.30 in the sweep, with margins of 3.74 and 3.28 sigma, but there S_m scatters by 0.3 raw codes from die to die (mostly HBRM's own noise on the partial codes, since the dies' 2Q scatters by 0.06), and the dies whose S_m falls under 49 take the lower branch: 120 of the 400 dies at frac(Q) 0.30 and 44 at 0.35, and each of the seven dies that fail at 0.30 to 0.40 has an S_m under 49. The long edge's margin falls below 3 sigma from frac(Q) 0.40 up. frac(Q) alone therefore cannot put both edges 3 sigma from the carry's mean: the 2.94-code window holds 7.0 sigma, but its middle lies 0.28 codes or more below the carry's mean wherever S_m keeps clear of 49 (frac(Q) 0.45 and up). The best point is frac(Q) 0.45, the lowest point at which no die's S_m falls under 49 (mean 49.75, 3.8 sigma of its die-to-die spread above 49). There all 400 dies meet every row, the long edge is 2.84 sigma out and the short edges 4.18 (DNL) and 4.64 sigma (missing code), and a Gaussian carry would give 99.77% for the DNL row against 98.78% at the former frac(Q) of 0.65.
 
 The counted yields follow the estimate from the mean die where S_m keeps clear of 49: the 395 of 400 dies at frac(Q) 0.65 are the 196 and 199 of the two draws, die for die the dies that the `linearity` post script failed, and a Gaussian carry predicts 4.9 failing dies of 400 there. The long edge there, 33.045 codes, lies between the longest carry of a passing die (33.005 codes, sample 178 of seed 0) and the shortest of a failing one (33.140 codes, sample 70036), both as the weights predict them.
 
@@ -475,7 +475,7 @@ Drawn alpha 1.3394 gives frac(Q) 0.45 by the sweep's rule, and the DAC is now dr
 | sweep's rule on the DAC at 1.328 | 1.3084 | 0.4568 | 49.630859 | 0.3581 LSB | 0.6167 LSB | 32.077 codes |
 | DAC drawn at 1.339 | 1.3083 | 0.4599 | 49.630859 | 0.3581 LSB | 0.6167 LSB | 32.077 codes |
 
-The carry is the one the weights predict, which Ca does not move (the bench's `carry_lsb` is 32.105 codes). frac(Q) comes out 0.003 higher than the rule gives, because the drawn Ca is snapped to the grid, and S_m, DNL and INL are the same to the last digit.
+The carry is the one the weights predict, which Ca does not move (the bench's `carry_lsb` is 32.105 codes). frac(Q) comes out 0.003 higher than the rule gives, and S_m, DNL and INL are the same to the last digit.
 
 At the corners the same run gives the windows below (`tclsh benches/fracq_sweep.tcl corners` on its folders, each corner's die at its own Q, margins in the tt sigma of 0.419 codes from that die's carry). ss_hot and ss_cold sit 0.02 lower in frac(Q) and so 0.03 codes higher in their long edge, and ff_hot has a carry 0.27 codes shorter.
 
