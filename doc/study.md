@@ -604,7 +604,7 @@ The access time fell by 30 to 49% at every corner, because the strobe now opens 
 
 Over the 30 mismatch samples at tt of the same CI run, no bit was read wrong on either kit. On sky130A the access time ran from 2.255 to 2.334 ns (mean 2.294 ns, sigma 0.021 ns), the strobe ratio from 1.346 to 1.432 and the bitline of a 1 while the latch is open from 88.23 to 88.92%. On ihp-sg13g2 the access time ran from 2.066 to 2.119 ns (mean 2.091 ns, sigma 0.014 ns), the strobe ratio from 1.451 to 1.520 and the bitline of a 1 while the latch is open from 85.71 to 86.35%.
 
-The read of word 15 with `clk` held high for 2 us changed no bit of `q` at any corner. With one programming via removed (`tests/faults/rom_via_removed.patch`), `errors` was 2 at every corner of both kits in `signoff sim ... read` runs on a patched copy of the working tree of commit e78867f (word 0 reads a 1 on bit 0), and the fault `rom_via_removed` of the CI run failed `spec:rom_pattern` on both kits.
+The read of word 15 with `clk` held high for 2 us changed no bit of `q` at any corner. With one programming via removed (`tests/faults/rom_via_removed.patch`), `errors` was 2 at every corner of both kits in `signoff sim ... read` runs on a patched copy of the working tree of commit e78867f (word 0 reads a 1 on bit 0), and the fault `rom_via_removed` of the CI run failed `spec:rom_pattern` on both kits. The patch then removed the via of word 0, bit 0. With the ihp-sg13g2 content of S_m 49.630859 (word 0x6343), that cell stores a 1 and has no via, so the patch changed nothing and the fault was not caught in the 2-core CI run of commit bdbb044. The patch now removes the via of word 0, bit 2 (row 0, column 4), which stores a 0 on both kits (0x68 and 0x63).
 
 ### Access time against the hand figure
 
