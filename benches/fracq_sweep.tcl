@@ -25,13 +25,7 @@ proc fracq::dies {runs corner} {
         if {![file isdirectory $run]} {
             error "no run folder $run"
         }
-        set found {}
-        foreach folder [glob -nocomplain -directory $run -types d ${corner}_sample_*] {
-            if {![regexp "^${corner}_sample_(\[1-9\]\[0-9\]*)\$" [file tail $folder] -> seed]} {
-                error "$folder is not a sample folder (${corner}_sample_N, N from 1)"
-            }
-            dict set found $seed $folder
-        }
+        set found [mc::sample_folders $run $corner]
         if {![dict size $found]} {
             error "no sample folder ${corner}_sample_N in $run"
         }

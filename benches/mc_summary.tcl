@@ -100,6 +100,18 @@ proc mc::read_log {path kind} {
     return $figures
 }
 
+# Find the sample folders of a corner in a run folder, as a dict of run number and folder
+proc mc::sample_folders {runs corner} {
+    set found {}
+    foreach folder [glob -nocomplain -directory $runs -types d ${corner}_sample_*] {
+        if {![regexp "^${corner}_sample_(\[1-9\]\[0-9\]*)\$" [file tail $folder] -> number]} {
+            error "$folder is not a sample folder (${corner}_sample_K, K from 1)"
+        }
+        dict set found $number $folder
+    }
+    return $found
+}
+
 # Collect the figures of every sample folder of a corner
 # Sample K of seed S is the folder CORNER_sample_(S x 10000 + K), and the
 # values are numbered by K.
@@ -110,12 +122,9 @@ proc mc::collect {runs samples corner {seed 0}} {
     set first [sample_seed $seed 1]
     set last [sample_seed $seed $samples]
 
-    # Find the sample folders and check their numbers against the seed and the count
+    # Check the sample folders' numbers against the seed and the count
     set found {}
-    foreach folder [glob -nocomplain -directory $runs -types d ${corner}_sample_*] {
-        if {![regexp "^${corner}_sample_(\[1-9\]\[0-9\]*)\$" [file tail $folder] -> number]} {
-            error "$folder is not a sample folder (${corner}_sample_K, K from 1)"
-        }
+    dict for {number folder} [sample_folders $runs $corner] {
         if {$number < $first || $number > $last} {
             error "sample folder [file tail $folder] is not one of the $samples samples of seed $seed (${corner}_sample_$first to ${corner}_sample_$last)"
         }
