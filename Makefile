@@ -4,7 +4,7 @@ KIT ?= sky130A
 BUILD := build/$(KIT)
 XSCHEMRC := $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
 
-.PHONY: all test signoff study mc fracq clean
+.PHONY: all test signoff check-layout study mc fracq clean
 
 BENCHES := linearity convert read
 
@@ -30,6 +30,10 @@ test: all
 
 signoff: all
 	signoff run signoff/alocap_$(KIT).toml
+
+# Dummy rings and the tap ring of the built DAC, judged on its flattened geometry
+check-layout: $(BUILD)/spice/bridge_dac.spice
+	tclsh check/layout.tcl $(KIT) $(BUILD)/mag/bridge_dac.mag
 
 # Monte Carlo of the linearity bench at tt on the extracted DAC (make mc N=200 SEED=7), outside CI
 # SEED picks another draw of the samples (signoff sim --seed), 0 being the

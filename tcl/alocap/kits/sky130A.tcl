@@ -17,6 +17,7 @@ dict create \
             poly poly polyc polycont nwell nwell
             nmos nmos pmos pmos nmos_lvt nmoslvt pmos_lvt pmoslvt
         }
+        saved {mimcc mimcapcontact}
     } \
     xschem {
         rcfile_rel libs.tech/xschem/xschemrc

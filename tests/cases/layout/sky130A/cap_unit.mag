@@ -1,0 +1,38 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1798083930
+<< checkpaint >>
+rect -1589 939 1589 1589
+rect -1593 -1589 1589 939
+rect -1593 -1637 1001 -1589
+rect -1589 -1642 997 -1637
+<< metal2 >>
+rect -333 -377 -324 -321
+rect -268 -377 -259 -321
+<< via2 >>
+rect -324 -377 -268 -321
+<< metal3 >>
+rect -329 -321 329 329
+rect -329 -377 -324 -321
+rect -268 -329 329 -321
+rect -268 -377 -263 -329
+rect -329 -382 -263 -377
+<< mimcap >>
+rect -301 261 301 301
+rect -301 -261 -261 261
+rect 261 -261 301 261
+rect -301 -301 301 -261
+<< mimcapcontact >>
+rect -261 -261 261 261
+<< metal4 >>
+rect -262 261 262 262
+rect -262 -261 -261 261
+rect 261 -261 262 261
+rect -262 -262 262 -261
+<< labels >>
+rlabel metal4 -237 -237 237 237 0 top
+port 1 nsew signal bidirectional
+rlabel metal3 -329 -382 -263 -329 0 bot
+port 2 nsew signal bidirectional
+<< end >>

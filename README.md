@@ -26,7 +26,7 @@ make            # draws the reference design for KIT (default sky130A, or KIT=ih
 make test       # runs the test suite; the last line is "N passed, N failed"
 ```
 
-`make signoff` builds and then runs `signoff run signoff/alocap_$(KIT).toml`. `make -j4 study` runs the behavioural Monte Carlo of the calibrated converter into `build/study/` (about 9 minutes a configuration, outside CI).
+`make signoff` builds and then runs `signoff run signoff/alocap_$(KIT).toml`. `make check-layout` builds and then checks the dummy rings and the tap ring of the DAC (section Layout check). `make -j4 study` runs the behavioural Monte Carlo of the calibrated converter into `build/study/` (about 9 minutes a configuration, outside CI).
 
 `make mc N=200 SEED=S` runs the `linearity` bench at tt on the extracted DAC with N mismatch samples (default 200, at least 2) of the draw S (default 0, the draw that sign-off runs; `signoff sim --seed S`, 0 to 99999) into `build/mc/KIT/seedS/`, outside CI. The 200 samples of seed 0 at commit 06e47ad took 6.5 minutes on ihp-sg13g2 on eight cores with nothing else running, and those of commit ee76036 took 25 minutes on sky130A, partly beside other runs. It collects the figures of every sample into `values.tsv` and writes `summary.md` with the mean, sigma, worst value and yield of each figure against the rows of the sign-off configuration, under a title that names the seed, the samples' run numbers and the commit checked out when the run started. When a sample fails a row, the target ends with an error after the summary is written.
 
@@ -116,6 +116,17 @@ The rows `settle` and `energy` (stretch) read this bench, and the own row `acqui
 
 `check/plate_load.py` reads the same netlist and prints each bottom plate's MIM, wiring and switch capacitance, its load ratio k and a fit of the load to the switch width on the plate. The fit gives the `switch plate` figures of the kit files, from which `alo::dac::plate_sizing` widens each bit's reference switches by 1 + 2k.
 
+## Layout check
+
+`make check-layout` reads `build/KIT/mag/bridge_dac.mag` and every cell below it, flattens them with each use's transform and judges the geometry alone, so a renamed cell can't hide a fault. `tclsh check/layout.tcl KIT FILE.mag` checks any cell in the same way. The check is `alo::check::layout` in `tcl/alocap/checks/`.
+
+MIM devices of equal size that sit closer to each other than their own size form an array, whose grid is their least pitch along a row and a column. The shield net of an array is the net of the largest metal area under it below the bottom plate, and its active units are the devices whose top plate is on the commonest top-plate net other than the shield. The check requires:
+
+- a MIM at every grid place next to an active unit, corners included, with both plates on the shield net, and both plates on the shield net for every other device of the array that is not active;
+- where the cell holds transistors, one closed loop of tap diffusion (the tap and its contacts) and one of the tap contact layer around every array, every single MIM and the box of the transistors. Two pieces that share only a corner leave a gap.
+
+It prints the cells and uses it read, the active units, dummies and pitch of each array and the size of each loop, and ends with `layout check: PASS`. Otherwise it prints every missing or wrong dummy with its row and column (row 0, col 0 is the lower-left corner of the ring) and its centre in um, every gap of a loop with its width and place, widest first, or how far a box reaches past the loop's inner edge, and ends with `layout check: FAIL` and exit code 1. A missing or unreadable file, a line it can't parse, a use whose cell has no file, an arrayed use, a transform that scales, and a cell without an array also fail. The fault `dummy_ring_deleted` of both sign-off configurations removes every dummy from the array generator and must be caught by this check.
+
 ## Trim ROM
 
 The trim ROM stores 16 words of 8 bits in an array of 8 rows by 16 columns, one NMOS transistor a cell, with its gate on the wordline and its source on `vss`. A via from the cell's drain to the bitline stores 0, and a cell without the via stores 1, because the precharged bitline then stays high. Address bits `a[3:1]` select the row and `a[0]` selects one column of each pair, so bit B of word W is stored in row W/2 on bitline 2B + (W mod 2).
@@ -183,12 +194,12 @@ Bits 10 to 5 are the MSB array (32 to 1 units), bits 4 to 0 the LSB array (16 to
 
 | path | contents |
 |---|---|
-| `tcl/alocap/` | the package: `kits/` (one file per kit), `writers/` (Magic, xschem, SPICE), `dac/` (unit, array, switch, guard ring, bridge DAC, sizing), `rom/` (content file, cell array, logic rows and their router, read path and the whole ROM), `calibration/` (SAR loop, HBRM, output mapping, static figures) |
+| `tcl/alocap/` | the package: `kits/` (one file per kit), `writers/` (Magic, xschem, SPICE), `dac/` (unit, array, switch, guard ring, bridge DAC, sizing), `rom/` (content file, cell array, logic rows and their router, read path and the whole ROM), `calibration/` (SAR loop, HBRM, output mapping, static figures), `checks/` (layout check) |
 | `designs/` | the reference design script |
 | `benches/` | xschem testbenches (`linearity`, `convert`, `read`), their post scripts and shared file readers, the kit parameters of a deck (`deck_params.tcl`), the hand figures of the `convert` and `read` benches, the ROM round trip, the Monte Carlo summary, the sweep of frac(Q) on measured dies and the HBRM study |
-| `check/` | numpy cross-check of the weights, the bottom-plate load check and the netlist reducer |
+| `check/` | numpy cross-check of the weights, the bottom-plate load check, the netlist reducer and the layout check's script |
 | `signoff/` | sign-off configurations, locked limits, pending list |
-| `tests/` | tcltest files, `cases/` own inputs (among them the ROM contents `beta.hex` and `beta_ihp-sg13g2.hex`), `fixtures/` files from elsewhere, `faults/` patches |
+| `tests/` | tcltest files, `cases/` own inputs (among them the ROM contents `beta.hex` and `beta_ihp-sg13g2.hex`, and the layout check's cells in `cases/layout/`, written by `make_cases.tcl` and listed in `cases.txt`), `fixtures/` files from elsewhere, `faults/` patches |
 | `doc/` | design review table and study |
 
-CI runs `.ci/run`, which installs what it uses (python3 and numpy as well), runs `make test`, builds every kit from source, runs each sign-off configuration whole, runs the ROM round trip and the numpy check at every corner and prints `signoff/pending` and `tests/misses`.
+CI runs `.ci/run`, which installs what it uses (python3 and numpy as well), runs `make test`, builds every kit from source, runs `make check-layout` and each sign-off configuration whole, runs the ROM round trip and the numpy check at every corner and prints `signoff/pending` and `tests/misses`.
