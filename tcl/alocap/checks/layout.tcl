@@ -399,11 +399,7 @@ proc alo::check::devices {flat kit} {
         set owner {}
         foreach node $members {
             lassign [lindex $rects $node] x1 y1 x2 y2 owner
-            if {$box eq ""} {
-                set box [list $x1 $y1 $x2 $y2]
-            } else {
-                set box [list [expr {min([lindex $box 0], $x1)}] [expr {min([lindex $box 1], $y1)}] [expr {max([lindex $box 2], $x2)}] [expr {max([lindex $box 3], $y2)}]]
-            }
+            set box [grow $box [list $x1 $y1 $x2 $y2]]
             if {$node >= [llength $caps]} {
                 lappend contacts [list $x1 $y1 $x2 $y2]
             }
@@ -503,21 +499,11 @@ proc alo::check::judge_array {flat kit nets group name} {
     # Find each device's plates and the array's extent
     set box {}
     foreach device $group {
-        lassign [dict get $device box] x1 y1 x2 y2
-        set contact_net {}
-        foreach contact [dict get $device contacts] {
-            set contact_net [net_under $nets [list [saved $kit mimcc]] $contact]
-            break
-        }
-        dict set device top $contact_net
+        set contacts [dict get $device contacts]
+        dict set device top [expr {[llength $contacts] ? [net_under $nets [list [saved $kit mimcc]] [lindex $contacts 0]] : ""}]
         dict set device bottom [net_under $nets $bottom_layers [dict get $device box]]
         lappend placed $device
-        if {$box eq ""} {
-            set box [list $x1 $y1 $x2 $y2]
-        } else {
-            lassign $box bx1 by1 bx2 by2
-            set box [list [expr {min($bx1, $x1)}] [expr {min($by1, $y1)}] [expr {max($bx2, $x2)}] [expr {max($by2, $y2)}]]
-        }
+        set box [grow $box [dict get $device box]]
     }
     set group $placed
     set shield [net_under $nets $below $box]
@@ -539,7 +525,7 @@ proc alo::check::judge_array {flat kit nets group name} {
     set active_net [greatest $counts]
 
     # Put the devices on the grid, in doubled nm so that centres stay whole
-    lassign [lindex [dict get [lindex $group 0] box]] fx1 fy1 fx2 fy2
+    lassign [dict get [lindex $group 0] box] fx1 fy1 fx2 fy2
     set width [expr {$fx2 - $fx1}]
     set height [expr {$fy2 - $fy1}]
     set xs {}
