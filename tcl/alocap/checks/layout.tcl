@@ -693,21 +693,12 @@ proc alo::check::judge_ring {flat layers targets what} {
     }
     flood outside tap $queue $nx $ny {}
 
-    # The ring is the tap that the outside reaches; what it holds is enclosed
+    # The ring is the tap joined by edges to what the outside reaches; what it holds is enclosed
     array set ring {}
-    set seeds {}
-    foreach cell [array names outside] {
-        lassign [split $cell ,] i j
-        foreach {di dj} {-1 0 1 0 0 -1 0 1} {
-            set key [expr {$i + $di}],[expr {$j + $dj}]
-            if {[info exists tap($key)] && ![info exists ring($key)]} {
-                set ring($key) 1
-                lappend seeds [expr {$i + $di}] [expr {$j + $dj}]
-            }
-        }
-    }
-    while {[llength $seeds]} {
-        set seeds [lassign $seeds i j]
+    set seeds [string map {, " "} [array names outside]]
+    for {set k 0} {$k < [llength $seeds]} {incr k 2} {
+        set i [lindex $seeds $k]
+        set j [lindex $seeds [expr {$k + 1}]]
         foreach {di dj} {-1 0 1 0 0 -1 0 1} {
             set key [expr {$i + $di}],[expr {$j + $dj}]
             if {[info exists tap($key)] && ![info exists ring($key)]} {
