@@ -285,7 +285,7 @@ proc alo::check::join_touching {parentName members} {
 
 # Nets of the metal ladder: returns node rectangles by layer and the net of every node
 proc alo::check::nets {flat kit} {
-    set ladder {li mcon m1 via1 m2 via2 m3 via3 m4 via4 m5}
+    set ladder $alo::dac::ladder
     set contacts [lmap layer {ndiffc pdiffc ptapc ntapc polyc} {saved $kit $layer}]
     set cap_contact [saved $kit mimcc]
     set top [alo::fact $kit mim top]
@@ -485,10 +485,9 @@ proc alo::check::um {nm} {
 
 # Judge one array: its grid, its active units and the dummy ring around them
 proc alo::check::judge_array {flat kit nets group name} {
-    set top_layers [list [saved $kit [alo::fact $kit mim top]]]
     set bottom_layers [list [saved $kit [alo::fact $kit mim bottom]]]
     set below {}
-    foreach layer {li mcon m1 via1 m2 via2 m3 via3 m4 via4 m5} {
+    foreach layer $alo::dac::ladder {
         if {$layer eq [alo::fact $kit mim bottom]} {
             break
         }
