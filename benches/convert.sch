@@ -171,7 +171,11 @@ C {code_shown.sym} 400 -350 0 0 {name=control only_toplevel=true value=".param t
 .csparam bit_time=\{tbit\}
 .csparam msb_time=\{tmsb\}
 .csparam edge=\{tedge\}
-.options reltol=1e-4 vntol=1e-9 abstol=1e-15 klu
+* abstol is the default 1e-12 A. At 1e-15 A a run at ihp-sg13g2 ss_cold took
+* 121,724 Newton iterations over 6,506 time points (323 s) while the reference
+* currents wandered about zero, and 8,847 over 2,684 (25 s) at 1e-12 A, with
+* the same settling and energy at every corner of both kits
+.options reltol=1e-4 vntol=1e-9 abstol=1e-12 klu
 
 .control
 set numdgt=10

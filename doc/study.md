@@ -342,7 +342,7 @@ The formula over the MIM alone is a factor of 2.5 (sky130A) and 2.4 (ihp-sg13g2)
 
 ### Running the bench
 
-A run takes 54 to 63 s of ngspice on sky130A and 79 to 98 s on ihp-sg13g2 in the CI run of commit ce4856d on two cores (from the deck's start to its waveform file), and 91 to 108 s on ihp-sg13g2 in that of commit ee76036 on eight cores, where more runs share the machine. The bench of eight conversions took 237 s on the new ihp-sg13g2 DAC at ss_hot, alone on one core, and gave the same MSB settling (3.461 ns) and acquisition (0.0487 LSB) as the three conversions there. In the eight-input runs of the variant with narrower gates, the slowest step up came at 5/7 to full scale and the slowest step down at 0 at every corner, and the three inputs kept reach the slowest of the eight within 0.006 ns. Of the run at ss_hot, 80 of the 114 s of analysis go to loading the 1,004 PSP transistors, for 9,340 Newton iterations over 2,867 time points (`rusage` in ngspice), and 27 s to factoring the matrix. On two cores the bench met its 90 s budget on ihp-sg13g2 at tt, ss_hot and ff_hot (79 to 81 s) and missed it at ss_cold (98 s), and on eight cores it missed it at every corner, by up to 20%. With the gates at 0.25 um the DAC holds 233 PSP transistors, and in the CI run of commit 06e47ad on eight cores a run takes 21 to 23 s on ihp-sg13g2 at tt, ss_hot, ff_hot and ff_hot at 1.08 V, against 36 to 46 s on sky130A. The run at ss_cold took 320 s, with 5,753 time points against about 2,400 at the other corners: through the 1 us sample the step stayed near 0.3 ns while the reference currents wandered by 0.1 pA about zero, at the bench's abstol of 1e-15 A. Two earlier runs of the same views at ss_cold, each on its own extraction, took 42 s and 2,374 to 2,436 points, so the slow run follows the extraction, and it is the one run of the bench over its budget. The ways tried to take more off either saved nothing or moved the settling figure by more than the 0.05 ns the plan allows. Four conversions, the edges, trtol and Gear were tried at tt on the variant with narrower gates (section Settling on ihp-sg13g2), and the rest at ss_hot on the DAC as drawn:
+A run takes 54 to 63 s of ngspice on sky130A and 79 to 98 s on ihp-sg13g2 in the CI run of commit ce4856d on two cores (from the deck's start to its waveform file), and 91 to 108 s on ihp-sg13g2 in that of commit ee76036 on eight cores, where more runs share the machine. The bench of eight conversions took 237 s on the new ihp-sg13g2 DAC at ss_hot, alone on one core, and gave the same MSB settling (3.461 ns) and acquisition (0.0487 LSB) as the three conversions there. In the eight-input runs of the variant with narrower gates, the slowest step up came at 5/7 to full scale and the slowest step down at 0 at every corner, and the three inputs kept reach the slowest of the eight within 0.006 ns. Of the run at ss_hot, 80 of the 114 s of analysis go to loading the 1,004 PSP transistors, for 9,340 Newton iterations over 2,867 time points (`rusage` in ngspice), and 27 s to factoring the matrix. On two cores the bench met its 90 s budget on ihp-sg13g2 at tt, ss_hot and ff_hot (79 to 81 s) and missed it at ss_cold (98 s), and on eight cores it missed it at every corner, by up to 20%. With the gates at 0.25 um the DAC holds 233 PSP transistors, and in the CI run of commit 06e47ad on eight cores a run takes 21 to 23 s on ihp-sg13g2 at tt, ss_hot, ff_hot and ff_hot at 1.08 V, against 36 to 46 s on sky130A. The run at ss_cold took 320 s, with 5,753 time points against about 2,400 at the other corners: through the 1 us sample the step stayed near 0.3 ns while the reference currents wandered by 0.1 pA about zero, at the bench's abstol of 1e-15 A. Two earlier runs of the same views at ss_cold, each on its own extraction, took 42 s and 2,374 to 2,436 points, so the slow run follows the extraction, and it is the one run of the bench over its budget. In the 2-core CI run of commit 8fe7955 on another machine the same run had not finished after the 30 minutes that `signoff` allows a bench, and sign-off of ihp-sg13g2 failed on `settle` and `acquire`. The deck of that corner from the 8-core CI run of the same commit, run alone with `rusage`, took 323 s: 121,724 Newton iterations over 6,506 time points, about 19 a point against 3.4 at tt. With abstol at the default 1e-12 A it took 25 s, 8,847 iterations over 2,684 points, and vntol at 1e-7 or abstol at 1e-13 saved at most 13%. The bench now runs at abstol 1e-12 A. The same decks with that one change, run at every corner of both kits and at ff_hot with 1.08 V on ihp-sg13g2, gave the same `msb_settle_ns` and `energy_pj` to the printed digit, and the same `acquire_lsb` but at ihp-sg13g2 ss_cold, where it went from 0.0187 to 0.0007 LSB; runs with other tolerances gave 0.0007 to 0.0187 LSB there, so the figure is at the solver's resolution at that corner. The row "abstol 1e-12, or vntol 1e-6" below was tried at ss_hot, where the run was not slow. The ways tried to take more off either saved nothing or moved the settling figure by more than the 0.05 ns the plan allows. Four conversions, the edges, trtol and Gear were tried at tt on the variant with narrower gates (section Settling on ihp-sg13g2), and the rest at ss_hot on the DAC as drawn:
 
 | change | time | MSB settling against the bench |
 |---|---|---|
