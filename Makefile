@@ -4,11 +4,14 @@ KIT ?= sky130A
 BUILD := build/$(KIT)
 XSCHEMRC := $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
 
-.PHONY: all test signoff check-layout study mc fracq clean
+.PHONY: all test signoff check-layout views views-signoff study mc fracq clean
 
 BENCHES := linearity convert read
 
-all: $(BUILD)/spice/bridge_dac.spice $(BENCHES:%=$(BUILD)/benches/%.spice)
+# Views that come from the built cells: signoff's [[rebuilt]] compares them with views/KIT/
+BUILT_VIEWS := $(BUILD)/views/bridge_dac.lef $(BUILD)/views/rom.lef $(BUILD)/views/rom.v
+
+all: $(BUILD)/spice/bridge_dac.spice $(BENCHES:%=$(BUILD)/benches/%.spice) $(BUILT_VIEWS)
 
 # The reference design writes the DAC and then the ROM, so the DAC's netlist stands for both
 $(BUILD)/spice/bridge_dac.spice: designs/reference.tcl $(wildcard tcl/alocap/*.tcl tcl/alocap/*/*.tcl) $(wildcard tests/cases/*.hex)
@@ -25,6 +28,12 @@ $(BUILD)/benches/%.spice: benches/%.sch benches/deck_params.tcl $(BUILD)/spice/b
 	mv $@.new $@
 	grep -q '^xdut ' $@
 
+$(BUILD)/views/%.lef: $(BUILD)/spice/bridge_dac.spice designs/views.tcl tcl/alocap/views/lef.tcl
+	tclsh designs/views.tcl $(KIT) lef $* $@
+
+$(BUILD)/views/rom.v: designs/reference.tcl designs/views.tcl tcl/alocap/views/verilog.tcl tcl/alocap/views/liberty.tcl $(wildcard tests/cases/*.hex views/$(KIT)/rom__*.lib)
+	tclsh designs/views.tcl $(KIT) verilog rom $@
+
 test: all
 	tclsh tests/all.tcl
 
@@ -34,6 +43,56 @@ signoff: all
 # Dummy rings and the tap ring of the built DAC, judged on its flattened geometry
 check-layout: $(BUILD)/spice/bridge_dac.spice
 	tclsh check/layout.tcl $(KIT) $(BUILD)/mag/bridge_dac.mag
+
+# Views of the reference design (make -j8 views KIT=...), outside CI
+# make views writes views/KIT/bridge_dac.lef, rom.lef and rom.v (copies of the
+# built ones) and rom__CORNER.lib for every corner of the ROM's locked limits,
+# characterised by benches/characterise.tcl on the ROM that signoff extract
+# writes. Each corner's runs are jobs of their own in build/KIT/char/CORNER/.
+ROM_CONFIG := signoff/alocap_rom_$(KIT).toml
+ROM_LIMITS := signoff/alocap_rom_$(KIT).limits.toml
+ROM_NETLIST := $(BUILD)/extracted/rom.spice
+CONTENT = $(shell sed -n 's/^ *$(KIT) *{unit .* content \([^ }]*\)}.*/\1/p' designs/reference.tcl)
+CORNERS = $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(ROM_LIMITS))
+CHAR := $(BUILD)/char
+GRID = $(shell tclsh benches/characterise.tcl grid)
+REFERENCE_POINT = $(shell tclsh benches/characterise.tcl reference)
+SEARCHES := setup_rise setup_fall hold_rise hold_fall high_clk low_clk period_clk
+CHARACTERISE := tclsh benches/characterise.tcl
+
+views: $(BUILT_VIEWS) $(foreach corner,$(CORNERS),views/$(KIT)/rom__$(corner).lib)
+	cp $(BUILT_VIEWS) views/$(KIT)/
+	@echo "make views: wrote views/$(KIT)/bridge_dac.lef, rom.lef and rom.v, and rom__CORNER.lib for $(CORNERS)"
+
+# The ROM's models configuration whole, outside CI: logic and arcs run every corner again in ngspice
+views-signoff: all
+	signoff run $(ROM_CONFIG)
+
+# signoff extract writes build/extracted/, which both kits share, so the netlist is copied at once
+$(ROM_NETLIST): $(BUILD)/spice/bridge_dac.spice $(ROM_CONFIG)
+	signoff extract $(ROM_CONFIG) rom
+	mkdir -p $(@D)
+	cp build/extracted/rom.spice $@
+
+define corner_views
+$(CHAR)/$(1)/delay_$(REFERENCE_POINT).txt: $(ROM_NETLIST) benches/characterise.tcl
+	$(CHARACTERISE) delay $(KIT) $(1) $(ROM_LIMITS) $(ROM_NETLIST) $(CONTENT) $(REFERENCE_POINT) $(CHAR)/$(1)
+
+$(CHAR)/$(1)/delay_%.txt: $(CHAR)/$(1)/delay_$(REFERENCE_POINT).txt
+	$(CHARACTERISE) delay $(KIT) $(1) $(ROM_LIMITS) $(ROM_NETLIST) $(CONTENT) $$* $(CHAR)/$(1)
+
+$(CHAR)/$(1)/search_%.txt: $(ROM_NETLIST) benches/characterise.tcl
+	$(CHARACTERISE) search $(KIT) $(1) $(ROM_LIMITS) $(ROM_NETLIST) $(CONTENT) $$(subst _, ,$$*) $(CHAR)/$(1)
+
+$(CHAR)/$(1)/static.txt: $(ROM_NETLIST) benches/characterise.tcl
+	$(CHARACTERISE) static $(KIT) $(1) $(ROM_LIMITS) $(ROM_NETLIST) $(CONTENT) $(CHAR)/$(1)
+
+views/$(KIT)/rom__$(1).lib: $(foreach point,$(GRID),$(CHAR)/$(1)/delay_$(point).txt) $(foreach search,$(SEARCHES),$(CHAR)/$(1)/search_$(search).txt) $(CHAR)/$(1)/static.txt $(BUILD)/views/rom.lef
+	$(CHARACTERISE) liberty $(KIT) $(1) $(ROM_LIMITS) $(CONTENT) $(BUILD)/views/rom.lef $(CHAR)/$(1) $$@
+endef
+ifneq ($(filter views,$(MAKECMDGOALS)),)
+$(foreach corner,$(CORNERS),$(eval $(call corner_views,$(corner))))
+endif
 
 # Monte Carlo of the linearity bench at tt on the extracted DAC (make mc N=200 SEED=7), outside CI
 # SEED picks another draw of the samples (signoff sim --seed), 0 being the

@@ -234,105 +234,13 @@ proc mc::read_values {path samples} {
     return [dict create order $order values $values]
 }
 
-# Parse one TOML value of a single line: string, number or boolean
-proc mc::toml_value {text} {
-    set text [string trim $text]
-    if {[regexp {^"((?:[^"\\]|\\["\\btnfr]|\\u[0-9A-Fa-f]{4})*)"\s*(?:#.*)?$} $text -> body]} {
-        return [list string [subst -nocommands -novariables $body]]
-    }
-    if {[regexp {^'([^']*)'\s*(?:#.*)?$} $text -> body]} {
-        return [list string $body]
-    }
-    if {[regexp {^(true|false)\s*(?:#.*)?$} $text -> word]} {
-        return [list boolean [expr {$word eq "true"}]]
-    }
-    if {[regexp {^([-+]?(?:0|[1-9][0-9]*))\s*(?:#.*)?$} $text -> digits]} {
-        return [list integer [value $digits]]
-    }
-    if {[regexp {^([-+]?(?:0|[1-9][0-9]*)(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?)\s*(?:#.*)?$} $text -> digits]} {
-        return [list float [value $digits]]
-    }
-    error "cannot read the value '$text'"
-}
-
-# Read the [[spec]] tables of a configuration and the files it includes
-# Every [[spec]] table is parsed, and what cannot be read is kept with the
-# row, so an unreadable row fails only when its figure is the bench's.
-proc mc::read_tables {path {seen {}}} {
-    if {![file isfile $path]} {
-        error "no configuration file $path"
-    }
-    if {[file normalize $path] in $seen} {
-        error "$path is included twice"
-    }
-    lappend seen [file normalize $path]
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
-
-    set tables {}
-    set table ""
-    set row {}
-    set index 0
-    foreach line $lines {
-        incr index
-        set where "$path:$index"
-        if {[regexp {^\s*(?:#.*)?$} $line]} {
-            continue
-        }
-
-        # Start a table
-        if {[regexp {^\s*(\[\[?)\s*([A-Za-z0-9_.-]+)\s*(\]\]?)\s*(?:#.*)?$} $line -> open name close]} {
-            if {[string length $open] != [string length $close]} {
-                error "$where: cannot read the table header '$line'"
-            }
-            if {$table eq "spec"} {
-                lappend tables $row
-            }
-            set table [expr {$open eq "\[\[" ? $name : "\[$name\]"}]
-            if {$table eq "spec"} {
-                set row [dict create file $path line $index keys {} unread {}]
-            }
-            continue
-        }
-
-        # Read a key of the top level or of a [[spec]] table
-        set keyed [regexp {^\s*([A-Za-z0-9_-]+)\s*=\s*(.*)$} $line -> key text]
-        if {$table eq ""} {
-            if {!$keyed} {
-                error "$where: cannot read '$line'"
-            }
-            if {$key eq "include"} {
-                if {[catch {toml_value $text} parsed] || [lindex $parsed 0] ne "string"} {
-                    error "$where: include must be one file name in quotes"
-                }
-                lappend tables {*}[read_tables [lindex $parsed 1] $seen]
-            }
-        } elseif {$table eq "spec"} {
-            if {!$keyed} {
-                dict lappend row unread "$where: cannot read '$line'"
-            } elseif {[dict exists $row keys $key]} {
-                dict lappend row unread "$where: $key is given a second time"
-            } elseif {[catch {toml_value $text} parsed]} {
-                dict lappend row unread "$where: $key: $parsed"
-            } else {
-                dict set row keys $key [linsert $parsed end $index]
-            }
-        }
-    }
-    if {$table eq "spec"} {
-        lappend tables $row
-    }
-    return $tables
-}
-
 # Take the rows of the bench from a configuration, with their limits
 proc mc::read_rows {path} {
     variable bench
     variable statistics
     variable row_keys
     set rows {}
-    foreach table [read_tables $path] {
+    foreach table [alo::config::tables $path spec] {
         set where "[dict get $table file]:[dict get $table line]"
         set keys [dict get $table keys]
 

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the plan for the bridge DAC, the trim ROM and the HBRM engine gave twelve findings, a second reading gave four more (13 to 16), a review of the 12-decision conversion gave five (17 to 21), the work on ihp-sg13g2 three (22 to 24), the conversion bench two (25 and 26), the Monte Carlo run one (27), and the probe of the trim ROM three (33 to 35). Of the review of the views, the layout check, the crossings and the CI budget (28 to 32), finding 31 is recorded below with the repair that covers it, and the others are recorded with the parts they concern, which are not built yet. The tables below list each finding with its severity, the fix that the design carries, and the test or run that covers it. A finding whose cover is not built yet says so, and its item stands in ``signoff/pending``.
+The design review of the plan for the bridge DAC, the trim ROM and the HBRM engine gave twelve findings, a second reading gave four more (13 to 16), a review of the 12-decision conversion gave five (17 to 21), the work on ihp-sg13g2 three (22 to 24), the conversion bench two (25 and 26), the Monte Carlo run one (27), and the probe of the trim ROM three (33 to 35). Of the review of the views, the layout check, the crossings and the CI budget (28 to 32), findings 28, 29 and 31 are recorded below with the parts that cover them, and 30 and 32 are recorded with the parts they concern, which are not built yet. The tables below list each finding with its severity, the fix that the design carries, and the test or run that covers it. A finding whose cover is not built yet says so, and its item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -208,6 +208,14 @@ Cases from the review of the views, the layout check, the crossings and the CI b
      - case
      - result
      - fix and cover
+   * - 28
+     - A ``models`` configuration for the ROM can't include the kit's locked limits (kind ``analog``), and without a locked file of its own name its corners are its own, so a corner could be dropped unseen.
+     - The lock holds ``signoff/alocap_rom_sky130A.limits.toml`` (kind ``models``, the four corners with their Liberty files). Severity high.
+     - ``signoff/alocap_rom_sky130A.toml`` includes it and adds the cell, the Verilog and ``parasitics = "c"``. CI runs its ``lock`` and ``liberty`` checks: the lock check passed (3 of 3) and ``liberty`` read all four corners (29 of 29) on the working tree of the commit that built the views. ihp-sg13g2 has no such configuration yet (``signoff/pending``).
+   * - 29
+     - CI took 41 to 52 minutes on 2 cores before the views, and the ``models`` checks were counted at about 70 short transients a corner.
+     - A first run of ``signoff/alocap_rom_sky130A.toml`` with a draft Liberty at tt alone took 232 minutes of CPU and 55 minutes on 8 cores: ``logic`` 395 s, ``arcs`` about 590 transients of 10 to 20 s, since every side state of each arc is simulated at trtol 0.15. Severity high.
+     - The budget starts from the measured time (closing notes give every configuration's time). The whole ``models`` configuration can't fit in CI, so CI runs its ``lock`` and ``liberty`` checks, ``benches/lib_vs_read.tcl`` compares the Liberty's clk-to-q delay at tt with the ``read`` bench's ``access_ns`` of the same run within 10% (-0.8% at tt, ``doc/study.md``, section Views of the ROM), and ``make views-signoff`` runs it whole outside CI; the row ``alocap:views:rom_models_ci`` of ``signoff/pending`` says so. No bench time, corner, sample or row was cut.
    * - 31
      - ``acquire`` was 0.468 LSB at ff_hot on ihp-sg13g2, and ``vrefp`` follows the supply, so at ff, 125 C and 1.08 V the LSB is 18% smaller and the same leakage offset reads more. The crossings ran only ``linearity`` for the DAC.
      - ``signoff sim signoff/alocap_ihp-sg13g2.toml convert --corner ff_hot --at vdd=1.08`` gave 0.529 LSB at commit c0610ae, over the 0.5 LSB of the row.

@@ -203,7 +203,8 @@ proc alo::dispatch {command arguments kit body} {
     return [uplevel 1 [list alo::generate $kit $body]]
 }
 
-foreach room {writers dac rom calibration checks} {
+source [file join $alo::root config.tcl]
+foreach room {writers dac rom calibration checks views} {
     foreach file [lsort [glob -nocomplain -directory [file join $alo::root $room] *.tcl]] {
         source $file
     }

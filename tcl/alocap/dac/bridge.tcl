@@ -173,13 +173,15 @@ proc alo::dac::draw_bridge {kit name msb lsb unit_text alpha shape} {
     }
     alo::mag::place $top_switch XST $top_x 0
 
-    # Join the rails across the gaps and tie the LSB group's input rail to vcm
+    # Join the rails across the gaps and tie the LSB group's input rail to vcm.
+    # A supply's pin is its whole rail, so that a router can reach it along the row.
     dict for {net band} [dict get $frame rails] {
         lassign $band y1 y2
         if {$net ne "vin"} {
             alo::mag::rect m3 $msb_row_end $y1 $gap_end $y2
         }
-        alo::mag::label $net m3 -1500 $y1 0 $y2 [expr {$net eq "sample" ? "in" : "inout"}]
+        set pin_end [expr {$net in {vdd vss} ? $lsb_row_end : 0}]
+        alo::mag::label $net m3 -1500 $y1 $pin_end $y2 [expr {$net eq "sample" ? "in" : "inout"}]
     }
     lassign [dict get $frame rails vin] vin_y1 vin_y2
     lassign [dict get $frame rails vcm] vcm_y1 vcm_y2

@@ -63,6 +63,31 @@ dict create \
         sigma_pct_um 0.47
         other_models {lib libs.tech/ngspice sigma_pct_um 2.8 edge_um -0.025}
     } \
+    corners {
+        models {
+            {.param MC_MM_SWITCH=0}
+            {.param MC_PR_SWITCH=0}
+            {.param corner_factor=1}
+            {.param process_mc_factor=1}
+            {.param mismatch_factor=1}
+            {.include %pdk%/libs.tech/combined/continuous/parameters_fet_%process%.spice}
+            {.include %pdk%/libs.tech/combined/continuous/parameters_res_%res_params%.spice}
+            {.include %pdk%/libs.tech/combined/continuous/parameters_cap_%cap_params%.spice}
+            {.include %pdk%/libs.tech/combined/continuous/models_global.spice}
+            {.include %pdk%/libs.tech/combined/continuous/models_fet.spice}
+            {.include %pdk%/libs.tech/combined/continuous/models_bjt.spice}
+            {.include %pdk%/libs.tech/combined/continuous/models_diodes.spice}
+            {.include %pdk%/libs.tech/combined/continuous/models_resistors.spice}
+            {.include %pdk%/libs.tech/combined/continuous/models_capacitors.spice}
+            {.include %pdk%/libs.tech/combined/corners/%process%.spice}
+            {.include %pdk%/libs.tech/combined/corners/%process%/specialized_cells.spice}
+            {.include %pdk%/libs.tech/combined/rescap/res_%res_corner%__cap_%cap_corner%.spice}
+            {.include %pdk%/libs.tech/combined/rescap/res_%res_corner%__cap_%cap_corner%__lin.spice}
+        }
+        process {tt tt ss ss ff ff sf sf fs fs}
+        res {nominal {params nom corner typical} high {params high corner high} low {params low corner low}}
+        cap {nominal {params nom corner typical} high {params high corner high} low {params low corner low}}
+    } \
     rom {
         cell_w 0.42 logic_wn 0.64 logic_wp 0.96 delay_l 0.8 delay_stages {2 5} keeper_l 2.0
         timing {high 0.5 low 1.0 period 8.0 setup 0.3 hold 0.4}

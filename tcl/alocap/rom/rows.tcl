@@ -671,7 +671,8 @@ proc alo::rom::draw_block {kit name ports rows exit_command} {
         foreach y $ys {
             square via1 $x $y $via1
         }
-        dict set pins $net [list [expr {$x - $trunk / 2}] [expr {[lindex $ys 0] - $trunk / 2}] [expr {$x + $trunk / 2}] [expr {[lindex $ys 0] + $trunk / 2}]]
+        # The whole strap is the pin, so that a router can reach the supply anywhere along the edge
+        dict set pins $net [list [expr {$x - $trunk / 2}] [expr {[lindex $ys 0] - $trunk / 2}] [expr {$x + $trunk / 2}] [expr {[lindex $ys end] + $trunk / 2}]]
     }
 
     paint_shapes

@@ -177,6 +177,42 @@ The `read` bench (`benches/read.sch`) ramps the supply from 0 in 10 ns with `clk
 
 The rows `rom_pattern` (at every corner and over 30 mismatch samples), `rom_access` and `rom_bitline` read this bench. The own row `rom_bitline_open` holds `bl_open_pct` at 70% or more at every corner, because the bitline of a 1 is precharged again by the end of the window, and the own row `rom_strobe` holds the strobe's fall inside the 10 ns window. `tclsh benches/read_hand.tcl KIT CORNER NETLIST FOLDER` gives the hand figures the bench is compared with in `doc/study.md`: each stage's delay as its node capacitance from the extracted netlist times half the supply over its driver's effective current from the kit's models, and the least `clk` high time from the run latch's two stages, and the droop of the worst bitline from the leakage of its programmed cells beside a run with its keeper and precharge held off. `tclsh benches/rom_round_trip.tcl CONTENT READ_RUN LINEARITY_RUN` reads the S_m word back from words 0 and 1 of a read run, checks that `alo::cal::output` maps every raw code alike with it and with the stored word, and that it is the word of the linearity run. CI runs it on the tt runs of both kits.
 
+## Views
+
+`make -j8 views` (for `KIT`, default sky130A; outside CI) writes the views that let a chip team place the DAC and the ROM in an OpenROAD flow and time the ROM with its logic. Each file says in its header that it is generated and by what. This release has the views of sky130A; those of ihp-sg13g2 are not built yet (`signoff/pending`).
+
+| file | what it is | made by |
+|---|---|---|
+| `views/KIT/bridge_dac.lef`, `views/KIT/rom.lef` | LEF abstracts, every port on its metal, each supply along its whole rail or strap | `tclsh designs/views.tcl KIT lef CELL OUT` (Magic's `lef write -hide` on the built cell, `alo::views::lef`) |
+| `views/KIT/rom.v` | behavioural Verilog of the ROM: the content file as a `case` of the address taken on the rising `clk`, the supplies under `USE_POWER_PINS`, and a `specify` block of least:typical:greatest delays, setup and hold from the Liberty of every corner | `tclsh designs/views.tcl KIT verilog rom OUT` (`alo::views::rom_verilog`) |
+| `views/KIT/rom__CORNER.lib` | Liberty of the ROM at each corner of `signoff/alocap_rom_KIT.limits.toml` | `benches/characterise.tcl`, ngspice on the netlist that `signoff extract` writes |
+
+`make` builds the LEFs and the Verilog into `build/KIT/views/` from the built cells (and the Verilog from the committed Liberty), and `signoff run signoff/alocap_KIT.toml` checks that the committed views equal them (`[[rebuilt]]`) and that each LEF is true of its layout (`lef`). The Liberty is not rebuilt in CI. `make views` copies the built LEFs and Verilog into `views/KIT/` and characterises every corner in jobs of its own under `build/KIT/char/CORNER/`: one run of reads at each point of the tables, the searches for setup, hold, pulse widths and period, and one run for the capacitances, leakage and energies (`doc/study.md`, section Views of the ROM, gives the method and the figures). On sky130A the whole characterisation took 56 minutes on 8 cores.
+
+The ROM's Liberty holds the cell's area (the LEF's), `pg_pin` groups for `vdd` and `vss`, one `ff` group per output bit whose `next_state` is that bit of the content as a function of `a[3:0]`, `clk` as a clock with its capacitance, least high and low pulse widths and least period, each address bit with its capacitance and `setup_rising` and `hold_rising` against `clk`, and each `q` bit with a `rising_edge`, `non_unate` arc from `clk` whose delay and transition tables run over the `clk` transition (0.02, 0.2, 0.8 ns, 20 to 80%) and the load (1, 5, 20, 50 fF), each entry the slowest word for that bit and edge. It also holds leakage and internal power. The setup of a rising address bit is negative: the address latch closes a little after the 50% point of `clk`. The stated timing of section Trim ROM keeps its margin over the figures of the Liberty at every corner.
+
+| corner | clk to q, 0.2 ns, 5 fF | worst setup | worst hold | least high, low, period |
+|---|---|---|---|---|
+| tt | 2.30 ns | 0.04 ns | 0.20 ns | 0.21, 0.38, 4.08 ns |
+| ss_hot | 3.30 ns | 0.05 ns | 0.25 ns | 0.30, 0.53, 5.94 ns |
+| ss_cold | 3.57 ns | 0.13 ns | 0.32 ns | 0.28, 0.63, 6.20 ns |
+| ff_hot | 1.79 ns | 0.01 ns | 0.16 ns | 0.18, 0.29, 3.32 ns |
+
+`signoff/alocap_rom_KIT.toml` judges the Liberty and the Verilog against the extracted ROM (kind `models`). Its `logic` and `arcs` checks simulate every corner again, which took 232 minutes of CPU for one corner, so CI runs its `lock` and `liberty` checks (OpenSTA and Yosys read the files, pins, area and conditions agree) and `benches/lib_vs_read.tcl`, which compares the Liberty's clk-to-q delay at tt with the `read` bench's `access_ns` of the same run within 10%. `make views-signoff` runs the configuration whole.
+
+To time the ROM with OpenSTA at one corner, read the kit's cells and the ROM's Liberty, link a netlist that instantiates `rom`, and constrain the clock. With a `top.v` in which `rom rom0 (.clk(clk), .a(a), .q(q))` drives `sky130_fd_sc_hd__dfxtp_1 ff0 (.CLK(clk), .D(q[0]), .Q(d[0]))`, these lines reported the path from `rom0/clk` through `q[0]` (2.20 ns, falling) to `ff0/D` with 7.66 ns of slack at a 10 ns period (`sta` 3.1.0, tt):
+
+```
+read_liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+read_liberty views/sky130A/rom__tt.lib
+read_verilog top.v
+link_design top
+create_clock -name clk -period 10 [get_ports clk]
+report_checks -from [get_pins rom0/clk] -to [all_registers -data_pins]
+```
+
+In OpenROAD, read the kit's technology LEF and `views/sky130A/rom.lef` (or `bridge_dac.lef`) with `read_lef` before the design, and place the blocks as macros; their supply pins are `vdd` and `vss`. For simulation, read `views/sky130A/rom.v` with `+define+USE_POWER_PINS` where the netlist connects the supplies.
+
 ## Bridge DAC ports
 
 | port | direction | function |
@@ -194,12 +230,13 @@ Bits 10 to 5 are the MSB array (32 to 1 units), bits 4 to 0 the LSB array (16 to
 
 | path | contents |
 |---|---|
-| `tcl/alocap/` | the package: `kits/` (one file per kit), `writers/` (Magic, xschem, SPICE), `dac/` (unit, array, switch, guard ring, bridge DAC, sizing), `rom/` (content file, cell array, logic rows and their router, read path and the whole ROM), `calibration/` (SAR loop, HBRM, output mapping, static figures), `checks/` (layout check) |
-| `designs/` | the reference design script |
-| `benches/` | xschem testbenches (`linearity`, `convert`, `read`), their post scripts and shared file readers, the kit parameters of a deck (`deck_params.tcl`), the hand figures of the `convert` and `read` benches, the ROM round trip, the Monte Carlo summary, the sweep of frac(Q) on measured dies and the HBRM study |
+| `tcl/alocap/` | the package: `kits/` (one file per kit), `writers/` (Magic, xschem, SPICE), `dac/` (unit, array, switch, guard ring, bridge DAC, sizing), `rom/` (content file, cell array, logic rows and their router, read path and the whole ROM), `calibration/` (SAR loop, HBRM, output mapping, static figures), `checks/` (layout check), `views/` (LEF, the ROM's Verilog and Liberty writers), and `config.tcl`, which reads the tables of a sign-off configuration |
+| `designs/` | the reference design script, and the writer of the views that come from its built cells (`views.tcl`) |
+| `benches/` | xschem testbenches (`linearity`, `convert`, `read`), their post scripts and shared file readers, the kit parameters of a deck (`deck_params.tcl`), the hand figures of the `convert` and `read` benches, the ROM round trip, the Monte Carlo summary, the sweep of frac(Q) on measured dies, the HBRM study, the ROM's characteriser (`characterise.tcl`) and the comparison of its Liberty with the `read` bench (`lib_vs_read.tcl`) |
 | `check/` | numpy cross-check of the weights, the bottom-plate load check, the netlist reducer and the layout check's script |
 | `signoff/` | sign-off configurations, locked limits, pending list |
 | `tests/` | tcltest files, `cases/` own inputs (among them the ROM contents `beta.hex` and `beta_ihp-sg13g2.hex`, and the layout check's cells in `cases/layout/`, written by `make_cases.tcl` and listed in `cases.txt`), `fixtures/` files from elsewhere, `faults/` patches |
+| `views/` | the committed views of each kit (section Views) |
 | `doc/` | design review table and study |
 
-CI runs `.ci/run`, which installs what it uses (python3 and numpy as well), runs `make test`, builds every kit from source, runs `make check-layout` and each sign-off configuration whole, runs the ROM round trip and the numpy check at every corner and prints `signoff/pending` and `tests/misses`.
+CI runs `.ci/run`, which installs what it uses (python3 and numpy as well), runs `make test`, builds every kit from source, runs `make check-layout` and each analog sign-off configuration whole, the `lock` and `liberty` checks of the ROM's `models` configuration and the Liberty against the `read` bench, runs the ROM round trip and the numpy check at every corner and prints `signoff/pending` and `tests/misses`.

@@ -669,6 +669,42 @@ A `read` run at ihp-sg13g2 ss_hot, the slowest, takes 1,194 time points, about 6
 
 The ROM takes 2521 um2 on sky130A and 2599 um2 on ihp-sg13g2 (2163 and 2243 um2 before, CI runs of commits 9c2348b and 06e47ad), against the 1200 um2 of the stretch row. The read path is now five rows of logic (read timing, address latches, row decoder, and four slices a row), 51.1 by 39.5 um on sky130A and 52.7 by 39.9 um on ihp-sg13g2, and the array sits above it. Its rows are mirrored so that the top row always ends in a `vss` rail, on which the array's `vss` strap lands. Most of each row's height is its routing channel, which holds up to a dozen metal1 tracks because the bitlines fan out from the array's 0.69 um column pitch to slices about 12 um wide. The DAC and the ROM together take 12927 um2 on sky130A and 27674 um2 on ihp-sg13g2 (`dac_rom_area_um2`, recorded without a bound). The space beside the array on the top row is empty.
 
+## Views of the ROM
+
+`make views` writes the views of the reference design on sky130A into `views/sky130A/` (README, section Views). The figures below come from the run of `make -j8 views KIT=sky130A` on the working tree that became the commit of this section, on the ROM that `signoff extract signoff/alocap_rom_sky130A.toml rom` wrote.
+
+### LEF
+
+| cell | size | pins |
+|---|---|---|
+| `bridge_dac` | 136.300 by 75.960 um | 41 |
+| `rom` | 51.070 by 49.155 um (2510.35 um2, the Liberty's area) | 15 |
+
+Magic writes a pin from the geometry under its label. The supply labels of both blocks were squares, so the first LEFs had a 0.37 um square for each supply of the ROM and stubs of 1.8 by 0.6 um on the DAC. The ROM's supplies are now labelled along the whole metal2 strap that joins their rails at each edge of the read path (0.37 by 31 um each), and the DAC's along the whole metal3 rail of the switch row (0.6 by 130 um). `signoff run signoff/alocap_sky130A.toml --only lef,rebuilt` passed on both cells (every pin on its own net's metal, no metal outside a PIN or OBS), with the committed LEFs and `rom.v` equal to the built ones.
+
+### Liberty
+
+The characteriser (`benches/characterise.tcl`) runs ngspice on the extracted ROM with the models that the sign-off decks of the corner include (from the kit file's `corners` recipe) and the solver options of `signoff`'s own arc decks, but at trtol 1 instead of 0.15: on twelve reads at tt that moved no delay by more than 0.05% and no transition by more than 0.4%, and the run took 55 s instead of 120 s. Each grid point of the tables (clk transition 0.02, 0.2 and 0.8 ns from 20 to 80%, load 1, 5, 20 and 50 fF) is one transient of reads with a 10 ns period. At 0.2 ns and 5 fF the ROM reads all 16 words, each after words that give each of its bits the other value (64 reads). At the other points it reads the slowest word of each bit and edge of that run, each after such a word. An entry is the delay of the slowest word (clk 50% to the last 50% crossing of the bit) and that word's 20 to 80% transition. Setup, hold, the least high and low times of `clk` and the least period are found by bisection to 5 ps, each address bit moving at its own time in one run, between a value that must fail and one that must read right; a bracket that does not hold, or a search that does not close in 40 steps, stops the run. The capacitance of each pin is its charge over the swing in the first nanosecond of its edges, the leakage the supply current over the last 200 ns of a 2 us quiet time, and the energies those of the supply over a read (clk rise and fall), over a read that moves bits (q), and over address edges with `clk` held high, less leakage and the load's CV2.
+
+| corner | clk to q, at 0.2 ns and 5 fF, worst bit (all entries) | setup, worst bit (rise, fall) | hold, worst bit (rise, fall) | least high, low, period | leakage |
+|---|---|---|---|---|---|
+| tt | 2.30 ns (2.07 to 2.63 ns) | 0.04 ns (-0.10, 0.04) | 0.20 ns (0.20, 0.01) | 0.21, 0.38, 4.08 ns | 28.9 nW |
+| ss_hot | 3.30 ns (2.98 to 3.77 ns) | 0.05 ns (-0.13, 0.05) | 0.25 ns (0.25, 0.02) | 0.30, 0.53, 5.94 ns | 417 nW |
+| ss_cold | 3.57 ns (3.23 to 4.08 ns) | 0.13 ns (-0.13, 0.13) | 0.32 ns (0.32, -0.06) | 0.28, 0.63, 6.20 ns | 0.85 nW |
+| ff_hot | 1.79 ns (1.62 to 2.04 ns) | 0.01 ns (-0.08, 0.01) | 0.16 ns (0.16, 0.04) | 0.18, 0.29, 3.32 ns | 21.1 uW |
+
+The address latch closes a little after the 50% point of the rising `clk`, so an address bit that rises may come up to 0.08 to 0.13 ns after it and is still taken (a negative setup), and the hold of a rising bit is about as long. The figures lie inside the stated timing of the README (setup 0.3 ns, hold 0.4 ns, high 0.5 ns, low 1.0 ns, period 8 ns) and agree with the brackets that the `read` bench found (section Read timing). The leakage at ff_hot is that of the whole read path at 125 C and 1.98 V, 11 uA from the supply.
+
+Over the 16 words the delay of a bit and edge lies within 0.83% (at tt, 0.2 ns and 5 fF; over all bits 2.155 to 2.205 ns rising and 2.266 to 2.302 ns falling), but the rise time of `q` moves by up to 15% for one bit with the word and the word read before it (0.144 to 0.192 ns over all bits), because the bitlines beside a bitline that reads 1 discharge and couple into it while the latch is open. A first sign-off run at tt with a draft Liberty compared each slew with the slowest side state of `signoff`'s own enumeration, whose slowest word need not be the characteriser's: with the characterised tables, interpolated at that run's points, the delays agree with its ngspice within 0.75% and 22 of its 32 slews within 5%, and the other ten are 5.5 to 12.2% off, all of them rise times or points between the grid's. `signoff/alocap_rom_sky130A.toml` therefore sets `differs.side_states`, so that each entry is compared with the state that gives it. The same run gave the capacitances at 4.52 fF for `clk` and 4.69 to 5.48 fF for the address (the characteriser: 4.52 and 4.68 to 5.47 fF), the leakage at 27.6 to 32.0 nW (28.9 nW), the energy of a read at 2.54 to 3.15 pJ (2.66 pJ) and an address bit's rise and fall at 13.8 to 15.3 fJ (14.0 fJ).
+
+### Against the read bench
+
+`benches/lib_vs_read.tcl` interpolates the greatest clk-to-q delay of the Liberty at the `read` bench's edge (100 ps, 60 ps from 20 to 80%) and load (10 fF) and compares it with the bench's `access_ns`. With the `read` runs of the 8-core CI run of commit 8fe7955 it gave 2.271 ns against 2.288 ns at tt (-0.8%), 3.270 against 3.329 ns at ss_hot, 3.536 against 3.603 ns at ss_cold and 1.770 against 1.801 ns at ff_hot (-1.7 to -1.9%). The bench's access time is the last bit of the worst read and rides on the bench's own address and clock schedule, so it sits just above the slowest single arc. CI runs the comparison at tt with a 10% bound, which catches a factor of 2, a swapped edge or a Liberty left behind by a change of the read path.
+
+### Running the models configuration
+
+A first `signoff run signoff/alocap_rom_sky130A.toml` with a draft Liberty at tt alone (the other corners missing) took 55 minutes on 8 cores and 232 minutes of CPU: `logic` 395 s (299 steps of 9.45 ns at trtol 0.5), the leakage of three states by operating point, and `arcs` about 590 transients of 30 to 60 ns at trtol 0.15, each 10 to 20 s, since every side state of each arc is simulated. The characteriser's runs of all four corners took 56 minutes on 8 cores (`make -j8 views`, with one restart after a fault in its own static run). The whole configuration is thus hours of one machine and does not fit beside the rest of CI in 60 minutes on 2 cores, so CI runs its `lock` and `liberty` checks and `make views-signoff` runs it whole (`signoff/pending`, row `alocap:views:rom_models_ci`).
+
 ## HBRM calibration
 
 A conversion takes 12 decisions on the 11 capacitors, and the raw code holds decision t at bit 12 - t. Within an MSB segment the LSB decisions split the residue about the segment's centre, so a segment of 2Q raw codes has a partial code at each end, each frac(Q) wide. HBRM collects m 2^i = 1280 raw codes a pass in the window from 2058 to 2121, which straddles the carry from M = 32 to 33. A code with at least m/2 hits adds 1 to S_m and a code with fewer adds N/m. Five passes are averaged as a ratio of integers and rounded to Q7.9. Because only about 2Q of the window's 64 codes are ever hit, a full code collects about 1.26 m hits, so a partial code counts whole from a width of about 0.4 and S_m comes out above 2Q by up to 2(1 - frac(Q)). The output mapping refers the LSB part to the segment's centre and clamps it to the segment, so a partial code is never placed outside its own segment.
