@@ -16,31 +16,10 @@ namespace eval lib_vs_read {
     variable tolerance 0.10
 }
 
-# Index lists and the delay tables of every q bit of a Liberty file
+# Index lists and the delay tables of every q bit and edge of a Liberty file
 proc lib_vs_read::tables {path} {
-    if {![file readable $path]} {
-        error "no readable Liberty file $path"
-    }
-    set text [read [set handle [open $path]]]
-    close $handle
-    foreach name {index_1 index_2} {
-        if {![regexp "$name \\(\"(\[^\"\]*)\"\\);" $text -> list]} {
-            error "$path gives no $name"
-        }
-        set $name [lmap value [split $list ,] {string trim $value}]
-    }
-    set found {}
-    foreach {-> group body} [regexp -all -inline {(cell_rise|cell_fall) \(\w+\) \{\s*values \(([^;]*)\);} $text] {
-        set rows [lmap {-> row} [regexp -all -inline {"([^"]*)"} $body] {lmap value [split $row ,] {string trim $value}}]
-        if {[llength $rows] != [llength $index_1] || [lsearch -exact -not [lmap row $rows {llength $row}] [llength $index_2]] >= 0} {
-            error "$path holds a $group table that does not fit its indices"
-        }
-        lappend found $rows
-    }
-    if {![llength $found]} {
-        error "$path holds no clk-to-q table"
-    }
-    return [list $index_1 $index_2 $found]
+    lassign [alo::views::lib_delay_tables $path] index_1 index_2 tables
+    return [list $index_1 $index_2 [concat {*}[dict values $tables]]]
 }
 
 # Linear interpolation, and extrapolation past the ends, in one index

@@ -274,28 +274,54 @@ proc alo::views::internal_power {figures related indent} {
     return $lines
 }
 
-# Numbers of the Liberty groups of a file that the Verilog's specify block
-# takes its figures from: the clk-to-q delays of every bit by edge, and the
-# worst setup and hold of the address bits by the address's edge, in ns
-proc alo::views::lib_figures {path} {
+# Text of a Liberty file
+proc alo::views::lib_text {path} {
     if {![file readable $path]} {
         error "no readable Liberty file $path"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
-    set figures {}
-    foreach {-> group body} [regexp -all -inline {(\w+) \(\w+\) \{\s*values \(([^;]*)\);} $text] {
-        if {$group in {cell_rise cell_fall}} {
-            foreach number [regexp -all -inline {[-+0-9.eE]+} $body] {
-                dict lappend figures [string range $group 5 end] $number
-            }
+    return $text
+}
+
+# The table indices of a Liberty file and its clk-to-q delay tables by edge:
+# {index_1 index_2 {rise {table ...} fall {table ...}}}, each table a list of rows
+proc alo::views::lib_delay_tables {path} {
+    set text [lib_text $path]
+    foreach name {index_1 index_2} {
+        if {![regexp "$name \\(\"(\[^\"\]*)\"\\);" $text -> list]} {
+            error "$path gives no $name"
         }
+        set $name [lmap value [split $list ,] {string trim $value}]
+    }
+    set tables {}
+    foreach {-> group body} [regexp -all -inline {(\w+) \(\w+\) \{\s*values \(([^;]*)\);} $text] {
+        if {$group ni {cell_rise cell_fall}} {
+            continue
+        }
+        set rows [lmap {-> row} [regexp -all -inline {"([^"]*)"} $body] {lmap value [split $row ,] {string trim $value}}]
+        if {[llength $rows] != [llength $index_1] || [lsearch -exact -not [lmap row $rows {llength $row}] [llength $index_2]] >= 0} {
+            error "$path holds a $group table that does not fit its indices"
+        }
+        dict lappend tables [string range $group 5 end] $rows
     }
     foreach key {rise fall} {
-        if {![dict exists $figures $key]} {
+        if {![dict exists $tables $key]} {
             error "$path holds no cell_$key table"
         }
+    }
+    return [list $index_1 $index_2 $tables]
+}
+
+# Numbers of the Liberty groups of a file that the Verilog's specify block
+# takes its figures from: the clk-to-q delays of every bit by edge, and the
+# worst setup and hold of the address bits by the address's edge, in ns
+proc alo::views::lib_figures {path} {
+    set text [lib_text $path]
+    set figures {}
+    dict for {key tables} [lindex [lib_delay_tables $path] 2] {
+        dict set figures $key [concat {*}[concat {*}$tables]]
     }
     # Constraint values follow their timing type, line by line
     set kind ""
