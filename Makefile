@@ -8,8 +8,10 @@ XSCHEMRC := $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
 
 BENCHES := linearity convert read
 
-# Views that come from the built cells: signoff's [[rebuilt]] compares them with views/KIT/
-BUILT_VIEWS := $(BUILD)/views/bridge_dac.lef $(BUILD)/views/rom.lef $(BUILD)/views/rom.v
+# Views that come from the built cells: signoff's [[rebuilt]] compares them with views/KIT/.
+# The ROM's Verilog takes its specify block from the kit's committed Liberty,
+# so it is built only for a kit that has one (not ihp-sg13g2 yet).
+BUILT_VIEWS := $(BUILD)/views/bridge_dac.lef $(BUILD)/views/rom.lef $(if $(wildcard views/$(KIT)/rom__*.lib),$(BUILD)/views/rom.v)
 
 all: $(BUILD)/spice/bridge_dac.spice $(BENCHES:%=$(BUILD)/benches/%.spice) $(BUILT_VIEWS)
 

@@ -215,7 +215,7 @@ Cases from the review of the views, the layout check, the crossings and the CI b
    * - 29
      - CI took 41 to 52 minutes on 2 cores before the views, and the ``models`` checks were counted at about 70 short transients a corner.
      - A first run of ``signoff/alocap_rom_sky130A.toml`` with a draft Liberty at tt alone took 232 minutes of CPU and 55 minutes on 8 cores: ``logic`` 395 s, ``arcs`` about 590 transients of 10 to 20 s, since every side state of each arc is simulated at trtol 0.15. Severity high.
-     - The budget starts from the measured time (closing notes give every configuration's time). The whole ``models`` configuration can't fit in CI, so CI runs its ``lock`` and ``liberty`` checks, ``benches/lib_vs_read.tcl`` compares the Liberty's clk-to-q delay at tt with the ``read`` bench's ``access_ns`` of the same run within 10% (-0.8% at tt, ``doc/study.md``, section Views of the ROM), and ``make views-signoff`` runs it whole outside CI; the row ``alocap:views:rom_models_ci`` of ``signoff/pending`` says so. No bench time, corner, sample or row was cut.
+     - The budget starts from the measured time (closing notes give every configuration's time). The whole ``models`` configuration can't fit in CI, so CI runs its ``lock`` and ``liberty`` checks, ``benches/lib_vs_read.tcl`` compares the Liberty's clk-to-q delay at tt with the ``read`` bench's ``access_ns`` of the same run within 10% (-0.8% at tt, ``doc/study.md``, section Views of the ROM), and ``make views-signoff`` runs it whole outside CI; the row ``alocap:views:rom_models_ci`` of ``signoff/pending`` says so. With the committed Liberty the whole run took 71 minutes on 6 cores, with ``logic`` 64 of 64 and ``arcs`` 395 of 396 (the leakage run of ss_hot was killed for memory, ``doc/study.md``). No bench time, corner, sample or row was cut.
    * - 31
      - ``acquire`` was 0.468 LSB at ff_hot on ihp-sg13g2, and ``vrefp`` follows the supply, so at ff, 125 C and 1.08 V the LSB is 18% smaller and the same leakage offset reads more. The crossings ran only ``linearity`` for the DAC.
      - ``signoff sim signoff/alocap_ihp-sg13g2.toml convert --corner ff_hot --at vdd=1.08`` gave 0.529 LSB at commit c0610ae, over the 0.5 LSB of the row.

@@ -187,7 +187,7 @@ The rows `rom_pattern` (at every corner and over 30 mismatch samples), `rom_acce
 | `views/KIT/rom.v` | behavioural Verilog of the ROM: the content file as a `case` of the address taken on the rising `clk`, the supplies under `USE_POWER_PINS`, and a `specify` block of least:typical:greatest delays, setup and hold from the Liberty of every corner | `tclsh designs/views.tcl KIT verilog rom OUT` (`alo::views::rom_verilog`) |
 | `views/KIT/rom__CORNER.lib` | Liberty of the ROM at each corner of `signoff/alocap_rom_KIT.limits.toml` | `benches/characterise.tcl`, ngspice on the netlist that `signoff extract` writes |
 
-`make` builds the LEFs and the Verilog into `build/KIT/views/` from the built cells (and the Verilog from the committed Liberty), and `signoff run signoff/alocap_KIT.toml` checks that the committed views equal them (`[[rebuilt]]`) and that each LEF is true of its layout (`lef`). The Liberty is not rebuilt in CI. `make views` copies the built LEFs and Verilog into `views/KIT/` and characterises every corner in jobs of its own under `build/KIT/char/CORNER/`: one run of reads at each point of the tables, the searches for setup, hold, pulse widths and period, and one run for the capacitances, leakage and energies (`doc/study.md`, section Views of the ROM, gives the method and the figures). On sky130A the whole characterisation took 56 minutes on 8 cores.
+`make` builds the LEFs and, for a kit that has its committed Liberty, the Verilog into `build/KIT/views/` from the built cells (the Verilog's specify block from the Liberty), and `signoff run signoff/alocap_KIT.toml` checks that the committed views equal them (`[[rebuilt]]`) and that each LEF is true of its layout (`lef`). The Liberty is not rebuilt in CI. `make views` copies the built LEFs and Verilog into `views/KIT/` and characterises every corner in jobs of its own under `build/KIT/char/CORNER/`: one run of reads at each point of the tables, the searches for setup, hold, pulse widths and period, and one run for the capacitances, leakage and energies (`doc/study.md`, section Views of the ROM, gives the method and the figures). On sky130A the whole characterisation took 56 minutes on 8 cores.
 
 The ROM's Liberty holds the cell's area (the LEF's), `pg_pin` groups for `vdd` and `vss`, one `ff` group per output bit whose `next_state` is that bit of the content as a function of `a[3:0]`, `clk` as a clock with its capacitance, least high and low pulse widths and least period, each address bit with its capacitance and `setup_rising` and `hold_rising` against `clk`, and each `q` bit with a `rising_edge`, `non_unate` arc from `clk` whose delay and transition tables run over the `clk` transition (0.02, 0.2, 0.8 ns, 20 to 80%) and the load (1, 5, 20, 50 fF), each entry the slowest word for that bit and edge. It also holds leakage and internal power. The setup of a rising address bit is negative: the address latch closes a little after the 50% point of `clk`. The stated timing of section Trim ROM keeps its margin over the figures of the Liberty at every corner.
 
@@ -198,7 +198,7 @@ The ROM's Liberty holds the cell's area (the LEF's), `pg_pin` groups for `vdd` a
 | ss_cold | 3.57 ns | 0.13 ns | 0.32 ns | 0.28, 0.63, 6.20 ns |
 | ff_hot | 1.79 ns | 0.01 ns | 0.16 ns | 0.18, 0.29, 3.32 ns |
 
-`signoff/alocap_rom_KIT.toml` judges the Liberty and the Verilog against the extracted ROM (kind `models`). Its `logic` and `arcs` checks simulate every corner again, which took 232 minutes of CPU for one corner, so CI runs its `lock` and `liberty` checks (OpenSTA and Yosys read the files, pins, area and conditions agree) and `benches/lib_vs_read.tcl`, which compares the Liberty's clk-to-q delay at tt with the `read` bench's `access_ns` of the same run within 10%. `make views-signoff` runs the configuration whole.
+`signoff/alocap_rom_KIT.toml` judges the Liberty and the Verilog against the extracted ROM (kind `models`). Its `logic` and `arcs` checks simulate every corner again, which took 232 minutes of CPU for one corner with a draft Liberty and 71 minutes on 6 cores for the four corners with the committed one, so CI runs its `lock` and `liberty` checks (OpenSTA and Yosys read the files, pins, area and conditions agree) and `benches/lib_vs_read.tcl`, which compares the Liberty's clk-to-q delay at tt with the `read` bench's `access_ns` of the same run within 10%. `make views-signoff` runs the configuration whole.
 
 To time the ROM with OpenSTA at one corner, read the kit's cells and the ROM's Liberty, link a netlist that instantiates `rom`, and constrain the clock. With a `top.v` in which `rom rom0 (.clk(clk), .a(a), .q(q))` drives `sky130_fd_sc_hd__dfxtp_1 ff0 (.CLK(clk), .D(q[0]), .Q(d[0]))`, these lines reported the path from `rom0/clk` through `q[0]` (2.20 ns, falling) to `ff0/D` with 7.66 ns of slack at a 10 ns period (`sta` 3.1.0, tt):
 
