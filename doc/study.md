@@ -703,7 +703,7 @@ Over the 16 words the delay of a bit and edge lies within 0.83% (at tt, 0.2 ns a
 
 ### Running the models configuration
 
-A first `signoff run signoff/alocap_rom_sky130A.toml` with a draft Liberty at tt alone (the other corners missing) took 55 minutes on 8 cores and 232 minutes of CPU: `logic` 395 s (299 steps of 9.45 ns at trtol 0.5), the leakage of three states by operating point, and `arcs` about 590 transients of 30 to 60 ns at trtol 0.15, each 10 to 20 s, since every side state of each arc is simulated. The characteriser's runs of all four corners took 56 minutes on 8 cores (`make -j8 views`, with one restart after a fault in its own static run). The whole configuration is thus hours of one machine and does not fit beside the rest of CI in 60 minutes on 2 cores, so CI runs its `lock` and `liberty` checks and `make views-signoff` runs it whole (`signoff/pending`, row `alocap:views:rom_models_ci`). With the characterised Liberty of all four corners and `differs.side_states`, `signoff run signoff/alocap_rom_sky130A.toml` on the working tree that became commit cd3d714 (under `taskset -c 2-7`, partly beside the 2-core CI run of the commit after it) took 71 minutes: `lock` 3 of 3, `liberty` 29 of 29, `logic` 64 of 64 (1508 s), and `arcs` 395 of 396 (4281 s), with every delay, slew, setup, hold, capacitance and energy item passing at every corner. The one item that did not run is the leakage of ss_hot: the leakage deck of each corner holds 16 copies of the ROM in one operating point and takes 6 GB under the sparse solver, four of them ran side by side on this 24 GB machine, and the kernel killed that one for memory. The same deck run alone afterwards gave 401 to 469 nW over its states against the Liberty's 417 nW, inside the factor of 1.35 that `arcs` allows; the whole configuration was not run again in the session. In CI, on 2 cores, at most two such decks would run together.
+A first `signoff run signoff/alocap_rom_sky130A.toml` with a draft Liberty at tt alone (the other corners missing) took 55 minutes on 8 cores and 232 minutes of CPU: `logic` 395 s (299 steps of 9.45 ns at trtol 0.5), the leakage of three states by operating point, and `arcs` about 590 transients of 30 to 60 ns at trtol 0.15, each 10 to 20 s, since every side state of each arc is simulated. The characteriser's runs of all four corners took 56 minutes on 8 cores (`make -j8 views`, with one restart after a fault in its own static run). The whole configuration is thus hours of one machine and does not fit beside the rest of CI in 60 minutes on 2 cores, so CI runs its `lock` and `liberty` checks and `make views-signoff` runs it whole (`signoff/pending`, row `alocap:views:rom_models_ci`). With the characterised Liberty of all four corners and `differs.side_states`, `signoff run signoff/alocap_rom_sky130A.toml` on the working tree that became commit cd3d714 (under `taskset -c 2-7`, partly beside the 2-core CI run of the commit after it) took 71 minutes: `lock` 3 of 3, `liberty` 29 of 29, `logic` 64 of 64 (1508 s), and `arcs` 395 of 396 (4281 s), with every delay, slew, setup, hold, capacitance and energy item passing at every corner. The one item that did not run is the leakage of ss_hot: the leakage deck of each corner holds 16 copies of the ROM in one operating point and takes 6 GB under the sparse solver, four of them ran side by side on this 24 GB machine, and the kernel killed that one for memory. The same deck run alone afterwards printed 401 to 469 nW for 14 of its 16 states, against the Liberty's 417 nW, before it was stopped for the CI runs, inside the factor of 1.35 that `arcs` allows; the whole configuration was not run again in the session. In CI, on 2 cores, at most two such decks would run together.
 
 ## HBRM calibration
 
