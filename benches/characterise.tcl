@@ -104,20 +104,9 @@ proc char::model_lines {kit corner} {
     return $lines
 }
 
-# Text of a file, or an error that names what it should have held
-proc char::read_text {path what} {
-    if {![file readable $path]} {
-        error "no readable $what $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Port names of the ROM's subcircuit in a netlist
 proc char::ports {netlist cell} {
-    set text [read_text $netlist netlist]
+    set text [alo::views::read_text $netlist netlist]
     if {![regexp -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
         error "$netlist holds no subcircuit $cell"
     }
@@ -655,7 +644,7 @@ proc char::save {path data} {
 }
 
 proc char::load {path keys} {
-    set text [read_text $path {result file}]
+    set text [alo::views::read_text $path {result file}]
     set data {}
     set number 0
     foreach line [split $text \n] {
@@ -698,7 +687,7 @@ proc char::reference_point {} {
 
 # Cell area from the SIZE of a LEF macro, um2
 proc char::lef_area {path cell} {
-    set text [read_text $path LEF]
+    set text [alo::views::read_text $path LEF]
     if {![regexp "MACRO $cell\\M.*?\\n\\s*SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $text -> width height]
         || ![string is double -strict $width] || ![string is double -strict $height]} {
         error "$path gives no SIZE of macro $cell"

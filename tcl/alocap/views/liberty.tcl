@@ -274,10 +274,10 @@ proc alo::views::internal_power {figures related indent} {
     return $lines
 }
 
-# Text of a Liberty file
-proc alo::views::lib_text {path} {
+# Text of a file, or an error that names what it should have held
+proc alo::views::read_text {path what} {
     if {![file readable $path]} {
-        error "no readable Liberty file $path"
+        error "no readable $what $path"
     }
     set handle [open $path]
     set text [read $handle]
@@ -288,7 +288,7 @@ proc alo::views::lib_text {path} {
 # The table indices of a Liberty file and its clk-to-q delay tables by edge:
 # {index_1 index_2 {rise {table ...} fall {table ...}}}, each table a list of rows
 proc alo::views::lib_delay_tables {path} {
-    set text [lib_text $path]
+    set text [read_text $path {Liberty file}]
     foreach name {index_1 index_2} {
         if {![regexp "$name \\(\"(\[^\"\]*)\"\\);" $text -> list]} {
             error "$path gives no $name"
@@ -318,7 +318,7 @@ proc alo::views::lib_delay_tables {path} {
 # takes its figures from: the clk-to-q delays of every bit by edge, and the
 # worst setup and hold of the address bits by the address's edge, in ns
 proc alo::views::lib_figures {path} {
-    set text [lib_text $path]
+    set text [read_text $path {Liberty file}]
     set figures {}
     dict for {key tables} [lindex [lib_delay_tables $path] 2] {
         dict set figures $key [concat {*}[concat {*}$tables]]
