@@ -9,6 +9,15 @@ namespace eval hand {
     variable spread {1 2 3}
 }
 
+# R x W of one switch of the kit file at one temperature, in ohm um
+proc hand::ohm_um {kit role celsius} {
+    set table [alo::fact $kit switch ohm_um $role]
+    if {![dict exists $table $celsius]} {
+        error "-kit: $kit has no R x W of $role at $celsius C (it has [join [dict keys $table] {, }])"
+    }
+    return [dict get $table $celsius]
+}
+
 # Time to settle the MSB step to 0.5 LSB from the switches' R x W at one temperature
 # The stepped plate charges through its reference switch, and the other plates
 # hold X through their vcm gates. With about 32 units on each side the loop is
@@ -19,17 +28,12 @@ namespace eval hand {
 proc hand::settle {kit unit celsius {plate_ratio 0.0}} {
     set sizes [alo::dac::switch_sizes $kit $unit 32]
     set taus {}
-    foreach role {vrefp vrefn mid_gate} device {vrefp vrefn vcm_n} {
-        set table [alo::fact $kit switch ohm_um $role]
-        if {![dict exists $table $celsius]} {
-            error "-kit: $kit has no R x W of $role at $celsius C (it has [join [dict keys $table] {, }])"
-        }
-        set width [expr {[alo::dac::total_width [dict get $sizes $device]] / 32.0}]
-        dict set taus $role [expr {[dict get $table $celsius] / $width * $unit}]
+    foreach role [list vrefp vrefn [alo::dac::gate_of $kit vcm]] name {vrefp vrefn vcm} device {vrefp vrefn vcm_n} {
+        dict set taus $name [expr {[ohm_um $kit $role $celsius] / ([alo::dac::total_width [dict get $sizes $device]] / 32.0) * $unit}]
     }
     set share [expr {0.5 + $plate_ratio}]
-    set up [expr {[dict get $taus vrefp] * $share + [dict get $taus mid_gate] / 2.0}]
-    set down [expr {[dict get $taus vrefn] * $share + [dict get $taus mid_gate] / 2.0}]
+    set up [expr {[dict get $taus vrefp] * $share + [dict get $taus vcm] / 2.0}]
+    set down [expr {[dict get $taus vrefn] * $share + [dict get $taus vcm] / 2.0}]
     set steps [expr {log(1024.0)}]
     return [dict create tau_up_ns [expr {$up * 1e9}] tau_down_ns [expr {$down * 1e9}] \
         settle_ns [expr {max($up, $down) * $steps * 1e9}]]
@@ -41,14 +45,10 @@ proc hand::settle {kit unit celsius {plate_ratio 0.0}} {
 # counts it. Every MSB plate moves by half the supply, and X sees 63 units of that against the
 # MSB step of 32 units from vcm to a reference, which is 512 LSB.
 proc hand::acquire {kit unit celsius} {
-    set table [alo::fact $kit switch ohm_um mid_gate]
-    if {![dict exists $table $celsius]} {
-        error "-kit: $kit has no R x W of mid_gate at $celsius C (it has [join [dict keys $table] {, }])"
-    }
-    set gate [dict get $table $celsius]
     set vin [alo::dac::total_width [dict get [alo::dac::switch_sizes $kit $unit 32] vin_n]]
     set top [alo::dac::total_width [dict get [alo::dac::top_switch_sizes $kit $unit 64] top_n]]
-    set tau [expr {$gate / ($vin / 32.0) * $unit + $gate / $top * 64 * $unit}]
+    set tau [expr {[ohm_um $kit mid_gate $celsius] / ($vin / 32.0) * $unit \
+        + [ohm_um $kit [alo::dac::gate_of $kit top] $celsius] / $top * 64 * $unit}]
     set sample [expr {[dict get $alo::dac::timing sample_ns] * 1e-9}]
     return [dict create tau_sample_ns [expr {$tau * 1e9}] acquire_lsb [expr {63.0 / 32.0 * 512 * exp(-$sample / $tau)}]]
 }

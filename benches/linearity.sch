@@ -316,6 +316,28 @@ foreach k 10 9 8 7 6 5 4 3 2 1 0
 end
 let x_32 = x_32 - x_drift
 print x_drift b_drift
+
+* Take each bit's own steps, from vcm up to vrefp and from vcm down to vrefn,
+* against X with every plate at vcm at the same time, which is the line
+* through the two quiet states. A decision moves a plate from vcm to one
+* reference only, and a plate held short of vrefp by leakage makes the step
+* up smaller than the step down, which a flip adds together.
+let up_swing = v(vrefp)[0] - v(vcm)[0]
+let down_swing = v(vcm)[0] - v(vrefn)[0]
+let slot = 0
+foreach k 10 9 8 7 6 5 4 3 2 1 0
+  let at_low = $&stair_start + (2 * slot + 1) * $&settle
+  let at_high = at_low + $&settle
+  set low = \\"$&at_low\\"
+  set high = \\"$&at_high\\"
+  meas tran x_low find v(top) at=$low
+  meas tran x_high find v(top) at=$high
+  let rest_low = x_quiet_from + (x_quiet_to - x_quiet_from) * (at_low - quiet_start) / (quiet_end - quiet_start)
+  let rest_high = x_quiet_from + (x_quiet_to - x_quiet_from) * (at_high - quiet_start) / (quiet_end - quiet_start)
+  let up_$k = (x_high - rest_high) / up_swing
+  let down_$k = (rest_low - x_low) / down_swing
+  let slot = slot + 1
+end
 let bridge_headroom_v = \{$results\}.bridge_headroom_v
 
 * Sum the steps of each array
@@ -351,7 +373,7 @@ end
 let carry_low = (x_31 - common) / swing * 2
 let carry_high = (x_32 - common) / swing * 2
 print weight_10 weight_9 weight_8 weight_7 weight_6 weight_5 weight_4 weight_3 weight_2 weight_1 weight_0
-print weight_10 weight_9 weight_8 weight_7 weight_6 weight_5 weight_4 weight_3 weight_2 weight_1 weight_0 carry_low carry_high > weights.txt
+print weight_10 weight_9 weight_8 weight_7 weight_6 weight_5 weight_4 weight_3 weight_2 weight_1 weight_0 carry_low carry_high up_10 up_9 up_8 up_7 up_6 up_5 up_4 up_3 up_2 up_1 up_0 down_10 down_9 down_8 down_7 down_6 down_5 down_4 down_3 down_2 down_1 down_0 > weights.txt
 
 * Derive margin, C_PB and alpha
 * forward is Ca/(Ca + C_LS + C_PB) from the MSB steps, backward is

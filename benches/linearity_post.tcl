@@ -21,9 +21,13 @@ if {[catch {
     }
     set measured [alo::cal::read_weights [file join $folder weights.txt]]
     set weights [dict get $measured weights]
+    if {![dict exists $measured up]} {
+        error "weights: [file join $folder weights.txt] holds no steps up_K and down_K"
+    }
 
-    # Run HBRM on this die and measure the output on a ramp
-    set figures [alo::cal::evaluate $weights -seed $seed -stored $stored]
+    # Run HBRM on this die and measure the output on a ramp, each decision
+    # taking its bit's own step to vrefp or to vrefn
+    set figures [alo::cal::evaluate [dict get $measured up] -down [dict get $measured down] -seed $seed -stored $stored]
     set carry [alo::cal::carry_step $weights [dict get $measured carry_low] [dict get $measured carry_high]]
 } message]} {
     puts stderr "linearity_post: $message"

@@ -14,6 +14,7 @@ vplate plate 0 {vmid}
 vsense1 plate a1 0
 vsense2 plate a2 0
 vsense3 plate a3 0
+vsense4 plate a4 0
 von b3 plate 1m
 
 .control
@@ -24,8 +25,10 @@ op
 let leak_low = abs(i(vsense1))
 let leak_high = abs(i(vsense2))
 let on_mid = 1m / abs(i(vsense3))
+let vcm_leak_high = abs(i(vsense4))
 echo "figure leak_low $&leak_low"
 echo "figure leak_high $&leak_high"
 echo "figure on_mid $&on_mid"
+echo "figure vcm_leak_high $&vcm_leak_high"
 .endc
 .end

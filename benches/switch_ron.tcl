@@ -61,7 +61,21 @@ proc switch_ron::roles {kit {lengths {}}} {
         lappend roles tg {nmos pmos}
     }
     lappend roles vrefp pmos vrefn nmos
+    if {[alo::dac::gate_of $kit vcm] eq "vcm_gate"} {
+        set vcm [alo::fact $kit switch vcm_gate]
+        lappend roles vcm_gate [list [dict get $vcm nmos] [dict get $vcm pmos]]
+    }
     return $roles
+}
+
+# Instance lines of the pair that draws the vcm and top-plate gates, 1 um wide at its lengths
+proc switch_ron::vcm_pair {kit index} {
+    set gate [alo::dac::gate_of $kit vcm]
+    set pair [alo::fact $kit switch $gate]
+    set lengths [alo::dac::gate_lengths $kit $gate]
+    return [list \
+        [device $kit xn$index b$index vdd a$index 0 [dict get $pair nmos] {} [dict get $lengths nmos]] \
+        [device $kit xp$index b$index 0 a$index vdd [dict get $pair pmos] {} [dict get $lengths pmos]]]
 }
 
 # Kit part of the deck: model section, supply and the four devices under test
@@ -85,11 +99,14 @@ proc switch_ron::kit_lines {kit {lengths {}}} {
         "" \
         "* vrefp pmos and vrefn nmos" \
         [device $kit xp3 b3 0 a3 vdd pmos] \
-        [device $kit xn4 b4 vdd a4 0 nmos]]
+        [device $kit xn4 b4 vdd a4 0 nmos] \
+        "" \
+        "* vcm gate" \
+        {*}[vcm_pair $kit 5]]
 }
 
-# Kit part of the leakage deck: fast model section, high supply and the mid-supply gate
-# off towards either rail and on at mid-supply
+# Kit part of the leakage deck: fast model section, high supply, the mid-supply gate
+# off towards either rail and on at mid-supply, and the vcm gate off towards the supply
 proc switch_ron::leak_lines {kit {lengths {}}} {
     set supply [alo::fact $kit supply high]
     set mid [alo::fact $kit switch mid_gate]
@@ -109,6 +126,12 @@ proc switch_ron::leak_lines {kit {lengths {}}} {
             [device $kit xn$index a$index $gate_n $drain 0 [dict get $mid nmos] {} [dict get $lengths nmos]] \
             [device $kit xp$index a$index $gate_p $drain vdd [dict get $mid pmos] {} [dict get $lengths pmos]]
     }
+    set gate [alo::dac::gate_of $kit vcm]
+    set pair [alo::fact $kit switch $gate]
+    set vcm_lengths [alo::dac::gate_lengths $kit $gate]
+    lappend lines "" "* vcm gate off, far side at the supply" \
+        [device $kit xn4 a4 0 high 0 [dict get $pair nmos] {} [dict get $vcm_lengths nmos]] \
+        [device $kit xp4 a4 vdd high vdd [dict get $pair pmos] {} [dict get $vcm_lengths pmos]]
     return $lines
 }
 
@@ -183,7 +206,7 @@ proc switch_ron::measure_leak {kit folder {deck {}} {lengths {}}} {
         }
     }
     set figures {}
-    foreach name {leak_low leak_high on_mid} {
+    foreach name {leak_low leak_high on_mid vcm_leak_high} {
         if {![dict exists $found $name]} {
             error "no $name figure in the ngspice output ([file join $folder switch_leak.log])"
         }

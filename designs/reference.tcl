@@ -5,7 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 
 # Unit and Ca of each kit, from the HBRM study in doc/study.md, and the ROM content
 set choices {
-    sky130A    {unit 20f alpha 1.27 content tests/cases/beta.hex}
+    sky130A    {unit 20f alpha 1.277 content tests/cases/beta.hex}
     ihp-sg13g2 {unit 60f alpha 1.339 content tests/cases/beta_ihp-sg13g2.hex}
 }
 

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the plan for the bridge DAC, the trim ROM and the HBRM engine gave twelve findings, a second reading gave four more (13 to 16), a review of the 12-decision conversion gave five (17 to 21), the work on ihp-sg13g2 three (22 to 24), the conversion bench two (25 and 26), the Monte Carlo run one (27), and the probe of the trim ROM three (33 to 35). Of the review of the views, the layout check, the crossings and the CI budget (28 to 32), findings 28, 29 and 31 are recorded below with the parts that cover them, and 30 and 32 are recorded with the parts they concern, which are not built yet. The tables below list each finding with its severity, the fix that the design carries, and the test or run that covers it. A finding whose cover is not built yet says so, and its item stands in ``signoff/pending``.
+The design review of the plan for the bridge DAC, the trim ROM and the HBRM engine gave twelve findings, a second reading gave four more (13 to 16), a review of the 12-decision conversion gave five (17 to 21), the work on ihp-sg13g2 three (22 to 24), the conversion bench three (25, 26 and 36), the Monte Carlo run one (27), and the probe of the trim ROM three (33 to 35). Of the review of the views, the layout check, the crossings and the CI budget (28 to 32), findings 28, 29 and 31 are recorded below with the parts that cover them, and 30 and 32 are recorded with the parts they concern, which are not built yet. The tables below list each finding with its severity, the fix that the design carries, and the test or run that covers it. A finding whose cover is not built yet says so, and its item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -180,6 +180,10 @@ Cases found by the conversion bench
      - At 125 C the off ``vin`` gates, 27.4 um a device and unit on ihp-sg13g2, leak enough onto the bottom plates that a plate held at ``vcm`` moves by a third of a millivolt when the input moves while a conversion is on.
      - A probe of the ff_hot ``convert`` run found both mid-supply samples acquired within 1 uV, and the long-sampled reference conversion, whose input moves on to 0 V during its hold, 0.224 mV (0.458 LSB) apart at decision 1. With the input held until the reference's decision the figure was 0.006 LSB. An operating point at ff_hot puts about half of the plates' 307 uV offset in the extracted ``vcm`` rail and half in their ``vcm`` gates and wiring.
      - The mid-supply gates of ihp-sg13g2 are drawn at 0.25 um and the sampling rule gives the ``vin`` gates 0.4 of the time at a margin of 1.2, so bit 10's ``vin`` gates are 80 um a device against 877 um. The plates' offset fell to 128 uV and the acquisition at ff_hot to 0.182 LSB (0.183 LSB at reltol 1e-5 and 0.002 LSB with the input held, CI run of commit 06e47ad and its trace in ``doc/study.md``, section Acquisition at ff_hot on ihp-sg13g2). The own row ``acquire`` goes on bounding it, with ``crossing_acquire_ff_low`` at 1.08 V (finding 31).
+   * - 36
+     - Off gates' leakage held plates short of their reference at ff_hot; steps up and down differed.
+     - sky130A: 2 missing codes, DNL 2.19 LSB at the main carry.
+     - Low-leakage PMOS on sky130A, wider ``vrefn`` on ihp-sg13g2; ``linearity`` takes both steps.
 
 Cases found by the Monte Carlo run
 ----------------------------------

@@ -268,9 +268,9 @@ test input-3.10 {a count of one conversion, or one that is not whole, fails} -bo
 
 puts "convert: hand figures"
 test hand-4.1 {sky130A at -40 C with bit 10's own plate load: both switch kinds share 0.4 ns} -body {
-    set figures [hand::settle sky130A 20e-15 -40 0.411]
+    set figures [hand::settle sky130A 20e-15 -40 0.475]
     lmap name {tau_up_ns settle_ns} {format %.3f [dict get $figures $name]}
-} -result {0.401 2.778}
+} -result {0.400 2.772}
 
 test hand-4.2 {the plate's own parasitic adds to the reference switch's share} -body {
     set bare [dict get [hand::settle sky130A 20e-15 -40] tau_up_ns]

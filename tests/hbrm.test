@@ -249,6 +249,24 @@ test loop-1.6 {the output LSB is one 32nd of two MSB-unit steps} -body {
     alo::cal::code_width [converter_weights 25.0] 6
 } -result 1.5625
 
+test loop-2.1 {a larger step to vrefn of the first bit raises the code of -1.5 from 6 to 7} -body {
+    # Symmetric: 0 (2.5) 1 (0.5) 1 (-0.5) 0; with the first step down 5: 0 (3.5) 1 (1.5) 1 (0.5) 1
+    list [alo::cal::sar_vcm {4 2 1} -1.5] [alo::cal::sar_vcm {4 2 1} -1.5 {5 2 1}]
+} -result {6 7}
+
+test loop-2.2 {a larger step to vrefp of the first bit lowers the code of 1.5 from 9 to 8} -body {
+    # Symmetric: 1 (-2.5) 0 (-0.5) 0 (0.5) 1; with the first step up 5: 1 (-3.5) 0 (-1.5) 0 (-0.5) 0
+    list [alo::cal::sar_vcm {4 2 1} 1.5] [alo::cal::sar_vcm {5 2 1} 1.5 {4 2 1}]
+} -result {9 8}
+
+test loop-2.3 {steps down of another count than the steps up fail} -body {
+    alo::cal::sar_vcm {4 2 1} 1.5 {4 2}
+} -returnCodes error -result {sar_vcm: 3 steps up against 2 steps down}
+
+test loop-2.4 {a flip's weight is the mean of the steps up and down} -body {
+    list [alo::cal::flip_weights {1 2} {3 4}] [catch {alo::cal::flip_weights {1 2} {3}} message] $message
+} -result {{2.0 3.0} 1 {flip_weights: 2 steps up against 1 steps down}}
+
 # Partial end codes and the two mappings
 puts "hbrm: partial end codes"
 foreach {index fraction plain} {1 0.1 yes 2 0.5 no 3 0.9 no} {
@@ -366,6 +384,49 @@ test weights-1.7 {a weight given twice fails} -body {
     alo::cal::read_weights [variant twice.txt {^(weight_0 = .*)$} "\\1\n\\1"]
 } -returnCodes error -match glob -result {weights: weight_0 is given twice in *twice.txt}
 
+# The bench's file with each bit's steps up and down, at tt and at ff_hot
+set steps_tt [file join $cases weights_steps_tt.txt]
+set steps_ff [file join $cases weights_steps_ff_hot.txt]
+set handle [open $steps_tt]
+set steps_text [read $handle]
+close $handle
+
+# Write a changed copy of the tt file with steps
+proc steps_variant {name from to} {
+    global folder steps_text
+    set path [file join $folder $name]
+    set handle [open $path w]
+    puts -nonewline $handle [regsub -line $from $steps_text $to]
+    close $handle
+    return $path
+}
+
+test weights-2.1 {the steps of the file at ff_hot are eleven each way, and bit 10's step up is the smaller} -body {
+    set measured [alo::cal::read_weights $steps_ff]
+    set up [dict get $measured up]
+    set down [dict get $measured down]
+    list [llength $up] [llength $down] [expr {[lindex $up 0] < [lindex $down 0]}] [format %.4f [lindex $up 0]]
+} -result {11 11 1 0.4618}
+
+test weights-2.5 {bit 10's step up over its step down at ff_hot agrees within 0.05% with its plate's levels in the same run} -body {
+    # The plate reaches 1.972549 V at vrefp and 0.000772 V at vrefn, with vcm at 0.99 V
+    set plate [expr {(1.972549 - 0.99) / (0.99 - 0.000772)}]
+    set ratio [expr {[lindex $up 0] / [lindex $down 0]}]
+    list [format %.5f $plate] [format %.5f $ratio] [expr {abs($ratio - $plate) < 5e-4}]
+} -result {0.99325 0.99310 1}
+
+test weights-2.2 {a file with steps but without up_3 fails} -body {
+    alo::cal::read_weights [steps_variant no_up.txt {^up_3 = .*\n} {}]
+} -returnCodes error -match glob -result {weights: *no_up.txt holds steps but lacks up_3}
+
+test weights-2.3 {a negative step down fails} -body {
+    alo::cal::read_weights [steps_variant negative_down.txt {^down_0 = } {down_0 = -}]
+} -returnCodes error -match glob -result {weights: down_0 in *negative_down.txt is -*, not positive}
+
+test weights-2.4 {a step of a bit the DAC does not have fails} -body {
+    alo::cal::read_weights [steps_variant extra.txt {^(up_0 = .*)$} "\\1\nup_11 = 0.9"]
+} -returnCodes error -match glob -result {weights: *extra.txt holds steps of bits other than 11 to 0}
+
 # Run the post script in a folder of its own
 proc post {path} {
     global folder repository
@@ -376,7 +437,7 @@ proc post {path} {
 }
 
 test post-1.1 {the post script prints each figure once} -body {
-    set output [post $good]
+    set output [post $steps_tt]
     puts $output
     set names {}
     foreach line [split $output \n] {
@@ -402,14 +463,34 @@ test post-1.4 {the post script fails where the bench wrote no weights file} -bod
 } -returnCodes error -match glob -result {linearity_post: weights: no readable file at *}
 
 test post-1.5 {a stored S_m replaces the die's HBRM} -body {
-    set output [exec tclsh [file join $repository benches linearity_post.tcl] [file join $folder run_weights_tt] -stored 26624 2>@1]
+    set output [exec tclsh [file join $repository benches linearity_post.tcl] [file join $folder run_weights_steps_tt] -stored 26624 2>@1]
     regexp -line {^s_m = (.*)$} $output -> value
     set value
 } -result 52.000000
 
 test post-1.6 {an unknown option of the post script fails} -body {
-    exec tclsh [file join $repository benches linearity_post.tcl] [file join $folder run_weights_tt] -store 26624 2>@1
+    exec tclsh [file join $repository benches linearity_post.tcl] [file join $folder run_weights_steps_tt] -store 26624 2>@1
 } -returnCodes error -match glob -result {linearity_post: unknown option -store (known: -stored)*}
+
+test post-1.7 {the post script fails on a weights file without the steps} -body {
+    post $good
+} -returnCodes error -match glob -result {linearity_post: weights: * holds no steps up_K and down_K*}
+
+test post-2.1 {at ff_hot the steps up and down miss codes where the flips of the same run miss none} -body {
+    set output [post $steps_ff]
+    regexp -line {^missing_codes = (\d+)$} $output -> missing
+    regexp -line {^dnl_max = (\S+)$} $output -> dnl
+    set flips [alo::cal::evaluate [dict get [alo::cal::read_weights $steps_ff] weights]]
+    list [expr {$missing > 0}] [expr {$dnl > 0.9}] [dict get $flips missing_codes] [expr {[dict get $flips dnl_max] < 0.9}]
+} -result {1 1 0 1}
+
+test post-2.2 {the steps of the tt file give the figures of its flips within 0.05 LSB} -body {
+    set measured [alo::cal::read_weights $steps_tt]
+    set steps [alo::cal::evaluate [dict get $measured up] -down [dict get $measured down]]
+    set flips [alo::cal::evaluate [dict get $measured weights]]
+    list [dict get $steps missing_codes] [expr {abs([dict get $steps dnl_max] - [dict get $flips dnl_max]) < 0.05}] \
+        [expr {abs([dict get $steps inl_max] - [dict get $flips inl_max]) < 0.05}]
+} -result {0 1 1}
 
 test stored-1.1 {a stored word of 1 to 65535 is taken, 0 and 65536 are refused} -body {
     set weights [converter_weights 25.0]

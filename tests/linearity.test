@@ -18,11 +18,16 @@ set folder [test_folder linearity]
 #   drain area, when the netlist gives it: 1.21 x (1 + 0.9/0.7477)^-0.422 = 0.867 fF/um2 (n),
 #     0.771 x (1 + 0.9/0.6587)^-0.336 = 0.577 fF/um2 (p)
 #   drain sidewall away from the gate: 0.0322 fF/um (n), 0.0744 fF/um (p)
-# The top-plate switch at B has 7.2 um of each, so C_PB is about 3.8 fF,
-# 0.59% of C_LS. Leaving it out raises the hand margin by 0.57%.
+# The standard-Vt PMOS of the top-plate gates, from the tt parameters of
+# sky130_fd_pr__pfet_01v8 (sw_func_psd_nw_cj = 0.0007408 / 7.3802e-4 = 1.0038):
+#   cgdo 0.0525, cgdl 0.00955 x (1 - 1/sqrt(1 + 4 x 0.9/0.6)) = 0.0059,
+#     cjswgs 0.2392 x 1.0038 x (1 + 0.9/1.4338)^-0.9274 = 0.1528, in all 0.211 fF/um
+#   drain area 0.7408 x (1 + 0.9/0.6587)^-0.3463 = 0.550 fF/um2,
+#     sidewall 0.0989 x 1.0038 x (1 + 0.9/0.7418)^-0.2978 = 0.0783 fF/um
 set junctions {
     sky130_fd_pr__nfet_01v8_lvt {edge 0.3517 area 0.8669 side 0.0322}
     sky130_fd_pr__pfet_01v8_lvt {edge 0.1728 area 0.5772 side 0.0744}
+    sky130_fd_pr__pfet_01v8 {edge 0.2112 area 0.5497 side 0.0783}
 }
 
 # Flatten a subcircuit into its kit devices, with nets named from the top
@@ -268,14 +273,36 @@ test deck-1.3 {margin, cpb_ratio and alpha are printed once each} -body {
     dict size $measured
 } -result 3
 
-test deck-1.4 {weights.txt holds eleven weights, bit 10 first, and the two carry codes} -body {
+test deck-1.4 {weights.txt holds eleven weights, bit 10 first, the two carry codes and each bit's steps up and down} -body {
     set handle [open [file join $folder weights.txt]]
     set text [read $handle]
     close $handle
     set names [regexp -all -inline -line {^\w+(?= =)} $text]
     set values [lmap line [split [string trim $text] \n] {string is double -strict [lindex $line 2]}]
     list $names [lsort -unique $values]
-} -result {{weight_10 weight_9 weight_8 weight_7 weight_6 weight_5 weight_4 weight_3 weight_2 weight_1 weight_0 carry_low carry_high} 1}
+} -result [list [concat [lmap bit {10 9 8 7 6 5 4 3 2 1 0} {set bit weight_$bit}] carry_low carry_high \
+    [lmap bit {10 9 8 7 6 5 4 3 2 1 0} {set bit up_$bit}] [lmap bit {10 9 8 7 6 5 4 3 2 1 0} {set bit down_$bit}]] 1]
+
+# The steps are taken against X with every plate at vcm and the flips against the
+# bit's own state at vrefn, so their mean equals the flip only if both readings agree
+test deck-1.6 {each bit's steps up and down average to its flip within 0.01%} -body {
+    set stepped [alo::cal::read_weights [file join $folder weights.txt]]
+    set worst 0.0
+    foreach flip [dict get $stepped weights] mean [alo::cal::flip_weights [dict get $stepped up] [dict get $stepped down]] {
+        set worst [expr {max($worst, abs($mean / $flip - 1.0))}]
+    }
+    puts [format "linearity: steps against flips within %.2e" $worst]
+    expr {$worst < 1e-4}
+} -result 1
+
+test deck-1.7 {at tt each bit's step up is its step down within 0.1%} -body {
+    set worst 0.0
+    foreach up [dict get $stepped up] down [dict get $stepped down] {
+        set worst [expr {max($worst, abs($up / $down - 1.0))}]
+    }
+    puts [format "linearity: steps up against down at tt within %.2e" $worst]
+    expr {$worst < 1e-3}
+} -result 1
 
 test deck-1.5 {the post script prints each code figure once} -body {
     set post [exec tclsh [file join $repository benches linearity_post.tcl] $folder 2>@1]

@@ -37,7 +37,7 @@ proc drawn {device} {
 # MSB-step time constant of bit 10's switches with a plate load of ratio times its MIM
 proc msb_tau {kit unit sizes ratio} {
     set pmos [expr {[alo::dac::switch_ohm_um $kit vrefp] / [drawn [dict get $sizes vrefp]]}]
-    set gate [expr {[alo::dac::switch_ohm_um $kit mid_gate] / [drawn [dict get $sizes vcm_n]]}]
+    set gate [expr {[alo::dac::switch_ohm_um $kit [alo::dac::gate_of $kit vcm]] / [drawn [dict get $sizes vcm_n]]}]
     return [expr {($pmos * (16 + 32 * $ratio) + $gate * 16) * $unit}]
 }
 
@@ -257,18 +257,18 @@ foreach {kit unit} {sky130A 20e-15 ihp-sg13g2 60e-15} {
 
     test top-switch-$kit "on $kit: the top-plate gate at X settles sampling to 0.5 LSB in the sample time with the sampling margin" {
         set sizes [alo::dac::top_switch_sizes $kit $unit 64]
-        set gate [alo::dac::switch_ohm_um $kit mid_gate]
+        set gate [alo::dac::switch_ohm_um $kit [alo::dac::gate_of $kit top]]
         set top [expr {$gate / [drawn [dict get $sizes top_n]] * 64 * $unit}]
-        set vin [expr {$gate / [drawn [dict get [alo::dac::switch_sizes $kit $unit 1] vin_n]] * $unit}]
+        set vin [expr {[alo::dac::switch_ohm_um $kit mid_gate] / [drawn [dict get [alo::dac::switch_sizes $kit $unit 1] vin_n]] * $unit}]
         set settle [expr {log(4096) * ($top + $vin) * 1e9}]
         puts [format "    sampling: tau %.3f ns, 0.5 LSB after %.2f ns" [expr {($top + $vin) * 1e9}] $settle]
         list [expr {$settle * [dict get $alo::dac::timing sample_margin] <= [dict get $alo::dac::timing sample_ns] + 1e-9}] \
             [expr {[dict get $sizes top_n w] <= [alo::fact $kit switch finger_max_um]}] \
             [dict get $sizes top_n kind] [dict get $sizes top_p kind] [dict get $sizes top_n l] [dict get $sizes top_p l]
-    } [list 1 1 [alo::fact $kit switch mid_gate nmos] [alo::fact $kit switch mid_gate pmos] \
-        [alo::fact $kit switch mid_gate ln] [alo::fact $kit switch mid_gate lp]]
+    } [list 1 1 [alo::fact $kit switch [alo::dac::gate_of $kit top] nmos] [alo::fact $kit switch [alo::dac::gate_of $kit top] pmos] \
+        [alo::fact $kit switch [alo::dac::gate_of $kit top] ln] [alo::fact $kit switch [alo::dac::gate_of $kit top] lp]]
 
-    test mid-lengths-$kit "on $kit: the vin and vcm gates are drawn at the kit's mid-supply lengths, the reference switches at the least" {
+    test mid-lengths-$kit "on $kit: the vin gates are drawn at the kit's mid-supply lengths, the vcm gates at those of its vcm gate, the reference switches at the least" {
         set sizes [alo::dac::switch_sizes $kit $unit 32]
         set lengths {}
         foreach device {vin_n vin_p vcm_n vcm_p vrefp vrefn} {
@@ -276,7 +276,7 @@ foreach {kit unit} {sky130A 20e-15 ihp-sg13g2 60e-15} {
         }
         set lengths
     } [list [alo::fact $kit switch mid_gate ln] [alo::fact $kit switch mid_gate lp] \
-        [alo::fact $kit switch mid_gate ln] [alo::fact $kit switch mid_gate lp] \
+        [alo::fact $kit switch [alo::dac::gate_of $kit vcm] ln] [alo::fact $kit switch [alo::dac::gate_of $kit vcm] lp] \
         [alo::fact $kit devices pmos lmin] [alo::fact $kit devices nmos lmin]]
 
     test sample-past-$kit "on $kit: the drawn gates meet the sampling rule, and 1% less width on either gate misses it" {
@@ -298,16 +298,18 @@ foreach {kit unit} {sky130A 20e-15 ihp-sg13g2 60e-15} {
 # The vin gates of bit 10 and the gate at X are fingers x finger width from the sizing, and
 # each one's time constant is the kit's worst R x W over the drawn width per unit, times
 # the unit and, for the gate at X, its 64 units. The rule asks for ln(4096) of those time
-# constants, times the margin of 1.2, in the 20 ns sample.
+# constants, times the margin of 1.2, in the 20 ns sample. On sky130A the vin gates take
+# the mid-supply gate's worst from 0 to VDD (53.5 kohm um) and the gate at X the vcm
+# gate's figure at vcm (37.4 kohm um).
 test sample-hand-sky130A {on sky130A: bit 10's vin gates and the gate at X settle the sample with a margin of 1.200} {
-    set tau [expr {28100 / (6 * 3.74 / 32) * 20e-15 + 28100 / (8 * 3.74) * 64 * 20e-15}]
+    set tau [expr {53500 / (11 * 3.89 / 32) * 20e-15 + 37400 / (10 * 3.99) * 64 * 20e-15}]
     set margin [expr {20e-9 / (log(4096) * $tau)}]
     set vin [dict get [alo::dac::switch_sizes sky130A 20e-15 32] vin_n]
     set top [dict get [alo::dac::top_switch_sizes sky130A 20e-15 64] top_n]
     list [format %.3f [expr {$tau * 1e9}]] [format %.4f $margin] \
         [near [alo::dac::sample_margin sky130A 20e-15 32 $vin $top 64] $margin 1e-9] \
         [dict get $vin fingers] [dict get $vin w] [dict get $top fingers] [dict get $top w]
-} {2.004 1.2001 1 6 3.74 8 3.74}
+} {2.000 1.2023 1 11 3.89 10 3.99}
 
 test sample-hand-ihp-sg13g2 {on ihp-sg13g2: bit 10's vin gates and the gate at X settle the sample with a margin of 1.200} {
     set tau [expr {33300 / (5 * 15.96 / 32) * 60e-15 + 33300 / (7 * 15.2) * 64 * 60e-15}]
@@ -373,25 +375,118 @@ foreach {kit unit} {sky130A 20e-15 ihp-sg13g2 60e-15} {
 # Widths are fingers x finger width from the kit's R x W at the worst temperature,
 # the plate load is the kit's fit, and the unit's step resistance is 5 ns over
 # ln(4096) time constants, the margin of 1.5 and the unit.
-test plate-hand-sky130A {on sky130A: bit 10 carries 0.411 of its MIM and its vrefp PMOS is 4 x 3.44 um} {
+test plate-hand-sky130A {on sky130A: bit 10 carries 0.475 of its MIM and its vrefp PMOS is 4 x 3.69 um} {
     set step_ohm [expr {5e-9 / (log(4096) * 1.5 * 20e-15)}]
-    set width [expr {2 * 6 * 3.74 + 2 * 12 * 3.74 + 4 * 3.44 + 2 * 2.01}]
-    set ratio [expr {(1.58e-15 * $width + 22e-15) / (32 * 20e-15)}]
+    set width [expr {2 * 11 * 3.89 + 2 * 15 * 3.99 + 4 * 3.69 + 2 * 2.15}]
+    set ratio [expr {(1.25e-15 * $width + 23.6e-15) / (32 * 20e-15)}]
     set vrefp [expr {4730 / $step_ohm * 32 * (1 + 2 * $ratio)}]
     set sizing [alo::dac::plate_sizing sky130A 20e-15 32]
     list [format %.3f $ratio] [near [dict get $sizing ratio] $ratio 1e-6] [format %.2f $vrefp] \
         [dict get $sizing sizes vrefp fingers] [dict get $sizing sizes vrefp w]
-} {0.411 1 13.76 4 3.44}
+} {0.475 1 14.73 4 3.69}
 
-test plate-hand-ihp-sg13g2 {on ihp-sg13g2: bit 10 carries 0.419 of its MIM and its vrefp PMOS is 2 x 12.28 um} {
+# On ihp-sg13g2 the vrefn NMOS is also widened 3 times for the hold (switch hold)
+test plate-hand-ihp-sg13g2 {on ihp-sg13g2: bit 10 carries 0.434 of its MIM, its vrefp PMOS is 2 x 12.49 um and its vrefn NMOS 2 x 14.37 um} {
     set step_ohm [expr {5e-9 / (log(4096) * 1.5 * 60e-15)}]
-    set width [expr {2 * 5 * 15.96 + 2 * 10 * 15.96 + 2 * 12.28 + 1 * 9.42}]
+    set width [expr {2 * 5 * 15.96 + 2 * 10 * 15.96 + 2 * 12.49 + 2 * 14.37}]
     set ratio [expr {(1.47e-15 * $width + 50e-15) / (32 * 60e-15)}]
     set vrefp [expr {2790 / $step_ohm * 32 * (1 + 2 * $ratio)}]
+    set vrefn [expr {1070 / $step_ohm * 32 * (1 + 2 * $ratio) * 3.0}]
     set sizing [alo::dac::plate_sizing ihp-sg13g2 60e-15 32]
     list [format %.3f $ratio] [near [dict get $sizing ratio] $ratio 1e-6] [format %.2f $vrefp] \
-        [dict get $sizing sizes vrefp fingers] [dict get $sizing sizes vrefp w]
-} {0.419 1 24.56 2 12.28}
+        [dict get $sizing sizes vrefp fingers] [dict get $sizing sizes vrefp w] \
+        [format %.2f $vrefn] [dict get $sizing sizes vrefn fingers] [dict get $sizing sizes vrefn w]
+} {0.434 1 24.96 2 12.49 28.72 2 14.37}
+
+# The gates that pass vcm only
+test vcm-gate-of {sky130A draws its vcm and top-plate gates as its vcm gate, ihp-sg13g2 as its mid-supply gate} -body {
+    list [alo::dac::gate_of sky130A vin] [alo::dac::gate_of sky130A vcm] [alo::dac::gate_of sky130A top] \
+        [alo::dac::gate_of ihp-sg13g2 vcm] [alo::dac::gate_of ihp-sg13g2 top] [catch {alo::dac::gate_of sky130A vref} message] $message
+} -result {mid_gate vcm_gate vcm_gate mid_gate mid_gate 1 {internal: 'vref' is not a gate (known: vin, vcm, top)}}
+
+test vcm-gate-kinds {on sky130A the vcm and top-plate gates pair the LVT NMOS with a standard-Vt PMOS, and the vin gates keep the LVT pair} -body {
+    set sizes [alo::dac::switch_sizes sky130A $unit 32]
+    set top [alo::dac::top_switch_sizes sky130A $unit 64]
+    list [dict get $sizes vin_n kind] [dict get $sizes vin_p kind] [dict get $sizes vcm_n kind] [dict get $sizes vcm_p kind] \
+        [dict get $top top_n kind] [dict get $top top_p kind]
+} -result {nmos_lvt pmos_lvt nmos_lvt pmos nmos_lvt pmos}
+
+test vcm-gate-resistance {the vcm gates follow the vcm gate's R x W and the vin gates do not, in both directions} -body {
+    set saved [alo::kit_facts sky130A]
+    set doubled $saved
+    dict set doubled switch ohm_um vcm_gate {-40 74800 125 20000}
+    dict set alo::kits sky130A $doubled
+    set wide [alo::dac::bit_sizes sky130A $unit 32 0.0]
+    dict set alo::kits sky130A $saved
+    set narrow [alo::dac::bit_sizes sky130A $unit 32 0.0]
+    list [near [expr {[drawn [dict get $wide vcm_n]] / [drawn [dict get $narrow vcm_n]]}] 2.0 0.02] \
+        [near [expr {[drawn [dict get $narrow vcm_n]] / [drawn [dict get $wide vcm_n]]}] 0.5 0.01] \
+        [expr {[dict get $wide vin_n] eq [dict get $narrow vin_n]}]
+} -result {1 1 1}
+
+test vcm-gate-missing {a kit that names a vcm gate without its R x W fails and names the key} -body {
+    set saved [alo::kit_facts sky130A]
+    set lacking $saved
+    dict unset lacking switch ohm_um vcm_gate
+    dict set alo::kits sky130A $lacking
+    set code [catch {alo::dac::switch_sizes sky130A $unit 32} message]
+    dict set alo::kits sky130A $saved
+    list $code $message
+} -result {1 {-kit: sky130A has no measured switch resistance 'vcm_gate' (key switch ohm_um in its kit file)}}
+
+test vcm-gate-length-garbled {a vcm gate length below the device's least fails} -body {
+    set saved [alo::kit_facts sky130A]
+    set short $saved
+    dict set short switch vcm_gate lp 0.1
+    dict set alo::kits sky130A $short
+    set code [catch {alo::dac::switch_sizes sky130A $unit 32} message]
+    dict set alo::kits sky130A $saved
+    list $code $message
+} -result {1 {-kit: vcm gate length lp of sky130A is '0.1', not a length of at least 0.15 um}}
+
+# The reference switches' widening for the hold
+test hold-factors {sky130A keeps both reference switches as the settling rule sizes them, and ihp-sg13g2 widens vrefn 3 times} -body {
+    list [alo::dac::hold_factors sky130A] [alo::dac::hold_factors ihp-sg13g2]
+} -result {{vrefp 1.0 vrefn 1.0} {vrefp 1.0 vrefn 3.0}}
+
+test hold-widens {on ihp-sg13g2 the widening triples vrefn against a factor of 1 and leaves vrefp, in both orders} -body {
+    set saved [alo::kit_facts ihp-sg13g2]
+    set plain $saved
+    dict set plain switch hold vrefn 1.0
+    dict set alo::kits ihp-sg13g2 $plain
+    set bare [alo::dac::bit_sizes ihp-sg13g2 60e-15 32 0.3]
+    dict set alo::kits ihp-sg13g2 $saved
+    set held [alo::dac::bit_sizes ihp-sg13g2 60e-15 32 0.3]
+    list [near [expr {[drawn [dict get $held vrefn]] / [drawn [dict get $bare vrefn]]}] 3.0 0.01] \
+        [near [expr {[drawn [dict get $bare vrefn]] / [drawn [dict get $held vrefn]]}] [expr {1 / 3.0}] 0.003] \
+        [expr {[dict get $held vrefp] eq [dict get $bare vrefp]}]
+} -result {1 1 1}
+
+test hold-missing {a kit file without the widening, or without one reference's, fails and names the key} -body {
+    set saved [alo::kit_facts ihp-sg13g2]
+    set results {}
+    foreach path {{switch hold} {switch hold vrefp}} {
+        set lacking $saved
+        dict unset lacking {*}$path
+        dict set alo::kits ihp-sg13g2 $lacking
+        lappend results [catch {alo::dac::switch_sizes ihp-sg13g2 60e-15 32} message] $message
+    }
+    dict set alo::kits ihp-sg13g2 $saved
+    set results
+} -result {1 {-kit: ihp-sg13g2 has no widening of its reference switches (key switch hold in its kit file)} 1 {-kit: ihp-sg13g2 has no widening of its vrefp switch (key switch hold vrefp in its kit file)}}
+
+test hold-garbled {a widening below 1, or not a number, fails} -body {
+    set saved [alo::kit_facts ihp-sg13g2]
+    set results {}
+    foreach value {0.99 3x} {
+        set changed $saved
+        dict set changed switch hold vrefn $value
+        dict set alo::kits ihp-sg13g2 $changed
+        lappend results [catch {alo::dac::switch_sizes ihp-sg13g2 60e-15 32} message] $message
+    }
+    dict set alo::kits ihp-sg13g2 $saved
+    set results
+} -result {1 {-kit: widening of the vrefn switch of ihp-sg13g2 is '0.99', not a number of 1 or more} 1 {-kit: widening of the vrefn switch of ihp-sg13g2 is '3x', not a number of 1 or more}}
 
 test plate-load-missing {a kit file without the bottom-plate load fails and names the keys} -body {
     set saved [alo::kit_facts ihp-sg13g2]

@@ -40,12 +40,12 @@ proc worst_channel {path} {
     return $channel
 }
 
-# Settle 1 pF through a 10 um mid-supply gate at -40 C and return R x W in ohm um
+# Settle 1 pF through a 10 um gate of the kit file (mid_gate or vcm_gate) at -40 C and return R x W in ohm um
 # The run lasts five time constants of the expected figure, so a gate five or
 # more times slower never crosses and fails the check.
-proc settle_ron {kit folder low high expected} {
-    set mid [alo::fact $kit switch mid_gate]
-    set lengths [alo::dac::mid_lengths $kit]
+proc settle_ron {kit folder low high expected {gate mid_gate}} {
+    set mid [alo::fact $kit switch $gate]
+    set lengths [alo::dac::gate_lengths $kit $gate]
     set tau [expr {$expected / 10.0 * 1e-12}]
     set lines [list \
         "transmission gate settling, $kit" \
@@ -81,10 +81,15 @@ proc settle_ron {kit folder low high expected} {
 # the off current stays that of half the supply across the gate, and the current per
 # um follows from the drop. The first 200 ns are left out, because the node first moves
 # by several mV as the devices' own charge settles from the initial condition.
-proc leak_drop {kit folder expected} {
-    set mid [alo::fact $kit switch mid_gate]
-    set lengths [alo::dac::mid_lengths $kit]
+# A gate of the kit file and the far side's level may be given: a vcm gate with the far
+# side at the supply charges the capacitor instead, and the change is taken either way.
+proc leak_drop {kit folder expected {gate mid_gate} {far 0}} {
+    set mid [alo::fact $kit switch $gate]
+    set lengths [alo::dac::gate_lengths $kit $gate]
     set supply [alo::fact $kit supply high]
+    if {$far ne "0"} {
+        set far $supply
+    }
     set vmid [expr {$supply / 2.0}]
     set library [file join [alo::fact $kit pdk_path] [alo::fact $kit models lib]]
     set farad [format %.4g [expr {$expected * 10 * 800e-9 / 10e-3}]]
@@ -94,7 +99,7 @@ proc leak_drop {kit folder expected} {
         ".temp 125" \
         ".options reltol=1e-5" \
         "vdd vdd 0 $supply" \
-        "vfar far 0 0" \
+        "vfar far 0 $far" \
         [switch_ron::device $kit xn near 0 far 0 [dict get $mid nmos] m=10 [dict get $lengths nmos]] \
         [switch_ron::device $kit xp near vdd far vdd [dict get $mid pmos] m=10 [dict get $lengths pmos]] \
         "cload near 0 $farad" \
@@ -103,7 +108,7 @@ proc leak_drop {kit folder expected} {
         "tran 1n 1u uic" \
         "meas tran start find v(near) at=200n" \
         "meas tran finish find v(near) at=1u" \
-        "let leak_um = (start - finish) * $farad / 800n / 10" \
+        "let leak_um = abs(start - finish) * $farad / 800n / 10" \
         "print leak_um" \
         ".endc" \
         ".end"]
@@ -234,6 +239,34 @@ foreach kit $kits {
         }
         set results
     } -result {1 1 1 1}
+
+    # The vcm gate, where the kit names one: its figure is taken at vcm, and its off current
+    # towards the supply is the one that holds a plate at vrefp short of it
+    if {[alo::dac::gate_of $kit vcm] eq "vcm_gate"} {
+        test $kit-vcm-settle "$kit: a settling run about vcm agrees with the vcm gate's figure at -40 C within 15%, and half or twice it would not" -body {
+            set expected [dict get [alo::fact $kit switch ohm_um vcm_gate] -40]
+            set vmid [expr {[alo::fact $kit switch vdd] / 2.0}]
+            set low [format %.3f [expr {$vmid - 0.005}]]
+            set high [format %.3f [expr {$vmid + 0.005}]]
+            puts "switch_ron: $kit settling 1 pF through the vcm gate from $low V to $high V at -40 C"
+            set settled_vcm [settle_ron $kit [file join $run settle_vcm] $low $high $expected vcm_gate]
+            puts "switch_ron: $kit vcm gate settled R x W $settled_vcm ohm um against $expected from the sweep"
+            list [expr {abs($settled_vcm / $expected - 1) < 0.15}] [expr {abs($settled_vcm / ($expected * 2) - 1) < 0.15}] \
+                [expr {abs($settled_vcm / ($expected / 2) - 1) < 0.15}]
+        } -result {1 0 0}
+
+        test $kit-vcm-leak "$kit: a capacitor charged through the off vcm gate from the supply agrees with the runner's figure within 10%, and half or twice it would not" -body {
+            set figures [fast_figures $runs($kit)]
+            if {![dict exists $figures vcm_leak_high]} {
+                error "the runner printed no fast vcm_leak_high figure"
+            }
+            set expected [dict get $figures vcm_leak_high]
+            set charged [leak_drop $kit [file join $run drop_vcm] $expected vcm_gate supply]
+            puts "switch_ron: $kit vcm gate off current $charged A per um from the charge against $expected from the runner"
+            list [expr {abs($charged / $expected - 1) < 0.1}] [expr {abs($charged / ($expected * 2) - 1) < 0.1}] \
+                [expr {abs($charged / ($expected / 2) - 1) < 0.1}]
+        } -result {1 0 0}
+    }
 
     test $kit-missing-deck "$kit: a deck that does not exist fails the runner" -body {
         lassign [run_runner $kit -out [file join $run missing] -deck [file join $folder no_such_deck.spice]] code output

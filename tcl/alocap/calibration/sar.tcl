@@ -4,17 +4,23 @@ namespace eval alo::cal {}
 
 # Raw code of the Vcm-based sequence, one decision more than there are weights
 # The residue is the sampled input less the DAC moves so far, in the units of
-# the weights, and a decision of 1 moves the next bit to vrefp.
-proc alo::cal::sar_vcm {weights input} {
+# the weights, and a decision of 1 moves the next bit to vrefp. A list down
+# gives each bit's step to vrefn where it differs from its step to vrefp.
+proc alo::cal::sar_vcm {weights input {down {}}} {
+    if {$down eq ""} {
+        set down $weights
+    } elseif {[llength $down] != [llength $weights]} {
+        error "sar_vcm: [llength $weights] steps up against [llength $down] steps down"
+    }
     set code 0
     set residue $input
-    foreach weight $weights {
+    foreach up $weights step $down {
         if {$residue > 0} {
             set code [expr {($code << 1) | 1}]
-            set residue [expr {$residue - $weight}]
+            set residue [expr {$residue - $up}]
         } else {
             set code [expr {$code << 1}]
-            set residue [expr {$residue + $weight}]
+            set residue [expr {$residue + $step}]
         }
     }
     return [expr {($code << 1) | ($residue > 0)}]

@@ -9,9 +9,13 @@ proc alo::cal::half_scale {weights} {
 
 # Raw codes along a rising ramp, as runs {code count code count ...}
 # The ramp runs 2% past either end of the input span in steps of one
-# nominal output code over points.
-proc alo::cal::ramp {weights {points 72} {out_bits 11}} {
+# nominal output code over points. down gives the steps to vrefn where they
+# differ from the weights (sar_vcm).
+proc alo::cal::ramp {weights {points 72} {out_bits 11} {down {}}} {
     set half [half_scale $weights]
+    if {$down ne ""} {
+        set half [expr {max($half, [half_scale $down])}]
+    }
     set step [expr {2.0 * $half / ((1 << $out_bits) * $points)}]
     set start [expr {-1.02 * $half}]
     set total [expr {int(ceil(2.04 * $half / $step))}]
@@ -19,7 +23,7 @@ proc alo::cal::ramp {weights {points 72} {out_bits 11}} {
     set previous -1
     set count 0
     for {set point 0} {$point < $total} {incr point} {
-        set code [sar_vcm $weights [expr {$start + ($point + 0.5) * $step}]]
+        set code [sar_vcm $weights [expr {$start + ($point + 0.5) * $step}] $down]
         if {$code == $previous} {
             incr count
             continue

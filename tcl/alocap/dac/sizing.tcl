@@ -102,22 +102,44 @@ proc alo::dac::switch_ohm_um {kit role} {
     return $worst
 }
 
-# Drawn lengths of the mid-supply gate pair, by device kind, in um
-proc alo::dac::mid_lengths {kit} {
-    set gate [alo::fact $kit switch mid_gate]
+# Gate of the kit file that draws a role: the vin gates are the mid-supply gate
+# (mid_gate), and the vcm and top-plate gates, which pass vcm only, are the kit's
+# vcm_gate where it names one and the mid-supply gate where it does not
+proc alo::dac::gate_of {kit role} {
+    switch -- $role {
+        vin { return mid_gate }
+        vcm - top {
+            if {[dict exists [alo::kit_facts $kit] switch vcm_gate]} {
+                return vcm_gate
+            }
+            return mid_gate
+        }
+        default { error "internal: '$role' is not a gate (known: vin, vcm, top)" }
+    }
+}
+
+# Drawn lengths of a gate pair of the kit file (mid_gate or vcm_gate), by device kind, in um
+proc alo::dac::gate_lengths {kit {gate mid_gate}} {
+    set pair [alo::fact $kit switch $gate]
+    set label [dict get {mid_gate mid-supply vcm_gate vcm} $gate]
     set lengths {}
     foreach key {ln lp} side {nmos pmos} {
-        if {![dict exists $gate $key]} {
-            error "-kit: $kit has no length of the mid-supply [dict get $gate $side] (key switch mid_gate $key in its kit file)"
+        if {![dict exists $pair $key]} {
+            error "-kit: $kit has no length of the $label [dict get $pair $side] (key switch $gate $key in its kit file)"
         }
-        set length [dict get $gate $key]
-        set least [alo::fact $kit devices [dict get $gate $side] lmin]
+        set length [dict get $pair $key]
+        set least [alo::fact $kit devices [dict get $pair $side] lmin]
         if {![string is double -strict $length] || $length < $least} {
-            error "-kit: mid-supply gate length $key of $kit is '$length', not a length of at least $least um"
+            error "-kit: $label gate length $key of $kit is '$length', not a length of at least $least um"
         }
         dict set lengths $side $length
     }
     return $lengths
+}
+
+# Drawn lengths of the mid-supply gate pair, by device kind, in um
+proc alo::dac::mid_lengths {kit} {
+    return [gate_lengths $kit mid_gate]
 }
 
 # Time constants to settle a step to 0.5 LSB, with the share of the error that reaches X
@@ -154,10 +176,9 @@ proc alo::dac::unit_widths {kit unit} {
     # Every switch in the step loop gets the same per-unit resistance, so every bit has the same time constant
     set step_ohm [expr {$settle_ns * 1e-9 / ($steps * $margin * $unit)}]
     set sample_ohm [expr {$vin_share * $sample_ns * 1e-9 / ($steps * $sample_margin * $unit)}]
-    set gate [switch_ohm_um $kit mid_gate]
     return [dict create \
-        vin [expr {$gate / $sample_ohm}] \
-        vcm [expr {$gate / $step_ohm}] \
+        vin [expr {[switch_ohm_um $kit mid_gate] / $sample_ohm}] \
+        vcm [expr {[switch_ohm_um $kit [gate_of $kit vcm]] / $step_ohm}] \
         vrefp [expr {[switch_ohm_um $kit vrefp] / $step_ohm}] \
         vrefn [expr {[switch_ohm_um $kit vrefn] / $step_ohm}]]
 }
@@ -178,24 +199,53 @@ proc alo::dac::plate_load {kit sizes} {
     return [expr {$per_um * 1e-15 * $width + $route}]
 }
 
+# Widening of each reference switch over the settling rule, from the kit file's switch hold
+# A plate held at a reference loses the off current of its vin and vcm gates through
+# that reference's switch, and at the fast corner the drop makes its step from vcm
+# differ from the other reference's (doc/study.md, section Holding a plate at its
+# reference), so a kit whose off current is large widens that switch.
+proc alo::dac::hold_factors {kit} {
+    if {![dict exists [alo::kit_facts $kit] switch hold]} {
+        error "-kit: $kit has no widening of its reference switches (key switch hold in its kit file)"
+    }
+    set hold [alo::fact $kit switch hold]
+    set factors {}
+    foreach reference {vrefp vrefn} {
+        if {![dict exists $hold $reference]} {
+            error "-kit: $kit has no widening of its $reference switch (key switch hold $reference in its kit file)"
+        }
+        set factor [dict get $hold $reference]
+        if {![string is double -strict $factor] || $factor < 1.0} {
+            error "-kit: widening of the $reference switch of $kit is '$factor', not a number of 1 or more"
+        }
+        dict set factors $reference $factor
+    }
+    return $factors
+}
+
 # Switch devices of one bit for a plate load of ratio times its MIM
 # The reference switch swings the plate's load with the bit, so its width is raised
-# by 1 + 2 ratio, which keeps its part of the step's time constant.
+# by 1 + 2 ratio, which keeps its part of the step's time constant, and then by the
+# kit's widening for the hold (hold_factors).
 proc alo::dac::bit_sizes {kit unit weight ratio} {
     if {![string is double -strict $ratio] || $ratio < 0} {
         error "bit_sizes: plate load ratio '$ratio' must be a number of 0 or more"
     }
     set widths [unit_widths $kit $unit]
+    set hold [hold_factors $kit]
     set reference [expr {1.0 + 2.0 * $ratio}]
-    set mid_n [alo::fact $kit switch mid_gate nmos]
-    set mid_p [alo::fact $kit switch mid_gate pmos]
-    set lengths [mid_lengths $kit]
-    set long_n [dict get $lengths nmos]
-    set long_p [dict get $lengths pmos]
+    set devices {}
+    foreach role {vin vcm} {
+        set gate [gate_of $kit $role]
+        set lengths [gate_lengths $kit $gate]
+        foreach side {nmos pmos} suffix {n p} {
+            lappend devices ${role}_$suffix [alo::fact $kit switch $gate $side] [dict get $lengths $side] $role 1.0
+        }
+    }
     set sizes {}
-    foreach {device kind length role scale} [list \
-        vin_n $mid_n $long_n vin 1.0 vin_p $mid_p $long_p vin 1.0 vcm_n $mid_n $long_n vcm 1.0 vcm_p $mid_p $long_p vcm 1.0 \
-        vrefp pmos {} vrefp $reference vrefn nmos {} vrefn $reference] {
+    foreach {device kind length role scale} [list {*}$devices \
+        vrefp pmos {} vrefp [expr {$reference * [dict get $hold vrefp]}] \
+        vrefn nmos {} vrefn [expr {$reference * [dict get $hold vrefn]}]] {
         dict set sizes $device [fingers $kit $kind [expr {[dict get $widths $role] * $weight * $scale}] $length]
     }
     return $sizes
@@ -237,11 +287,12 @@ proc alo::dac::top_switch_sizes {kit unit units {coupling 1.0}} {
         error "top_switch_sizes: the vin gates use the whole sampling time"
     }
     set ohm [expr {($tau - $vin_tau) / ($units * $unit)}]
-    set total [expr {[switch_ohm_um $kit mid_gate] / $ohm}]
-    set lengths [mid_lengths $kit]
+    set gate [gate_of $kit top]
+    set total [expr {[switch_ohm_um $kit $gate] / $ohm}]
+    set lengths [gate_lengths $kit $gate]
     set sizes {}
     foreach device {top_n top_p} side {nmos pmos} {
-        set kind [alo::fact $kit switch mid_gate $side]
+        set kind [alo::fact $kit switch $gate $side]
         dict set sizes $device [fingers $kit $kind $total [dict get $lengths $side]]
     }
     return $sizes
@@ -252,14 +303,13 @@ proc alo::dac::top_switch_sizes {kit unit units {coupling 1.0}} {
 # of one weight, with the share of its error that reaches X, as the sizing rule counts it.
 proc alo::dac::sample_margin {kit unit weight vin_n top_n units {coupling 1.0}} {
     variable timing
-    set gate [switch_ohm_um $kit mid_gate]
     foreach {name size} [list vin $vin_n top $top_n] {
         if {![dict exists $size w] || ![dict exists $size fingers] || [total_width $size] <= 0} {
             error "sample_margin: the $name gate '$size' has no positive drawn width"
         }
     }
-    set vin_tau [expr {$gate / ([total_width $vin_n] / $weight) * $unit}]
-    set top_tau [expr {$gate / [total_width $top_n] * $units * $unit}]
+    set vin_tau [expr {[switch_ohm_um $kit mid_gate] / ([total_width $vin_n] / $weight) * $unit}]
+    set top_tau [expr {[switch_ohm_um $kit [gate_of $kit top]] / [total_width $top_n] * $units * $unit}]
     set steps [settle_steps [dict get $timing bits] $coupling]
     return [expr {[dict get $timing sample_ns] * 1e-9 / ($steps * ($vin_tau + $top_tau))}]
 }

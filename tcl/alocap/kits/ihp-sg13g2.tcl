@@ -43,6 +43,7 @@ dict create \
         spiceinit libs.tech/ngspice/.spiceinit environment {PDK ihp-sg13g2}
         device_params {w=%Wu l=%Lu ng=1}
         mid_gate {nmos nmos pmos pmos ln 0.25 lp 0.25}
+        hold {vrefp 1.0 vrefn 3.0}
         finger_max_um 16.0
         plate {width_f_um 1.47 route_f 50e-15}
         ohm_um {

@@ -45,11 +45,14 @@ dict create \
         bench benches/switch_ron.spice models ss vdd 1.62
         spiceinit libs.tech/ngspice/spinit environment {}
         device_params {w=%W l=%L}
-        mid_gate {nmos nmos_lvt pmos pmos_lvt ln 0.15 lp 0.35}
+        mid_gate {nmos nmos_lvt pmos pmos_lvt ln 0.15 lp 0.5}
+        vcm_gate {nmos nmos_lvt pmos pmos ln 0.15 lp 0.15}
+        hold {vrefp 1.0 vrefn 1.0}
         finger_max_um 4.0
-        plate {width_f_um 1.58 route_f 22e-15}
+        plate {width_f_um 1.25 route_f 23.6e-15}
         ohm_um {
-            mid_gate {-40 28100 125 13600}
+            mid_gate {-40 53500 125 20700}
+            vcm_gate {-40 37400 125 10000}
             tg {-40 1270000 125 22900}
             vrefp {-40 4730 125 4570}
             vrefn {-40 831 125 1380}

@@ -10,12 +10,14 @@ Every fact that differs between the kits (layers, rules, devices, model names, s
 |---|---|---|
 | supply | 1.8 V (1.62 to 1.98 V) | 1.2 V (1.08 to 1.32 V) |
 | MIM | `sky130_fd_pr__cap_mim_m3_1`, metal3 to metal4 | `cap_cmim`, Metal5 to TopMetal1 |
-| unit and alpha of the reference design | 20 fF, 1.27 | 60 fF, 1.339 |
-| gates near mid-supply (`vin`, `vcm`, top plate) | LVT pair, L 0.15 and 0.35 um | `sg13_lv_nmos` and `sg13_lv_pmos` at L 0.25 um, widened for ss, 1.08 V, -40 C |
+| unit and alpha of the reference design | 20 fF, 1.277 | 60 fF, 1.339 |
+| `vin` gates | LVT pair, L 0.15 and 0.5 um | `sg13_lv_nmos` and `sg13_lv_pmos` at L 0.25 um, widened for ss, 1.08 V, -40 C |
+| `vcm` and top-plate gates | LVT NMOS and standard-Vt PMOS at L 0.15 um, sized at `vcm` | as the `vin` gates |
+| reference switches | `nfet_01v8` and `pfet_01v8` at L 0.15 um | `sg13_lv_nmos` and `sg13_lv_pmos` at L 0.13 um, `vrefn` three times the settling rule's width |
 | switch fingers | at most 4 um | at most 16 um |
 | ROM cell, strobe delay stages | `nfet_01v8` 0.42/0.15 um, 0.8 um long | `sg13_lv_nmos` 0.48/0.13 um, 1.0 um long |
 
-The unit of each kit comes from the HBRM study in `doc/study.md`. Alpha sets frac(Q) on the extracted DAC at the typical corner: 0.62 on sky130A, and 0.46 on ihp-sg13g2, where a sweep of frac(Q) on 400 extracted dies (`make fracq`) placed the window of carries that meet the DNL row about the carry's spread.
+The unit of each kit comes from the HBRM study in `doc/study.md`. Alpha sets frac(Q) on the extracted DAC at the typical corner: 0.65 on sky130A, and 0.46 on ihp-sg13g2, where a sweep of frac(Q) on 400 extracted dies (`make fracq`) placed the window of carries that meet the DNL row about the carry's spread.
 
 ## Set-up
 
@@ -67,7 +69,7 @@ alo::cap_unit -c 20f
 alo::cap_array -kit sky130A -bits 4 -unit 20f
 alo::guard_ring -type ptap -around cap_array_4b
 alo::bridge_switch -bit 10 -unit 20f
-alo::bridge_dac -msb 6 -lsb 5 -unit 20f -alpha 1.27
+alo::bridge_dac -msb 6 -lsb 5 -unit 20f -alpha 1.277
 alo::rom -kit sky130A -code tests/cases/beta.hex
 alo::rom -kit ihp-sg13g2 -code tests/cases/beta_ihp-sg13g2.hex
 ```
@@ -84,10 +86,10 @@ where s is S_m rounded to unsigned Q7.9 (S_m = s/512), the word that the trim RO
 
 | command | does |
 |---|---|
-| `alo::cal::sar_vcm WEIGHTS INPUT` | raw code of the 12-decision loop for eleven weights, MSB first |
+| `alo::cal::sar_vcm WEIGHTS INPUT ?DOWN?` | raw code of the 12-decision loop for eleven weights, MSB first; with DOWN, WEIGHTS are the steps to `vrefp` and DOWN the steps to `vrefn` |
 | `alo::cal::hbrm CODES -bits 12 -lsb 6 -offset 10 -hits 20 -iterations 5` | S_m from a stream of raw codes, as a ratio of integers and as the Q7.9 word `s` |
 | `alo::cal::output RAW S` | output code D in integer arithmetic |
-| `alo::cal::evaluate WEIGHTS -seed 1` | HBRM on a random input with 0.1 LSB rms noise, then missing codes, DNL, INL and reversals of D on a ramp of 72 points a code |
+| `alo::cal::evaluate WEIGHTS -seed 1 ?-down DOWN?` | HBRM on a random input with 0.1 LSB rms noise, then missing codes, DNL, INL and reversals of D on a ramp of 72 points a code; `-down` as for `sar_vcm` |
 
 For example, a mid-scale input of 60.2 LSB-array steps on a converter whose MSB unit weighs 25.5 steps gives raw code 2127 (M = 33, L = 15), and with S_m = 51 (s = 26112) that is output code 1061:
 
@@ -96,7 +98,7 @@ alo::cal::sar_vcm {816 408 204 102 51 25.5 16 8 4 2 1} 60.2
 alo::cal::output 2127 26112
 ```
 
-The `linearity` bench writes its measured weights and carry codes to `weights.txt`, and its post script (`tclsh benches/linearity_post.tcl FOLDER`) runs the engine on them and prints `missing_codes`, `dnl_max`, `inl_max`, `reversals`, `s_m`, `frac_q`, `carry_lsb` and `carry_step_lsb`. It ends with an error on a missing, short or garbled weights file.
+The `linearity` bench writes its measured weights (flips from `vrefn` to `vrefp`), carry codes and each bit's steps from `vcm` up to `vrefp` and down to `vrefn` to `weights.txt`, and its post script (`tclsh benches/linearity_post.tcl FOLDER`) runs the engine on them and prints `missing_codes`, `dnl_max`, `inl_max`, `reversals`, `s_m`, `frac_q`, `carry_lsb` and `carry_step_lsb`. Its 12-decision loop takes each decision's own step, up for a 1 and down for a 0, as the converter does. It ends with an error on a missing, short or garbled weights file, or one without the steps.
 
 ## Conversion bench
 
@@ -160,7 +162,7 @@ The content file is plain text with one hexadecimal word per line, word 0 first,
 | word | content |
 |---|---|
 | 0, 1 | default S_m of the typical extracted DAC as unsigned Q7.9, high byte first (sky130A: S_m = 52.000, word 0x6800; ihp-sg13g2: S_m = 49.631, word 0x6343) |
-| 2 | Ca trim word: the drawn alpha of the reference design as unsigned Q1.7 (sky130A: 1.27, 0xA3; ihp-sg13g2: 1.339, 0xAB) |
+| 2 | Ca trim word: the drawn alpha of the reference design as unsigned Q1.7 (sky130A: 1.277, 0xA3; ihp-sg13g2: 1.339, 0xAB) |
 | 3 to 15 | a pattern in which every output bit and every bitline but two reads both values, bitline 10 reads all ones, and one bitline holds a single 1 (word 15) with the other seven cells programmed, which is the worst case for leakage: bitline 1 on sky130A, and bitline 5 on ihp-sg13g2, whose word 1 sets bit 0 (words 5, 9, 11 and 15 differ from sky130A's by bit 2) |
 
 The `read` bench (`benches/read.sch`) ramps the supply from 0 in 10 ns with `clk` high, and then reads words 0 to 15 of the extracted ROM in turn, one every 20 ns with `clk` high for 10 ns, at every corner. Some reads take the stated timing: word 0 is the first read after the supply ramp, word 3 has the least high time, word 6 follows word 5 by the least period after the least low time, word 7 follows word 6 by the least period, the address moves to word 8 at the least hold after word 7's rising `clk`, word 12's address arrives at the least setup before its rising `clk`, and word 15 is read with `clk` held high for 2 us. The bench writes `q`, the bitlines and the strobe to `read.dat` and the schedule to `schedule.txt`, and its post script (`tclsh benches/read_post.tcl CONTENT [FOLDER]`) prints:

@@ -2,7 +2,7 @@
 
 ## Switch sizing at the cold corner
 
-The bottom-plate switches and the top-plate gates of the bridge DAC are sized from on-resistance measured at ss and 1.62 V. `alo::dac::switch_sizes` and `alo::dac::top_switch_sizes` read the measured R x W products from the `switch` key of the kit file and scale them by the unit capacitance, so when the models change you re-run the deck below and update that key. The `vin`, `vcm` and top-plate gates are LVT transmission gates (`sky130_fd_pr__nfet_01v8_lvt` at L 0.15 um with `sky130_fd_pr__pfet_01v8_lvt` at L 0.35 um), drawn at the lengths of the kit file's `switch mid_gate` entry. The `vrefp` and `vrefn` switches are a standard-Vt PMOS and NMOS at L 0.15 um.
+The bottom-plate switches and the top-plate gates of the bridge DAC are sized from on-resistance measured at ss and 1.62 V. `alo::dac::switch_sizes` and `alo::dac::top_switch_sizes` read the measured R x W products from the `switch` key of the kit file and scale them by the unit capacitance, so when the models change you re-run the deck below and update that key. The `vin` gates are LVT transmission gates (`sky130_fd_pr__nfet_01v8_lvt` at L 0.15 um with `sky130_fd_pr__pfet_01v8_lvt` at L 0.5 um), drawn at the lengths of the kit file's `switch mid_gate` entry. The `vcm` and top-plate gates pass `vcm` only, and they pair the same LVT NMOS with a standard-Vt `sky130_fd_pr__pfet_01v8` at L 0.15 um (the kit file's `switch vcm_gate` entry), because the LVT PMOS leaks too much at 125 C (subsection Off current at the fast corner). The `vrefp` and `vrefn` switches are a standard-Vt PMOS and NMOS at L 0.15 um. A kit file without a `vcm_gate` entry, as ihp-sg13g2's, draws its `vcm` and top-plate gates as its `vin` gates.
 
 ### On-resistance
 
@@ -12,21 +12,33 @@ The bottom-plate switches and the top-plate gates of the bridge DAC are sized fr
 tclsh benches/switch_ron.tcl sky130A        # or ihp-sg13g2; runs in build/KIT/switch_ron
 ```
 
-It prints the figures below and writes the whole sweep to `switch_ron_c-40` and `switch_ron_c125` in its run folder.
+It prints the figures below and writes the whole sweep to `switch_ron_c-40` and `switch_ron_c125` in its run folder. The row at L 0.35 um is the same runner with `-lengths "0.15 0.35"`.
 
 | device | channel voltage | R x W at -40 C | R x W at 125 C |
 |---|---|---|---|
-| LVT transmission gate | worst from 0 to VDD | 28.1 kohm um (at 0.86 V) | 13.6 kohm um (at 0.97 V) |
-| LVT transmission gate | 0.81 V (`vcm`) | 22.2 kohm um | 8.35 kohm um |
+| `vin` gate: LVT pair, L 0.15 and 0.5 um | worst from 0 to VDD | 53.5 kohm um (at 0.87 V) | 20.7 kohm um (at 0.99 V) |
+| `vin` gate | 0.81 V (`vcm`) | 30.5 kohm um | 9.81 kohm um |
+| LVT pair, L 0.15 and 0.35 um | worst from 0 to VDD | 28.1 kohm um (at 0.86 V) | 13.6 kohm um (at 0.97 V) |
+| `vcm` gate: LVT NMOS and standard-Vt PMOS, L 0.15 um | 0.81 V (`vcm`) | 37.4 kohm um | 10.0 kohm um |
 | standard-Vt transmission gate, L 0.15 um | worst from 0 to VDD | 1.27 Mohm um (at 0.88 V) | 22.9 kohm um (at 0.86 V) |
 | `vrefp` PMOS, gate at 0 | source at 1.62 V | 4.73 kohm um | 4.57 kohm um |
 | `vrefn` NMOS, gate at VDD | source at 0 | 831 ohm um | 1.38 kohm um |
 
-`tests/switch_ron.test` checks the LVT figure by a second simulation. It settles a 1 pF load through ten 1 um LVT gates in parallel, from 0.85 V to 0.87 V at -40 C, and takes R x W from the time constant. That run gave 28.0 kohm um against the 28.1 kohm um of the sweep.
+`tests/switch_ron.test` checks the `vin` gate's figure by a second simulation. It settles a 1 pF load through ten 1 um gates in parallel, from 0.86 V to 0.88 V at -40 C, and takes R x W from the time constant. That run gave 53.1 kohm um against the 53.5 kohm um of the sweep. The same settling from 0.805 V to 0.815 V through the `vcm` gate gave 39.0 kohm um against its 37.4 kohm um.
 
-At the cold corner the standard-Vt gate is 45 times worse than the LVT pair near mid-supply, which is why the LVT devices are used. The cold corner binds the gates, and the `vrefp` PMOS is 3.5% worse cold than hot. The `vrefn` NMOS is bound by the hot corner. The sizing uses the worst of the two temperatures for each device, and the worst channel voltage for the gates.
+At the cold corner the standard-Vt gate is 24 times worse than the `vin` gate near mid-supply, which is why the `vin` gates take the LVT devices. The `vcm` and top-plate gates see only `vcm`, where the LVT NMOS carries the current: with the standard-Vt PMOS their figure there is 1.23 times the `vin` gate's figure at `vcm` and 0.70 times its worst. Their figure is the one at `vcm`, and it falls steeply below `vcm` (29.4 kohm um at 0.80 V) and rises steeply above it (48.1 kohm um at 0.82 V). The cold corner binds the gates, and the `vrefp` PMOS is 3.5% worse cold than hot. The `vrefn` NMOS is bound by the hot corner. The sizing uses the worst of the two temperatures for each device, the worst channel voltage for the `vin` gates and `vcm` for the others.
 
-The same runner then takes the mid-supply gate to the fast corner (ff, 1.98 V, 125 C) with `benches/switch_leak.spice`. It holds one side of the gate at mid-supply and reads the off current per um with the far side at 0 (`leak_low`, as a `vin` gate sees it with the input at the bottom rail, or a `vcm` gate with its plate at `vrefn`) and at the supply (`leak_high`), and the on R x W at mid-supply. On sky130A the pair gives 0.62 nA per um towards 0 and 604 nA per um towards the supply, so its off current is the LVT PMOS's, and 1.84 kohm um on. `tests/switch_ron.test` checks the first figure by discharging a capacitor at mid-supply through a 10 um gate, which gave 0.630 nA per um, and the same on ihp-sg13g2 gave 20.1 nA against 20.3 nA.
+### Off current at the fast corner
+
+The same runner then takes the gates to the fast corner (ff, 1.98 V, 125 C) with `benches/switch_leak.spice`. It holds one side of the `vin` gate at mid-supply and reads the off current per um with the far side at 0 (`leak_low`, as a `vin` gate sees it with the input at the bottom rail, or a `vcm` gate with its plate at `vrefn`) and at the supply (`leak_high`, as a `vin` gate sees it with its plate at `vrefp`), and the on R x W at mid-supply. It then reads the `vcm` gate's off current with its far side at the supply (`vcm_leak_high`), which is what a plate at `vrefp` loses into `vcm`.
+
+| gate at ff, 1.98 V, 125 C | towards 0 | towards the supply | on at mid-supply |
+|---|---|---|---|
+| LVT pair, L 0.15 and 0.35 um | 0.62 nA per um | 604 nA per um | 1.84 kohm um |
+| `vin` gate: LVT pair, L 0.15 and 0.5 um | 0.62 nA per um | 137 nA per um | 1.98 kohm um |
+| `vcm` gate: LVT NMOS and standard-Vt PMOS, L 0.15 um | | 34.5 nA per um | |
+
+Towards 0 the off current is the LVT NMOS's and towards the supply the PMOS's. A plate at `vrefp` sits 0.99 V above `vcm` and above a mid-scale input, and its off PMOS devices draw it towards both through the `vrefp` PMOS, while a plate at `vrefn` loses a thousandth of that. With LVT PMOS devices at L 0.35 um in all three gates, a plate at `vrefp` settled 0.7% short of it at ff_hot (1.9725 V for bit 10), so a step up fell 0.69% short of the step down (section Weights that describe the converter). With the figures above a unit's off current towards the supply falls from 1.27 uA to 0.25 uA: the `vin` gates' 1.34 um at 137 nA per um and the `vcm` gates' 1.87 um at 34.5 nA per um. The LVT PMOS at L 0.7 um leaks 43.5 nA per um, but at 84.2 kohm um cold it would make the `vin` gates 3.0 times wider than at L 0.35 um, with their plate load; at L 0.5 um they are 1.9 times wider. `tests/switch_ron.test` checks `leak_low` by discharging a capacitor at mid-supply through a 10 um gate, which gave 0.638 nA per um, and `vcm_leak_high` by charging one from the supply through a 10 um `vcm` gate, which gave 34.0 nA per um. On ihp-sg13g2 the discharge gave 20.1 nA against 20.3 nA.
 
 Note that the `vrefp` figure assumes the reference equals VDD. With `vrefp` at 1.2 V the PMOS reads 15.2 kohm um at -40 C (same deck, `switch_ron_c-40`), so the `vrefp` width must be recomputed if the reference is taken below the supply.
 
@@ -48,8 +60,8 @@ The per-unit widths for a 20 fF unit are listed below. They scale with the unit 
 
 | switch | R x W used | per-unit width |
 |---|---|---|
-| `vin_n`, `vin_p` | 28.1 kohm um (-40 C) | 0.70 um each |
-| `vcm_n`, `vcm_p` | 28.1 kohm um (-40 C) | 1.40 um each |
+| `vin_n`, `vin_p` | 53.5 kohm um (-40 C) | 1.34 um each |
+| `vcm_n`, `vcm_p` | 37.4 kohm um (-40 C, at `vcm`) | 1.87 um each |
 | `vrefp` | 4.73 kohm um (-40 C) | 0.236 um |
 | `vrefn` | 1.38 kohm um (125 C) | 0.069 um |
 
@@ -57,14 +69,14 @@ A bit's width is the per-unit width times its weight, raised to the kit minimum 
 
 | switch | weight 1 | weight 32 |
 |---|---|---|
-| `vin_n`, `vin_p` | 1 x 0.71 um | 6 x 3.74 um |
-| `vcm_n`, `vcm_p` | 1 x 1.41 um | 12 x 3.74 um |
-| `vrefp` | 1 x 0.97 um | 4 x 3.44 um |
-| `vrefn` | 1 x 0.42 um | 2 x 2.01 um |
-| top-plate gate at X (64 units) | 8 x 3.74 um | |
-| top-plate gate at B (33.3 units, factor 0.021) | 2 x 3.17 um | |
+| `vin_n`, `vin_p` | 1 x 1.34 um | 11 x 3.89 um |
+| `vcm_n`, `vcm_p` | 1 x 1.87 um | 15 x 3.99 um |
+| `vrefp` | 1 x 1.03 um | 4 x 3.69 um |
+| `vrefn` | 1 x 0.42 um | 2 x 2.15 um |
+| top-plate gate at X (64 units) | 10 x 3.99 um | |
+| top-plate gate at B (33.3 units, factor 0.020) | 3 x 2.79 um | |
 
-With these widths, the worst R x W and bit 10's plate load, `tests/sizing.test` gives a MSB-step time constant of 0.40 ns (0.5 LSB after 3.3 ns) and a sampling time constant at X of 2.00 ns (0.5 LSB after 16.7 ns), and checks that bit 10's `vin` gates and the gate at X meet the sampling rule with a margin of 1.200 against a hand calculation on each kit, and miss it with 1% less width on either gate. These are estimates from the small-signal resistance. The binding figure is `convert.msb_settle_ns` on the extracted DAC at every corner, which also sees the wiring resistance and the control edges.
+With these widths, the R x W figures used and bit 10's plate load, `tests/sizing.test` gives a MSB-step time constant of 0.40 ns (0.5 LSB after 3.3 ns) and a sampling time constant at X of 2.00 ns (0.5 LSB after 16.6 ns), and checks that bit 10's `vin` gates and the gate at X meet the sampling rule with a margin of 1.200 against a hand calculation on each kit, and miss it with 1% less width on either gate. These are estimates from the small-signal resistance. The binding figure is `convert.msb_settle_ns` on the extracted DAC at every corner, which also sees the wiring resistance and the control edges.
 
 ### Plate load
 
@@ -78,6 +90,17 @@ k is computed from the widths that the bit draws, with two figures of the kit's 
 | ihp-sg13g2 | 1.47 fF | 50 fF | 0.419 | 1.250 |
 
 Before these changes the figures were 1.37 fF per um and 23 fF on sky130A and 0.96 fF per um and 59 fF on ihp-sg13g2, with k of bit 10 at 0.460 and 1.828. The load per um of width rose because the finger wiring is a larger share of narrower devices. The fit follows the extracted plates within 17% on sky130A and 21% on ihp-sg13g2 (bit 7 on both), and the small bits carry the most, because the route does not shrink with the weight. `tests/sizing.test` compares bit 10's k and `vrefp` width with a hand calculation on each kit, and checks that a k of 1.6 widens both reference switches 4.2 times against a k of 0.
+
+### Holding a plate at its reference
+
+A decision moves a bit's plate from `vcm` to one reference, and the plate stays there through the later decisions while the off `vin` and `vcm` gates on it draw current towards `vin` and `vcm`. That current flows through the reference switch and the reference's rail, so the plate settles short of its reference by their drop, and the bit's step up differs from its step down. The difference acts as an offset that grows with each decision after the first, and it opens a gap or an overlap at the main carry, which a flip from `vrefn` to `vrefp` and the carry codes do not show, since each holds both steps. The `linearity` bench therefore measures both steps of each bit, and its 12-decision loop takes each decision's own step (section Linearity bench on the extracted DAC).
+
+At ff_hot the off current is the PMOS devices' on sky130A and the NMOS devices' on ihp-sg13g2 (subsection Off current at the fast corner), so a plate at `vrefp` sits short of it on sky130A and a plate at `vrefn` above it on ihp-sg13g2.
+
+- On sky130A the `vcm` and top-plate gates take a standard-Vt PMOS and the `vin` gates an LVT PMOS at L 0.5 um, which cuts a unit's off current towards the supply from 1.27 uA to 0.25 uA. Bit 10's step up is then 0.04% short of its step down at ff_hot. With LVT PMOS devices at L 0.35 um in all three gates it was 0.69% short (3.5 LSB of the MSB's 512), and the loop missed 2 codes with a DNL of 2.19 LSB at the main carry.
+- On ihp-sg13g2 the kit file widens the `vrefn` switches 3 times over the settling rule (`switch hold`). Bit 10's step down is then 0.08% short of its step up at ff_hot, against 0.17% with the switch as the settling rule sizes it, where the DNL at ff_hot was 0.902 LSB. Ten times left 0.036% but put the carry step error at 0.255 LSB, over its bound, with the wider switches' junctions on the plates, and about a fifth of the drop did not fall with the switch's width.
+
+The same off current draws X towards `vcm` through the top-plate gates while X sits far from it, as after sampling an input near a rail. On sky130A at ff_hot, X at 1.88 V after sampling 0 V falls by 0.13 mV per ns before the first decision (the `convert` run of the working tree of the change, read from `convert.dat`), against 2.74 mV per ns with the LVT PMOS at L 0.35 um in the gate at X.
 
 ### Switches on ihp-sg13g2
 
@@ -147,6 +170,8 @@ Q is taken at 25.2 (alpha 1.308, C_PB/C_LS 2%). The rectangle keeps the capacito
 
 The `linearity` bench samples mid-scale and returns every bottom plate to `vcm`. One transient then flips each bit in turn from `vrefn` to `vrefp` and returns it to `vcm`, MSB first, and gives every state 15 ns to settle. Each bit returns to `vcm` at the same edge as the next bit steps to `vrefn`, which saves a third of the states and gave the same weights within 0.0001% on both kits. A bit's weight is the change of X across its flip over the flip's swing, so it is in volts at X per volt of a step from `vcm` to `vrefp`. Each flip swings X about `vcm` by the same amount either way, as the converter does about its threshold, so the junctions at X add no error to first order. The same transient then leaves every plate where the 12-decision sequence leaves it for M = 31 at L = 32 and flips the MSB array to M = 32, which gives the mid-scale carry alone. Two short runs sample an input 30 mV from either rail and step bit 4 towards the far rail, for the headroom of B. The bench writes the weights and the two carry codes to `weights.txt`, and its post script runs HBRM on them with the seed of the run and measures the output on a ramp.
 
+The bench also takes each bit's own steps: from `vcm` up to `vrefp`, the change of X from its level with every plate at `vcm` to its level at the end of the bit's `vrefp` state, over `vrefp` - `vcm`, and from `vcm` down to `vrefn` in the same way. X's level with every plate at `vcm` at those times is the line through the two quiet states below, so the steps carry the same drift correction as the flips, and the mean of a bit's two steps is its flip weight (within 3e-11 in `tests/linearity.test`). It writes them to `weights.txt` as `up_10` to `up_0` and `down_10` to `down_0`. The post script's 12-decision loop, and the HBRM that runs on its codes, take a bit's step up for a decision of 1 and its step down for a 0, as the converter does (section Holding a plate at its reference), so the missing codes, DNL, INL and reversals hold any difference of the two. frac(Q) and the carry step error come from the flips. On the schematic DAC at tt the two steps of every bit agree within 0.06% (`tests/linearity.test`). At ff_hot on the extracted sky130A DAC with the LVT PMOS at L 0.35 um in all three gates, bit 10's step up over its step down was 0.99310, and its plate's levels in the same run give (1.972549 V - 0.99 V) / (0.99 V - 0.000772 V) = 0.99325, which `tests/hbrm.test` holds within 0.05%.
+
 C_PB/C_LS and alpha come from the changes of X and B across the flips, each scaled by the measured swing of its bottom plate.
 
 X and B float through the flips, so any leakage onto them adds to every step. The bench reads X and B at the end of a settled state with every plate at `vcm` before the first bit and again after the last, and removes their drift over one state from each step and from the carry step. On sky130A the drift is under 1.4 uV a state at every corner. On ihp-sg13g2 at 125 C it is 88 uV (ss_hot) and 144 uV (ff_hot) at X, about a third of the smallest step, because the junctions of the widened top-plate gate leak into X. Without the correction the ff_hot run on ihp-sg13g2 gave a DNL of 1.93 LSB and a carry step error of 1.87 LSB.
@@ -206,7 +231,7 @@ The own row `carry_step` compares the measured step from M = 31 to M = 32 (both 
 
 The first row was run at tt on the DAC at alpha 1.3 before the jog change, and the second on the same DAC with the jog change, by `signoff sim` at each corner. The bits of weight 2 and 4 settle with a time constant near 0.8 ns at tt, because the per-unit sizing of their reference switches does not cover the fixed load of their routes and minimum-size legs. After 5 ns bit 6 was still 0.36% short, which left its weight 0.1 LSB low. At ss_cold 10 ns of settling left bit 6 short by 0.02 LSB, and 15 ns held every weight within 0.001 LSB of 25 ns.
 
-At ff_hot a single step does not describe the converter. There the plates that go to `vrefp` settle 1.15 to 1.68% short of it, held back by the leakage of the off LVT `vin` and `vcm` gates against the `vrefp` PMOS, while the plates that go to `vrefn` come within 0.1% of it. The shortfall differs from bit to bit (1.15% on the one-unit bits with their minimum-size switches, 1.68% on bits 6 and 7), so the steps to `vrefp` alone mispredicted the carry by 0.36 LSB. A flip from `vrefn` to `vrefp` carries both shortfalls, as a decision does, and met the bound at every corner. Note that this leakage depends on the input, because the off `vin` gate connects each plate to `vin`. The `linearity` bench samples mid-scale only. The `convert` bench converts inputs from 0 to full scale at every corner and its codes rise with the input at ff_hot as well (section Conversion bench), but it does not measure this error against the weights.
+At ff_hot on the DAC of this table the plates that went to `vrefp` settled 1.15 to 1.68% short of it, held back by the off LVT `vin` and `vcm` gates, while the plates that went to `vrefn` came within 0.1% of it. The shortfall differed from bit to bit (1.15% on the one-unit bits with their minimum-size switches, 1.68% on bits 6 and 7), so the steps to `vrefp` alone mispredicted the carry by 0.36 LSB. The carry swaps every MSB bit between `vrefn` and `vrefp`, so it holds each bit's step up and step down, and the flips, which hold both as well, predict it. A decision moves a plate from `vcm` to one reference only, so the flips do not describe the decisions, and the missing codes, DNL and INL come from each bit's own steps (section Holding a plate at its reference). Note that this leakage depends on the input, because the off `vin` gate connects each plate to `vin`. The `linearity` bench samples mid-scale only. The `convert` bench converts inputs from 0 to full scale at every corner and its codes rise with the input at ff_hot as well (section Conversion bench), but it does not measure this error against the weights.
 
 ### Carry codes on ihp-sg13g2
 
@@ -773,6 +798,8 @@ The other configurations give, over their 660 dies, the failing dies and then th
 The unit stays at 20 fF. With the sign-off models it meets every row on all 660 dies, and larger units only lower the worst DNL from 0.83 to 0.72 (30 fF) and 0.69 LSB (40 fF) at 1.5 and 2 times the capacitor area.
 
 Ca is set so that frac(Q) lies in the middle of the region from 0.53 to 0.72 where the worst behavioural DNL is 0.39 to 0.46 LSB and the worst INL at most 1.00 LSB. At alpha 1.3 the extracted DAC had Q of 25.10 (frac(Q) 0.09 to 0.10 at every corner), where the model's worst DNL is 0.79 LSB. Q is 1 + (C_LS + C_PB)/Ca, and the extracted alpha of 1.336 against the drawn 1.300 puts 0.71 fF of wiring in parallel with Ca, so a Q of 25.65 needs 26.2 fF drawn, alpha 1.27 (Ca 2.3% lower, 2.00 x 5.95 um). On the extracted DAC this gives frac(Q) of 0.629 to 0.648 over the four corners and 0.568 to 0.697 over the 30 mismatch samples, which stays inside the region. On the transistor-level runs the worst DNL is 0.47 LSB at the corners and 0.69 LSB over the samples, and the worst INL 1.07 LSB and 1.44 LSB. These are above the behavioural figures at the same frac(Q), because the extracted unit weights differ by bit (the coupling of bit 5 above) and S_m sits at 52.000 against 2Q = 51.3.
+
+The standard-Vt PMOS of the `vcm` and top-plate gates (section Holding a plate at its reference) widens the gate at B, and C_PB/C_LS at tt rose from 3.80% to 4.47%, which raised Q by about 0.15. At alpha 1.27 frac(Q) was then 0.77 at tt and 0.81 at ff_hot, where S_m passed 52.0 (52.119), the branch on which the sweep of section sky130A at the design as it is found missing codes in some dies. The DAC is drawn at alpha 1.277, the largest drawn alpha whose Ca trim word is still 0xA3 (1.277 x 128 = 163.46), which gives frac(Q) of 0.623 to 0.688 over the four corners with S_m at 52.000 at each (`signoff sim signoff/alocap_sky130A.toml linearity --samples 0` on the working tree of the change).
 
 The default S_m for the trim ROM is that of the typical extracted DAC, 52.000 (word 26624) in the tt run above. Applied to every one of the 30 transistor-level samples instead of each die's own HBRM, it gives no missing code and no reversal, a worst DNL of 0.693 LSB and a worst INL of 1.436 LSB (mean 1.080 against 1.068 with the per-die HBRM). These figures come from `tclsh benches/linearity_post.tcl FOLDER -stored 26624` run on each folder of the CI run of commit f5537ca.
 
