@@ -199,7 +199,7 @@ Cases found by the Monte Carlo run
    * - 27
      - HBRM measures one segment width for every MSB segment, so a die whose bit 10 weighs too little or too much against bits 9 to 5 keeps a short or a long carry from M = 31 to M = 32.
      - In ``make mc N=200`` on ihp-sg13g2 at commit ee76036, sample 65 has a carry of 30.24 codes of D (3.1 sigma below the mean), 2 missing codes and a DNL of 1.000 LSB. The other 199 dies and the 30 sign-off samples meet every row, and all 200 sky130A dies do. At commit 06e47ad, with the gates at 0.25 um, the carry's mean moved from 31.54 to 32.14 codes at the same spread (0.42 codes), no die has a missing code, and four dies have a long carry (33.17 to 33.27 codes) and a DNL of 0.954 to 1.121 LSB, so the dnl rows hold in 196 of 200. Sample 65 is another die under the same seed now (carry 32.49 codes, DNL 0.372 LSB).
-     - Ca of ihp-sg13g2 set on the extracted dies: a sweep of frac(Q) on the measured weights of two draws of 200 dies (``make fracq``, ``benches/fracq_sweep.tcl``) puts the window of the dnl rows at 30.35 to 33.29 codes at frac(Q) 0.45, against 30.11 to 33.05 at the former 0.65, and the DAC is drawn at alpha 1.339 (frac(Q) 0.460 at tt, ROM words 0x6343 and 0xAB). Both draws of 200 dies (seeds 0 and 7, ``make mc N=200 SEED=S`` at commit e03c42b) meet every row on both kits, where ihp-sg13g2 held the dnl rows in 196 and 199 of 200. Still open: on ihp-sg13g2 the long edge lies 2.99 sigma from the carry's mean, because the window's middle sits below the mean wherever HBRM's S_m keeps clear of 49, and on sky130A the carry at ff_hot is 0.54 codes shorter than at tt, which leaves its short edges 2.09 sigma (DNL) and 2.63 sigma (missing code) away at that corner. The segment-wise calibrator, still to be compared with HBRM (``signoff/pending``), corrects each segment. ``doc/study.md`` (sections Monte Carlo of the linearity bench and The carry's window and frac(Q)) gives the runs. The 30 sign-off samples meet every row on both kits.
+     - Ca of ihp-sg13g2 set on the extracted dies: a sweep of frac(Q) on the measured weights of two draws of 200 dies (``make fracq``, ``benches/fracq_sweep.tcl``) puts the window of the dnl rows at 30.35 to 33.29 codes at frac(Q) 0.45, against 30.11 to 33.05 at the former 0.65, and the DAC is drawn at alpha 1.339 (frac(Q) 0.460 at tt, ROM words 0x6343 and 0xAB). Both draws of 200 dies (seeds 0 and 7, ``make mc N=200 SEED=S`` at commit e03c42b) meet every row on both kits, where ihp-sg13g2 held the dnl rows in 196 and 199 of 200. Still open: on ihp-sg13g2 the long edge lies 2.99 sigma from the carry's mean, because the window's middle sits below the mean wherever HBRM's S_m keeps clear of 49; sky130A's carry at ff_hot, 0.54 codes short then, is finding 36. The segment-wise calibrator, still to be compared with HBRM (``signoff/pending``), corrects each segment. ``doc/study.md`` (sections Monte Carlo of the linearity bench and The carry's window and frac(Q)) gives the runs. The 30 sign-off samples meet every row on both kits.
 
 Cases from the review of the views, the layout check, the crossings and the CI budget
 -------------------------------------------------------------------------------------

@@ -112,6 +112,8 @@ The `convert` bench (`benches/convert.sch`) runs whole conversions on the extrac
 
 The rows `settle` and `energy` (stretch) read this bench, and the own row `acquire` bounds `acquire_lsb` at 0.5 LSB at every corner. On ihp-sg13g2 the own row `crossing_acquire_ff_low` bounds it the same way at ff and 125 C with the supply at 1.08 V, where the LSB is 18% smaller than at ff_hot. `tclsh benches/convert_hand.tcl KIT UNIT ALPHA CPB_RATIO SUPPLY PLATE_RATIO` gives the hand figures the bench is compared with in `doc/study.md`: the settling time from the kit's switch R x W and bit 10's drawn switches, the sampling time constant of bit 10 and X with the acquisition error it leaves, and the Vcm-based switching energy of the ideal network for the bench's inputs, with each plate's parasitic capacitance given as a share of its MIM.
 
+`tclsh benches/carry_sweep.tcl KIT RUN OUT -from MV -to MV -step MV -stored WORD` converts a sweep of inputs about mid-supply in closed loop, outside CI: it takes the deck of a `convert` run folder that `signoff` wrote (`run.sp` beside the extracted `cells.spice`, at that run's corner), swaps the converted inputs for `vdd`/2 + MV from `-from` to `-to` in steps of `-step`, runs it in `OUT`, maps each raw code with the stored S_m word (`-stored 26624` is the trim ROM's 52.000 on sky130A) and prints each input's raw code and D, the codes that no input gives between the least and the greatest, and the widest code between them in LSB of the input (one step coarse). A sweep across the main carry takes about 12 s of ngspice a conversion on sky130A.
+
 ## Weight cross-check
 
 `check/dac_weights.py` (Python with numpy) derives the eleven weights, C_PB/C_LS and alpha from the extracted netlist by solving the capacitor network with X and B floating, adds the switches' junction and overlap capacitance at X and B from the kit's model cards, and compares the result with the `linearity` bench of the same corner (`check/README.md`). CI runs it at every corner of both kits after sign-off, and `make test` runs it on the reduced netlists in `tests/cases/numpy_check/`.

@@ -82,14 +82,14 @@ With these widths, the R x W figures used and bit 10's plate load, `tests/sizing
 
 Each bottom plate carries, besides its MIM, the junctions and overlap of the six switch devices on it, the wiring of their fingers and the route to the array. This load, k times the bit's MIM, swings with the plate through its reference switch, so the MSB step's time constant is tau_ref (1/2 + k) + tau_vcm / 2 (section Settling against the hand figure). `alo::dac::plate_sizing` therefore widens each bit's `vrefp` and `vrefn` by 1 + 2k, which gives the reference switch back its half of the 0.40 ns. The `vin` and `vcm` gates keep their widths. A held plate's own load also takes part of the kick that the step couples through X, so the `vcm` gates do not see the plate load as the stepped plate's reference switch does, and on the bench the step at ss_cold, where those gates are weakest, settles within 0.3 ns of tt on both kits (section Conversion bench).
 
-k is computed from the widths that the bit draws, with two figures of the kit's `switch plate` entry: a load per um of switch width on the plate (junction, overlap and finger wiring) and a fixed load for the route. `check/plate_load.py` fitted both to the eleven plates of the extracted DAC at tt. The figures were refitted when the `vin` gates were halved and, on ihp-sg13g2, the mid-supply gates were drawn at 0.25 um: a fit to a trial extraction drawn with the old figures, a build with the new ones, and a second fit that moved neither figure by more than 0.5%. The CI run of commit 06e47ad gives the same fit (1.576 fF per um and 21.9 fF on sky130A, 1.473 fF per um and 49.9 fF on ihp-sg13g2). The reference switches add to the load they are sized for, so the sizing starts from k = 0 and repeats until the drawn devices stop changing, which takes two or three passes.
+k is computed from the widths that the bit draws, with two figures of the kit's `switch plate` entry: a load per um of switch width on the plate (junction, overlap and finger wiring) and a fixed load for the route. `check/plate_load.py` fitted both to the eleven plates of the extracted DAC at tt. The figures are refitted whenever the switches change: a fit to a trial extraction drawn with the old figures, a build with the new ones, and a second fit. On sky130A they were refitted for the `vcm` gates' standard-Vt PMOS and the `vin` gates' LVT PMOS at L 0.5 um (the trial gave 1.252 fF per um and 23.8 fF, and the build with those 1.254 fF per um and 23.6 fF, which the kit file takes), and on ihp-sg13g2 when the mid-supply gates were drawn at 0.25 um. The CI run of commit 0188544 gives 1.254 fF per um and 23.6 fF on sky130A, and 1.457 fF per um and 49.8 fF on ihp-sg13g2, whose `vrefn` switches are now 3 times wider, against the kit's 1.47 fF and 50 fF (0.9% and 0.4%). The reference switches add to the load they are sized for, so the sizing starts from k = 0 and repeats until the drawn devices stop changing, which takes two or three passes.
 
 | kit | load per um of switch width | route | k of bit 10 sized | k of bit 5 sized |
 |---|---|---|---|---|
-| sky130A | 1.58 fF | 22 fF | 0.411 | 1.545 |
-| ihp-sg13g2 | 1.47 fF | 50 fF | 0.419 | 1.250 |
+| sky130A | 1.25 fF | 23.6 fF | 0.475 | 1.672 |
+| ihp-sg13g2 | 1.47 fF | 50 fF | 0.434 | 1.279 |
 
-Before these changes the figures were 1.37 fF per um and 23 fF on sky130A and 0.96 fF per um and 59 fF on ihp-sg13g2, with k of bit 10 at 0.460 and 1.828. The load per um of width rose because the finger wiring is a larger share of narrower devices. The fit follows the extracted plates within 17% on sky130A and 21% on ihp-sg13g2 (bit 7 on both), and the small bits carry the most, because the route does not shrink with the weight. `tests/sizing.test` compares bit 10's k and `vrefp` width with a hand calculation on each kit, and checks that a k of 1.6 widens both reference switches 4.2 times against a k of 0.
+With the LVT PMOS at L 0.35 um in all three gates the sky130A figures were 1.58 fF per um and 22 fF (k of bit 10 0.411). The load per um of width fell with the `vin` gates 1.9 times wider, because the finger wiring is a smaller share of wider devices. The fit follows the extracted plates within 16% on sky130A (bit 4) and 21% on ihp-sg13g2 (bit 7), and the small bits carry the most, because the route does not shrink with the weight. `tests/sizing.test` compares bit 10's k and `vrefp` width with a hand calculation on each kit, and checks that a k of 1.6 widens both reference switches 4.2 times against a k of 0.
 
 ### Holding a plate at its reference
 
@@ -97,10 +97,23 @@ A decision moves a bit's plate from `vcm` to one reference, and the plate stays 
 
 At ff_hot the off current is the PMOS devices' on sky130A and the NMOS devices' on ihp-sg13g2 (subsection Off current at the fast corner), so a plate at `vrefp` sits short of it on sky130A and a plate at `vrefn` above it on ihp-sg13g2.
 
-- On sky130A the `vcm` and top-plate gates take a standard-Vt PMOS and the `vin` gates an LVT PMOS at L 0.5 um, which cuts a unit's off current towards the supply from 1.27 uA to 0.25 uA. Bit 10's step up is then 0.04% short of its step down at ff_hot. With LVT PMOS devices at L 0.35 um in all three gates it was 0.69% short (3.5 LSB of the MSB's 512), and the loop missed 2 codes with a DNL of 2.19 LSB at the main carry.
-- On ihp-sg13g2 the kit file widens the `vrefn` switches 3 times over the settling rule (`switch hold`). Bit 10's step down is then 0.08% short of its step up at ff_hot, against 0.17% with the switch as the settling rule sizes it, where the DNL at ff_hot was 0.902 LSB. Ten times left 0.036% but put the carry step error at 0.255 LSB, over its bound, with the wider switches' junctions on the plates, and about a fifth of the drop did not fall with the switch's width.
+- On sky130A the `vcm` and top-plate gates take a standard-Vt PMOS and the `vin` gates an LVT PMOS at L 0.5 um, which cuts a unit's off current towards the supply from 1.27 uA to 0.25 uA. Bit 10's step up is then 0.04% short of its step down at ff_hot (CI run of commit 0188544). With LVT PMOS devices at L 0.35 um in all three gates it was 0.69% short (3.5 LSB of the MSB's 512), and the loop missed 2 codes with a DNL of 2.19 LSB at the main carry (`signoff sim` of the `linearity` bench at commit b998e34 with the steps added).
+- On ihp-sg13g2 the kit file widens the `vrefn` switches 3 times over the settling rule (`switch hold`). Bit 10's step down is then 0.08% short of its step up at ff_hot (CI run of commit 0188544), against 0.17% with the switch as the settling rule sizes it, where the DNL at ff_hot was 0.902 LSB. In trial runs (`signoff sim` of the `linearity` bench on copies), ten times left 0.036% but put the carry step error at 0.255 LSB, over its bound, with the wider switches' junctions on the plates, and about a fifth of the drop did not fall with the switch's width.
 
-The same off current draws X towards `vcm` through the top-plate gates while X sits far from it, as after sampling an input near a rail. On sky130A at ff_hot, X at 1.88 V after sampling 0 V falls by 0.13 mV per ns before the first decision (the `convert` run of the working tree of the change, read from `convert.dat`), against 2.74 mV per ns with the LVT PMOS at L 0.35 um in the gate at X.
+The same off current draws X towards `vcm` through the top-plate gates while X sits far from it, as after sampling an input near a rail. On sky130A at ff_hot, X at 1.88 V after sampling 0 V falls by 0.13 mV per ns before the first decision (the `convert` run of the CI run of commit 0188544, read from `convert.dat` between the time points at 1.0296 and 1.0329 us), against 2.74 mV per ns with the LVT PMOS at L 0.35 um in the gate at X (`signoff sim` of the `convert` bench at commit b998e34).
+
+#### Closed-loop conversions across the main carry
+
+`benches/carry_sweep.tcl` converts a sweep of inputs about mid-supply with the `convert` bench's own control script and timing, on the deck and extracted netlist of a `convert` run of `signoff`, and maps the raw codes with the trim ROM's S_m word (26624, S_m 52.000). It is a second simulation of what the `linearity` bench's loop predicts at the main carry (M 31 to 32). Each line below is one run, on one core, outside CI.
+
+| DAC, corner | inputs, vin - vdd/2 | codes | missing | code 1024 | widest between the ends |
+|---|---|---|---|---|---|
+| LVT PMOS at L 0.35 um in all three gates (commit b998e34), ff_hot | 8 to 14 mV, steps of 0.25 mV | 1022 to 1029 | 1025, 1026, 1027 | 9.75 to 12.00 mV, 2.59 LSB | 1024 |
+| the design now (CI run of commit 0188544), ff_hot | -8 to 4 mV, steps of 0.25 mV | 1017 to 1030 | none | -1.75 mV, one step | 1018, 1.29 LSB |
+| the same, ff_hot | -2.6 to -0.6 mV, steps of 0.05 mV | 1023 to 1026 | none | -1.95 to -1.55 mV and -1.45 mV, 0.52 LSB | 1025, 0.67 LSB |
+| the same, tt | -16 to -6 mV, steps of 0.25 mV | 1016 to 1029 | none | -10.00 to -9.75 mV, 0.57 LSB | 1018, 1.42 LSB |
+
+The first run gives the codes of the closed-loop conversions that showed the fault, input for input. On the design now code 1024 is about half an LSB wide at ff_hot, a DNL near -0.5 LSB at the main carry, where the `linearity` bench's loop gives a largest DNL of 0.568 LSB at that corner. At -1.45 mV the fine sweep gives raw code 2055 between two inputs that give 2056, because the last decision there falls within the solver's tolerance of `vcm`. A width is one sweep step coarse. At tt the main carry lies near -10 mV, because the gate at X offsets X (section Energy against the Vcm-based switching formula).
 
 ### Switches on ihp-sg13g2
 
@@ -130,14 +143,14 @@ The first DAC on this kit drew the gates at the least length, 0.13 um, where the
 
 With the NMOS and the PMOS at one length, 0.25 um gives the least off current for the resistance the cold corner asks, a third of the least length's, with a gate 5.5 times narrower. Past 0.3 um the cold R x W stops falling and the NMOS off current goes on rising. A gate with the NMOS at 0.13 um and the PMOS at 0.30 um leaks less again, but it is 2.8 times wider than the 0.25 um pair, because the short NMOS adds little to the conduction at the cold corner. The width carries the drain junctions and the overlap onto X, B and the plates, and on the extracted DAC the carry step error followed the width more than the off current (section Carry codes on ihp-sg13g2). The kit file therefore draws the three gates at 0.25 um (`switch mid_gate ln 0.25 lp 0.25`), with the 0.13 um pair kept as `tg` for comparison. The longer gate is stronger only where the cold corner needs it: at tt it reads 8.06 kohm um against 7.93, so the cold corner is now 4.1 times worse than tt. `tests/switch_ron.test` checks the cold figure by settling a 1 pF load through a 10 um gate, which gave 34.2 kohm um, and the off current towards 0 by a discharge run.
 
-With the 60 fF unit the sizing rule gives 4.99 um of each `vcm` device and 2.49 um of each `vin` device per unit, against 27.4 um for both before, and 0.42 um and 0.16 um for the reference switches, which the plate load widens 1.84 times on bit 10 and 3.1 times on the one-unit bits. The fingers are allowed up to 16 um on this kit, which keeps every NMOS within 20 um of the substrate tie (LU.b).
+With the 60 fF unit the sizing rule gives 4.99 um of each `vcm` device and 2.49 um of each `vin` device per unit, against 27.4 um for both before, and 0.42 um and 0.16 um for the reference switches, which the plate load widens 1.87 times on bit 10 and 3.6 times on the one-unit bits. The `vrefn` switches are then widened 3 times for the hold (section Holding a plate at its reference). The fingers are allowed up to 16 um on this kit, which keeps every NMOS within 20 um of the substrate tie (LU.b).
 
 | switch | weight 1 | weight 32 | weight 32 before |
 |---|---|---|---|
 | `vin_n`, `vin_p` | 1 x 2.50 um | 5 x 15.96 um | 55 x 15.95 um |
 | `vcm_n`, `vcm_p` | 1 x 4.99 um | 10 x 15.96 um | 55 x 15.95 um |
-| `vrefp` | 1 x 1.47 um (0.48 um for the MIM alone) | 2 x 12.28 um (1 x 13.37 um) | 4 x 15.57 um |
-| `vrefn` | 1 x 0.57 um (0.48 um) | 1 x 9.42 um (1 x 5.13 um) | 2 x 11.94 um |
+| `vrefp` | 1 x 1.49 um (0.48 um for the MIM alone) | 2 x 12.49 um (1 x 13.37 um) | 4 x 15.57 um |
+| `vrefn` | 1 x 1.71 um (0.48 um for the MIM alone and without the hold) | 2 x 14.37 um (1 x 5.13 um) | 2 x 11.94 um |
 | top-plate gate at X (64 units) | 7 x 15.20 um | | 37 x 15.80 um |
 | top-plate gate at B (33.4 units, factor 0.021) | 2 x 11.34 um | | 9 x 15.61 um |
 
@@ -178,27 +191,29 @@ X and B float through the flips, so any leakage onto them adds to every step. Th
 
 The bench runs at reltol 1e-4. Against 1e-5 it halved the run on ihp-sg13g2 and took 42% off on sky130A (32 s against 56 s of CPU for one tt run, on one core while CI used two others), and moved no weight by more than 0.005 LSB at any corner of either kit. The figures derived from the weights move further, because S_m is quantised and the carry prediction sums six weights: the carry step error moved by up to 0.04 LSB (ihp-sg13g2, ss_hot) and the DNL by up to 0.014 LSB.
 
-The figures below come from the CI run of commit 06e47ad on eight cores (`signoff run signoff/alocap_sky130A.toml`, 20 fF unit, alpha 1.27, `parasitics = "rc"`), with the sampling rule restated (`vin` gates half as wide, section Sizing rule). Against the CI run of commit c0610ae, before that change, the margin moved by at most 0.0014, the DNL at tt, ss_hot and ss_cold by at most 0.014 LSB and the carry step error there by at most 0.011 LSB, while at ff_hot the DNL fell from 0.735 to 0.624 LSB and the carry step error from 0.193 to 0.158 LSB. The narrower `vin` gates leak less onto the plates that sit at `vrefp` at 125 C. A trial with the LVT NMOS of the three gates at 0.35 um instead of 0.15 um (`signoff sim` of both benches on a copy) gave a carry step error of 0.108 LSB and a DNL of 0.484 LSB at ff_hot, but slowed the MSB step by 0.6 ns at ss_hot (2.84 ns) and by 0.5 ns at ff_hot, because the longer NMOS is 1.9 times more resistive at ff_hot for 25% less width at the cold corner, and the off current of the pair is the LVT PMOS's, which the NMOS length leaves as it is. The LVT pair on sky130A is only 1.3 times more resistive at its least lengths than at its best ones at the cold corner, so its lengths were kept.
+The figures below come from the CI run of commit 0188544 on eight cores (`signoff run signoff/alocap_sky130A.toml`, 20 fF unit, alpha 1.277, `parasitics = "rc"`), with the standard-Vt PMOS in the `vcm` and top-plate gates and the `vin` gates' LVT PMOS at L 0.5 um (section Holding a plate at its reference). The missing codes, DNL, INL and reversals come from each bit's own steps up and down.
 
 | corner | margin | C_PB/C_LS | alpha | frac(Q) | S_m | missing codes | DNL | INL | reversals | carry step error | headroom of B |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.2491 | 3.80% | 1.306 | 0.619 | 52.000 | 0 | 0.387 LSB | 0.994 LSB | 0 | 0.067 LSB | 0.452 V |
-| ss_hot | 1.2498 | 3.28% | 1.301 | 0.603 | 51.891 | 0 | 0.387 LSB | 0.821 LSB | 0 | 0.087 LSB | 0.405 V |
-| ss_cold | 1.2499 | 3.27% | 1.301 | 0.603 | 51.891 | 0 | 0.387 LSB | 0.821 LSB | 0 | 0.072 LSB | 0.402 V |
-| ff_hot | 1.2491 | 4.43% | 1.314 | 0.618 | 52.000 | 0 | 0.624 LSB | 1.359 LSB | 0 | 0.158 LSB | 0.499 V |
+| tt | 1.2476 | 4.47% | 1.313 | 0.649 | 52.000 | 0 | 0.414 LSB | 1.063 LSB | 0 | 0.110 LSB | 0.451 V |
+| ss_hot | 1.2489 | 3.90% | 1.307 | 0.623 | 52.000 | 0 | 0.387 LSB | 1.007 LSB | 0 | 0.117 LSB | 0.405 V |
+| ss_cold | 1.2489 | 3.87% | 1.307 | 0.623 | 52.000 | 0 | 0.387 LSB | 0.983 LSB | 0 | 0.079 LSB | 0.349 V |
+| ff_hot | 1.2457 | 5.20% | 1.320 | 0.688 | 52.000 | 0 | 0.568 LSB | 1.181 LSB | 0 | 0.159 LSB | 0.503 V |
 
-Over the 30 mismatch samples at tt, no code is missing and the output never steps back. The largest DNL is 0.791 LSB (mean 0.453) and the largest INL 1.288 LSB (mean 1.018). frac(Q) runs from 0.561 to 0.689 and the die's S_m from 51.88 to 52.00. The margin has a mean of 1.2490 and a sigma of 0.0017, so the mean minus 3 sigma is 1.2440, and the carry step error stays between 0.058 and 0.083 LSB.
+Over the 30 mismatch samples at tt, no code is missing and the output never steps back. The largest DNL is 0.721 LSB (mean 0.472) and the largest INL 1.341 LSB (mean 1.088). frac(Q) runs from 0.600 to 0.701 and the die's S_m from 51.88 to 52.00. The margin has a mean of 1.2479 and a sigma of 0.0014, so the mean minus 3 sigma is 1.2438, and the carry step error stays between 0.104 and 0.116 LSB.
+
+On the DAC with LVT PMOS devices at L 0.35 um in all three gates (CI run of commit 06e47ad), a trial with the LVT NMOS of the three gates at 0.35 um instead of 0.15 um (`signoff sim` of both benches on a copy) gave a carry step error of 0.108 LSB and a DNL of 0.484 LSB at ff_hot, but slowed the MSB step by 0.6 ns at ss_hot (2.84 ns) and by 0.5 ns at ff_hot, because the longer NMOS is 1.9 times more resistive at ff_hot for 25% less width at the cold corner, and the off current of the pair is the LVT PMOS's, which the NMOS length leaves as it is. The LVT pair on sky130A is only 1.3 times more resistive at its least lengths than at its best ones at the cold corner, so its lengths were kept.
 
 ### The DAC on ihp-sg13g2
 
-The same bench on the extracted ihp-sg13g2 DAC (60 fF unit, alpha 1.328, mid-supply gates at 0.25 um) gives the figures below, from the same CI run of commit 06e47ad (`signoff run signoff/alocap_ihp-sg13g2.toml`). The second table gives the DAC of the CI run of commit c0610ae, with the gates at 0.13 um and alpha 1.313, for comparison.
+The same bench on the extracted ihp-sg13g2 DAC (60 fF unit, alpha 1.339, mid-supply gates at 0.25 um, `vrefn` switches widened 3 times) gives the figures below, from the same CI run of commit 0188544 (`signoff run signoff/alocap_ihp-sg13g2.toml`). The second table gives the DAC of the CI run of commit c0610ae, with the gates at 0.13 um and alpha 1.313, for comparison.
 
 | corner | margin | C_PB/C_LS | alpha | frac(Q) | S_m | missing codes | DNL | INL | reversals | carry step error | headroom of B |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.2983 | 3.65% | 1.358 | 0.647 | 50.000 | 0 | 0.358 LSB | 0.607 LSB | 0 | 0.029 LSB | 0.300 V |
-| ss_hot | 1.2994 | 3.37% | 1.355 | 0.626 | 49.891 | 0 | 0.358 LSB | 0.536 LSB | 0 | 0.042 LSB | 0.269 V |
-| ss_cold | 1.2995 | 3.35% | 1.355 | 0.624 | 49.891 | 0 | 0.358 LSB | 0.550 LSB | 0 | 0.029 LSB | 0.268 V |
-| ff_hot | 1.2982 | 4.02% | 1.362 | 0.650 | 50.000 | 0 | 0.358 LSB | 0.605 LSB | 0 | 0.075 LSB | 0.332 V |
+| tt | 1.3083 | 3.66% | 1.369 | 0.459 | 49.631 | 0 | 0.358 LSB | 0.615 LSB | 0 | 0.036 LSB | 0.300 V |
+| ss_hot | 1.3094 | 3.37% | 1.366 | 0.439 | 49.600 | 0 | 0.358 LSB | 0.591 LSB | 0 | 0.062 LSB | 0.269 V |
+| ss_cold | 1.3095 | 3.36% | 1.366 | 0.438 | 49.590 | 0 | 0.358 LSB | 0.574 LSB | 0 | 0.019 LSB | 0.267 V |
+| ff_hot | 1.3080 | 4.02% | 1.372 | 0.464 | 49.631 | 0 | 0.428 LSB | 0.669 LSB | 0 | 0.083 LSB | 0.332 V |
 
 | corner, gates at 0.13 um | margin | C_PB/C_LS | frac(Q) | S_m | DNL | INL | carry step error |
 |---|---|---|---|---|---|---|---|
@@ -207,9 +222,9 @@ The same bench on the extracted ihp-sg13g2 DAC (60 fF unit, alpha 1.328, mid-sup
 | ss_cold | 1.1675 | 13.31% | 0.411 | 55.760 | 0.443 LSB | 0.894 LSB | 0.077 LSB |
 | ff_hot | 1.1600 | 15.77% | 0.563 | 56.000 | 0.596 LSB | 1.195 LSB | 0.421 LSB |
 
-Over the 30 mismatch samples at tt, no code is missing and the output never steps back. The largest DNL is 0.703 LSB (mean 0.374) and the largest INL 1.113 LSB (mean 0.733). frac(Q) runs from 0.600 to 0.716. The margin has a mean of 1.2982 and a sigma of 0.0015, so the mean minus 3 sigma is 1.2937. Every row is met on this kit at every corner, the own row `carry_step` among them, with its worst figure 0.075 LSB at ff_hot against 0.25.
+Over the 30 mismatch samples at tt, no code is missing and the output never steps back. The largest DNL is 0.679 LSB (mean 0.391) and the largest INL 1.079 LSB (mean 0.776). frac(Q) runs from 0.369 to 0.508. The margin has a mean of 1.3087 and a sigma of 0.0016, so the mean minus 3 sigma is 1.3038. Every row is met on this kit at every corner, the own row `carry_step` among them, with its worst figure 0.083 LSB at ff_hot against 0.25.
 
-The measured alpha is 1.355 to 1.362 against the drawn 1.328, because the wiring of Ca and the route of B add to Ca's share. C_PB/C_LS moves from 3.35% cold to 4.02% at ff_hot, so frac(Q) stays between 0.624 and 0.650 over the corners, where the gates at 0.13 um spread it from 0.41 to 0.64 with their junctions at B.
+The measured alpha is 1.366 to 1.372 against the drawn 1.339, because the wiring of Ca and the route of B add to Ca's share. C_PB/C_LS moves from 3.36% cold to 4.02% at ff_hot, so frac(Q) stays between 0.438 and 0.464 over the corners, where the gates at 0.13 um spread it from 0.41 to 0.64 with their junctions at B.
 
 A run of the bench took 17 s of ngspice and 0.4 s of post script on one core at every corner with the gates at 0.13 um (tt, ss_cold and ff_hot, each alone on one core of the 8-core machine). With the gates at 0.25 um the DAC has 233 transistors instead of 1,004, and a run takes 13 to 15 s in the CI run of commit 06e47ad on eight cores, but 67 s at ss_cold (section Running the bench below gives the same for the `convert` bench). Two runs of the same views before commit, each with its own extraction, converged the operating point of the main transient at ss_cold only by ngspice's transient fallback, which `signoff` notes, and gave the same DNL and a carry step error 0.001 LSB from the CI run's. The transient lets its step size follow the truncation error through the quiet settling, because a 2 ns ceiling gave the same weights within 0.001 LSB as a 200 ps one and saved 30%.
 
@@ -278,23 +293,23 @@ The carry step error follows the width of the gates: the pairs with a short NMOS
 
 The `convert` bench converts on the extracted DAC as the converter will: it samples, returns the plates to `vcm`, and takes the 12 decisions with an ideal comparator, which is the bench's control script. The transient pauses at each decision, the script reads X against `vcm` and writes the bit's reference edge into the future of its source, and the run goes on. Three inputs are converted (0, 6/7 and full scale), each in 102 ns (a 20 ns sample, 6 ns a decision and 15 ns for the MSB step). A mid-supply input is sampled for 1 us first and again for 20 ns right after the full-scale conversion, for the acquisition figure. The energy of a conversion is taken from the start of its sample to the start of the next, so it holds the return of the plates and of X and B as well as the switching.
 
-The figures below come from the CI run of commit 06e47ad on eight cores (`signoff run` of each configuration, extracted DAC with `parasitics = "rc"`), with the sampling rule restated on both kits and the mid-supply gates of ihp-sg13g2 at 0.25 um. The figures before come from `signoff run` of each configuration at commit c0610ae on the same machine.
+The figures below come from the CI run of commit 0188544 on eight cores (`signoff run` of each configuration, extracted DAC with `parasitics = "rc"`), with the standard-Vt PMOS in the `vcm` and top-plate gates of sky130A, its `vin` gates' LVT PMOS at L 0.5 um and the `vrefn` switches of ihp-sg13g2 widened 3 times (section Holding a plate at its reference). The figures before come from the CI run of commit 06e47ad.
 
 | kit | corner | MSB settling (to `vrefp`, to `vrefn`) | before | acquisition | before | energy a conversion (least to greatest) | before |
 |---|---|---|---|---|---|---|---|
-| sky130A | tt | 1.61 ns (1.61, 1.43) | 1.61 ns | 0.007 LSB | 0.020 LSB | 1.28 pJ (-0.08 to 2.66) | 1.33 pJ |
-| sky130A | ss_hot | 2.26 ns (2.20, 2.26) | 2.23 ns | 0.002 LSB | 0.021 LSB | 1.20 pJ (-0.09 to 2.47) | 1.26 pJ |
-| sky130A | ss_cold | 2.08 ns (2.08, 1.17) | 1.56 ns | 0.003 LSB | 0.004 LSB | 1.14 pJ (-0.14 to 2.46) | 1.18 pJ |
-| sky130A | ff_hot | 1.34 ns (1.24, 1.34) | 1.34 ns | 0.003 LSB | 0.000 LSB | 3.86 pJ (1.98 to 5.40) | 4.59 pJ |
-| ihp-sg13g2 | tt | 2.05 ns (2.05, 1.80) | 2.57 ns | 0.003 LSB | 0.095 LSB | 1.66 pJ (-0.08 to 3.46) | 4.36 pJ |
-| ihp-sg13g2 | ss_hot | 2.80 ns (2.80, 2.37) | 3.44 ns | 0.032 LSB | 0.032 LSB | 1.44 pJ (-0.12 to 3.06) | 3.64 pJ |
-| ihp-sg13g2 | ss_cold | 2.65 ns (2.65, 2.11) | 2.85 ns | 0.004 LSB | 0.015 LSB | 1.40 pJ (-0.15 to 3.02) | 3.81 pJ |
-| ihp-sg13g2 | ff_hot | 1.71 ns (1.71, 1.70) | 2.49 ns | 0.182 LSB | 0.468 LSB | 2.32 pJ (0.18 to 4.82) | 6.19 pJ |
-| ihp-sg13g2 | ff_hot at 1.08 V | 1.92 ns (1.92, 1.88) | | 0.255 LSB | 0.529 LSB | 1.57 pJ (0.17 to 3.25) | |
+| sky130A | tt | 1.56 ns (1.56, 1.45) | 1.61 ns | 0.004 LSB | 0.007 LSB | 1.34 pJ (-0.06 to 2.81) | 1.28 pJ |
+| sky130A | ss_hot | 2.26 ns (2.13, 2.26) | 2.26 ns | 0.005 LSB | 0.002 LSB | 1.23 pJ (-0.09 to 2.61) | 1.20 pJ |
+| sky130A | ss_cold | 2.58 ns (2.58, 1.20) | 2.08 ns | 0.011 LSB | 0.003 LSB | 1.16 pJ (-0.15 to 2.54) | 1.14 pJ |
+| sky130A | ff_hot | 1.35 ns (1.27, 1.35) | 1.34 ns | 0.019 LSB | 0.003 LSB | 2.35 pJ (0.48 to 4.07) | 3.86 pJ |
+| ihp-sg13g2 | tt | 2.05 ns (2.05, 1.24) | 2.05 ns | 0.004 LSB | 0.003 LSB | 1.69 pJ (-0.05 to 3.49) | 1.66 pJ |
+| ihp-sg13g2 | ss_hot | 2.79 ns (2.79, 1.45) | 2.80 ns | 0.022 LSB | 0.032 LSB | 1.46 pJ (-0.09 to 3.08) | 1.44 pJ |
+| ihp-sg13g2 | ss_cold | 2.64 ns (2.64, 1.19) | 2.65 ns | 0.002 LSB | 0.004 LSB | 1.42 pJ (-0.13 to 3.05) | 1.40 pJ |
+| ihp-sg13g2 | ff_hot | 1.71 ns (1.71, 1.16) | 1.71 ns | 0.185 LSB | 0.182 LSB | 2.39 pJ (0.26 to 4.90) | 2.32 pJ |
+| ihp-sg13g2 | ff_hot at 1.08 V | 1.91 ns (1.91, 1.22) | 1.92 ns | 0.243 LSB | 0.255 LSB | 1.64 pJ (0.24 to 3.33) | 1.57 pJ |
 
-The MSB settles within 5 ns at every corner of both kits, the slowest being the step to `vrefp` at ss_hot on ihp-sg13g2 (2.80 ns, against 3.44 ns before). On sky130A the step to `vrefp` at ss_cold is 0.59 ns slower (2.08 against 1.49 ns) while the step to `vrefn` is 0.39 ns faster, and every other settling figure of that kit moved by less than 0.03 ns. The `vin` gates are off through the step, so they add nothing to its drive, but their junctions were part of each held plate's own load, which takes up some of the kick that the step couples through X (section Plate load). With half that load more of the kick rests on the held plates' `vcm` gates, which are weakest at the cold corner, and the step stays 0.5 ns inside the hand figure with the plate load (section Settling against the hand figure). On ihp-sg13g2 the plates carry a third of the load they did (k of bit 10 0.35 against 1.70 at tt), so every step is faster and the energy at tt is 38% of what it was. The acquisition row (0.5 LSB) is met with 0.32 LSB to spare at ff_hot on ihp-sg13g2 and the own row `crossing_acquire_ff_low` with 0.25 LSB at 1.08 V. On sky130A the same crossing (`signoff sim signoff/alocap_sky130A.toml convert --corner ff_hot --at vdd=1.62`, on the tree of commit 06e47ad) gives 0.004 LSB and an MSB settling of 1.52 ns, so it is recorded here and not kept as a row.
+The MSB settles within 5 ns at every corner of both kits, the slowest being the step to `vrefp` at ss_hot on ihp-sg13g2 (2.79 ns). On sky130A the step to `vrefp` at ss_cold is 0.50 ns slower than before (2.58 against 2.08 ns). The held plates' `vcm` gates take part of the step's kick, and their figure at `vcm` (37.4 kohm um cold) rises steeply above `vcm` (48.1 kohm um at 0.82 V), which the LVT pair's did not; the step stays within 1% of the hand figure (section Settling against the hand figure). The energy at ff_hot on sky130A is 61% of what it was, because the off gates leak less from `vrefp` into `vcm` through every conversion. On ihp-sg13g2 the steps to `vrefn` are 0.5 to 0.6 ns faster with the wider `vrefn` switches, and every other figure moved by less than 0.02 ns, 0.01 LSB and 0.07 pJ. The acquisition row (0.5 LSB) is met with 0.31 LSB to spare at ff_hot on ihp-sg13g2 and the own row `crossing_acquire_ff_low` with 0.26 LSB at 1.08 V. On sky130A the same crossing (`signoff sim signoff/alocap_sky130A.toml convert --corner ff_hot --at vdd=1.62`, on the tree of commit 06e47ad) gives 0.004 LSB and an MSB settling of 1.52 ns, so it is recorded here and not kept as a row.
 
-The extracted netlists are not the same from one CI run to the next, although the views are: the three runs of commits ee76036, ce4856d and 24d8397 gave ihp-sg13g2 netlists with 2,909, 2,916 and 2,909 capacitors, and one of the sky130A netlists also differed. Across those runs the ihp-sg13g2 figures moved by up to 0.03 ns in MSB settling, 0.047 LSB in acquisition at tt and 0.013 LSB at ff_hot, 0.16 pJ in energy, 0.028 LSB in DNL at ff_hot and 0.001 LSB in the carry step error, and the sky130A figures by at most 0.001. The least energy is that of the conversion of 0 V, whose plates return charge into `vcm`, which counts against it. The energy at ff_hot is 3.0 times that at tt on sky130A and 1.4 times on ihp-sg13g2. At 125 C the off gates leak from `vrefp` into `vcm` and `vrefn` through every conversion, and on sky130A the `linearity` bench sees the same leakage hold the plates 1.15 to 1.68% short of `vrefp` (with the `vin` gates of the first sizing).
+The extracted netlists are not the same from one CI run to the next, although the views are: the three runs of commits ee76036, ce4856d and 24d8397 gave ihp-sg13g2 netlists with 2,909, 2,916 and 2,909 capacitors, and one of the sky130A netlists also differed. Across those runs the ihp-sg13g2 figures moved by up to 0.03 ns in MSB settling, 0.047 LSB in acquisition at tt and 0.013 LSB at ff_hot, 0.16 pJ in energy, 0.028 LSB in DNL at ff_hot and 0.001 LSB in the carry step error, and the sky130A figures by at most 0.001. The least energy is that of the conversion of 0 V, whose plates return charge into `vcm`, which counts against it. The energy at ff_hot is 1.8 times that at tt on sky130A and 1.4 times on ihp-sg13g2. At 125 C the off gates leak from `vrefp` into `vcm` and `vrefn` through every conversion (section Holding a plate at its reference).
 
 ### Settling against the hand figure
 
@@ -302,12 +317,12 @@ The sizing gives the switches of every bit the same R C per unit of MIM, so the 
 
 | kit | corner | k (bit 10) | hand, k = 0 | hand, with k | bench | before: k, hand with k, bench |
 |---|---|---|---|---|---|---|
-| sky130A | ss_cold | 0.30 | 2.15 ns | 2.60 ns | 2.08 ns | 0.33, 2.59 ns, 1.56 ns |
-| sky130A | ss_hot | 0.30 | 1.43 ns | 1.89 ns | 2.26 ns | 0.33, 1.87 ns, 2.23 ns |
-| ihp-sg13g2 | ss_cold | 0.32 | 2.04 ns | 2.46 ns | 2.65 ns | 1.57, 2.45 ns, 2.84 ns |
-| ihp-sg13g2 | ss_hot | 0.32 | 1.32 ns | 1.80 ns | 2.80 ns | 1.58, 1.37 ns, 3.44 ns |
+| sky130A | ss_cold | 0.36 | 2.10 ns | 2.61 ns | 2.58 ns | 0.30, 2.60 ns, 2.08 ns |
+| sky130A | ss_hot | 0.36 | 1.08 ns | 1.60 ns | 2.26 ns | 0.30, 1.89 ns, 2.26 ns |
+| ihp-sg13g2 | ss_cold | 0.33 | 2.03 ns | 2.45 ns | 2.64 ns | 0.32, 2.46 ns, 2.65 ns |
+| ihp-sg13g2 | ss_hot | 0.33 | 1.30 ns | 1.79 ns | 2.79 ns | 0.32, 1.80 ns, 2.80 ns |
 
-The figures now are from the CI run of commit 06e47ad and those before from that of ee76036. The hand figure with the plate load is within 8% of the bench at ss_cold on ihp-sg13g2 and 16% at ss_hot on sky130A. At ss_cold on sky130A the bench is 20% faster than the hand figure, which gives the held plates' `vcm` gates half of the time constant at their worst R x W from 0 to VDD (28.1 kohm um, against 22.2 kohm um at `vcm`). A held plate's own load also takes part of the kick that the step couples through X, which the one-pole figure does not hold, and with the narrower `vin` gates there is less of it (40% faster before). At ss_hot on ihp-sg13g2 the bench is 1.6 times slower. Before the gates were drawn at 0.25 um, the same run on a netlist extracted with capacitance only gave 1.96 ns against 3.44 ns (`signoff sim` of the `convert` bench at ss_hot, `parasitics = "c"`), so 1.5 ns of the step was the wiring resistance of the reference rails and of the plates' routes, which the 45 ohm of bit 10's `vrefp` switch at 125 C met in series with the 4 pF of plate load and MIM that it charged. The plate now carries a third of that load, and the wiring's share was not measured again. The metal is at its high resistance corner and 125 C there.
+The figures now are from the CI run of commit 0188544 and those before from that of 06e47ad. The hand figure with the plate load is within 1% of the bench at ss_cold on sky130A and 8% on ihp-sg13g2. It takes the held plates' `vcm` gates at their figure at `vcm`, which on sky130A is now the `vcm` gate's (37.4 kohm um); before, it took the LVT pair's worst from 0 to VDD (28.1 kohm um, against 22.2 kohm um at `vcm`) and was 20% slower than the bench. At ss_hot on sky130A the bench is 41% slower than the hand figure, which takes the `vcm` gate at 10.0 kohm um, a third of its cold figure, while the bench at ss_hot is 0.3 ns faster than at ss_cold. At ss_hot on ihp-sg13g2 the bench is 1.6 times slower. Before the gates were drawn at 0.25 um, the same run on a netlist extracted with capacitance only gave 1.96 ns against 3.44 ns (`signoff sim` of the `convert` bench at ss_hot, `parasitics = "c"`), so 1.5 ns of the step was the wiring resistance of the reference rails and of the plates' routes, which the 45 ohm of bit 10's `vrefp` switch at 125 C met in series with the 4 pF of plate load and MIM that it charged. The plate now carries a third of that load, and the wiring's share was not measured again. The metal is at its high resistance corner and 125 C there.
 
 ### Settling on ihp-sg13g2
 
@@ -356,14 +371,14 @@ At ff_hot the error is the leakage alone and does not move with the tolerance. A
 
 ### Energy against the Vcm-based switching formula
 
-The hand figure runs the same five inputs through the Vcm-based sequence on an ideal network: the units, Ca from the measured alpha, C_PB from the measured C_PB/C_LS and, where given, a capacitance from each plate to ground of k times its MIM. At each step the floating X and B keep their charge, and a source delivers its voltage times the charge that flows through it, so `vrefn` at 0 V delivers nothing and charge pushed back into `vcm` counts against it. The three conversions' mean is compared with the bench at tt, with k the plates' load over their MIM taken together (`check/plate_load.py`, CI run of commit 06e47ad). The figures before are from the CI run of commit ee76036.
+The hand figure runs the same five inputs through the Vcm-based sequence on an ideal network: the units, Ca from the measured alpha, C_PB from the measured C_PB/C_LS and, where given, a capacitance from each plate to ground of k times its MIM. At each step the floating X and B keep their charge, and a source delivers its voltage times the charge that flows through it, so `vrefn` at 0 V delivers nothing and charge pushed back into `vcm` counts against it. The three conversions' mean is compared with the bench at tt, with k the plates' load over their MIM taken together (`check/plate_load.py`, CI run of commit 0188544). The figures before are from the CI run of commit 06e47ad.
 
 | kit | k | formula, k = 0 | formula, with k | bench at tt | before: k, with k, bench |
 |---|---|---|---|---|---|
-| sky130A (alpha 1.306, C_PB/C_LS 3.80%) | 0.48 | 0.51 pJ | 1.25 pJ | 1.28 pJ | 0.52, 1.31 pJ, 1.33 pJ |
-| ihp-sg13g2 (alpha 1.358, C_PB/C_LS 3.65%) | 0.48 | 0.68 pJ | 1.66 pJ | 1.66 pJ | 1.85, 4.46 pJ, 4.37 pJ |
+| sky130A (alpha 1.313, C_PB/C_LS 4.47%) | 0.55 | 0.51 pJ | 1.35 pJ | 1.34 pJ | 0.48, 1.25 pJ, 1.28 pJ |
+| ihp-sg13g2 (alpha 1.369, C_PB/C_LS 3.66%) | 0.49 | 0.68 pJ | 1.69 pJ | 1.69 pJ | 0.48, 1.66 pJ, 1.66 pJ |
 
-The formula over the MIM alone is a factor of 2.5 (sky130A) and 2.4 (ihp-sg13g2) below the bench, because the bottom plates' own capacitance is charged from the references on every step, where the factor was 6.3 on ihp-sg13g2 with the gates at 0.13 um. With that load the formula comes within 3% of the bench on both kits. The codes of the hand sequence are within 1 of the bench's for every input on sky130A and within 10 on ihp-sg13g2. The stretch rows (0.5 pJ on sky130A, 0.25 pJ on ihp-sg13g2) are missed, and the bottom plates' load is where the energy goes.
+The formula over the MIM alone is a factor of 2.6 (sky130A) and 2.5 (ihp-sg13g2) below the bench, because the bottom plates' own capacitance is charged from the references on every step, where the factor was 6.3 on ihp-sg13g2 with the gates at 0.13 um. With that load the formula comes within 1.1% of the bench on both kits. The codes of the hand sequence are within 9 of the bench's for every input on ihp-sg13g2. On sky130A the bench's codes are 19 to 20 above the hand sequence's for every input (51, 3507 and 4083 against 31, 3488 and 4064), an offset of X of about 8 mV below `vcm` (the raw code's step at X is the MSB step of 0.417 V over 1024). It is the charge that the gate at X puts on X as `sample` falls: its LVT NMOS (10 x 3.99 um at L 0.15 um) holds about 0.45 V of overdrive at `vcm`, while its standard-Vt PMOS is near its threshold there and holds little charge to offset it, so half of the NMOS channel's 22 fC or so, on the 1.35 pF at X, moves X down by about 8 mV. With the LVT PMOS at L 0.35 um the two channels' charges cancelled, and the codes were within 1 of the hand sequence's. The offset is the same for every input and leaves the weights, HBRM and the rows as they are. The stretch rows (0.5 pJ on sky130A, 0.25 pJ on ihp-sg13g2) are missed, and the bottom plates' load is where the energy goes.
 
 ### Running the bench
 
@@ -392,20 +407,47 @@ A pause asked for at the decision's exact time was once passed over when the ste
 
 ## Weight cross-check
 
-`check/dac_weights.py` rebuilds the weights from the extracted netlist at each corner and compares them with the `linearity` bench of the same CI run. The largest deviations in the CI run of commit 06e47ad are below, with those of the CI run of commit ee76036 (gates at 0.13 um on ihp-sg13g2, the first sampling rule on both kits) in the second line of each kit. The bounds are 2% on each weight, on the margin and on alpha, and 0.002 on C_PB/C_LS.
+`check/dac_weights.py` rebuilds the weights from the extracted netlist at each corner and compares them with the `linearity` bench of the same CI run. The largest deviations on the netlists and runs of the CI run of commit 0188544 are below, with those of the CI run of commit 06e47ad (LVT PMOS at L 0.35 um in all three gates on sky130A, `vrefn` switches as the settling rule sizes them on ihp-sg13g2) in the second line of each kit. The bounds are 2% on each weight, on the margin and on alpha, and 0.002 on C_PB/C_LS.
 
 | kit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| sky130A | 0.042% (weight_1) | 0.045% (weight_3) | 0.019% (weight_1) | 0.427% (weight_10) |
-| sky130A, before | 0.016% (weight_2) | 0.042% (weight_10) | 0.022% (weight_0) | 0.519% (weight_10) |
-| ihp-sg13g2 | 0.076% (weight_0) | 0.052% (weight_1) | 0.080% (weight_0) | 0.121% (weight_0) |
-| ihp-sg13g2, before | 0.059% (weight_2) | 0.112% (weight_0) | 0.124% (weight_0) | 1.195% (margin) |
+| sky130A | 0.013% (weight_10) | 0.018% (weight_10) | 0.037% (weight_3) | 0.103% (weight_10) |
+| sky130A, before | 0.042% (weight_1) | 0.045% (weight_3) | 0.019% (weight_1) | 0.427% (weight_10) |
+| ihp-sg13g2 | 0.016% (weight_0) | 0.050% (weight_0) | 0.165% (weight_0) | 0.096% (margin) |
+| ihp-sg13g2, before | 0.076% (weight_0) | 0.052% (weight_1) | 0.080% (weight_0) | 0.121% (weight_0) |
 
-C_PB/C_LS agrees within 0.00004 on both kits at every corner. The ff_hot deviation on sky130A fell from 0.876% (CI run of commit f68cba0) with the wider reference switches, which hold the plates nearer `vrefp`, and to 0.427% with the narrower `vin` gates, which leak less against them.
+C_PB/C_LS agrees within 0.00004 on both kits at every corner. The ff_hot deviation on sky130A follows how far the plates at `vrefp` stop short of it: 0.876% (CI run of commit f68cba0), 0.427% with the narrower `vin` gates, and 0.103% with the standard-Vt PMOS of the `vcm` and top-plate gates and the `vin` gates' LVT PMOS at L 0.5 um.
 
-On ihp-sg13g2 the switches on X and B added 8% of C_LS at B with the gates at 0.13 um, and add 1.3% with them at 0.25 um (25.1 fF of switches and 73.1 fF of wiring on 2001 fF of MIM at tt), which the check takes from the kit's PSP and JUNCAP2 cards for the drawn devices. At ff_hot both kits' benches read differently from the capacitor network, because leakage through the off switches acts within a 15 ns state: on sky130A the plates stop short of `vrefp`, and on ihp-sg13g2 the bench's LSB steps came out about 1% above the network's with the wide gates, a difference that fell to 0.12% with the narrow ones. The check's tests show that two swapped bits, a unit at half area and one weight doubled each fail.
+On ihp-sg13g2 the switches on X and B added 8% of C_LS at B with the gates at 0.13 um, and add 1.3% with them at 0.25 um (25.1 fF of switches and 73.1 fF of wiring on 2001 fF of MIM at tt), which the check takes from the kit's PSP and JUNCAP2 cards for the drawn devices. At ff_hot both kits' benches read differently from the capacitor network, because leakage through the off switches acts within a 15 ns state: on sky130A the plates stop short of `vrefp` (less so now), and on ihp-sg13g2 the bench's LSB steps came out about 1% above the network's with the wide gates, a difference that fell to 0.12% with the narrow ones. The check's tests show that two swapped bits, a unit at half area and one weight doubled each fail.
 
 ## Monte Carlo of the linearity bench
+
+### The DAC now
+
+`make mc N=200` and `make mc N=200 KIT=ihp-sg13g2` ran at commit 0188544, with the standard-Vt PMOS in the `vcm` and top-plate gates of sky130A, its `vin` gates' LVT PMOS at L 0.5 um and alpha 1.277, and the `vrefn` switches of ihp-sg13g2 widened 3 times, and with the missing codes, DNL and INL from each bit's own steps up and down. They took 20 minutes (sky130A, beside two closed-loop sweeps) and 7 minutes on eight cores. Every row holds in all 200 dies on both kits.
+
+| figure | row and limit | sky130A mean | sigma | worst | yield | ihp-sg13g2 mean | sigma | worst | yield |
+|---|---|---|---|---|---|---|---|---|---|
+| margin | ratio_margin, at least 1.05 | 1.2477 | 0.0014 | 1.2445 | 200/200 | 1.3082 | 0.0017 | 1.3039 | 200/200 |
+| margin, mean - 3 sigma | ratio_margin_mc, at least 1.05 | | | 1.2435 | met | | | 1.3030 | met |
+| missing_codes | missing_codes(_mc), at most 0 | 0 | 0 | 0 | 200/200 | 0 | 0 | 0 | 200/200 |
+| dnl_max | dnl(_mc), at most 0.9 LSB | 0.483 | 0.094 | 0.819 | 200/200 | 0.377 | 0.048 | 0.651 | 200/200 |
+| inl_max | inl(_mc), at most 2 LSB | 1.099 | 0.123 | 1.488 | 200/200 | 0.791 | 0.128 | 1.151 | 200/200 |
+| reversals | monotonic(_mc), at most 0 | 0 | 0 | 0 | 200/200 | 0 | 0 | 0 | 200/200 |
+| carry_step_lsb | carry_step, at most 0.25 LSB | 0.111 | 0.0033 | 0.119 | 200/200 | 0.034 | 0.0033 | 0.044 | 200/200 |
+| bridge_headroom_v | bridge_rails, at least 0 V | 0.4505 | 0.0001 | 0.4502 | 200/200 | 0.2997 | 0.0001 | 0.2995 | 200/200 |
+
+| figure without a row | sky130A mean | sigma | least to greatest | ihp-sg13g2 mean | sigma | least to greatest |
+|---|---|---|---|---|---|---|
+| cpb_ratio | 0.04473 | 0.00005 | 0.04461 to 0.04486 | 0.03659 | 0.00005 | 0.03643 to 0.03673 |
+| alpha | 1.3135 | 0.0016 | 1.3097 to 1.3171 | 1.3686 | 0.0019 | 1.3637 to 1.3742 |
+| s_m | 51.992 | 0.030 | 51.85 to 52.00 | 49.77 | 0.19 | 49.08 to 50.00 |
+| frac_q | 0.648 | 0.029 | 0.583 to 0.714 | 0.460 | 0.033 | 0.370 to 0.542 |
+| carry_lsb | 31.40 | 0.36 | 30.41 to 32.36 | 32.13 | 0.40 | 30.89 to 33.04 |
+
+The summaries are `build/mc/KIT/seed0/summary.md`, which are not committed. The subsections below are runs of earlier DACs, each named by its commit.
+
+### Earlier DACs
 
 `make mc N=200` runs the `linearity` bench at tt with 200 mismatch samples. Both runs started at commit ee76036, with each bit's reference switches sized for its plate load (the sky130A run with this study's changes uncommitted, which touch no generator or bench). The tables give each row's figure over the 200 samples, and yield is the share of samples that meet the row. The ihp-sg13g2 DAC of the design now, with its mid-supply gates at 0.25 um, has its own run in the subsection after these tables.
 
@@ -541,7 +583,7 @@ Every die of both draws now meets every row, where the dnl rows held in 196 and 
 
 Before the change the same estimate for the dnl rows was 98.78% (frac(Q) 0.65, margins 4.75 and 2.25 sigma) against the 395 of 400 counted. The rows that do not follow the carry are far from their limits in both draws: the margin's mean less 3 sigma is 1.3037 and 1.3031 against 1.05, and the carry step error's mean plus 3 sigma is at most 0.046 LSB against 0.25. The long edge lies 2.99 sigma from the new dies' mean carry (2.87 sigma from the tt die's carry in the sigma of the dies before), short of 3 sigma for the reason given above, and frac(Q) 0.46 is kept as the best point.
 
-### sky130A at the design as it is
+### sky130A at alpha 1.27
 
 `make mc N=200` and `make mc N=200 SEED=7` on sky130A at commit 3941a69 (alpha 1.27, the design unchanged by this study) took 17.9 and 19.7 minutes on eight cores, beside the ihp-sg13g2 runs. Both draws meet every row in every die.
 
@@ -577,7 +619,7 @@ The corners of the sky130A run of the same commit (`signoff sim signoff/alocap_s
 | ss_cold | 0.603 | 31.553 | 30.231, 33.115 | 3.70, 4.38 | 30.039 | 4.24 |
 | ff_hot | 0.619 | 30.943 | 30.196, 33.080 | 2.09, 5.99 | 30.004 | 2.63 |
 
-At ff_hot the carry of sky130A is 0.54 codes shorter than at tt, because the plates that go to `vrefp` settle short of it there (section Weights that describe the converter), so its short edges lie only 2.09 sigma (DNL) and 2.63 sigma (missing code) from it. If the mismatch spread at ff_hot is that of tt, 1.8% of dies would miss the DNL row at that corner. Raising frac(Q) lowers both edges by 1.2 codes for each unit, so even frac(Q) 0.75, the last point before S_m leaves its branch, would lower the short edge by only 0.15 codes, to 2.5 sigma, while the mismatch samples run at tt alone. The shortfall is the ff_hot leakage of the `vin` and `vcm` gates, not Ca, and it is left as an open finding (design review, finding 27); no mismatch run is made at ff_hot.
+At ff_hot the carry of that DAC was 0.54 codes shorter than at tt, because its plates at `vrefp` settled short of it, which put its short edges 2.09 sigma (DNL) and 2.63 sigma (missing code) from the carry. With the standard-Vt PMOS of the `vcm` and top-plate gates (section Holding a plate at its reference) the carry at ff_hot is 31.272 codes against 31.413 at tt in the CI run of commit 0188544, 0.14 codes shorter. `benches/fracq_sweep.tcl` works on the flips, so its edges do not hold the difference of a bit's steps up and down, and neither the draws nor the sweep were run again on the DAC of that commit (alpha 1.277). No mismatch run is made at ff_hot.
 
 ## Trim ROM
 
@@ -799,7 +841,7 @@ The unit stays at 20 fF. With the sign-off models it meets every row on all 660 
 
 Ca is set so that frac(Q) lies in the middle of the region from 0.53 to 0.72 where the worst behavioural DNL is 0.39 to 0.46 LSB and the worst INL at most 1.00 LSB. At alpha 1.3 the extracted DAC had Q of 25.10 (frac(Q) 0.09 to 0.10 at every corner), where the model's worst DNL is 0.79 LSB. Q is 1 + (C_LS + C_PB)/Ca, and the extracted alpha of 1.336 against the drawn 1.300 puts 0.71 fF of wiring in parallel with Ca, so a Q of 25.65 needs 26.2 fF drawn, alpha 1.27 (Ca 2.3% lower, 2.00 x 5.95 um). On the extracted DAC this gives frac(Q) of 0.629 to 0.648 over the four corners and 0.568 to 0.697 over the 30 mismatch samples, which stays inside the region. On the transistor-level runs the worst DNL is 0.47 LSB at the corners and 0.69 LSB over the samples, and the worst INL 1.07 LSB and 1.44 LSB. These are above the behavioural figures at the same frac(Q), because the extracted unit weights differ by bit (the coupling of bit 5 above) and S_m sits at 52.000 against 2Q = 51.3.
 
-The standard-Vt PMOS of the `vcm` and top-plate gates (section Holding a plate at its reference) widens the gate at B, and C_PB/C_LS at tt rose from 3.80% to 4.47%, which raised Q by about 0.15. At alpha 1.27 frac(Q) was then 0.77 at tt and 0.81 at ff_hot, where S_m passed 52.0 (52.119), the branch on which the sweep of section sky130A at the design as it is found missing codes in some dies. The DAC is drawn at alpha 1.277, the largest drawn alpha whose Ca trim word is still 0xA3 (1.277 x 128 = 163.46), which gives frac(Q) of 0.623 to 0.688 over the four corners with S_m at 52.000 at each (`signoff sim signoff/alocap_sky130A.toml linearity --samples 0` on the working tree of the change).
+The standard-Vt PMOS of the `vcm` and top-plate gates (section Holding a plate at its reference) widens the gate at B, and C_PB/C_LS at tt rose from 3.80% to 4.47%, which raised Q by about 0.15. At alpha 1.27 frac(Q) was then 0.77 at tt and 0.81 at ff_hot, where S_m passed 52.0 (52.119), the branch on which the sweep of section sky130A at alpha 1.27 found missing codes in some dies. The DAC is drawn at alpha 1.277, the largest drawn alpha whose Ca trim word is still 0xA3 (1.277 x 128 = 163.46), which gives frac(Q) of 0.623 to 0.688 over the four corners with S_m at 52.000 at each (`signoff sim signoff/alocap_sky130A.toml linearity --samples 0` on the working tree of the change).
 
 The default S_m for the trim ROM is that of the typical extracted DAC, 52.000 (word 26624) in the tt run above. Applied to every one of the 30 transistor-level samples instead of each die's own HBRM, it gives no missing code and no reversal, a worst DNL of 0.693 LSB and a worst INL of 1.436 LSB (mean 1.080 against 1.068 with the per-die HBRM). These figures come from `tclsh benches/linearity_post.tcl FOLDER -stored 26624` run on each folder of the CI run of commit f5537ca.
 
