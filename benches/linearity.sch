@@ -288,6 +288,8 @@ foreach k 10 9 8 7 6 5 4 3 2 1 0
   meas tran b_high find v(xdut.bridge) at=$high
   meas tran p_low find v(xdut.bp[$k]) at=$low
   meas tran p_high find v(xdut.bp[$k]) at=$high
+  let x_low_$k = x_low
+  let x_high_$k = x_high
   let dx_$k = x_high - x_low
   let db_$k = b_high - b_low
   let dp_$k = p_high - p_low
@@ -328,14 +330,10 @@ let slot = 0
 foreach k 10 9 8 7 6 5 4 3 2 1 0
   let at_low = $&stair_start + (2 * slot + 1) * $&settle
   let at_high = at_low + $&settle
-  set low = \\"$&at_low\\"
-  set high = \\"$&at_high\\"
-  meas tran x_low find v(top) at=$low
-  meas tran x_high find v(top) at=$high
   let rest_low = x_quiet_from + (x_quiet_to - x_quiet_from) * (at_low - quiet_start) / (quiet_end - quiet_start)
   let rest_high = x_quiet_from + (x_quiet_to - x_quiet_from) * (at_high - quiet_start) / (quiet_end - quiet_start)
-  let up_$k = (x_high - rest_high) / up_swing
-  let down_$k = (rest_low - x_low) / down_swing
+  let up_$k = (x_high_$k - rest_high) / up_swing
+  let down_$k = (rest_low - x_low_$k) / down_swing
   let slot = slot + 1
 end
 let bridge_headroom_v = \{$results\}.bridge_headroom_v

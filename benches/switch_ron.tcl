@@ -68,14 +68,15 @@ proc switch_ron::roles {kit {lengths {}}} {
     return $roles
 }
 
-# Instance lines of the pair that draws the vcm and top-plate gates, 1 um wide at its lengths
-proc switch_ron::vcm_pair {kit index} {
+# Instance lines of the pair that draws the vcm and top-plate gates, 1 um wide at its lengths,
+# between drain and source with the NMOS and PMOS gates given
+proc switch_ron::vcm_pair {kit index drain gate_n gate_p source} {
     set gate [alo::dac::gate_of $kit vcm]
     set pair [alo::fact $kit switch $gate]
     set lengths [alo::dac::gate_lengths $kit $gate]
     return [list \
-        [device $kit xn$index b$index vdd a$index 0 [dict get $pair nmos] {} [dict get $lengths nmos]] \
-        [device $kit xp$index b$index 0 a$index vdd [dict get $pair pmos] {} [dict get $lengths pmos]]]
+        [device $kit xn$index $drain $gate_n $source 0 [dict get $pair nmos] {} [dict get $lengths nmos]] \
+        [device $kit xp$index $drain $gate_p $source vdd [dict get $pair pmos] {} [dict get $lengths pmos]]]
 }
 
 # Kit part of the deck: model section, supply and the four devices under test
@@ -102,7 +103,7 @@ proc switch_ron::kit_lines {kit {lengths {}}} {
         [device $kit xn4 b4 vdd a4 0 nmos] \
         "" \
         "* vcm gate" \
-        {*}[vcm_pair $kit 5]]
+        {*}[vcm_pair $kit 5 b5 vdd 0 a5]]
 }
 
 # Kit part of the leakage deck: fast model section, high supply, the mid-supply gate
@@ -126,12 +127,7 @@ proc switch_ron::leak_lines {kit {lengths {}}} {
             [device $kit xn$index a$index $gate_n $drain 0 [dict get $mid nmos] {} [dict get $lengths nmos]] \
             [device $kit xp$index a$index $gate_p $drain vdd [dict get $mid pmos] {} [dict get $lengths pmos]]
     }
-    set gate [alo::dac::gate_of $kit vcm]
-    set pair [alo::fact $kit switch $gate]
-    set vcm_lengths [alo::dac::gate_lengths $kit $gate]
-    lappend lines "" "* vcm gate off, far side at the supply" \
-        [device $kit xn4 a4 0 high 0 [dict get $pair nmos] {} [dict get $vcm_lengths nmos]] \
-        [device $kit xp4 a4 vdd high vdd [dict get $pair pmos] {} [dict get $vcm_lengths pmos]]
+    lappend lines "" "* vcm gate off, far side at the supply" {*}[vcm_pair $kit 4 a4 0 vdd high]
     return $lines
 }
 
