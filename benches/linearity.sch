@@ -273,9 +273,32 @@ end
 * which gave the same weights within 0.001 LSB as a 200 ps ceiling.
 tran 2n $&stop
 
-* Read X, B and the plate at the end of each state
+* Take the drift of X and B from the states with every plate at vcm, before
+* the first bit and after the last, and remove it from each step, because on
+* a kit with wide top-plate gates their junction leakage at 125 C moves X by
+* about 0.1% of the swing in one state, which is a quarter of the LSB step.
 let swing = v(vrefp)[0] - v(vrefn)[0]
 let common = v(vcm)[0]
+let quiet_start = $&stair_start - $&edge
+let quiet_end = $&stair_start + 23 * $&settle - $&edge
+set quiet_from = \\"$&quiet_start\\"
+set quiet_to = \\"$&quiet_end\\"
+meas tran x_quiet_from find v(top) at=$quiet_from
+meas tran x_quiet_to find v(top) at=$quiet_to
+meas tran b_quiet_from find v(xdut.bridge) at=$quiet_from
+meas tran b_quiet_to find v(xdut.bridge) at=$quiet_to
+let x_drift = (x_quiet_to - x_quiet_from) / (quiet_end - quiet_start) * $&settle
+let b_drift = (b_quiet_to - b_quiet_from) / (quiet_end - quiet_start) * $&settle
+print x_drift b_drift
+
+* Read X, B and the plate at the end of each state
+* Each bit's own steps, from vcm up to vrefp and from vcm down to vrefn, are
+* taken against X with every plate at vcm at the same time, which is the line
+* through the two quiet states. A decision moves a plate from vcm to one
+* reference only, and a plate held short of vrefp by leakage makes the step
+* up smaller than the step down, which a flip adds together.
+let up_swing = v(vrefp)[0] - v(vcm)[0]
+let down_swing = v(vcm)[0] - v(vrefn)[0]
 let slot = 0
 foreach k 10 9 8 7 6 5 4 3 2 1 0
   let at_low = $&stair_start + (2 * slot + 1) * $&settle
@@ -288,54 +311,18 @@ foreach k 10 9 8 7 6 5 4 3 2 1 0
   meas tran b_high find v(xdut.bridge) at=$high
   meas tran p_low find v(xdut.bp[$k]) at=$low
   meas tran p_high find v(xdut.bp[$k]) at=$high
-  let x_low_$k = x_low
-  let x_high_$k = x_high
-  let dx_$k = x_high - x_low
-  let db_$k = b_high - b_low
+  let dx_$k = x_high - x_low - x_drift
+  let db_$k = b_high - b_low - b_drift
   let dp_$k = p_high - p_low
+  let rest_low = x_quiet_from + (x_quiet_to - x_quiet_from) * (at_low - quiet_start) / (quiet_end - quiet_start)
+  let rest_high = x_quiet_from + (x_quiet_to - x_quiet_from) * (at_high - quiet_start) / (quiet_end - quiet_start)
+  let up_$k = (x_high - rest_high) / up_swing
+  let down_$k = (rest_low - x_low) / down_swing
   let slot = slot + 1
 end
 meas tran x_31 find v(top) at=$flip_at
 meas tran x_32 find v(top) at=$stop_at
-
-* Take the drift of X and B from the states with every plate at vcm, before
-* the first bit and after the last, and remove it from each step, because on
-* a kit with wide top-plate gates their junction leakage at 125 C moves X by
-* about 0.1% of the swing in one state, which is a quarter of the LSB step.
-let quiet_start = $&stair_start - $&edge
-let quiet_end = $&stair_start + 23 * $&settle - $&edge
-set quiet_from = \\"$&quiet_start\\"
-set quiet_to = \\"$&quiet_end\\"
-meas tran x_quiet_from find v(top) at=$quiet_from
-meas tran x_quiet_to find v(top) at=$quiet_to
-meas tran b_quiet_from find v(xdut.bridge) at=$quiet_from
-meas tran b_quiet_to find v(xdut.bridge) at=$quiet_to
-let x_drift = (x_quiet_to - x_quiet_from) / (quiet_end - quiet_start) * $&settle
-let b_drift = (b_quiet_to - b_quiet_from) / (quiet_end - quiet_start) * $&settle
-foreach k 10 9 8 7 6 5 4 3 2 1 0
-  let dx_$k = dx_$k - x_drift
-  let db_$k = db_$k - b_drift
-end
 let x_32 = x_32 - x_drift
-print x_drift b_drift
-
-* Take each bit's own steps, from vcm up to vrefp and from vcm down to vrefn,
-* against X with every plate at vcm at the same time, which is the line
-* through the two quiet states. A decision moves a plate from vcm to one
-* reference only, and a plate held short of vrefp by leakage makes the step
-* up smaller than the step down, which a flip adds together.
-let up_swing = v(vrefp)[0] - v(vcm)[0]
-let down_swing = v(vcm)[0] - v(vrefn)[0]
-let slot = 0
-foreach k 10 9 8 7 6 5 4 3 2 1 0
-  let at_low = $&stair_start + (2 * slot + 1) * $&settle
-  let at_high = at_low + $&settle
-  let rest_low = x_quiet_from + (x_quiet_to - x_quiet_from) * (at_low - quiet_start) / (quiet_end - quiet_start)
-  let rest_high = x_quiet_from + (x_quiet_to - x_quiet_from) * (at_high - quiet_start) / (quiet_end - quiet_start)
-  let up_$k = (x_high_$k - rest_high) / up_swing
-  let down_$k = (rest_low - x_low_$k) / down_swing
-  let slot = slot + 1
-end
 let bridge_headroom_v = \{$results\}.bridge_headroom_v
 
 * Sum the steps of each array
