@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the plan for the bridge DAC, the trim ROM and the HBRM engine gave twelve findings, a second reading gave four more (13 to 16), a review of the 12-decision conversion gave five (17 to 21), the work on ihp-sg13g2 three (22 to 24), the conversion bench three (25, 26 and 36), the Monte Carlo run one (27), and the probe of the trim ROM three (33 to 35). Of the review of the views, the layout check, the crossings and the CI budget (28 to 32), findings 28, 29 and 31 are recorded below with the parts that cover them, and 30 and 32 are recorded with the parts they concern, which are not built yet. The tables below list each finding with its severity, the fix that the design carries, and the test or run that covers it. A finding whose cover is not built yet says so, and its item stands in ``signoff/pending``.
+The design review of the plan for the bridge DAC, the trim ROM and the HBRM engine gave twelve findings, a second reading gave four more (13 to 16), a review of the 12-decision conversion gave five (17 to 21), the work on ihp-sg13g2 three (22 to 24), the conversion bench four (25, 26, 36 and 37), the Monte Carlo run one (27), and the probe of the trim ROM three (33 to 35). Of the review of the views, the layout check, the crossings and the CI budget (28 to 32), findings 28, 29 and 31 are recorded below with the parts that cover them, and 30 and 32 are recorded with the parts they concern, which are not built yet. The tables below list each finding with its severity, the fix that the design carries, and the test or run that covers it. A finding whose cover is not built yet says so, and its item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -184,6 +184,10 @@ Cases found by the conversion bench
      - Off gates' leakage held plates short of their reference at ff_hot; steps up and down differed.
      - sky130A: 2 missing codes, DNL 2.19 LSB at the main carry.
      - Low-leakage PMOS on sky130A, wider ``vrefn`` on ihp-sg13g2; ``linearity`` takes both steps.
+   * - 37
+     - The README omitted the reference levels and that ``linearity`` figures assume an ideally sampled input.
+     - Closed-loop sweep at tt: offset 11 to 13 LSB (sky130A), no bow beyond rounding.
+     - README, sections Bridge DAC ports and Calibration.
 
 Cases found by the Monte Carlo run
 ----------------------------------

@@ -100,6 +100,8 @@ alo::cal::output 2127 26112
 
 The `linearity` bench writes its measured weights (flips from `vrefn` to `vrefp`), carry codes and each bit's steps from `vcm` up to `vrefp` and down to `vrefn` to `weights.txt`, and its post script (`tclsh benches/linearity_post.tcl FOLDER`) runs the engine on them and prints `missing_codes`, `dnl_max`, `inl_max`, `reversals`, `s_m`, `frac_q`, `carry_lsb` and `carry_step_lsb`. Its 12-decision loop takes each decision's own step, up for a 1 and down for a 0, as the converter does. It ends with an error on a missing, short or garbled weights file, or one without the steps.
 
+These figures hold for an ideally sampled input, because the loop places the input on X directly. The transfer from `vin` to X through the sampling gates is not in them. Closed-loop conversions across the range at tt, which include it, differ from the loop's codes for the same inputs by an offset (11 to 13 LSB on sky130A, 4 to 7 LSB on ihp-sg13g2) and show no bow beyond the 1 LSB rounding of the comparison (`doc/study.md`, section Conversions across the range).
+
 ## Conversion bench
 
 The `convert` bench (`benches/convert.sch`) runs whole conversions on the extracted DAC. Its control script is the comparator and the sequencer: the transient pauses at each of the 12 decisions, reads X against `vcm`, and moves the next bit to `vrefp` (X below `vcm`) or `vrefn`. A plate leaves `vcm` on the decision's edge and its reference gate opens one edge (100 ps) later, so no two gates of a plate conduct together. The bench first samples a mid-supply input for 1 us, then converts inputs of 0, 6/7 and full scale (a 6 ns slot per decision and 15 ns for the MSB), and last samples the mid-supply input again for 20 ns right after the full-scale conversion. It writes X and the reference currents to `convert.dat` and the times and codes to `schedule.txt`, and its post script (`tclsh benches/convert_post.tcl FOLDER`) prints:
@@ -227,6 +229,8 @@ In OpenROAD, read the kit's technology LEF and `views/sky130A/rom.lef` (or `brid
 | `sample` | in | high: bottom plates follow the input, X and B are held at `vcm` |
 | `p[10:0]`, `n[10:0]`, `m[10:0]` | in | one-hot per bit, active high: bottom plate to `vrefp`, `vrefn` or `vcm` |
 | `vdd`, `vss` | inout | supplies |
+
+The DAC is sized for `vrefp` at `vdd`, `vrefn` at `vss` and `vcm` at `vdd`/2, and every figure holds for these levels. A `vrefp` below the supply needs wider `vrefp` switches, because their PMOS then conducts less.
 
 Bits 10 to 5 are the MSB array (32 to 1 units), bits 4 to 0 the LSB array (16 to 1 units plus a termination unit on `vcm`). During sampling the LSB array's bottom plates are held at `vcm`, so the bridge node B stays inside the supply range whatever the input.
 

@@ -380,6 +380,17 @@ The hand figure runs the same five inputs through the Vcm-based sequence on an i
 
 The formula over the MIM alone is a factor of 2.6 (sky130A) and 2.5 (ihp-sg13g2) below the bench, because the bottom plates' own capacitance is charged from the references on every step, where the factor was 6.3 on ihp-sg13g2 with the gates at 0.13 um. With that load the formula comes within 1.1% of the bench on both kits. The codes of the hand sequence are within 9 of the bench's for every input on ihp-sg13g2. On sky130A the bench's codes are 19 to 20 above the hand sequence's for every input (51, 3507 and 4083 against 31, 3488 and 4064), an offset of X of about 8 mV below `vcm` (the raw code's step at X is the MSB step of 0.417 V over 1024). It is the charge that the gate at X puts on X as `sample` falls: its LVT NMOS (10 x 3.99 um at L 0.15 um) holds about 0.45 V of overdrive at `vcm`, while its standard-Vt PMOS is near its threshold there and holds little charge to offset it, so half of the NMOS channel's 22 fC or so, on the 1.35 pF at X, moves X down by about 8 mV. With the LVT PMOS at L 0.35 um the two channels' charges cancelled, and the codes were within 1 of the hand sequence's. The offset is the same for every input and leaves the weights, HBRM and the rows as they are. The stretch rows (0.5 pJ on sky130A, 0.25 pJ on ihp-sg13g2) are missed, and the bottom plates' load is where the energy goes.
 
+### Conversions across the range
+
+The `linearity` bench gives the weights with the input placed on X directly, so its figures leave out the transfer from `vin` to X through the `vin` and top-plate gates. `benches/carry_sweep.tcl` converted the whole input range in closed loop, in steps of 40 mV, on the tt `convert` runs of the CI run of commit efbee6f. The inputs ran from -880 to 880 mV about `vdd`/2 on sky130A (45 inputs, `-stored 26624`) and from -580 to 580 mV on ihp-sg13g2 (30 inputs, `-stored 25411`), each range as four runs of `-step 40` side by side on one core each. For each input the same run's `linearity` weights also give a code through `alo::cal::sar_vcm`, with the steps up and down, and `alo::cal::output`, with the input on X at the MSB array's share (the mean of bits 10 to 5's steps per `vdd`/2). The difference of the two codes is the transfer.
+
+| kit | code at `vdd`/2 | gain over the range | from the line through the end codes | closed loop less the weights' loop |
+|---|---|---|---|---|
+| sky130A | 1036 | 0.9843 | -0.95 to 0.98 LSB | 11 to 13 LSB |
+| ihp-sg13g2 | 1028 to 1029 (between the inputs at -20 and 20 mV) | 0.9850 | -1.17 to 0.72 LSB | 4 to 7 LSB |
+
+The gain is the hand figure 63/64 = 0.9844, because the input is sampled on the MSB array's 63 units while D spans 64 segments of 32 codes. The offset on sky130A, 12 output codes, is the 19 to 20 raw codes of the gate at X (section Energy against the Vcm-based switching formula) at 32 codes a segment of 52 raw codes. On ihp-sg13g2 the difference rises by about 2 codes across the range, a gain 0.1% above the weights' loop. The difference is 12 codes within 1 at every input on sky130A and within 1.1 codes of its best straight line on ihp-sg13g2, which is the rounding of the two codes, so the transfer adds no bow that a sweep of this step resolves. The sweep is 45 LSB (sky130A) and 68 LSB (ihp-sg13g2) coarse and does not give DNL. The `linearity` bench of the same CI run gives an INL of 1.063 LSB (sky130A) and 0.611 LSB (ihp-sg13g2) at tt. Each sweep took under 3 minutes.
+
 ### Running the bench
 
 A run takes 54 to 63 s of ngspice on sky130A and 79 to 98 s on ihp-sg13g2 in the CI run of commit ce4856d on two cores (from the deck's start to its waveform file), and 91 to 108 s on ihp-sg13g2 in that of commit ee76036 on eight cores, where more runs share the machine. The bench of eight conversions took 237 s on the new ihp-sg13g2 DAC at ss_hot, alone on one core, and gave the same MSB settling (3.461 ns) and acquisition (0.0487 LSB) as the three conversions there. In the eight-input runs of the variant with narrower gates, the slowest step up came at 5/7 to full scale and the slowest step down at 0 at every corner, and the three inputs kept reach the slowest of the eight within 0.006 ns. Of the run at ss_hot, 80 of the 114 s of analysis go to loading the 1,004 PSP transistors, for 9,340 Newton iterations over 2,867 time points (`rusage` in ngspice), and 27 s to factoring the matrix. On two cores the bench met its 90 s budget on ihp-sg13g2 at tt, ss_hot and ff_hot (79 to 81 s) and missed it at ss_cold (98 s), and on eight cores it missed it at every corner, by up to 20%. With the gates at 0.25 um the DAC holds 233 PSP transistors, and in the CI run of commit 06e47ad on eight cores a run takes 21 to 23 s on ihp-sg13g2 at tt, ss_hot, ff_hot and ff_hot at 1.08 V, against 36 to 46 s on sky130A. The run at ss_cold took 320 s, with 5,753 time points against about 2,400 at the other corners: through the 1 us sample the step stayed near 0.3 ns while the reference currents wandered by 0.1 pA about zero, at the bench's abstol of 1e-15 A. Two earlier runs of the same views at ss_cold, each on its own extraction, took 42 s and 2,374 to 2,436 points, so the slow run follows the extraction, and it is the one run of the bench over its budget. In the 2-core CI run of commit 8fe7955 on another machine the same run had not finished after the 30 minutes that `signoff` allows a bench, and sign-off of ihp-sg13g2 failed on `settle` and `acquire`. The deck of that corner from the 8-core CI run of the same commit, run alone with `rusage`, took 323 s: 121,724 Newton iterations over 6,506 time points, about 19 a point against 3.4 at tt. With abstol at the default 1e-12 A it took 25 s, 8,847 iterations over 2,684 points, and vntol at 1e-7 or abstol at 1e-13 saved at most 13%. The bench now runs at abstol 1e-12 A. The same decks with that one change, run at every corner of both kits and at ff_hot with 1.08 V on ihp-sg13g2, gave the same `msb_settle_ns` and `energy_pj` to the printed digit, and the same `acquire_lsb` but at ihp-sg13g2 ss_cold, where it went from 0.0187 to 0.0007 LSB; runs with other tolerances gave 0.0007 to 0.0187 LSB there, so the figure is at the solver's resolution at that corner. The row "abstol 1e-12, or vntol 1e-6" below was tried at ss_hot, where the run was not slow. The ways tried to take more off either saved nothing or moved the settling figure by more than the 0.05 ns the plan allows. Four conversions, the edges, trtol and Gear were tried at tt on the variant with narrower gates (section Settling on ihp-sg13g2), and the rest at ss_hot on the DAC as drawn:
