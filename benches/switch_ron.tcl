@@ -29,7 +29,7 @@ proc switch_ron::device {kit name drain gate source bulk kind {extra {}} {length
 # Lengths of the mid-supply gate pair: the kit's, or two given as NMOS and PMOS in um
 proc switch_ron::mid_lengths {kit {lengths {}}} {
     if {$lengths eq ""} {
-        return [alo::dac::mid_lengths $kit]
+        return [alo::dac::gate_lengths $kit mid_gate]
     }
     set mid [alo::fact $kit switch mid_gate]
     if {[llength $lengths] != 2} {

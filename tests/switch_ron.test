@@ -209,7 +209,7 @@ foreach kit $kits {
 
     test $kit-lengths "$kit: the runner measures the mid-supply gate at other lengths, and a length below the least fails" -body {
         set least [alo::fact $kit devices [alo::fact $kit switch mid_gate nmos] lmin]
-        set lengths [alo::dac::mid_lengths $kit]
+        set lengths [alo::dac::gate_lengths $kit mid_gate]
         set longer [list [expr {2 * [dict get $lengths nmos]}] [expr {2 * [dict get $lengths pmos]}]]
         lassign [run_runner $kit -out [file join $run longer] -lengths $longer] code output
         lassign [run_runner $kit -out [file join $run shorter] -lengths [list [expr {$least / 2}] [lindex $longer 1]]] short message

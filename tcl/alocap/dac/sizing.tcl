@@ -119,7 +119,7 @@ proc alo::dac::gate_of {kit role} {
 }
 
 # Drawn lengths of a gate pair of the kit file (mid_gate or vcm_gate), by device kind, in um
-proc alo::dac::gate_lengths {kit {gate mid_gate}} {
+proc alo::dac::gate_lengths {kit gate} {
     set pair [alo::fact $kit switch $gate]
     set label [dict get {mid_gate mid-supply vcm_gate vcm} $gate]
     set lengths {}
@@ -135,11 +135,6 @@ proc alo::dac::gate_lengths {kit {gate mid_gate}} {
         dict set lengths $side $length
     }
     return $lengths
-}
-
-# Drawn lengths of the mid-supply gate pair, by device kind, in um
-proc alo::dac::mid_lengths {kit} {
-    return [gate_lengths $kit mid_gate]
 }
 
 # Time constants to settle a step to 0.5 LSB, with the share of the error that reaches X
